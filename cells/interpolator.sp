@@ -1,0 +1,121 @@
+* capacitive phase interpolator
+
+* trim switch, steers one bottom plate to lead or lag
+.subckt interpolator_switch plate lead lag trim vdd vss width=1u fingers=1
+xmpi trimb trim vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xmni trimb trim vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* pmos only, because the inputs sit at 0.9 V where an nmos will not conduct
+xmlead plate trim lead vdd sg13_lv_pmos w={width} l=0.13u ng={fingers} ad={width*0.34u} as={width*0.34u} pd={2*(width+fingers*0.34u)} ps={2*(width+fingers*0.34u)}
+xmlag plate trimb lag vdd sg13_lv_pmos w={width} l=0.13u ng={fingers} ad={width*0.34u} as={width*0.34u} pd={2*(width+fingers*0.34u)} ps={2*(width+fingers*0.34u)}
+xcw1 trimb vss cparasitic c=0.5f
+xcw2 plate vss cparasitic c={0.3f+0.2f*width/1u}
+.ends interpolator_switch
+
+* trim array of sixteen unit mims on a shared node
+.subckt interpolator_trim out lead lag t0 t1 t2 t3 bias vdd vss series=4.91u
+* binary units, 1 um of switch per 2.1 fF unit
+xs0 p0 lead lag t0 vdd vss interpolator_switch width=1u fingers=1
+xs1 p1 lead lag t1 vdd vss interpolator_switch width=2u fingers=1
+xs2 p2 lead lag t2 vdd vss interpolator_switch width=4u fingers=2
+xs3 p3 lead lag t3 vdd vss interpolator_switch width=8u fingers=4
+xc0 sum p0 cap_cmim w=1.14u l=1.14u m=1
+xc1 sum p1 cap_cmim w=1.14u l=1.14u m=2
+xc2 sum p2 cap_cmim w=1.14u l=1.14u m=4
+xc3 sum p3 cap_cmim w=1.14u l=1.14u m=8
+
+* fixed unit on lead, centres code 8
+xcx sum lead cap_cmim w=1.14u l=1.14u m=1
+
+* series cap scales the smallest mim down to the unit step
+xcs out sum cap_cmim w={series} l={series}
+
+* The shared node needs a dc path. About 27 kOhm is used so that its lead at
+* 1.6 GHz cancels the lag of the switches, which would otherwise make the
+* 45-degree cells late by about a degree.
+xrs sum bias vss rhigh w=0.5u l=9u b=0
+xcw sum vss cparasitic c=3f
+.ends interpolator_trim
+
+* 45-degree cell between two quadrature phases
+.subckt interpolator_mid out lead lag t0 t1 t2 t3 bias vdd vss
+* 36.7 fF each, W less the eight trim units at code 8
+xclead out lead cap_cmim w=4.89u l=4.89u
+xclag out lag cap_cmim w=4.89u l=4.89u
+* 37 fF series, unit step 1.07 fF or 1.35 degree of this cell
+xtrim out lead lag t0 t1 t2 t3 bias vdd vss interpolator_trim series=4.91u
+.ends interpolator_mid
+
+* cell on a quadrature phase, trimmed between its neighbours
+.subckt interpolator_pure out own lead lag t0 t1 t2 t3 bias vdd vss
+* 63.9 fF, 0.71 of the cell total for one amplitude with the 45-degree cells
+xcown out own cap_cmim w=6.47u l=6.47u
+* 15 fF, fills the node up to the 45-degree cell total
+xcgnd out vss cap_cmim w=3.11u l=3.11u
+* 20 fF series, unit step 0.71 of the 45-degree cell unit for the same step in degrees
+xtrim out lead lag t0 t1 t2 t3 bias vdd vss interpolator_trim series=3.60u
+.ends interpolator_pure
+
+.subckt interpolator ip in qp qn
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15
++ trim16 trim17 trim18 trim19 trim20 trim21 trim22 trim23 trim24 trim25 trim26 trim27 trim28 trim29 trim30 trim31
++ op0 op1 op2 op3 op4 op5 op6 op7 on0 on1 on2 on3 on4 on5 on6 on7 vdd vss
+
+* eight cells, cell k at k x 45 degrees
+xcell0 op0 ip qn qp trim0 trim1 trim2 trim3 bias vdd vss interpolator_pure
+xcell1 op1 ip qp trim4 trim5 trim6 trim7 bias vdd vss interpolator_mid
+xcell2 op2 qp ip in trim8 trim9 trim10 trim11 bias vdd vss interpolator_pure
+xcell3 op3 qp in trim12 trim13 trim14 trim15 bias vdd vss interpolator_mid
+xcell4 op4 in qp qn trim16 trim17 trim18 trim19 bias vdd vss interpolator_pure
+xcell5 op5 in qn trim20 trim21 trim22 trim23 bias vdd vss interpolator_mid
+xcell6 op6 qn in ip trim24 trim25 trim26 trim27 bias vdd vss interpolator_pure
+xcell7 op7 qn ip trim28 trim29 trim30 trim31 bias vdd vss interpolator_mid
+
+* Each complement is the opposite cell's output. A short silicide strap joins
+* the two ports, because a subcircuit cannot name one net twice.
+xs0 op4 on0 vss rsil w=2u l=0.5u b=0
+xs1 op5 on1 vss rsil w=2u l=0.5u b=0
+xs2 op6 on2 vss rsil w=2u l=0.5u b=0
+xs3 op7 on3 vss rsil w=2u l=0.5u b=0
+xs4 op0 on4 vss rsil w=2u l=0.5u b=0
+xs5 op1 on5 vss rsil w=2u l=0.5u b=0
+xs6 op2 on6 vss rsil w=2u l=0.5u b=0
+xs7 op3 on7 vss rsil w=2u l=0.5u b=0
+
+* output bias, 100 kOhm puts the corner near 14 MHz
+xrb0 op0 bias vss rhigh w=0.5u l=30u b=0
+xrb1 op1 bias vss rhigh w=0.5u l=30u b=0
+xrb2 op2 bias vss rhigh w=0.5u l=30u b=0
+xrb3 op3 bias vss rhigh w=0.5u l=30u b=0
+xrb4 op4 bias vss rhigh w=0.5u l=30u b=0
+xrb5 op5 bias vss rhigh w=0.5u l=30u b=0
+xrb6 op6 bias vss rhigh w=0.5u l=30u b=0
+xrb7 op7 bias vss rhigh w=0.5u l=30u b=0
+
+* bias at the trip point of a replica of the buffer input inverter
+xmpr bias bias vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmnr bias bias vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xcdec bias vss cap_cmim w=10u l=10u
+
+* wire estimates, the inputs run past all eight cells
+xcwip ip vss cparasitic c=15f
+xcwin in vss cparasitic c=15f
+xcwqp qp vss cparasitic c=15f
+xcwqn qn vss cparasitic c=15f
+xcwb bias vss cparasitic c=5f
+xcwo0 op0 vss cparasitic c=5f
+xcwo1 op1 vss cparasitic c=5f
+xcwo2 op2 vss cparasitic c=5f
+xcwo3 op3 vss cparasitic c=5f
+xcwo4 op4 vss cparasitic c=5f
+xcwo5 op5 vss cparasitic c=5f
+xcwo6 op6 vss cparasitic c=5f
+xcwo7 op7 vss cparasitic c=5f
+xcwn0 on0 vss cparasitic c=5f
+xcwn1 on1 vss cparasitic c=5f
+xcwn2 on2 vss cparasitic c=5f
+xcwn3 on3 vss cparasitic c=5f
+xcwn4 on4 vss cparasitic c=5f
+xcwn5 on5 vss cparasitic c=5f
+xcwn6 on6 vss cparasitic c=5f
+xcwn7 on7 vss cparasitic c=5f
+.ends interpolator

@@ -1,0 +1,1 @@
+"""noatak-clock design scripts: loop model, measurements and bench runner."""

@@ -1,0 +1,139 @@
+"""Run one ngspice deck at one corner in its own folder."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from .corners import CORNERS
+
+ROOT = Path(__file__).resolve().parent.parent
+PARENTS = {"pll_core", "monitor"}
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$")
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    kit = Path(root) / "ihp-sg13g2"
+    if not kit.is_dir():
+        raise RuntimeError(f"PDK not found at {kit}")
+    return kit
+
+
+def leaf_cells():
+    return sorted(p.stem for p in (ROOT / "cells").glob("*.sp") if p.stem not in PARENTS)
+
+
+def write_header(path, corner, mismatch=False):
+    """Write the model header that signoff writes for a corner."""
+    if corner not in CORNERS:
+        raise ValueError(f"unknown corner {corner!r}")
+    c = CORNERS[corner]
+    models = pdk_root() / "libs.tech" / "ngspice" / "models"
+    suffix = "_mismatch" if mismatch else ""
+    dio = {"typ": "dio_tt", "bcs": "dio_ff", "wcs": "dio_ss"}.get(c["res"], "dio_tt")
+    lines = [
+        f"* {corner}",
+        f".lib {models}/cornerMOSlv.lib mos_{c['process']}{suffix}",
+        f".lib {models}/cornerMOShv.lib mos_{c['process']}{suffix}",
+        f".lib {models}/cornerRES.lib res_{c['res']}{suffix}",
+        f".lib {models}/cornerCAP.lib cap_{c['cap']}{suffix}",
+        f".lib {models}/cornerHBT.lib hbt_{c['hbt']}",
+        f".lib {models}/cornerDIO.lib {dio}",
+        f".temp {c['temp']}",
+        f".param vdd={c['vdd']}",
+    ]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def write_netlist(path, cells=None):
+    """Concatenate the leaf cells, as signoff does for a bench."""
+    names = cells or leaf_cells()
+    parts = [f"* cells: {' '.join(names)}"]
+    for name in names:
+        parts.append((ROOT / "cells" / f"{name}.sp").read_text())
+    Path(path).write_text("\n".join(parts) + "\n")
+
+
+def write_spiceinit(folder):
+    osdi = pdk_root() / "libs.tech" / "ngspice" / "osdi"
+    lines = [f"osdi '{osdi / name}'" for name in OSDI]
+    lines.append("set num_threads=1")
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def compose(bench_text, header, netlist, params=None):
+    """Put the header, cells, coil and parameters under the deck's title line."""
+    lines = bench_text.replace("$ROOT", str(ROOT)).splitlines()
+    if not lines or lines[0].startswith("."):
+        raise ValueError("a deck must begin with its title line")
+    includes = [
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT / 'models' / 'coil.sp'}",
+    ]
+    includes += [f".param {name}={value}" for name, value in (params or {}).items()]
+    return "\n".join([lines[0]] + includes + lines[1:]) + "\n"
+
+
+def parse_figures(text):
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def run_deck(deck, corner="tt", folder=None, header=None, netlist=None, params=None,
+             timeout=3600):
+    """Run benches/DECK.sp (or a path) at a corner; return its printed figures and log."""
+    deck = Path(deck)
+    if not deck.suffix:
+        deck = ROOT / "benches" / f"{deck}.sp"
+    folder = Path(folder or ROOT / "build" / "bench" / deck.stem / corner)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = header or os.environ.get("SIGNOFF_HEADER")
+    if not header:
+        header = folder / "header.spice"
+        write_header(header, corner)
+    netlist = netlist or os.environ.get("SIGNOFF_NETLIST")
+    if not netlist:
+        netlist = folder / "cells.spice"
+        write_netlist(netlist)
+    write_spiceinit(folder)
+    run = folder / f"{deck.stem}.sp"
+    run.write_text(compose(deck.read_text(), header, netlist, params))
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(pdk_root().parent))
+    result = subprocess.run(
+        ["ngspice", "-b", run.name], cwd=folder, env=env,
+        capture_output=True, text=True, timeout=timeout,
+    )
+    log = result.stdout + result.stderr
+    (folder / f"{deck.stem}.log").write_text(log)
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice failed on {deck.name} at {corner}; see {folder}")
+    for line in log.splitlines():
+        if re.search(r"\berror\b", line, re.I) and "no error" not in line.lower():
+            raise RuntimeError(f"ngspice error in {deck.name} at {corner}: {line.strip()}")
+    return parse_figures(result.stdout), folder
+
+
+def main(argv=None):
+    import argparse
+
+    parser = argparse.ArgumentParser(description="run one bench deck at one corner")
+    parser.add_argument("deck")
+    parser.add_argument("--corner", default="tt")
+    args = parser.parse_args(argv)
+    print(f"running {args.deck} at {args.corner}", flush=True)
+    figures, folder = run_deck(args.deck, args.corner)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"run folder: {folder}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -5,6 +5,11 @@ closed loop from a preset band and control voltage
 * node by under 1% in a reference period.
 .options method=trap rshunt=1e9
 
+* bandgap operating point, from the bias bench at tt
+.nodeset v(xpll.xbias.a)=0.735 v(xpll.xbias.b)=0.735 v(xpll.xbias.e2)=0.678
++ v(xpll.xbias.vg)=0.613 v(xpll.xbias.vbg)=0.669 v(xpll.xbias.dl)=0.617
++ v(xpll.xbias.tail)=0.43 v(xpll.xbias.nb)=0.398
+
 * supply
 vdd vdd 0 {vdd}
 

@@ -22,7 +22,7 @@ STOP = 3e-6
 CHECK_CYCLES = 10
 EDGE = 50e-12
 PRERUN = 20e-9
-STARTUP = 6e-9
+STARTUP = 4e-9
 TRIM_MID = 8
 PUMP_CODE = 2
 VSTART_LOW = 0.35
@@ -30,7 +30,7 @@ VSTART_HIGH = 0.85
 BAND_STEP_ESTIMATE = 40e6
 SWAPPABLE = ("pfd", "charge_pump", "vco", "div2", "div16", "bias")
 SETTLING_SWAP = ("vco", "div2", "div16")
-SETTLING_STEP = 20e-12
+SETTLING_STEP = 50e-12
 VECTORS = ["ref", "fb", "lock", "vctrl", "phase_err", "outp", "outn"]
 
 

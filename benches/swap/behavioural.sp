@@ -93,8 +93,11 @@ Bfreq freq vss v = f0 + kvco*(v(vctrl) - 0.3)
 Bphase vss phase i = 2*pi*v(freq)*1e-9*(time > 0 ? 1 : 0)
 Cphase phase vss 1e-9
 Rphase phase vss 1e12
-Bfb fb vss v = v(vdd)*0.5*(1 + tanh(50*sin(v(phase)/32)))
-Btap tap200 vss v = v(vdd)*0.5*(1 + tanh(50*sin(v(phase)/16)))
+* The 3 rad offset holds fb low at the operating point and puts its first edge at
+* 4.8 ns, after the pre-run's start-up window. At mid-level fb left the PFD with no DC
+* state and the operating point failed.
+Bfb fb vss v = v(vdd)*0.5*(1 + tanh(50*sin(v(phase)/32 - 3)))
+Btap tap200 vss v = v(vdd)*0.5*(1 + tanh(50*sin(v(phase)/16 - 3)))
 Rp outp vdd 1k
 Rn outn vdd 1k
 Rb1 ibias_vco vss 10k

@@ -1,0 +1,114 @@
+"""Tests of the loop and block scripts' own figures."""
+
+import numpy as np
+import pytest
+
+from noatak import loop
+from noatak.blocks import power_mw, tuning_curves
+from noatak.measure import MeasureError
+
+VDD = 1.2
+
+
+def square(t, edges, width, high=VDD):
+    """A clock that is high for `width` after each rising edge."""
+    v = np.zeros_like(t)
+    for edge in edges:
+        v[(t >= edge) & (t < edge + width)] = high
+    return v
+
+
+def check_record(fb_late, vctrl_slope, error_shrinks=True, ratio=32):
+    """Synthetic check run: ten reference cycles with a tank at ratio times the reference."""
+    t = np.arange(0, 120e-9, 2e-12)
+    ref = 5e-9 + 10e-9 * np.arange(11)
+    errors = np.linspace(fb_late, fb_late * (0.3 if error_shrinks else 1.5), len(ref))
+    fb = ref + errors
+    tank_period = 10e-9 / ratio
+    return {
+        "time": t,
+        "ref": square(t, ref, 5e-9),
+        "fb": square(t, fb, 5e-9),
+        "outp": 1.0 + 0.3 * np.sin(2 * np.pi * t / tank_period),
+        "outn": 1.0 - 0.3 * np.sin(2 * np.pi * t / tank_period),
+        "vctrl": 0.6 + vctrl_slope * t,
+    }
+
+
+def test_check_late_feedback_raising_vctrl_is_right():
+    figures = loop.check_figures(check_record(200e-12, 1e5), VDD)
+    assert figures["check_correction_ok"] == 1
+    assert figures["check_error_first_ps"] == pytest.approx(200, abs=3)
+    assert figures["check_divide_min"] == 32 and figures["check_divide_max"] == 32
+
+
+def test_check_late_feedback_lowering_vctrl_is_wrong():
+    assert loop.check_figures(check_record(200e-12, -1e5), VDD)["check_correction_ok"] == 0
+
+
+def test_check_early_feedback_needs_vctrl_to_fall():
+    assert loop.check_figures(check_record(-200e-12, -1e5), VDD)["check_correction_ok"] == 1
+    assert loop.check_figures(check_record(-200e-12, 1e5), VDD)["check_correction_ok"] == 0
+
+
+def test_check_growing_error_is_wrong():
+    record = check_record(200e-12, 1e5, error_shrinks=False)
+    assert loop.check_figures(record, VDD)["check_correction_ok"] == 0
+
+
+def test_check_counts_a_wrong_ratio():
+    figures = loop.check_figures(check_record(100e-12, 1e5, ratio=16), VDD)
+    assert figures["check_divide_max"] == 16
+
+
+def test_check_without_feedback_fails():
+    record = check_record(200e-12, 1e5)
+    record["fb"] = np.zeros_like(record["time"])
+    with pytest.raises((RuntimeError, MeasureError)):
+        loop.check_figures(record, VDD)
+
+
+def test_reference_step_shortens_the_period_after_the_step():
+    edges = np.array(loop.reference_edges(5e-9, 2e-6))
+    before = np.diff(edges[edges < loop.STEP_TIME])
+    after = np.diff(edges[edges > loop.STEP_TIME + 20e-9])
+    assert before == pytest.approx(10e-9, rel=1e-9)
+    assert after == pytest.approx(10e-9 / 1.0025, rel=1e-9)
+
+
+def test_controls_set_band_pump_and_mid_trim():
+    lines = loop.controls(VDD, 9)
+    assert "vband0 band0 0 1.2" in lines and "vband3 band3 0 1.2" in lines
+    assert "vband1 band1 0 0.0" in lines
+    assert "vicp1 icp1 0 1.2" in lines and "vicp0 icp0 0 0.0" in lines
+    assert "vtrim3 trim3 0 1.2" in lines and "vtrim0 trim0 0 0.0" in lines
+    assert len([line for line in lines if line.startswith("vtrim")]) == 32
+
+
+def test_tuning_table_becomes_curves():
+    figures = {"f_b0_v300": 3.0, "f_b0_v840": 3.05, "f_b1_v840": 3.09, "f_b1_v300": 3.04,
+               "vco_power_mw": 5.0}
+    curves = tuning_curves(figures)
+    assert sorted(curves) == [0, 1]
+    assert curves[1][0] == [0.3, 0.84]
+    assert curves[1][1] == pytest.approx([3.04e9, 3.09e9])
+
+
+def test_missing_tuning_table_fails():
+    with pytest.raises(MeasureError):
+        tuning_curves({"vco_power_mw": 5.0})
+
+
+def test_power_sums_blocks_with_their_units():
+    figures = {"vco_power_mw": 5.0, "div2_power_mw": 9.0, "div16_power_mw": 1.0,
+               "pfd_power_uw": 100.0, "cp_power_mw": 0.5, "bias_power_mw": 0.3,
+               "buffer_power_uw": 300.0, "ring_power_uw": 200.0, "sampler_power_uw": 25.0}
+    total, parts = power_mw(figures)
+    assert parts["buffers"] == pytest.approx(2.4)
+    assert parts["samplers"] == pytest.approx(0.2)
+    assert total == pytest.approx(5 + 9 + 1 + 0.1 + 0.5 + 0.3 + 2.4 + 0.2 + 0.2 + 1.0)
+
+
+def test_power_without_a_block_fails():
+    with pytest.raises(KeyError):
+        power_mw({"vco_power_mw": 5.0})

@@ -20,6 +20,7 @@ STEP_TIME = 1e-6
 STEP_FRACTION = 0.0025
 STOP = 3e-6
 CHECK_CYCLES = 10
+CHECK_ERROR = 100e-12
 EDGE = 50e-12
 PRERUN = 20e-9
 STARTUP = 4e-9
@@ -194,7 +195,7 @@ def settling_figures(data, vdd, stop):
 
 
 def check_figures(data, vdd):
-    """Divide ratio and the sign of the first corrections, from a short run started in lock."""
+    """Divide ratio and the sign of the corrections, from a short run started in lock."""
     t = data["time"]
     ref_edges = measure.crossings(t, data["ref"], vdd / 2, "rise")
     fb_edges = measure.crossings(t, data["fb"], vdd / 2, "rise")
@@ -205,19 +206,23 @@ def check_figures(data, vdd):
     counts = [np.count_nonzero((tank >= a) & (tank < b)) for a, b in zip(fb_edges, fb_edges[1:])]
     if not counts:
         raise RuntimeError("fewer than two feedback edges in the transistor check")
-    vctrl = np.interp(ref_times, t, data["vctrl"])
 
-    # a late feedback edge must raise vctrl and shrink the error
-    late = errors[0] > 0
-    rises = vctrl[-1] > vctrl[0]
-    shrinks = abs(errors[-1]) < abs(errors[0])
+    # Each pump pulse must move vctrl the way that shrinks the error. Cycles with less than
+    # CHECK_ERROR of error are left out, because the pump's own offset and ripple decide there.
+    before = np.interp(ref_times - 0.1e-9, t, data["vctrl"])
+    after = np.interp(ref_times + 1e-9, t, data["vctrl"])
+    judged = np.abs(errors) >= CHECK_ERROR
+    if not judged.any():
+        raise RuntimeError("no cycle of the transistor check has a phase error to correct")
+    right = np.sign(after - before)[judged] == np.sign(errors)[judged]
     return {
         "check_divide_min": int(min(counts)),
         "check_divide_max": int(max(counts)),
         "check_error_first_ps": errors[0] * 1e12,
         "check_error_last_ps": errors[-1] * 1e12,
-        "check_vctrl_change_mv": (vctrl[-1] - vctrl[0]) * 1e3,
-        "check_correction_ok": int(late == rises and shrinks),
+        "check_first_step_mv": (after[0] - before[0]) * 1e3,
+        "check_cycles_judged": int(judged.sum()),
+        "check_correction_ok": int(right.all()),
     }
 
 

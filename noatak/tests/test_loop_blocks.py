@@ -18,51 +18,63 @@ def square(t, edges, width, high=VDD):
     return v
 
 
-def check_record(fb_late, vctrl_slope, error_shrinks=True, ratio=32):
-    """Synthetic check run: ten reference cycles with a tank at ratio times the reference."""
+def check_record(fb_late, step_sign=1.0, ratio=32, wrong_cycle=None):
+    """Synthetic check run: ten cycles, the error shrinking, vctrl stepping at each pump pulse."""
     t = np.arange(0, 120e-9, 2e-12)
     ref = 5e-9 + 10e-9 * np.arange(11)
-    errors = np.linspace(fb_late, fb_late * (0.3 if error_shrinks else 1.5), len(ref))
+    errors = np.linspace(fb_late, -fb_late, len(ref))
     fb = ref + errors
-    tank_period = 10e-9 / ratio
+    vctrl = np.full_like(t, 0.6)
+    for k, edge in enumerate(ref):
+        sign = np.sign(errors[k]) * step_sign * (-1 if k == wrong_cycle else 1)
+        vctrl += sign * 0.01 * (t > edge + 0.3e-9)
+    tank_period = (10e-9 + errors[1] - errors[0]) / ratio
     return {
         "time": t,
         "ref": square(t, ref, 5e-9),
         "fb": square(t, fb, 5e-9),
         "outp": 1.0 + 0.3 * np.sin(2 * np.pi * t / tank_period),
         "outn": 1.0 - 0.3 * np.sin(2 * np.pi * t / tank_period),
-        "vctrl": 0.6 + vctrl_slope * t,
+        "vctrl": vctrl,
     }
 
 
 def test_check_late_feedback_raising_vctrl_is_right():
-    figures = loop.check_figures(check_record(200e-12, 1e5), VDD)
+    figures = loop.check_figures(check_record(200e-12), VDD)
     assert figures["check_correction_ok"] == 1
     assert figures["check_error_first_ps"] == pytest.approx(200, abs=3)
+    assert figures["check_first_step_mv"] == pytest.approx(10, abs=0.5)
     assert figures["check_divide_min"] == 32 and figures["check_divide_max"] == 32
 
 
-def test_check_late_feedback_lowering_vctrl_is_wrong():
-    assert loop.check_figures(check_record(200e-12, -1e5), VDD)["check_correction_ok"] == 0
+def test_check_pump_of_the_wrong_sign_is_wrong():
+    assert loop.check_figures(check_record(200e-12, step_sign=-1), VDD)["check_correction_ok"] == 0
 
 
 def test_check_early_feedback_needs_vctrl_to_fall():
-    assert loop.check_figures(check_record(-200e-12, -1e5), VDD)["check_correction_ok"] == 1
-    assert loop.check_figures(check_record(-200e-12, 1e5), VDD)["check_correction_ok"] == 0
+    figures = loop.check_figures(check_record(-200e-12), VDD)
+    assert figures["check_correction_ok"] == 1
+    assert figures["check_first_step_mv"] == pytest.approx(-10, abs=0.5)
 
 
-def test_check_growing_error_is_wrong():
-    record = check_record(200e-12, 1e5, error_shrinks=False)
-    assert loop.check_figures(record, VDD)["check_correction_ok"] == 0
+def test_check_one_wrong_cycle_is_caught_at_either_end():
+    assert loop.check_figures(check_record(200e-12, wrong_cycle=0), VDD)["check_correction_ok"] == 0
+    assert loop.check_figures(check_record(200e-12, wrong_cycle=10), VDD)["check_correction_ok"] == 0
+
+
+def test_check_small_errors_are_not_judged():
+    figures = loop.check_figures(check_record(200e-12, wrong_cycle=5), VDD)
+    assert figures["check_correction_ok"] == 1
+    assert figures["check_cycles_judged"] == 6
 
 
 def test_check_counts_a_wrong_ratio():
-    figures = loop.check_figures(check_record(100e-12, 1e5, ratio=16), VDD)
+    figures = loop.check_figures(check_record(150e-12, ratio=16), VDD)
     assert figures["check_divide_max"] == 16
 
 
 def test_check_without_feedback_fails():
-    record = check_record(200e-12, 1e5)
+    record = check_record(200e-12)
     record["fb"] = np.zeros_like(record["time"])
     with pytest.raises((RuntimeError, MeasureError)):
         loop.check_figures(record, VDD)

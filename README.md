@@ -48,9 +48,9 @@ from the loop model, which is not built yet.
 
 | figure | value | limit or target | run |
 |---|---|---|---|
-| lock held at the end of the settling run (tt) | LOCK_HELD cycles | at least 32 | `make loop CORNER=tt`, settling run, schematic with behavioural oscillator and dividers |
-| divide ratio on transistors (tt) | CHECK_DIV | 32 | `make loop CORNER=tt`, transistor check run, schematic |
-| first correction on transistors (tt) | CHECK_CORR | right sign, error shrinking | `make loop CORNER=tt`, transistor check run, schematic |
+| lock held at the end of the settling run (tt) | 139 cycles | at least 32 | `make loop CORNER=tt`, settling run, schematic with the oscillator and dividers behavioural |
+| oscillator cycles in each feedback period on transistors (tt) | 32 in every period | 32 | `make loop CORNER=tt`, check run, schematic |
+| pump corrections on transistors (tt) | right sign in all 4 cycles with 100 ps or more of error; 0.2 ns late feedback raised vctrl by 37 mV at once | right sign | `make loop CORNER=tt`, check run, schematic |
 | oscillator lowest / highest frequency (tt) | 2.880 / 3.515 GHz | at most 3.12 / at least 3.28 GHz | oscillator bench at tt, schematic |
 | oscillator lowest / highest frequency (ss_hot) | 2.763 / 3.389 GHz | as above | oscillator bench at ss_hot, schematic |
 | oscillator lowest / highest frequency (ff_cold) | 3.009 / 3.640 GHz | as above | oscillator bench at ff_cold, schematic |
@@ -71,8 +71,8 @@ from the loop model, which is not built yet.
 | bias start-up at ss_hot (1.14 V, 125 C) | starts in 0.52 us | starts | bias bench at ss_hot, schematic |
 | ring frequency and dither step (tt) | 89.7 MHz, 3.1 % | about 90 MHz, 2 to 5 % | ring bench at tt, schematic |
 | sampler decision point and clock to q (tt) | 37.5 ps before the data crossing, 314 ps | resolves | sampler bench at tt, schematic |
-| power of the whole IP (tt) | POWER mW | at most 45 mW | blocks bench at tt, schematic sum of block benches plus 1.0 mW budgeted for the logic |
-| loop CPU time (tt) | LOOP_CPU minutes | | `make loop CORNER=tt` |
+| power of the whole IP (tt) | 20.1 mW | at most 45 mW | `make blocks CORNER=tt`, sum of the block benches (schematic) plus 1.0 mW budgeted for the logic, which is not built |
+| loop CPU time (tt) | 42 minutes with a 20 ps settling step; the committed 50 ps step took 11 minutes for the same settling run and the same 139 cycles | | `make loop CORNER=tt`, on a machine running six other simulations |
 
 ## Loop
 
@@ -83,16 +83,25 @@ pre-run finds the phase of the first settled feedback edge, and the reference is
 ahead of it. `lock_held_cycles` counts the reference cycles at the end of the run in which the lock
 detector's output is asserted and the phase error is within 50 ps.
 
-The whole loop on transistors takes far longer than 30 minutes a corner (FULL_RATE at tt), so the
+The whole loop on transistors takes far longer than 30 minutes a corner (3.8 s of CPU for each
+simulated ns at tt in a 30 ns probe, so about 3 hours for 3 us), so the
 specification's two-run substitute serves in its place:
 
-- The settling run (3 us) has the PFD, charge pump, loop filter, bias and lock detector on
-  transistors, and the oscillator and both dividers as one behavioural phase model, fitted at the
-  corner to the oscillator's frequency against vctrl in the preset band. It gives
-  `lock_held_cycles`.
+- The settling run (3 us, steps of at most 50 ps) has the PFD, charge pump, loop filter, bias and
+  lock detector on transistors, and the oscillator and both dividers as one behavioural phase
+  model, fitted at the corner to the oscillator's frequency against vctrl in the preset band. It
+  gives `lock_held_cycles`.
 - The check run has every block on transistors, started in lock with the 0.2 ns phase error, for
-  10 reference cycles. It gives the divide ratio (oscillator cycles in each feedback period) and
-  whether the first corrections move vctrl in the direction that shrinks the error.
+  10 reference cycles at steps of at most 6.25 ps. It gives the oscillator cycles in each feedback
+  period (`check_divide_min`, `check_divide_max`) and whether every pump pulse in a cycle with at
+  least 100 ps of error moves vctrl the way that shrinks the error (`check_correction_ok`). Smaller
+  errors are not judged, because the pump's own offset and ripple decide their sign.
+
+In the check run at tt the oscillator ran 9 MHz above the fitted start value, so the feedback
+drifted early by about 28 ps a cycle while the pump pulled it back. The settling run at tt shows a
+static phase error of -25 ps before the frequency step and -9 ps at the end, within the 50 ps
+window. Its cause was not isolated. The pump's leakage into vctrl (147 nA at 0.3 V in the pump
+bench) accounts for about 5 ps of it.
 
 The run lasts 3 us instead of 2 us because the frequency step leaves a tail that decays with
 R1·C1 = 0.82 us (see `doc/failures/loop-frequency-step-tail.md`).
@@ -104,7 +113,18 @@ and the blocks were then put on transistors one at a time. Each row is a 3 us ru
 0.2 ns phase step and the frequency step at 1 us. The behavioural models are in
 `benches/swap/behavioural.sp` and serve only these runs (`python -m noatak.loop --swap ...`).
 
-SWAP_TABLE
+| step | blocks on transistors | behavioural | result at the end of 3 us | CPU time |
+|---|---|---|---|---|
+| 1 | filter, interpolator | PFD, pump, bias, oscillator, DIV2, DIV16 | locked, 108 cycles held, -16 ps error at the end | 51 min |
+| 2 | as 1, and the PFD | pump, bias, oscillator, DIV2, DIV16 | SWAP1 | |
+| 3 | as 2, and the pump | bias, oscillator, DIV2, DIV16 | SWAP2 | |
+| 4 | PFD, pump, filter, bias (the settling run) | oscillator and dividers as one fitted phase model; interpolator idle | locked, 139 cycles held, -9 ps error at the end | 11 min (50 ps steps) |
+| 5 | every block | none | 10-cycle check run: 32 oscillator cycles in each feedback period, corrections of the right sign | about 15 min |
+| 6 | every block, 1.8 us phase step only | none | stopped after about 55 minutes of CPU, unfinished, to free the machine for CI | |
+
+In step 1 the behavioural DIV16 gave a feedback edge at 0.18 ns, before the first reference edge,
+so the pump pulled vctrl down for 10 ns and the peak phase error reached 1.2 ns before the loop
+recovered. The settling model starts its feedback edges at 4.8 ns to avoid this.
 
 ## Deviations from the specification
 

@@ -87,8 +87,7 @@ def parse_figures(text):
     return figures
 
 
-def run_deck(deck, corner="tt", folder=None, header=None, netlist=None, params=None,
-             timeout=3600):
+def run_deck(deck, corner="tt", folder=None, header=None, netlist=None, params=None):
     """Run benches/DECK.sp (or a path) at a corner; return its printed figures and log."""
     deck = Path(deck)
     if not deck.suffix:
@@ -109,7 +108,7 @@ def run_deck(deck, corner="tt", folder=None, header=None, netlist=None, params=N
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(pdk_root().parent))
     result = subprocess.run(
         ["ngspice", "-b", run.name], cwd=folder, env=env,
-        capture_output=True, text=True, timeout=timeout,
+        capture_output=True, text=True,
     )
     log = result.stdout + result.stderr
     (folder / f"{deck.stem}.log").write_text(log)

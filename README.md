@@ -49,6 +49,7 @@ from the loop model, which is not built yet.
 | figure | value | limit or target | run |
 |---|---|---|---|
 | lock held at the end of the settling run (tt) | 139 cycles | at least 32 | `make loop CORNER=tt`, settling run, schematic with the oscillator and dividers behavioural |
+| lock held at the end of the settling run (ss_hot, ff_cold) | 112 cycles; ff_cold has no operating point yet | at least 32 | loop bench of `make test` at ss_hot and ff_cold, settling run, schematic as above |
 | oscillator cycles in each feedback period on transistors (tt) | 32 in every period | 32 | `make loop CORNER=tt`, check run, schematic |
 | pump corrections on transistors (tt) | right sign in all 4 cycles with 100 ps or more of error; 0.2 ns late feedback raised vctrl by 37 mV at once | right sign | `make loop CORNER=tt`, check run, schematic |
 | oscillator lowest / highest frequency (tt) | 2.880 / 3.515 GHz | at most 3.12 / at least 3.28 GHz | oscillator bench at tt, schematic |
@@ -70,9 +71,9 @@ from the loop model, which is not built yet.
 | bias output current, V_BG (tt) | 50.3 uA, 0.669 V | 50 uA | bias bench at tt, schematic |
 | bias start-up at ss_hot (1.14 V, 125 C) | starts in 0.52 us | starts | bias bench at ss_hot, schematic |
 | ring frequency and dither step (tt) | 89.7 MHz, 3.1 % | about 90 MHz, 2 to 5 % | ring bench at tt, schematic |
-| sampler decision point and clock to q (tt) | 37.5 ps before the data crossing, 314 ps | resolves | sampler bench at tt, schematic |
+| sampler decision point and clock to q (tt) | decides with its clock edge 37.5 ps ahead of the data crossing; 314 ps | resolves | sampler bench at tt, schematic |
 | power of the whole IP (tt) | 20.1 mW | at most 45 mW | `make blocks CORNER=tt`, sum of the block benches (schematic) plus 1.0 mW budgeted for the logic, which is not built |
-| loop CPU time (tt) | 42 minutes with a 20 ps settling step; the committed 50 ps step took 11 minutes for the same settling run and the same 139 cycles | | `make loop CORNER=tt`, on a machine running six other simulations |
+| loop CPU time (tt) | 41 minutes (settling run with 50 ps steps, then the check run) | | loop bench of `make test` at tt, with eight other simulations on the machine |
 
 ## Loop
 
@@ -116,8 +117,8 @@ and the blocks were then put on transistors one at a time. Each row is a 3 us ru
 | step | blocks on transistors | behavioural | result at the end of 3 us | CPU time |
 |---|---|---|---|---|
 | 1 | filter, interpolator | PFD, pump, bias, oscillator, DIV2, DIV16 | locked, 108 cycles held, -16 ps error at the end | 51 min |
-| 2 | as 1, and the PFD | pump, bias, oscillator, DIV2, DIV16 | SWAP1 | |
-| 3 | as 2, and the pump | bias, oscillator, DIV2, DIV16 | SWAP2 | |
+| 2 | as 1, and the PFD | pump, bias, oscillator, DIV2, DIV16 | unfinished: the 3 us run was stopped after 60 minutes by a time limit in the bench runner, since removed | over 60 min |
+| 3 | as 2, and the pump | bias, oscillator, DIV2, DIV16 | unfinished, as step 2 | over 60 min |
 | 4 | PFD, pump, filter, bias (the settling run) | oscillator and dividers as one fitted phase model; interpolator idle | locked, 139 cycles held, -9 ps error at the end | 11 min (50 ps steps) |
 | 5 | every block | none | 10-cycle check run: 32 oscillator cycles in each feedback period, corrections of the right sign | about 15 min |
 | 6 | every block, 1.8 us phase step only | none | stopped after about 55 minutes of CPU, unfinished, to free the machine for CI | |

@@ -209,7 +209,8 @@ def check_figures(data, vdd):
 
     # Each pump pulse must move vctrl the way that shrinks the error. Cycles with less than
     # CHECK_ERROR of error are left out, because the pump's own offset and ripple decide there.
-    before = np.interp(ref_times - 0.1e-9, t, data["vctrl"])
+    # measure from before the earlier of the two edges, where the first pulse starts
+    before = np.interp(np.minimum(ref_times, ref_times + errors) - 0.1e-9, t, data["vctrl"])
     after = np.interp(ref_times + 1e-9, t, data["vctrl"])
     judged = np.abs(errors) >= CHECK_ERROR
     if not judged.any():

@@ -27,7 +27,8 @@ def check_record(fb_late, step_sign=1.0, ratio=32, wrong_cycle=None):
     vctrl = np.full_like(t, 0.6)
     for k, edge in enumerate(ref):
         sign = np.sign(errors[k]) * step_sign * (-1 if k == wrong_cycle else 1)
-        vctrl += sign * 0.01 * (t > edge + 0.3e-9)
+        # the pulse starts at the earlier of the two edges
+        vctrl += sign * 0.01 * (t > min(edge, fb[k]) + 0.05e-9)
     tank_period = (10e-9 + errors[1] - errors[0]) / ratio
     return {
         "time": t,

@@ -35,7 +35,7 @@ bench: venv
 	$(PY) -m noatak.spice $(B) --corner $(CORNER)
 
 pytest: venv
-	$(PY) -m pytest noatak/tests -v
+	$(PY) -m pytest tests -v
 
 signoff: venv cosim
 	signoff run signoff/noatak.toml

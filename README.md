@@ -148,6 +148,6 @@ recovered. The settling model starts its feedback edges at 4.8 ns to avoid this.
 | `models/coil.sp` | the centre-tapped coil as a pi model |
 | `benches/` | one ngspice deck a block, the loop deck, and the swap models |
 | `rtl/`, `tb/` | the lock detector and its co-simulation build |
-| `noatak/` | bench runner, measurements, loop and block scripts, with pytest cases in `noatak/tests/` |
+| `noatak/` | bench runner, measurements, loop and block scripts, with pytest cases in `tests/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the design review table and the failure notes |

@@ -24,7 +24,7 @@ xcp1 up1 upb1 dn1 dnb1 vc1 pre1 c01 c11 ibias1 vddc 0 charge_pump
 
 * pump 2, preset high into the loop filter
 xcp2 0 vdd 0 vdd vc2 vdd 0 vdd ibias2 vdd 0 charge_pump
-xlf2 vc2 0 loop_filter
+xlf2 vc2 mid2 0 loop_filter
 
 * pump 3, real pfd pulses at zero phase error, vctrl held at 0.6 V
 vref refs 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
@@ -39,6 +39,25 @@ xcerr err3 0 cap_cmim w=4u l=4u
 .control
 set noaskquit
 
+* vectors made before the first analysis stay visible after later ones
+let vs = 0
+let pwr = 0
+let vpre = 0
+let vtop = 0
+let code = 0
+let b0 = 0
+let b1 = 0
+let k = 0
+let mv = 0
+let vc = 0
+let judged = 0
+let printed = 0
+let iup = 0
+let idn = 0
+let idle = 0
+let icp = 0
+let mis = 0
+
 * quiescent power, both sources steered to dump, code 2
 op
 let vs = v(vdd)
@@ -50,127 +69,91 @@ echo "cp_power_mw = $&pwr"
 let vpre = v(vc2)
 echo "cp_preset_v = $&vpre"
 
-* idle current into vctrl with both sources on dump and preset low
-alter vvc dc = 0.3
-op
-let ileak = 1e9*i(vvc)
-echo "cp_idle_na_v300 = $&ileak"
-alter vvc dc = 0.9
-op
-let ileak = 1e9*i(vvc)
-echo "cp_idle_na_v900 = $&ileak"
-
-* up alone and dn alone at five vctrl points, code 2
+* up alone, dn alone and idle at vctrl 0.3 to 0.9 V for every code
+* The mismatch is judged up to 0.3 V below the supply, the up source's compliance, so the
+* 0.84 V top at 1.14 V gets its own point that prints no current.
+let vtop = vs - 0.3
+if vtop gt 0.9
+  let vtop = 0.9
+end
 set mismax = 0
-foreach v 0.3 0.45 0.6 0.75 0.9
-  alter vvc dc = $v
-  alter vup dc = $vsup
-  alter vupb dc = 0
-  alter vdn dc = 0
-  alter vdnb dc = $vsup
-  op
-  let iup = 1e6*i(vvc)
-  set iup = "$&iup"
-  alter vup dc = 0
-  alter vupb dc = $vsup
-  alter vdn dc = $vsup
-  alter vdnb dc = 0
-  op
-  let idn = -1e6*i(vvc)
-  set idn = "$&idn"
-  let mis = 200*abs($iup - $idn)/($iup + $idn)
-  let mv = 1000*$v
-  echo "cp_iup_ua_v$&mv = $iup"
-  echo "cp_idn_ua_v$&mv = $idn"
-  if mis gt $mismax
-    set mismax = "$&mis"
+let code = 0
+while code < 4
+  let b0 = (code - 2*floor(code/2))*vs
+  let b1 = floor(code/2)*vs
+  alter vicp0 dc = $&b0
+  alter vicp1 dc = $&b1
+  set cs = "$&code"
+  let k = 0
+  while k < 8
+    let mv = 300 + 100*k
+    if k = 7
+      let mv = 1000*vtop
+    end
+    let vc = mv/1000
+    let judged = vc le vtop + 1e-6
+    let printed = k lt 7
+    if k = 7
+      if vtop gt 0.899
+        let judged = 0
+      end
+    end
+    if printed + judged gt 0
+      alter vvc dc = $&vc
+      set ms = "$&mv"
+
+      * up alone
+      alter vup dc = $vsup
+      alter vupb dc = 0
+      alter vdn dc = 0
+      alter vdnb dc = $vsup
+      op
+      let iup = 1e6*i(vvc)
+      set iup = "$&iup"
+
+      * dn alone
+      alter vup dc = 0
+      alter vupb dc = $vsup
+      alter vdn dc = $vsup
+      alter vdnb dc = 0
+      op
+      let idn = -1e6*i(vvc)
+      set idn = "$&idn"
+
+      if printed
+        echo "cp_iup_ua_c{$cs}_v{$ms} = $iup"
+        echo "cp_idn_ua_c{$cs}_v{$ms} = $idn"
+
+        * both on dump, code 2
+        if code = 2
+          alter vdn dc = 0
+          alter vdnb dc = $vsup
+          op
+          let idle = 1e9*i(vvc)
+          echo "cp_idle_na_v{$ms} = $&idle"
+        end
+      end
+      if mv = 600
+        let icp = ($iup + $idn)/2
+        set icp = "$&icp"
+      end
+      if judged
+        let mis = 200*abs($iup - $idn)/($iup + $idn)
+        echo "code $cs at $ms mV: up $iup uA, dn $idn uA, mismatch $&mis %"
+        if mis gt $mismax
+          set mismax = "$&mis"
+        end
+      end
+      destroy all
+    end
+    let k = k + 1
   end
+  echo "cp_icp_code{$cs}_ua = $icp"
+  let code = code + 1
 end
 echo "cp_mismatch_max_pct = $mismax"
 
-* pump current for each code at 0.6 V, mean of up and dn
-alter vvc dc = 0.6
-alter vicp0 dc = 0
-alter vicp1 dc = 0
-alter vup dc = $vsup
-alter vupb dc = 0
-alter vdn dc = 0
-alter vdnb dc = $vsup
-op
-let iup = 1e6*i(vvc)
-set iup = "$&iup"
-alter vup dc = 0
-alter vupb dc = $vsup
-alter vdn dc = $vsup
-alter vdnb dc = 0
-op
-let idn = -1e6*i(vvc)
-set idn = "$&idn"
-let icp = ($iup + $idn)/2
-echo "code 0 gives up $iup uA and dn $idn uA"
-echo "cp_icp_code0_ua = $&icp"
-
-alter vicp0 dc = $vsup
-alter vicp1 dc = 0
-alter vup dc = $vsup
-alter vupb dc = 0
-alter vdn dc = 0
-alter vdnb dc = $vsup
-op
-let iup = 1e6*i(vvc)
-set iup = "$&iup"
-alter vup dc = 0
-alter vupb dc = $vsup
-alter vdn dc = $vsup
-alter vdnb dc = 0
-op
-let idn = -1e6*i(vvc)
-set idn = "$&idn"
-let icp = ($iup + $idn)/2
-echo "code 1 gives up $iup uA and dn $idn uA"
-echo "cp_icp_code1_ua = $&icp"
-
-alter vicp0 dc = 0
-alter vicp1 dc = $vsup
-alter vup dc = $vsup
-alter vupb dc = 0
-alter vdn dc = 0
-alter vdnb dc = $vsup
-op
-let iup = 1e6*i(vvc)
-set iup = "$&iup"
-alter vup dc = 0
-alter vupb dc = $vsup
-alter vdn dc = $vsup
-alter vdnb dc = 0
-op
-let idn = -1e6*i(vvc)
-set idn = "$&idn"
-let icp = ($iup + $idn)/2
-echo "code 2 gives up $iup uA and dn $idn uA"
-echo "cp_icp_code2_ua = $&icp"
-
-alter vicp0 dc = $vsup
-alter vicp1 dc = $vsup
-alter vup dc = $vsup
-alter vupb dc = 0
-alter vdn dc = 0
-alter vdnb dc = $vsup
-op
-let iup = 1e6*i(vvc)
-set iup = "$&iup"
-alter vup dc = 0
-alter vupb dc = $vsup
-alter vdn dc = $vsup
-alter vdnb dc = 0
-op
-let idn = -1e6*i(vvc)
-set idn = "$&idn"
-let icp = ($iup + $idn)/2
-echo "code 3 gives up $iup uA and dn $idn uA"
-echo "cp_icp_code3_ua = $&icp"
-
-* net charge per reference cycle at zero phase error
+* net charge per reference cycle at zero phase error, code 2
 alter vicp0 dc = 0
 alter vicp1 dc = $vsup
 alter vup dc = 0
@@ -178,7 +161,7 @@ alter vupb dc = $vsup
 alter vdn dc = 0
 alter vdnb dc = $vsup
 tran 5p 40n
-meas tran qnet integ i(vvc3) from=25n to=35n
+meas tran qnet integ i(vvc3) from=25n to=35n > /dev/null
 let qfc = 1e15*qnet
 echo "cp_net_charge_fc = $&qfc"
 rusage totcputime

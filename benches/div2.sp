@@ -23,7 +23,7 @@ xcqp qp 0 cap_cmim w=18.2u l=18.2u
 xcqn qn 0 cap_cmim w=18.2u l=18.2u
 
 * feedback divider on I
-xdiv16 ip in fb tap200 ibias16 vdd_aux 0 div16
+xdiv16 ip in 0 fb tap200 ibias16 vdd_aux 0 div16
 cfb fb 0 10f
 ctap tap200 0 10f
 
@@ -35,7 +35,7 @@ vmeasq fp loadqp 0
 vfix16 fn loadin 0
 vfixq fn loadqn 0
 ibfix vdd_aux ibfix dc 50u
-xfix16 loadip loadin fbfix tapfix ibfix vdd_aux 0 div16
+xfix16 loadip loadin 0 fbfix tapfix ibfix vdd_aux 0 div16
 xbias nbfix nbfix 0 0 sg13_lv_nmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 ibfixq vdd_aux nbfix dc 50u
 xfixq1 slaven slavep dummyp dummyn loadqp loadqn nbfix vdd_aux 0 div2_dummy_latch

@@ -29,14 +29,14 @@ set noaskquit
 alterparam toff=0
 reset
 tran 5p 40n
-meas tran vs find v(vdd) at=1n
+meas tran vs find v(vdd) at=1n > /dev/null
 let vh = vs/2
 set vsup = "$&vs"
 set vhalf = "$&vh"
-meas tran upr when v(up)=vh rise=1 td=24n
-meas tran upf when v(up)=vh fall=1 td=24n
-meas tran dnr when v(dn)=vh rise=1 td=24n
-meas tran dnf when v(dn)=vh fall=1 td=24n
+meas tran upr when v(up)=vh rise=1 td=24n > /dev/null
+meas tran upf when v(up)=vh fall=1 td=24n > /dev/null
+meas tran dnr when v(dn)=vh rise=1 td=24n > /dev/null
+meas tran dnf when v(dn)=vh fall=1 td=24n > /dev/null
 let first_fall = upf
 if dnf lt upf
   let first_fall = dnf
@@ -46,9 +46,9 @@ if dnr gt upr
   let last_rise = dnr
 end
 let ovr = 1e12*(first_fall - last_rise)
-meas tran ipfd avg i(vpfd) from=25n to=35n
+meas tran ipfd avg i(vpfd) from=25n to=35n > /dev/null
 let pwr = -1e6*ipfd*vs
-meas tran pe find v(phase_err) at=35n
+meas tran pe find v(phase_err) at=35n > /dev/null
 let flag = pe gt vh
 echo "pfd_reset_pulse_ps = $&ovr"
 echo "pfd_power_uw = $&pwr"
@@ -59,14 +59,14 @@ alterparam toff=100e-12
 reset
 tran 5p 40n
 let ud = v(up) - v(dn)
-meas tran area integ ud from=25n to=35n
+meas tran area integ ud from=25n to=35n > /dev/null
 let net = 1e12*area/$vsup
 echo "pfd_up_width_ps_at_100ps = $&net"
 alterparam toff=-100e-12
 reset
 tran 5p 40n
 let ud = v(up) - v(dn)
-meas tran area integ ud from=25n to=35n
+meas tran area integ ud from=25n to=35n > /dev/null
 let net = 1e12*area/$vsup
 echo "pfd_up_width_ps_at_minus_100ps = $&net"
 
@@ -79,14 +79,14 @@ foreach off 50e-12 20e-12 10e-12 5e-12 2e-12 1e-12
     reset
     tran 5p 40n
     let ud = v(up) - v(dn)
-    meas tran area integ ud from=25n to=35n
+    meas tran area integ ud from=25n to=35n > /dev/null
     let netp = 1e12*area/$vsup
     set netlate = "$&netp"
     alterparam toff=-$off
     reset
     tran 5p 40n
     let ud = v(up) - v(dn)
-    meas tran area integ ud from=25n to=35n
+    meas tran area integ ud from=25n to=35n > /dev/null
     let netn = 1e12*area/$vsup
     let netp = $netlate
     let offps = 1e12*$off
@@ -111,37 +111,37 @@ echo "pfd_deadzone_ps = $deadzone"
 alterparam toff=3e-9
 reset
 tran 20p 40n
-meas tran pe find v(phase_err) at=35n
+meas tran pe find v(phase_err) at=35n > /dev/null
 let flag = pe gt $vhalf
 echo "pfd_phase_err_late_3ns = $&flag"
 alterparam toff=-3e-9
 reset
 tran 20p 40n
-meas tran pe find v(phase_err) at=35n
+meas tran pe find v(phase_err) at=35n > /dev/null
 let flag = pe gt $vhalf
 echo "pfd_phase_err_early_3ns = $&flag"
 alterparam toff=0.5e-9
 reset
 tran 20p 40n
-meas tran pe find v(phase_err) at=35n
+meas tran pe find v(phase_err) at=35n > /dev/null
 let flag = pe gt $vhalf
 echo "pfd_phase_err_late_0p5ns = $&flag"
 alterparam toff=1.5e-9
 reset
 tran 20p 40n
-meas tran pe find v(phase_err) at=35n
+meas tran pe find v(phase_err) at=35n > /dev/null
 let flag = pe gt $vhalf
 echo "pfd_phase_err_late_1p5ns = $&flag"
 alterparam toff=-0.5e-9
 reset
 tran 20p 40n
-meas tran pe find v(phase_err) at=35n
+meas tran pe find v(phase_err) at=35n > /dev/null
 let flag = pe gt $vhalf
 echo "pfd_phase_err_early_0p5ns = $&flag"
 alterparam toff=-1.5e-9
 reset
 tran 20p 40n
-meas tran pe find v(phase_err) at=35n
+meas tran pe find v(phase_err) at=35n > /dev/null
 let flag = pe gt $vhalf
 echo "pfd_phase_err_early_1p5ns = $&flag"
 rusage totcputime

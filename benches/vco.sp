@@ -8,7 +8,7 @@ iref vdd ibias dc 50u
 * control voltage through the loop filter, 100 kOhm standing in for the pump
 vtune tune 0 dc 0.6
 rtune tune vctrl 100k
-xfilter vctrl 0 loop_filter
+xfilter vctrl filtermid 0 loop_filter
 
 * band code
 vb0 band0 0 dc 0

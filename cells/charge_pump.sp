@@ -1,8 +1,8 @@
 * current-steering charge pump
 .subckt charge_pump up upb dn dnb vctrl preset icp0 icp1 ibias vdd vss
 
-* bias diode for the 50 uA from the bias block, pin near 0.48 V
-xbias ibias ibias sbias vss sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* bias diode for the 50 uA from the bias block
+xbias ibias ibias sbias vss sg13_lv_nmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 xbiass sbias vdd vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * code and preset decode, preset stops both sources
@@ -13,11 +13,13 @@ xnand1 icp1 presetb nand1 vdd vss charge_pump_nand2
 xen1 nand1 en1 vdd vss charge_pump_inv
 
 * dn sink, 50 uA units: four fixed, one on icp0, two on icp1
-xdn4 ndn ibias sdn4 vss sg13_lv_nmos w=8u l=2u m=4 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* The units are wide so they stay saturated at vctrl 0.3 V at ss_hot. At 8 um the dn current
+* followed its drain voltage there, and the replica no longer matched the pump.
+xdn4 ndn ibias sdn4 vss sg13_lv_nmos w=16u l=2u m=4 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 xdn4s sdn4 presetb vss vss sg13_lv_nmos w=4u l=0.13u m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xdn1 ndn ibias sdn1 vss sg13_lv_nmos w=8u l=2u m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xdn1 ndn ibias sdn1 vss sg13_lv_nmos w=16u l=2u m=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 xdn1s sdn1 en0 vss vss sg13_lv_nmos w=4u l=0.13u m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xdn2 ndn ibias sdn2 vss sg13_lv_nmos w=8u l=2u m=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xdn2 ndn ibias sdn2 vss sg13_lv_nmos w=16u l=2u m=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 xdn2s sdn2 en1 vss vss sg13_lv_nmos w=4u l=0.13u m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * up source, same units on the replica-set gate line vbp
@@ -53,23 +55,25 @@ xrup rpd vbp srp vdd sg13_lv_pmos w=30u l=1u ng=3 as=10.2p ad=10.2p ps=62.04u pd
 xrups srp vss vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xrsp rpd vrep vdd vss vdd vss charge_pump_tg wn=1.4u wp=2.8u
 xrsn vrep rnd vdd vss vdd vss charge_pump_tg wn=1.4u wp=2.8u
-xrdn rnd ibias srn vss sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xrdn rnd ibias srn vss sg13_lv_nmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 xrdns srn vdd vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* 10 kOhm to vctrl sets the replica node impedance, so the loop gain stays low enough to be stable.
+* 20 kOhm to vctrl sets the replica node impedance. The replica's imbalance is the amplifier
+* offset over this resistor, so it is as large as stability allows (40 kOhm rings).
 * It returns to vctrl and not to dump because dump leaves vctrl during long one-sided pulses.
-xrrep vrep vctrl vss rppd w=1u l=38u b=0
+xrrep vrep vctrl vss rppd w=1u l=76u b=0
 xamp vrep vctrl vbp ibias vbpt vdd vss charge_pump_ota
 xcbp vbp vdd cap_cmim w=36u l=36u
 
 * pmos tail bias, 20 uA
-xtbn vbpt ibias stb vss sg13_lv_nmos w=3.2u l=2u as=1.088p ad=1.088p ps=7.08u pd=7.08u
+xtbn vbpt ibias stb vss sg13_lv_nmos w=6.4u l=2u as=2.176p ad=2.176p ps=13.48u pd=13.48u
 xtbns stb vdd vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xtbp vbpt vbpt vdd vdd sg13_lv_pmos w=12u l=1u as=4.08p ad=4.08p ps=24.68u pd=24.68u
 
-* preset reference, about 0.45 V at 20 uA
-xrtop vdd vpre vss rhigh w=1u l=27u b=0
-xrbot vpre vss vss rhigh w=1u l=16u b=0
+* preset reference, 0.465 of vdd at about 20 uA
+* 0.53 V at ss_hot, where the bands covering 3.12 to 3.28 GHz reach as far up as down
+xrtop vdd vpre vss rhigh w=1u l=23u b=0
+xrbot vpre vss vss rhigh w=1u l=20u b=0
 xspre vctrl vpre preset presetb vdd vss charge_pump_tg wn=1u wp=1u
 
 * wire estimates
@@ -89,17 +93,18 @@ xwvpre vpre vss cparasitic c=5f
 .subckt charge_pump_ota inp inn out bn bp vdd vss
 
 * nmos pair, 20 uA tail, works above about 0.5 V
-xnt tn bn vss vss sg13_lv_nmos w=3.2u l=2u as=1.088p ad=1.088p ps=7.08u pd=7.08u
+xnt tn bn vss vss sg13_lv_nmos w=6.4u l=2u as=2.176p ad=2.176p ps=13.48u pd=13.48u
 xn1 dn1 inp tn vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xn2 out inn tn vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xl1 dn1 dn1 vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xl2 out dn1 vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * pmos pair, 20 uA tail, works below about 0.6 V, bulk on the tail node.
-* The pair is narrow and the mirror long so the tail and the mirror diode sit near 0.9 V and 0.55 V at 0.3 V input, which keeps xp2 saturated against the 0.65 V output.
+* The pair is narrow and long so the tail sits near 0.9 V at 0.3 V input, which keeps xp2 saturated
+* against the 0.65 V output, and its output resistance keeps the offset at 0.3 V within a few mV.
 xpt tp bp vdd vdd sg13_lv_pmos w=12u l=1u as=4.08p ad=4.08p ps=24.68u pd=24.68u
-xp1 dp1 inp tp tp sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xp2 out inn tp tp sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xp1 dp1 inp tp tp sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xp2 out inn tp tp sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xm1 dp1 dp1 vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm2 out dp1 vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

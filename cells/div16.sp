@@ -61,26 +61,27 @@ XMp y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} ps=
 .ends div16_inv
 
 * TSPC flip-flop wired as a toggle, q inverts at each rising clk
-.subckt div16_tspc clk q vdd vss
+* x and the foot of its pull-down are ports so that div16 can force x for its reset.
+.subckt div16_tspc clk q x foot vdd vss
 * precharge stage, x = not q while clk is low
 XMp1 a q vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMp2 x clk a vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMn1 x q vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMn1 x q foot vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * evaluate stage
 XMp3 y clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMn2 y x b vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMn3 b clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* output stage
+* output stage, pull-down at 2 um because the release ripple runs through falling q
 XMp4 q y vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMn4 q clk c vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMn5 c y vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMn4 q clk c vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMn5 c y vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * wire estimates
 XCx x vss cparasitic c=1f
 XCy y vss cparasitic c=1f
 XCq q vss cparasitic c=2f
 .ends div16_tspc
 
-.subckt div16 ip in fb tap200 ibias vdd vss
+.subckt div16 ip in rst fb tap200 ibias vdd vss
 * bias diode, 50 uA in, one mirror unit
 XMb ibias ibias vss vss sg13_lv_nmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
@@ -89,14 +90,29 @@ Xpre ip in p800 n800 ibias vdd vss div16_prescaler
 Xcmos p800 n800 ck800 ibias vdd vss div16_cmos
 
 * divide 800 MHz to 100 MHz
-Xt400 ck800 q400 vdd vss div16_tspc
-Xi400 q400 ck400 vdd vss div16_inv wn=0.5u wp=1u
-Xt200 ck400 q200 vdd vss div16_tspc
-Xi200 q200 ck200 vdd vss div16_inv wn=0.5u wp=1u
-Xt100 ck200 q100 vdd vss div16_tspc
+Xt400 ck800 q400 x400 foot400 vdd vss div16_tspc
+* clock inverters at 1 um / 2 um to shorten the ripple from ck800 to fb
+Xi400 q400 ck400 vdd vss div16_inv wn=1u wp=2u
+Xt200 ck400 q200 x200 vss vdd vss div16_tspc
+Xi200 q200 ck200 vdd vss div16_inv wn=1u wp=2u
+Xt100 ck200 q100 x100 vss vdd vss div16_tspc
+
+* invert rst
+Xirst rst rstb vdd vss div16_inv wn=0.5u wp=1u
+
+* hold q400 and q200 high and q100 low in reset
+* From this state the first ck800 rise after release ripples through all three stages and
+* raises fb and tap200 together. t400 keeps its clock in reset, so its x is forced high with
+* the pull-down opened, and q400 is reloaded high at every ck800 rise without a fight.
+XMr400 foot400 rstb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs400 x400 rstb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* ck400 and ck200 sit low in reset, so q200 and q100 can be held directly
+XMs200 q200 rstb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMr100 q100 rst vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * fb and tap200 buffers, 10 fF each
-Xtapa q200 tapb vdd vss div16_inv wn=0.5u wp=1u
+* tap200 follows ck200, not q200, so that it is low in reset
+Xtapa ck200 tapb vdd vss div16_inv wn=0.5u wp=1u
 Xtapb tapb tap200 vdd vss div16_inv wn=1u wp=2u
 Xfba q100 fbb vdd vss div16_inv wn=0.5u wp=1u
 Xfbb fbb fb vdd vss div16_inv wn=1u wp=2u
@@ -108,4 +124,6 @@ XC400 ck400 vss cparasitic c=3f
 XC200 ck200 vss cparasitic c=3f
 XCtb tapb vss cparasitic c=1f
 XCfb fbb vss cparasitic c=1f
+XCrst rst vss cparasitic c=5f
+XCrstb rstb vss cparasitic c=2f
 .ends div16

@@ -7,15 +7,20 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import measure
+from . import measure, model, spur
 from .spice import ROOT, run_deck
 
-BENCHES = ["interpolator", "ring", "pfd", "vco", "charge_pump", "div2", "sampler", "div16",
-           "bias", "buffer", "loop_filter", "lock_detect"]
+BENCHES = ["vco", "charge_pump", "interpolator", "static_error", "spur", "ring", "pfd", "div2",
+           "sampler", "div16", "bias", "buffer", "loop_filter", "vctrl_window", "lock_detect"]
 VMIN = 0.3
 VMAX = 0.84
 LOGIC_MW = 1.0
 TUNING = re.compile(r"^f_b(\d+)_v(\d+)$")
+
+# Only figures under a block's own prefix are printed: the decks' internal measures are not.
+PREFIXES = ("pfd_", "cp_", "vco_", "amplitude_", "tank_", "kvco_", "vmax_", "band_", "div2_",
+            "div16_", "bias_", "buffer_", "interp_", "ring_", "sampler_", "filter_",
+            "lock_detect_", "window_", "static_", "spur_")
 
 
 def tuning_curves(figures):
@@ -43,6 +48,7 @@ def power_mw(figures):
         "div16": figures["div16_power_mw"],
         "pfd": figures["pfd_power_uw"] / 1000,
         "charge_pump": figures["cp_power_mw"],
+        "vctrl_window": figures["window_power_uw"] / 1000,
         "bias": figures["bias_power_mw"],
         "buffers": 8 * figures["buffer_power_uw"] / 1000,
         "ring": figures["ring_power_uw"] / 1000,
@@ -50,6 +56,26 @@ def power_mw(figures):
         "logic": LOGIC_MW,
     }
     return sum(parts.values()), parts
+
+
+def printable(name):
+    return name.startswith(PREFIXES) and not TUNING.match(name)
+
+
+def loop_and_spur(figures, corner):
+    """Lock time, peaking and bandwidth from the model, and the spur at the steepest settled point."""
+    fit = model.fit_from_figures(figures, corner)
+    results = model.reference_sweep(fit)
+    summary = {"lock_time_us": model.lock_time_us(fit, results)}
+    loop = model.loop_figures(fit, [r for r in results if r[1] == results[0][1]])
+    rows = loop.pop("rows")
+    summary.update(loop)
+
+    # The steepest settled point of the sweep gives the largest spur.
+    gain = max(float(fit.gain(band, vctrl)) for _, band, vctrl, _, _ in rows)
+    summary["ref_spur_kvco_mhz_per_v"] = gain / 1e6
+    summary["ref_spur_dbc"] = spur.ref_spur_dbc(figures, gain)
+    return summary
 
 
 def run(corner, folder, jobs=2):
@@ -77,19 +103,23 @@ def run(corner, folder, jobs=2):
         "power_mw": total,
     }
     summary.update({f"power_{name}_mw": value for name, value in parts.items()})
+    print(f"blocks: model fit, lock sweep and spur at {corner}", flush=True)
+    summary.update(loop_and_spur(figures, corner))
     return figures, summary
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="every block bench at one corner")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--jobs", type=int, default=3)
     args = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "blocks" / args.corner)
     figures, summary = run(args.corner, folder, args.jobs)
+    print(f"figures of the block benches and the model at {args.corner} "
+          "(schematic; lock time, peaking and bandwidth from the model)")
     # the summary's own figures replace any a bench printed under the same name
     for name, value in sorted(figures.items()):
-        if not TUNING.match(name) and name not in summary:
+        if printable(name) and name not in summary:
             print(f"{name} = {value:.6g}")
     for name, value in summary.items():
         print(f"{name} = {value:.6g}")

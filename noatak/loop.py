@@ -1,38 +1,49 @@
-"""Closed loop from a preset band and control voltage."""
+"""Closed loop started as the product starts."""
 
 import argparse
 import os
 import re
 import resource
 import sys
+import time as clock
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from . import measure
+from . import measure, model
 from .corners import CORNERS
+from .model import pump_code
 from .spice import ROOT, run_deck
 
 N = 32
 REF_PERIOD = 10e-9
-PHASE_ERROR = 0.2e-9
+FIRST_EDGE = 5e-9
+RELEASE_EDGE = 2
+RELEASE_DELAY = 80e-12
+FIRST_FB_DELAY = 1.0e-9
+EDGE = 50e-12
 STEP_TIME = 1e-6
 STEP_FRACTION = 0.0025
 STOP = 3e-6
+PHASE_STOP = 1.6e-6
 CHECK_CYCLES = 10
 CHECK_ERROR = 100e-12
-EDGE = 50e-12
-PRERUN = 20e-9
-STARTUP = 4e-9
+PROFILE_STOP = 30e-9
 TRIM_MID = 8
-PUMP_CODE = 2
-VSTART_LOW = 0.35
-VSTART_HIGH = 0.85
-BAND_STEP_ESTIMATE = 40e6
-SWAPPABLE = ("pfd", "charge_pump", "vco", "div2", "div16", "bias")
-SETTLING_SWAP = ("vco", "div2", "div16")
+DTRIM_MID = 16
+# buffer input, 35.8 fF from the buffer bench at tt, as a cap_cmim of this side
+BUFFER_LOAD_SIDE = "4.83u"
+CURVE_VCTRL = (0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9)
 SETTLING_STEP = 50e-12
-VECTORS = ["ref", "fb", "lock", "vctrl", "phase_err", "outp", "outn"]
+TRANSISTOR_STEP = 6.25e-12
+BIAS_NODES = ("a", "b", "e2", "vg", "vbg", "dl", "tail", "nb")
+SAVED = {"ref": "v(ref)", "fb": "v(fb)", "lock": "v(lock)", "vctrl": "v(xpll.vctrl)",
+         "mid": "v(xpll.mid)", "phase_err": "v(phase_err)", "low": "v(low)", "high": "v(high)",
+         "outp": "v(xpll.outp)", "outn": "v(xpll.outn)"}
+FIT_BENCHES = ("charge_pump", "pfd_reset", "loop_filter", "div16", "vctrl_window")
+SWAPPABLE = ("pfd", "charge_pump", "vco", "div2", "div16", "bias", "interpolator",
+             "vctrl_window")
 
 
 def bits(value, width):
@@ -44,143 +55,222 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def controls(vdd, band):
-    """Source lines for the band, pump scale and mid trim codes."""
-    lines = [f"vband{k} band{k} 0 {vdd * b}" for k, b in enumerate(bits(band, 4))]
-    lines += [f"vicp{k} icp{k} 0 {vdd * b}" for k, b in enumerate(bits(PUMP_CODE, 2))]
-    for cell in range(8):
-        for k, b in enumerate(bits(TRIM_MID, 4)):
-            lines.append(f"vtrim{4 * cell + k} trim{4 * cell + k} 0 {vdd * b}")
-    return lines
+def release_time():
+    return FIRST_EDGE + RELEASE_EDGE * REF_PERIOD + RELEASE_DELAY
 
 
-def reference_edges(first, stop, step_time=STEP_TIME):
+def reference_edges(stop, step_time=STEP_TIME):
     """Rising edge times, with the period shortened by the frequency step at step_time."""
-    edges = [first]
+    edges = [FIRST_EDGE]
     while edges[-1] < stop:
         period = REF_PERIOD if edges[-1] < step_time else REF_PERIOD / (1 + STEP_FRACTION)
         edges.append(edges[-1] + period)
-    return edges
+    return np.array(edges)
+
+
+def released():
+    """Half a period before the release edge: reference edges before it are not judged."""
+    return release_time() - REF_PERIOD / 2
+
+
+def pwl(name, node, points):
+    body = " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
+    return f"{name} {node} 0 pwl({body})"
 
 
 def reference_source(vdd, edges):
-    """A PWL clock with 50 ps edges and 50% duty from the given rising edges."""
+    """A clock with 50 ps edges and 50% duty from the given rising edges."""
     points = [(0.0, 0.0)]
     for k, rise in enumerate(edges):
-        period = (edges[k + 1] - rise) if k + 1 < len(edges) else REF_PERIOD
+        period = edges[k + 1] - rise if k + 1 < len(edges) else REF_PERIOD
         fall = rise + period / 2
         points += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd),
                    (fall - EDGE / 2, vdd), (fall + EDGE / 2, 0.0)]
-    body = " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
-    return f"vref refsrc 0 pwl({body})"
+    return pwl("vref", "refsrc", points)
 
 
-def oscillator_fit(corner, band, folder):
-    """Fit the band's frequency against vctrl from two oscillator runs."""
+def controls(vdd, band):
+    """Band, pump scale, mid trim codes, and the release of preset and DIV16."""
+    lines = [f"vband{k} band{k} 0 {vdd * b}" for k, b in enumerate(bits(band, 4))]
+    lines += [f"vicp{k} icp{k} 0 {vdd * b}" for k, b in enumerate(bits(pump_code(band), 2))]
+    for cell in range(8):
+        for k, b in enumerate(bits(TRIM_MID, 4)):
+            lines.append(f"vtrim{4 * cell + k} trim{4 * cell + k} 0 {vdd * b}")
+    release = release_time()
+    held = [(0.0, vdd), (release, vdd), (release + EDGE, 0.0)]
+    lines += [pwl("vpresetsrc", "presetsrc", held), pwl("vdivrstsrc", "divrstsrc", held)]
+    return lines
+
+
+def bias_seeds(corner, folder):
+    """Seed the bandgap with its own operating point at this corner."""
+    figures, _ = run_deck("bias_point", corner, folder=folder)
+    missing = [n for n in BIAS_NODES if f"v_{n}" not in figures]
+    if missing:
+        raise RuntimeError(f"the bias point run printed no voltage for {missing}")
+    seeds = " ".join(f"v(xpll.xbias.{n})={figures['v_' + n]:.4f}" for n in BIAS_NODES)
+    return f".nodeset {seeds}"
+
+
+def band_point(corner, band, vctrl, folder):
+    """Oscillator frequency with DIV2 as its load, at one band and control voltage."""
     vdd = CORNERS[corner]["vdd"]
-    points = []
-    for vtune in (0.45, 0.75):
-        params = {"vtune": vtune}
-        params.update({f"b{k}": vdd * b for k, b in enumerate(bits(band, 4))})
-        figures, _ = run_deck("vco_point", corner, folder=folder / f"vco_b{band}_{vtune}",
-                              params=params)
-        if "vco_point_ghz" not in figures:
-            raise RuntimeError("the oscillator bench printed no frequency")
-        points.append((vtune, figures["vco_point_ghz"] * 1e9))
-        print(f"  band {band}, vctrl {vtune} V: {points[-1][1] / 1e9:.4f} GHz", flush=True)
-    (v1, f1), (v2, f2) = points
-    gain = (f2 - f1) / (v2 - v1)
-    if gain <= 0:
-        raise RuntimeError(f"oscillator gain is not positive: {gain:.3g} Hz/V")
-    return v1, f1, gain
+    params = {"vtune": vctrl}
+    params.update({f"b{k}": vdd * b for k, b in enumerate(bits(band, 4))})
+    figures, _ = run_deck("vco_point", corner, folder=folder / f"b{band}_{int(vctrl * 1000)}",
+                          params=params)
+    if "vco_point_ghz" not in figures:
+        raise RuntimeError(f"the oscillator bench printed no frequency at band {band}")
+    return figures["vco_point_ghz"] * 1e9
 
 
-def preset_band(corner, band, folder, tries=4):
-    """Step from the given band until one reaches N times the reference near mid-range."""
-    for _ in range(tries):
-        v1, f1, gain = oscillator_fit(corner, band, folder)
-        vstart = v1 + (N / REF_PERIOD - f1) / gain
-        if VSTART_LOW <= vstart <= VSTART_HIGH:
-            return band, vstart, f1 + gain * (0.3 - v1), gain
-        step = int(round((vstart - 0.6) * gain / BAND_STEP_ESTIMATE)) or (1 if vstart > 0.6 else -1)
-        band = min(15, max(0, band + step))
-        print(f"  out of range, trying band {band}", flush=True)
-    raise RuntimeError(f"no band reaches {N / REF_PERIOD / 1e9} GHz within "
-                       f"{VSTART_LOW} to {VSTART_HIGH} V")
+def choose_band(corner, preset_v, folder, band=8, target=N / REF_PERIOD):
+    """Keep the nearer of the two bands around the target at the preset, as the sequencer does."""
+    point = {}
+
+    def at(b):
+        if b not in point:
+            point[b] = band_point(corner, b, preset_v, folder)
+            print(f"  band {b} at the preset {preset_v:.3f} V: {point[b] / 1e9:.4f} GHz",
+                  flush=True)
+        return point[b]
+
+    for _ in range(16):
+        if at(band) > target and band > 0:
+            band -= 1
+        elif band < 15 and at(band + 1) <= target:
+            band += 1
+        else:
+            break
+    if band < 15 and abs(at(band + 1) - target) < abs(at(band) - target):
+        band += 1
+    return band
 
 
-def core_include(folder, swapped, fit=None):
+def band_curve(corner, band, folder, jobs=1):
+    """The band's measured frequency against vctrl."""
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        freqs = list(pool.map(lambda v: band_point(corner, band, v, folder), CURVE_VCTRL))
+    for v, f in zip(CURVE_VCTRL, freqs):
+        print(f"  band {band}, vctrl {v:.1f} V: {f / 1e9:.4f} GHz", flush=True)
+    return np.array(CURVE_VCTRL), np.array(freqs)
+
+
+def fit_benches(corner, folder, jobs=1):
+    """The block benches the model takes besides the oscillator: pump, PFD, filter, DIV16, window."""
+    figures = {}
+
+    def one(bench):
+        print(f"  {bench} bench at {corner}", flush=True)
+        return run_deck(bench, corner, folder=folder / bench)[0]
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        for result in pool.map(one, FIT_BENCHES):
+            figures.update(result)
+    if "cp_preset_v" not in figures:
+        raise RuntimeError("the pump bench printed no preset voltage")
+    return figures
+
+
+def feedback_model(curve):
+    """The oscillator and both dividers as one phase model on the band's measured curve.
+
+    The phase integrates only while DIV16 is out of reset, and the first feedback edge comes
+    FIRST_FB_DELAY after the release, as the transistor divider's does.
+    """
+    table = ", ".join(f"{v:.4f}, {f:.6e}" for v, f in zip(*curve))
+    offset = 2 * np.pi * FIRST_FB_DELAY / REF_PERIOD
+    return f"""* oscillator and dividers as one phase model, on the measured curve
+.subckt feedback_model outp outn vctrl rst fb tap200 ibias_vco ibias_div2 ibias_div16 vdd vss
+Bfreq freq vss v = pwl(v(vctrl), {table})
+Bphase vss phase i = 2*pi*v(freq)*1e-9*(v(rst) < v(vdd)/2 ? 1 : 0)
+Cphase phase vss 1e-9
+Rphase phase vss 1e12
+Bfb fb vss v = v(vdd)*0.5*(1 + tanh(50*sin(v(phase)/32 - {offset:.5f})))
+Btap tap200 vss v = v(vdd)*0.5*(1 + tanh(50*sin(v(phase)/16 - {2 * offset:.5f})))
+Rp outp vdd 1k
+Rn outn vdd 1k
+Rb1 ibias_vco vss 10k
+Rb2 ibias_div2 vss 10k
+Rb3 ibias_div16 vss 10k
+.ends feedback_model
+"""
+
+
+def core_include(folder, swapped, curve=None):
     """Point the deck at the core, with the swapped blocks as behavioural models."""
     core = ROOT / "cells" / "pll_core.sp"
     if not swapped:
         return [f".include {core}"]
     text = core.read_text()
-    if swapped == SETTLING_SWAP:
+    models = [f".include {ROOT / 'benches' / 'swap' / 'behavioural.sp'}"]
+    if swapped == "settling":
         text = re.sub(r"(?m)^xvco .* vco$",
-                      "xvco outp outn vctrl fb tap200 ibias_vco ibias_div2 ibias_div16 vdd vss "
-                      f"feedback_model f0={fit[0]:.6e} kvco={fit[1]:.6e}", text)
+                      "xvco outp outn vctrl div16_rst fb tap200 ibias_vco ibias_div2 "
+                      "ibias_div16 vdd vss feedback_model", text)
+        text = re.sub(r"(?m)^xcoil .*$", "", text)
         text = re.sub(r"(?m)^xdiv2 (.*) div2$", r"xdiv2 \1 div2_idle_model", text)
         text = re.sub(r"(?m)^xdiv16 .* div16$", "", text)
-        text = re.sub(r"(?m)^\+ vdd vss interpolator$", "+ vdd vss interpolator_idle_model", text)
+        text = re.sub(r"(?m)^\+ vdd vss interpolator$", "+ vdd vss interpolator_model", text)
+        model = folder / "feedback_model.sp"
+        model.write_text(feedback_model(curve))
+        models.append(f".include {model}")
         swapped = ()
     for block in swapped:
         if block not in SWAPPABLE:
             raise ValueError(f"no behavioural model for {block}")
-        model = f"{block}_model"
-        if block == "vco" and fit is not None:
-            # the fitted oscillator ignores the band inputs
-            model += f" f0={fit[0]:.6e} fstep=0 kvco={fit[1]:.6e}"
-        text = re.sub(rf"(?m)^(x\S+ .*) {block}$", rf"\1 {model}", text)
+        text = re.sub(rf"(?m)^(x\S+ .*) {block}$", rf"\1 {block}_model", text)
+        text = re.sub(rf"(?m)^\+ (.*) {block}$", rf"+ \1 {block}_model", text)
     copy = folder / "pll_core_swapped.sp"
     copy.write_text(text)
-    return [f".include {ROOT / 'benches' / 'swap' / 'behavioural.sp'}", f".include {copy}"]
+    return models + [f".include {copy}"]
 
 
-def write_run(folder, vdd, band, vstart, first, stop, swapped=(), fit=None, step=6.25e-12,
-              step_time=STEP_TIME):
-    """Write the run's own lines: core, sources, start values and the transient."""
+def write_run(folder, corner, band, preset_v, seeds, stop, step_time, swapped=(), curve=None,
+              step=TRANSISTOR_STEP, wload=BUFFER_LOAD_SIDE):
+    """Write the run's own lines: core, sources, start values, saved vectors and transient."""
+    vdd = CORNERS[corner]["vdd"]
     folder.mkdir(parents=True, exist_ok=True)
-    lines = core_include(folder, swapped, fit) + controls(vdd, band)
-    if first is None:
-        lines.append("vref refsrc 0 0")
-    else:
-        lines.append(reference_source(vdd, reference_edges(first, stop, step_time)))
+    lines = core_include(folder, swapped, curve) + controls(vdd, band)
+    lines.append(reference_source(vdd, reference_edges(stop, step_time)))
     lines += [
-        # A kick on one side of the tank starts the oscillator. Forcing both sides left the
-        # bandgap without an operating point.
-        f".ic v(xpll.vctrl)={vstart:.5f} v(xpll.xfilter.mid)={vstart:.5f} v(xpll.outp)=1.005",
+        f".param wload={wload} trelease={release_time():.6e}",
+        seeds,
+        # The preset holds vctrl while the oscillator starts; a kick on one side of the tank
+        # starts it.
+        f".ic v(xpll.vctrl)={preset_v:.4f} v(xpll.mid)={preset_v:.4f} v(xpll.outp)=1.005",
+        ".save " + " ".join(SAVED.values()),
         f".tran {step:.4e} {stop:.6e} 0 {step:.4e}",
     ]
     (folder / "loop_run.inc").write_text("\n".join(lines) + "\n")
 
 
-def simulate(corner, folder, band, vstart, stop, swapped=(), fit=None, step_time=STEP_TIME):
-    step = SETTLING_STEP if swapped == SETTLING_SWAP else 6.25e-12
-    """Pre-run for the feedback phase, then the run with the reference placed against it."""
-    vdd = CORNERS[corner]["vdd"]
-    pre = folder / "prerun"
-    write_run(pre, vdd, band, vstart, None, PRERUN, swapped, fit, step)
-    run_deck("loop", corner, folder=pre)
-    data = measure.read_wrdata(pre / "loop.dat", VECTORS)
-    fb_edges = measure.crossings(data["time"], data["fb"], vdd / 2, "rise")
-    fb_edges = fb_edges[fb_edges > STARTUP]
-    if len(fb_edges) == 0:
-        raise RuntimeError("the feedback divider gave no edge in the pre-run")
-
-    # lead the first settled feedback edge by the phase error
-    first = fb_edges[0] - PHASE_ERROR
-    print(f"  feedback edge at {fb_edges[0] * 1e9:.3f} ns, first reference edge at "
-          f"{first * 1e9:.3f} ns", flush=True)
-    main = folder / "run"
-    write_run(main, vdd, band, vstart, first, stop, swapped, fit, step, step_time)
-    run_deck("loop", corner, folder=main)
-    return measure.read_wrdata(main / "loop.dat", VECTORS)
+def simulate(folder, corner, band, preset_v, seeds, stop, step_time=STEP_TIME, swapped=(),
+             curve=None, partial=False):
+    step = SETTLING_STEP if swapped == "settling" else TRANSISTOR_STEP
+    write_run(folder, corner, band, preset_v, seeds, stop, step_time, swapped, curve, step)
+    raw = folder / "loop.raw"
+    try:
+        run_deck("loop", corner, folder=folder, raw=raw)
+    except RuntimeError:
+        if not partial:
+            raise
+        print(f"  the run at {folder} stopped early; reading what it wrote", flush=True)
+    return measure.read_raw(raw, list(SAVED.values()), partial=partial)
 
 
-def settling_figures(data, vdd, stop):
+def renamed(data):
+    result = {"time": data["time"]}
+    result.update({key: data[name] for key, name in SAVED.items() if name in data})
+    return result
+
+
+def settling_figures(data, vdd, stop, start=0.0):
+    """Lock held at the end, final phase error and control voltage, from start on."""
     t = data["time"]
     ref_edges = measure.crossings(t, data["ref"], vdd / 2, "rise")
     fb_edges = measure.crossings(t, data["fb"], vdd / 2, "rise")
+    ref_edges = ref_edges[ref_edges > start]
     held = measure.lock_held_cycles(ref_edges, fb_edges, t, data["lock"] / vdd)
     ref_times, errors = measure.phase_errors(ref_edges, fb_edges)
     tail = errors[ref_times > stop - 300e-9]
@@ -190,14 +280,16 @@ def settling_figures(data, vdd, stop):
         "lock_held_cycles": held,
         "final_vctrl_v": float(np.mean(data["vctrl"][t > stop - 100e-9])),
         "final_phase_error_ps": float(np.mean(tail)) * 1e12,
+        "start_phase_error_ps": float(errors[0]) * 1e12,
         "peak_phase_error_ps": float(np.max(np.abs(errors))) * 1e12,
     }
 
 
-def check_figures(data, vdd):
-    """Divide ratio and the sign of the corrections, from a short run started in lock."""
+def check_figures(data, vdd, start=0.0):
+    """Divide ratio and the sign of the corrections, from the short run on transistors."""
     t = data["time"]
     ref_edges = measure.crossings(t, data["ref"], vdd / 2, "rise")
+    ref_edges = ref_edges[ref_edges > start]
     fb_edges = measure.crossings(t, data["fb"], vdd / 2, "rise")
     tank = measure.crossings(t, data["outp"] - data["outn"], 0.0, "rise")
     ref_times, errors = measure.phase_errors(ref_edges, fb_edges)
@@ -209,9 +301,8 @@ def check_figures(data, vdd):
 
     # Each pump pulse must move vctrl the way that shrinks the error. Cycles with less than
     # CHECK_ERROR of error are left out, because the pump's own offset and ripple decide there.
-    # measure from before the earlier of the two edges, where the first pulse starts
     before = np.interp(np.minimum(ref_times, ref_times + errors) - 0.1e-9, t, data["vctrl"])
-    after = np.interp(ref_times + 1e-9, t, data["vctrl"])
+    after = np.interp(np.maximum(ref_times, ref_times + errors) + 1e-9, t, data["vctrl"])
     judged = np.abs(errors) >= CHECK_ERROR
     if not judged.any():
         raise RuntimeError("no cycle of the transistor check has a phase error to correct")
@@ -227,56 +318,145 @@ def check_figures(data, vdd):
     }
 
 
+def start_state(corner, folder, jobs=1):
+    """Bias seeds, the block figures, the band the sequencer keeps at the preset, its curve."""
+    vdd = CORNERS[corner]["vdd"]
+    seeds = bias_seeds(corner, folder / "bias_point")
+    figures = fit_benches(corner, folder, jobs)
+    preset_v = figures["cp_preset_v"]
+    print(f"  preset {preset_v:.4f} V at {corner} ({vdd} V)", flush=True)
+    band = choose_band(corner, preset_v, folder / "vco_point")
+    curve = band_curve(corner, band, folder / "vco_point", jobs)
+    figures.update({f"f_b{band}_v{round(v * 1000)}": f / 1e9 for v, f in zip(*curve)})
+    return seeds, figures, band, curve
+
+
+def model_agreement(figures, corner, band, preset_v, data, vdd):
+    """The model from the settling run's start, against the run, before and after the step."""
+    fit = model.fit_from_figures(figures, corner)
+    t = data["time"]
+    ref_edges = measure.crossings(t, data["ref"], vdd / 2, "rise")
+    fb_edges = measure.crossings(t, data["fb"], vdd / 2, "rise")
+    ref_times, errors = measure.phase_errors(ref_edges[ref_edges > released()], fb_edges)
+    predicted = model.step_run(fit, band, pump_code(band), preset_v, errors[0], ref_times)
+    before = ref_times < STEP_TIME
+    after = ~before
+    if before.sum() < 10 or after.sum() < 10:
+        raise RuntimeError("the settling run has too few edges on one side of the step")
+
+    # The frequency step is judged on the error's move from its value at the step.
+    base_run = errors[before][-1]
+    base_model = predicted[before][-1]
+    return {
+        "model_phase_error_pct": model.agreement_pct(predicted[before], errors[before]),
+        "model_frequency_error_pct": model.agreement_pct(predicted[after] - base_model,
+                                                         errors[after] - base_run),
+        "model_final_phase_error_ps": float(predicted[-1]) * 1e12,
+    }
+
+
+def print_figures(label, figures):
+    print(label)
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+
+
+def whole_loop(args, corner, folder):
+    """Every block on transistors, for as long as asked; a stopped run is read as far as it got."""
+    vdd = CORNERS[corner]["vdd"]
+    seeds, bench_figures, band, curve = start_state(corner, folder, args.jobs)
+    preset_v = bench_figures["cp_preset_v"]
+    stop = args.stop or (PHASE_STOP if args.phase_only else STOP)
+    step_time = 2 * stop if args.phase_only else STEP_TIME
+    label = "phase step alone" if args.phase_only else "phase step, then the reference step at 1 us"
+    print(f"loop at {corner}: whole loop on transistors, {label}, {stop * 1e6:.2f} us, "
+          f"band {band}", flush=True)
+    start = cpu_seconds()
+    wall = clock.time()
+    data = renamed(simulate(folder / "whole", corner, band, preset_v, seeds, stop, step_time,
+                            partial=True))
+    reached = float(data["time"][-1])
+    figures = {"band": band, "preset_v": preset_v, "reached_us": reached * 1e6}
+    try:
+        figures.update(settling_figures(data, vdd, reached, released()))
+    except (RuntimeError, measure.MeasureError) as error:
+        print(f"  no settling figures: {error}", flush=True)
+    figures["cpu_minutes"] = (cpu_seconds() - start) / 60
+    figures["wall_minutes"] = (clock.time() - wall) / 60
+    print_figures(f"figures of the whole loop at {corner} (schematic)", figures)
+    return 0
+
+
+def profile(corner, folder):
+    """CPU time of a short run with every block on transistors, then with each block swapped."""
+    seeds, bench_figures, band, _ = start_state(corner, folder)
+    preset_v = bench_figures["cp_preset_v"]
+    times = {}
+    for swapped in [()] + [(b,) for b in SWAPPABLE]:
+        name = swapped[0] if swapped else "none"
+        start = cpu_seconds()
+        simulate(folder / f"swap_{name}", corner, band, preset_v, seeds, PROFILE_STOP,
+                 2 * PROFILE_STOP, swapped)
+        times[name] = cpu_seconds() - start
+        print(f"  {PROFILE_STOP * 1e9:.0f} ns with {name} behavioural: {times[name]:.1f} s CPU",
+              flush=True)
+    for name, seconds in times.items():
+        if name != "none":
+            share = 100 * (times["none"] - seconds) / times["none"]
+            print(f"profile_share_{name}_pct = {share:.3g}")
+    print(f"profile_whole_s = {times['none']:.4g}")
+    return 0
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="closed loop from a preset band and vctrl")
+    parser = argparse.ArgumentParser(description="closed loop started as the product starts")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--band", type=int, default=8)
-    parser.add_argument("--full", action="store_true",
-                        help="settle with every block on transistors (long)")
-    parser.add_argument("--stop", type=float, default=STOP,
-                        help="length of the settling run in seconds")
-    parser.add_argument("--step-time", type=float, default=STEP_TIME,
-                        help="time of the reference frequency step in seconds")
-    parser.add_argument("--swap", default="",
-                        help="blocks to run as behavioural models, comma-separated")
+    parser.add_argument("--whole", action="store_true",
+                        help="every block on transistors for the whole run (hours)")
+    parser.add_argument("--phase-only", action="store_true",
+                        help="with --whole: the phase step alone, no reference step")
+    parser.add_argument("--stop", type=float, default=None, help="run length in seconds")
+    parser.add_argument("--profile", action="store_true",
+                        help="CPU share of each block in a 30 ns run")
+    parser.add_argument("--jobs", type=int, default=1)
     args = parser.parse_args(argv)
     corner = args.corner
     vdd = CORNERS[corner]["vdd"]
-    swap = tuple(b for b in args.swap.split(",") if b)
-    name = "full" if args.full else ("swap-" + "-".join(swap) if swap else "substitute")
+    name = ("profile" if args.profile else
+            ("whole-phase" if args.phase_only else "whole") if args.whole else "substitute")
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "loop" / name / corner)
     folder.mkdir(parents=True, exist_ok=True)
+    if args.profile:
+        return profile(corner, folder)
+    if args.whole:
+        return whole_loop(args, corner, folder)
+
+    # The whole loop on transistors runs far past 30 minutes, so the settling run puts the
+    # oscillator and dividers as a phase model on the band's measured curve, and a short run
+    # on transistors alone shows the count and the sign of the correction.
     start = cpu_seconds()
-    figures = {}
+    print(f"loop at {corner}: bias point, preset, band and its measured curve", flush=True)
+    seeds, bench_figures, band, curve = start_state(corner, folder, args.jobs)
+    preset_v = bench_figures["cp_preset_v"]
+    figures = {"preset_band": band, "preset_v": preset_v}
 
-    print(f"loop at {corner}: oscillator fit and preset band", flush=True)
-    band, vstart, f0, gain = preset_band(corner, args.band, folder / "fit")
-    print(f"  band {band}, start vctrl {vstart:.4f} V, gain {gain / 1e6:.1f} MHz/V", flush=True)
-    figures.update(preset_band=band, start_vctrl_v=vstart, fit_kvco_mhz_per_v=gain / 1e6)
-
-    if args.full or swap:
-        label = "every block on transistors" if args.full else "swapped: " + ", ".join(swap)
-        print(f"loop: settling run of {args.stop * 1e6:.1f} us, {label}", flush=True)
-        data = simulate(corner, folder / "settle", band, vstart, args.stop, swap, (f0, gain),
-                        args.step_time)
-        figures.update(settling_figures(data, vdd, args.stop))
-    else:
-        # The whole loop on transistors runs far past 30 minutes, so the settling run puts the
-        # oscillator and dividers as behavioural models fitted at this corner, and a short run
-        # on transistors alone shows the count and the sign of the correction.
-        print(f"loop: settling run of {STOP * 1e6:.1f} us with the oscillator and dividers "
-              "behavioural, fitted at this corner", flush=True)
-        data = simulate(corner, folder / "settle", band, vstart, STOP, SETTLING_SWAP, (f0, gain))
-        figures.update(settling_figures(data, vdd, STOP))
-        cycles = PRERUN + (CHECK_CYCLES + 1) * REF_PERIOD
-        print(f"loop: {CHECK_CYCLES} reference cycles with every block on transistors", flush=True)
-        data = simulate(corner, folder / "check", band, vstart, cycles)
-        figures.update(check_figures(data, vdd))
+    # The two runs share nothing, so they run side by side.
+    stop = args.stop or STOP
+    check_stop = release_time() + (CHECK_CYCLES + 1.5) * REF_PERIOD
+    print(f"loop: settling run of {stop * 1e6:.1f} us, oscillator and dividers as a phase model, "
+          f"and {CHECK_CYCLES} reference cycles with every block on transistors", flush=True)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        settle = pool.submit(simulate, folder / "settle", corner, band, preset_v, seeds, stop,
+                             swapped="settling", curve=curve)
+        check = pool.submit(simulate, folder / "check", corner, band, preset_v, seeds, check_stop)
+        settle_data, check_data = renamed(settle.result()), renamed(check.result())
+    figures.update(settling_figures(settle_data, vdd, stop, released()))
+    figures.update(check_figures(check_data, vdd, released()))
+    print("loop: the model from the settling run's start", flush=True)
+    figures.update(model_agreement(bench_figures, corner, band, preset_v, settle_data, vdd))
 
     figures["loop_cpu_minutes"] = (cpu_seconds() - start) / 60
-    print(f"figures from the {name} runs at {corner} (schematic)")
-    for key, value in figures.items():
-        print(f"{key} = {value:.6g}")
+    print_figures(f"figures from the settling and check runs at {corner} (schematic)", figures)
     return 0
 
 

@@ -276,3 +276,73 @@ def worst_abs_deviation(values, target):
     deviation = np.abs(values - _scalar(target, "target"))
     index = int(np.argmax(deviation))
     return float(deviation[index]), index
+
+
+def read_raw(path, names, partial=False):
+    """Read a binary ngspice rawfile into name -> array plus "time".
+
+    ngspice in batch mode streams the rawfile as it runs and fills in the point count at the
+    end, so partial=True reads the whole points of a run that was stopped and drops a cut one.
+    """
+    names = [names] if isinstance(names, str) else list(names)
+    if not names or len(set(names)) != len(names) or "time" in names:
+        raise MeasureError(f"names must be unique, not empty and not 'time': {names}")
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no rawfile at {path}")
+    blob = path.read_bytes()
+    marker = blob.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasureError(f"{path} is not a binary rawfile")
+
+    # Read the header
+    header = blob[:marker].decode("ascii", "replace").splitlines()
+    fields, variables, in_list = {}, [], False
+    for line in header:
+        if in_list and line.startswith(("\t", " ")):
+            parts = line.split()
+            if len(parts) < 3 or not parts[0].isdigit():
+                raise MeasureError(f"{path}: garbled variable line {line!r}")
+            variables.append(parts[1].lower())
+            continue
+        in_list = False
+        key, _, value = line.partition(":")
+        fields[key.strip()] = value.strip()
+        if key.strip() == "Variables":
+            in_list = True
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: no variable or point count in the header") from None
+    if "complex" in fields.get("Flags", ""):
+        raise MeasureError(f"{path}: complex data is not read here")
+    if len(variables) != count or not variables or variables[0] != "time":
+        raise MeasureError(f"{path}: variable list does not match its count or lacks time")
+
+    # Take whole points only
+    data = np.frombuffer(blob, dtype="<f8", offset=marker + 8,
+                         count=(len(blob) - marker - 8) // 8)
+    whole = data.size // count
+    if points and whole < points:
+        raise MeasureError(f"{path}: {whole} points where the header gives {points}")
+    if not points and not partial:
+        raise MeasureError(f"{path}: the run did not finish (no point count)")
+    if points:
+        whole = points
+    if whole < 2:
+        raise MeasureError(f"{path} holds fewer than two points")
+    table = data[:whole * count].reshape(whole, count)
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path} contains NaN or inf")
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+
+    # Pick the vectors
+    result = {"time": table[:, 0].copy()}
+    for name in names:
+        key = name.lower()
+        if key not in variables:
+            raise MeasureError(f"{path} has no vector {name}; it has {variables[1:]}")
+        result[name] = table[:, variables.index(key)].copy()
+    return result

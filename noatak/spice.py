@@ -87,12 +87,27 @@ def parse_figures(text):
     return figures
 
 
-def run_deck(deck, corner="tt", folder=None, header=None, netlist=None, params=None):
-    """Run benches/DECK.sp (or a path) at a corner; return its printed figures and log."""
+def first_error(log):
+    """The first error line of an ngspice log, or None.
+
+    ngspice starts its error lines with the word or puts it before a colon, so a title or a
+    comment that merely holds the word is not taken for one.
+    """
+    for line in log.splitlines():
+        if re.search(r"^\s*error\b|\berror\s*:", line, re.I):
+            return line.strip()
+    return None
+
+
+def run_deck(deck, corner="tt", folder=None, header=None, netlist=None, params=None, raw=None):
+    """Run benches/DECK.sp (or a path) at a corner; return its printed figures and log.
+
+    With raw set, ngspice streams every saved vector to that rawfile as it runs.
+    """
     deck = Path(deck)
     if not deck.suffix:
         deck = ROOT / "benches" / f"{deck}.sp"
-    folder = Path(folder or ROOT / "build" / "bench" / deck.stem / corner)
+    folder = Path(folder or ROOT / "build" / "bench" / deck.stem / corner).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     header = header or os.environ.get("SIGNOFF_HEADER")
     if not header:
@@ -106,17 +121,18 @@ def run_deck(deck, corner="tt", folder=None, header=None, netlist=None, params=N
     run = folder / f"{deck.stem}.sp"
     run.write_text(compose(deck.read_text(), header, netlist, params))
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(pdk_root().parent))
+    command = ["ngspice", "-b"] + (["-r", str(raw)] if raw else []) + [run.name]
     result = subprocess.run(
-        ["ngspice", "-b", run.name], cwd=folder, env=env,
+        command, cwd=folder, env=env,
         capture_output=True, text=True,
     )
     log = result.stdout + result.stderr
     (folder / f"{deck.stem}.log").write_text(log)
     if result.returncode != 0:
         raise RuntimeError(f"ngspice failed on {deck.name} at {corner}; see {folder}")
-    for line in log.splitlines():
-        if re.search(r"\berror\b", line, re.I) and "no error" not in line.lower():
-            raise RuntimeError(f"ngspice error in {deck.name} at {corner}: {line.strip()}")
+    error = first_error(log)
+    if error:
+        raise RuntimeError(f"ngspice error in {deck.name} at {corner}: {error}")
     return parse_figures(result.stdout), folder
 
 

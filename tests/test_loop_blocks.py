@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from noatak import loop
-from noatak.blocks import power_mw, tuning_curves
+from noatak.blocks import power_mw, printable, tuning_curves
 from noatak.measure import MeasureError
 
 VDD = 1.2
@@ -93,9 +93,27 @@ def test_controls_set_band_pump_and_mid_trim():
     lines = loop.controls(VDD, 9)
     assert "vband0 band0 0 1.2" in lines and "vband3 band3 0 1.2" in lines
     assert "vband1 band1 0 0.0" in lines
-    assert "vicp1 icp1 0 1.2" in lines and "vicp0 icp0 0 0.0" in lines
+    # bands 8 to 11 take pump code 1
+    assert "vicp0 icp0 0 1.2" in lines and "vicp1 icp1 0 0.0" in lines
     assert "vtrim3 trim3 0 1.2" in lines and "vtrim0 trim0 0 0.0" in lines
     assert len([line for line in lines if line.startswith("vtrim")]) == 32
+
+
+def test_pump_code_falls_with_the_band():
+    assert [loop.pump_code(b) for b in (0, 3, 4, 7, 8, 11, 12, 15)] == [3, 3, 2, 2, 1, 1, 0, 0]
+
+
+def test_preset_and_divider_release_on_a_reference_edge():
+    lines = loop.controls(VDD, 8)
+    release = loop.release_time()
+    assert release == pytest.approx(loop.FIRST_EDGE + loop.RELEASE_EDGE * loop.REF_PERIOD
+                                    + loop.RELEASE_DELAY)
+    for name in ("vpresetsrc", "vdivrstsrc"):
+        line = next(line for line in lines if line.startswith(name))
+        values = [float(x) for x in line[line.index("(") + 1:-1].split()]
+        times, levels = values[0::2], values[1::2]
+        assert levels[0] == VDD and levels[-1] == 0.0
+        assert times[1] == pytest.approx(release) and times[2] > release
 
 
 def test_tuning_table_becomes_curves():
@@ -115,13 +133,28 @@ def test_missing_tuning_table_fails():
 def test_power_sums_blocks_with_their_units():
     figures = {"vco_power_mw": 5.0, "div2_power_mw": 9.0, "div16_power_mw": 1.0,
                "pfd_power_uw": 100.0, "cp_power_mw": 0.5, "bias_power_mw": 0.3,
-               "buffer_power_uw": 300.0, "ring_power_uw": 200.0, "sampler_power_uw": 25.0}
+               "buffer_power_uw": 300.0, "ring_power_uw": 200.0, "sampler_power_uw": 25.0,
+               "window_power_uw": 30.0}
     total, parts = power_mw(figures)
     assert parts["buffers"] == pytest.approx(2.4)
     assert parts["samplers"] == pytest.approx(0.2)
-    assert total == pytest.approx(5 + 9 + 1 + 0.1 + 0.5 + 0.3 + 2.4 + 0.2 + 0.2 + 1.0)
+    assert parts["vctrl_window"] == pytest.approx(0.03)
+    assert total == pytest.approx(5 + 9 + 1 + 0.1 + 0.5 + 0.3 + 2.4 + 0.2 + 0.2 + 0.03 + 1.0)
+
+
+def test_only_prefixed_figures_are_printed():
+    assert printable("vco_power_mw") and printable("window_low_trip_v")
+    assert not printable("tfb1") and not printable("t20") and not printable("f_b3_v300")
 
 
 def test_power_without_a_block_fails():
     with pytest.raises(KeyError):
         power_mw({"vco_power_mw": 5.0})
+
+
+def test_ngspice_error_lines_are_found_and_titles_are_not():
+    from noatak.spice import first_error
+    assert first_error("Circuit: static error bench\nno error here") is None
+    assert first_error("ok\nError: unknown subckt: x1\n") == "Error: unknown subckt: x1"
+    assert first_error("ERROR: fatal error in ngspice, exit(1)") is not None
+    assert first_error("doAnalyses: TRAN:  Timestep too small; error: aborted") is not None

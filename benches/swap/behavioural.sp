@@ -32,9 +32,9 @@ Aerr [wr wf] err swap_or
 Adac [qup qupb qdn qdnb err] [up upb dn dnb phase_err] swap_dac_cmos
 .ends pfd_model
 
-* ideal current pump, 300 uA at code 2
+* ideal current pump, 300 uA at code 2, preset holding vctrl at 0.55 V
 .subckt charge_pump_model up upb dn dnb vctrl preset icp0 icp1 ibias vdd vss
-Bpump vss vctrl i = 50u*(4 + 2*(v(icp1) > 0.6) + (v(icp0) > 0.6)) * (0.5*(1 + tanh(40*(v(up) - 0.6))) - 0.5*(1 + tanh(40*(v(dn) - 0.6))))
+Bpump vss vctrl i = (v(preset) < 0.6 ? 1 : 0)*50u*(2 + 2*(v(icp1) > 0.6) + (v(icp0) > 0.6)) * (0.5*(1 + tanh(40*(v(up) - 0.6))) - 0.5*(1 + tanh(40*(v(dn) - 0.6)))) + (v(preset) > 0.6 ? 1 : 0)*(0.55 - v(vctrl))/1k
 Rib ibias vss 10k
 Rpre vctrl vss 1e12
 .ends charge_pump_model
@@ -63,16 +63,16 @@ Adac [iq iqb qq qqb] [ip in qp qn] swap_dac_cml
 Rib ibias vss 10k
 .ends div2_model
 
-* divide-by-16 with the 200 MHz tap
-.subckt div16_model ip in fb tap200 ibias vdd vss
+* divide-by-16 with the 200 MHz tap, the last three stages held by rst
+.subckt div16_model ip in rst fb tap200 ibias vdd vss
 Bclk clk vss v = 0.6 + 0.6*tanh(20*(v(ip) - v(in)))
-Aclk [clk] [dclk] swap_adc
+Aclk [clk rst] [dclk drst] swap_adc
 Ahi one swap_one
 Alo zero swap_zero
 At1 one dclk zero zero s1 s1b swap_tff
-At2 one s1 zero zero s2 s2b swap_tff
-At3 one s2 zero zero s3 s3b swap_tff
-At4 one s3 zero zero s4 s4b swap_tff
+At2 one s1 zero drst s2 s2b swap_tff
+At3 one s2 zero drst s3 s3b swap_tff
+At4 one s3 zero drst s4 s4b swap_tff
 Adac [s3 s4] [tap200 fb] swap_dac_cmos
 Rib ibias vss 10k
 .ends div16_model
@@ -85,26 +85,6 @@ Idiv2 vdd ibias_div2 50u
 Idiv16 vdd ibias_div16 50u
 .ends bias_model
 
-* oscillator and both dividers as one fitted phase model, for the settling run
-* The feedback edges come straight from the integrated phase, so the run needs no
-* 3.2 GHz waveform and its step is set by the PFD and pump alone.
-.subckt feedback_model outp outn vctrl fb tap200 ibias_vco ibias_div2 ibias_div16 vdd vss f0=3.1e9 kvco=100e6
-Bfreq freq vss v = f0 + kvco*(v(vctrl) - 0.3)
-Bphase vss phase i = 2*pi*v(freq)*1e-9*(time > 0 ? 1 : 0)
-Cphase phase vss 1e-9
-Rphase phase vss 1e12
-* The 3 rad offset holds fb low at the operating point and puts its first edge at
-* 4.8 ns, after the pre-run's start-up window. At mid-level fb left the PFD with no DC
-* state and the operating point failed.
-Bfb fb vss v = v(vdd)*0.5*(1 + tanh(50*sin(v(phase)/32 - 3)))
-Btap tap200 vss v = v(vdd)*0.5*(1 + tanh(50*sin(v(phase)/16 - 3)))
-Rp outp vdd 1k
-Rn outn vdd 1k
-Rb1 ibias_vco vss 10k
-Rb2 ibias_div2 vss 10k
-Rb3 ibias_div16 vss 10k
-.ends feedback_model
-
 * quiet divider outputs at their common mode, as the interpolator's bias
 .subckt div2_idle_model inp inn ip in qp qn ibias vdd vss
 Rtop vdd mid 3k
@@ -116,7 +96,7 @@ Rqn qn mid 1k
 .ends div2_idle_model
 
 * quiet interpolator outputs at a mid level, for the settling run
-.subckt interpolator_idle_model ip in qp qn
+.subckt interpolator_model ip in qp qn
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15 trim16 trim17 trim18 trim19 trim20 trim21 trim22 trim23 trim24 trim25 trim26 trim27 trim28 trim29 trim30 trim31
 + op0 op1 op2 op3 op4 op5 op6 op7
 + on0 on1 on2 on3 on4 on5 on6 on7
@@ -139,4 +119,10 @@ Rp6 op6 mid 100k
 Rn6 on6 mid 100k
 Rp7 op7 mid 100k
 Rn7 on7 mid 100k
-.ends interpolator_idle_model
+.ends interpolator_model
+
+* window comparators at 0.25 and 0.90 V
+.subckt vctrl_window_model mid low high vdd vss
+Blow low vss v = v(vdd)*0.5*(1 - tanh(200*(v(mid) - 0.25)))
+Bhigh high vss v = v(vdd)*0.5*(1 + tanh(200*(v(mid) - 0.90)))
+.ends vctrl_window_model

@@ -1,5 +1,12 @@
 * capacitive phase interpolator
 
+* Set the output common mode to a quarter of vdd for the buffers' pmos pairs.
+* Their tail needs about 0.25 V below vdd at ss_hot, so the bias follows vdd.
+.subckt interpolator_bias bias vdd vss
+xrtop vdd bias vss rhigh w=0.5u l=27u b=0
+xrbottom bias vss vss rhigh w=0.5u l=9u b=0
+.ends interpolator_bias
+
 * trim switch, steers one bottom plate to lead or lag
 .subckt interpolator_switch plate lead lag trim vdd vss width=1u fingers=1
 xmpi trimb trim vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
@@ -91,9 +98,8 @@ xrb5 op5 bias vss rhigh w=0.5u l=30u b=0
 xrb6 op6 bias vss rhigh w=0.5u l=30u b=0
 xrb7 op7 bias vss rhigh w=0.5u l=30u b=0
 
-* bias at the trip point of a replica of the buffer input inverter
-xmpr bias bias vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmnr bias bias vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* bias the outputs for the buffers
+xbias bias vdd vss interpolator_bias
 xcdec bias vss cap_cmim w=10u l=10u
 
 * wire estimates, the inputs run past all eight cells

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any design work against the requirements alone, by working concrete
 cases through it (headroom, range, stability, start-up, the logic's sequences and the CPU time of
 the longest run) and keeping only faults with a failing case. A second reading of the plan and the
-specification added cases R2-1 and R2-2. The table gives each failing
+specification added cases R2-1 and R2-2. A second round, held after the first closed loop, ran
+some benches again at corners and seeds that no project run used and read the revised plan; it
+added DR13 to DR29. The table gives each failing
 case, its severity, the fix that the design now carries (or the reason for none), and the test or
 run that covers it. Where that run belongs to a later stage of the project, the table says so, and
 the item stands in ``signoff/pending``.
@@ -121,5 +123,128 @@ the item stands in ``signoff/pending``.
      - Each code follows the sign of its own phase's position error from phase 0 (the summed
        spacings less 45 degrees each), held within 0.4 degree, and the spacing bench fails unless
        calibration reports done.
-     - Logic cases and spacing_trimmed. Not built yet (logic stage). The rule stands on the
-       pending list.
+     - Superseded by DR13, DR16 and DR19: positions are referred to the mean of all eight, and
+       the coarse step holds a pair within 0.4 degree. Logic cases cover it, and spacing_trimmed
+       comes with the spacing bench.
+   * - DR13
+     - Buffer k takes op[k] against op[k+4] and buffer k+4 the same nets reversed, so both switch
+       on the two zero crossings of one sinusoid. No capacitor code can move phase k+4 against
+       phase k + 180 degrees, and a rule that moves codes k and k+4 by their own errors drives
+       them apart to the rails.
+     - high
+     - Each buffer has a 5-bit offset trim. Calibration places the four pairs with the capacitor
+       codes (coarse step) and each rising edge with the offset codes (fine step).
+     - Logic cases for coarse and fine convergence (cocotb, against the model's copy of the
+       calibration). spacing_trimmed comes with the spacing bench (next stage).
+   * - DR14
+     - The first-cut buffer under the kit's mismatch models gave duties of 42.6 to 57.7% over six
+       seeds at tt, and two of six stopped toggling at 70% input. With the interpolator and eight
+       buffers the spacings were off by 15 to 60 degrees.
+     - high
+     - A differential PMOS input pair sized for an offset sigma near 2 mV, then CMOS stages.
+     - Own row buffer_duty_mismatch (buffer alone, five samples, three corners, 48.5 to 51.5%).
+       duty_low and duty_high come with the spacing bench.
+   * - DR15
+     - The sampler decides 37.5 ps after rising data and 44.0 ps after falling data, so every
+       high count reads about 1% of duty high.
+     - medium
+     - Calibration acts on the spacing counts, in which a common shift cancels. The high counts
+       report duty only.
+     - Count-generator tests with a 6.5 ps sampler bias, and the calibration cases with that
+       bias. monitor_error comes with the monitor bench.
+   * - DR16
+     - A fine step with a dead zone near the count noise rarely sees two quiet passes, and
+       shifting every offset code when one rails made a loop that never flags saturation.
+     - high
+     - Fine step over 2^22 samples with a 0.2 degree dead zone, done also when each code only
+       steps back and forth by one, and an offset code at a rail holds and flags its buffer.
+     - Calibration cases with count noise, and the saturation and rail cases (cocotb and the
+       model's calibration runs).
+   * - DR17
+     - At ss_hot a band can settle on the flat end of its curve (about 15 MHz/V), and a feedback
+       phase left arbitrary at release takes 14.7 us to pull in, for 25.5 us in all.
+     - high
+     - DIV16 is held in reset and released with the preset on a reference edge. The kept band is
+       the one whose count at the preset lies nearer the target.
+     - lock_time (model, swept over reference and starting phase). Logic case of the aligned
+       start. The loop's transistor runs start this way.
+   * - DR18
+     - A band 0.031% short stays inside the 1 ns window for about 320 cycles, so lock is declared
+       at 128 and lost later, and the restart keeps the same band for ever.
+     - high
+     - vctrl_window comparators on the filter's integrating node; lock only inside the window; an
+       early loss of lock or a node outside the window steps the band.
+     - Logic case of a loop railed 0.03% short; vctrl_window bench at three corners.
+   * - DR19
+     - With phase 0 as the only reference the trimmed spacing adds up to 2.84 degrees against 2.5
+       with the monitor at its limit.
+     - medium
+     - Positions are referred to the mean of all eight, and the fine step holds each within 0.2
+       degree.
+     - Calibration runs of the model (worst trimmed spacing over 50 seeds). spacing_trimmed and
+       monitor_error come later.
+   * - DR20
+     - A weak driver in one buffer makes both its edges late at 50% duty, which no duty-driven
+       step sees.
+     - medium
+     - The fine step acts on rising-edge positions, never on duty.
+     - Calibration cases. spacing_trimmed under mismatch comes with the spacing bench.
+   * - DR21
+     - The whole loop on transistors had never been run to its end.
+     - medium
+     - ``make loop`` runs the whole loop on transistors, and the runs at three corners are
+       recorded with their CPU time. CI keeps the two-run substitute.
+     - The whole-loop records in the README.
+   * - DR22
+     - A straight-line fit of the oscillator puts the settled vctrl and the loop gain wrong (local
+       gain 15 to 163 MHz/V at tt).
+     - medium
+     - The settling run's phase model and the loop model take the band's measured curve.
+     - model_phase_step and model_frequency_step; peaking and bandwidth at the settled vctrl.
+   * - DR23
+     - At ff, 1.14 V, 125 C the oscillator's start-up lifts vctrl from 0.598 to 1.108 V within
+       12 ns, and the check run's corrections come out wrong while no row judges them.
+     - high
+     - Every transistor run holds the preset while the oscillator starts, then releases the
+       preset and DIV16 together on a reference edge.
+     - Own rows check_divide_low, check_divide_high and check_correction at every corner. The
+       crossing itself comes with the crossings run.
+   * - DR24
+     - The settling run settles 25 ps (tt) to 47 ps (ff, 1.14 V, 125 C) early, against a 50 ps
+       lock window, and the pump's leakage explains only 5 ps.
+     - medium
+     - Isolated with one short bench of the PFD, pump and filter (static_error_ps). See the
+       failure note on the static phase error for its cause and fix.
+     - static_error_ps in the blocks bench, the settling run's final phase error, and the spur
+       bench, which runs at that error.
+   * - DR25
+     - The ff_cold loop had no operating point, because the bandgap's seeds were the tt values.
+     - low
+     - The loop scripts seed the bandgap from the bias block's own operating point at the run's
+       corner (a 4 us supply ramp of the bias block alone).
+     - lock_transistors at ff_cold.
+   * - DR26
+     - Window thresholds inside the pump's range leave references whose band settles outside
+       them, and the sequencer steps back and forth for ever.
+     - high
+     - Thresholds just outside the pump's compliance, so only a railed loop trips them; when
+       neighbouring bands fail on opposite sides the one inside is kept.
+     - Logic case with a reference in a band-edge gap; lock_time sweep near every band edge.
+   * - DR27
+     - From a 0.45 V preset band 8 reaches 15 MHz down and 49 MHz up, so the nearer-count rule
+       can keep a band that cannot come down far enough.
+     - medium
+     - The preset sits at the equal-reach point of the measured curves at ss_hot.
+     - The pump bench's preset voltage; lock_time sweep; logic case with a retry.
+   * - DR28
+     - With the comparators on vctrl, the aligned start's 1 to 2 ns pulse kicks vctrl past any
+       threshold on a good band.
+     - medium
+     - The comparators sit on the R1 to C1 node, and a node outside counts only when it persists.
+     - vctrl_window bench; logic case of the aligned start.
+   * - DR29
+     - Without vctrl_window in the loop deck, lock never asserts, and tying the input would put an
+       ideal stand-in between blocks.
+     - low
+     - vctrl_window is a leaf of the loop, in the deck, the check run and the whole loop.
+     - lock_transistors at every corner.

@@ -69,6 +69,10 @@ def loop_and_spur(figures, corner):
     summary = {"lock_time_us": model.lock_time_us(fit, results)}
     loop = model.loop_figures(fit, [r for r in results if r[1] == results[0][1]])
     rows = loop.pop("rows")
+    for name in ("peaking", "bandwidth"):
+        fref, band, vctrl, _, _ = loop.pop(f"{name}_at")
+        summary.update({f"{name}_at_ref_mhz": fref / 1e6, f"{name}_at_band": band,
+                        f"{name}_at_vctrl_v": vctrl})
     summary.update(loop)
 
     # The steepest settled point of the sweep gives the largest spur.

@@ -245,9 +245,35 @@ def write_run(folder, corner, band, preset_v, seeds, stop, step_time, swapped=()
     (folder / "loop_run.inc").write_text("\n".join(lines) + "\n")
 
 
+def corner_seeds(folder, corner, band, preset_v, seeds, swapped=(), curve=None):
+    """Every node at the corner, reached by a DC sweep of temperature from 27 C.
+
+    At -40 C no stepping method finds the loop's operating point from the bandgap's seeds
+    alone, so the deck is first solved at 27 C and carried to the corner's temperature, and
+    the transient starts from every node of that solution.
+    """
+    temp = CORNERS[corner]["temp"]
+    write_run(folder, corner, band, preset_v, seeds, 1e-9, STEP_TIME, swapped, curve)
+    run = folder / "loop_run.inc"
+    lines = [line for line in run.read_text().splitlines()
+             if not line.startswith((".tran", ".ic", ".save"))]
+    step = (temp - 27) / 10 or 1
+    lines.append(f".dc temp 27 {temp} {step:.4g}")
+    run.write_text("\n".join(lines) + "\n")
+    run_deck("loop", corner, folder=folder, raw=folder / "dc.raw")
+    point = measure.last_point(folder / "dc.raw")
+    if abs(point.get("temp-sweep", 27) - temp) > 1e-6:
+        raise RuntimeError(f"the temperature sweep stopped short of {temp} C")
+    nodes = [f"{name}={value:.5f}" for name, value in point.items()
+             if name.startswith("v(") and "#" not in name]
+    return "\n".join(".nodeset " + " ".join(nodes[k:k + 8]) for k in range(0, len(nodes), 8))
+
+
 def simulate(folder, corner, band, preset_v, seeds, stop, step_time=STEP_TIME, swapped=(),
              curve=None, partial=False):
     step = SETTLING_STEP if swapped == "settling" else TRANSISTOR_STEP
+    print(f"  {folder.name}: operating point carried from 27 C to the corner", flush=True)
+    seeds = corner_seeds(folder / "point", corner, band, preset_v, seeds, swapped, curve)
     write_run(folder, corner, band, preset_v, seeds, stop, step_time, swapped, curve, step)
     raw = folder / "loop.raw"
     try:
@@ -333,7 +359,7 @@ def start_state(corner, folder, jobs=1):
 
 def model_agreement(figures, corner, band, preset_v, data, vdd):
     """The model from the settling run's start, against the run, before and after the step."""
-    fit = model.fit_from_figures(figures, corner)
+    fit = model.fit_from_figures(figures, corner, bands=[band])
     t = data["time"]
     ref_edges = measure.crossings(t, data["ref"], vdd / 2, "rise")
     fb_edges = measure.crossings(t, data["fb"], vdd / 2, "rise")
@@ -418,7 +444,7 @@ def main(argv=None):
     parser.add_argument("--stop", type=float, default=None, help="run length in seconds")
     parser.add_argument("--profile", action="store_true",
                         help="CPU share of each block in a 30 ns run")
-    parser.add_argument("--jobs", type=int, default=1)
+    parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args(argv)
     corner = args.corner
     vdd = CORNERS[corner]["vdd"]

@@ -278,6 +278,37 @@ def worst_abs_deviation(values, target):
     return float(deviation[index]), index
 
 
+def _raw_table(path):
+    """Header variables and the whole points of a finished binary rawfile."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no rawfile at {path}")
+    blob = path.read_bytes()
+    marker = blob.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasureError(f"{path} is not a binary rawfile")
+    return path, blob, marker
+
+
+def last_point(path):
+    """Every vector of a finished binary rawfile at its last point (a DC sweep's end, say)."""
+    path, blob, marker = _raw_table(path)
+    variables = [line.split()[1].lower() for line in
+                 blob[:marker].decode("ascii", "replace").splitlines()
+                 if line.startswith("\t") and len(line.split()) >= 3]
+    if not variables:
+        raise MeasureError(f"{path}: no variable list in the header")
+    data = np.frombuffer(blob, dtype="<f8", offset=marker + 8,
+                         count=(len(blob) - marker - 8) // 8)
+    if data.size < len(variables) or data.size % len(variables):
+        raise MeasureError(f"{path}: {data.size} values do not fill whole points of "
+                           f"{len(variables)} vectors")
+    last = data[-len(variables):]
+    if not np.all(np.isfinite(last)):
+        raise MeasureError(f"{path}: the last point holds NaN or inf")
+    return dict(zip(variables, (float(v) for v in last)))
+
+
 def read_raw(path, names, partial=False):
     """Read a binary ngspice rawfile into name -> array plus "time".
 
@@ -287,13 +318,7 @@ def read_raw(path, names, partial=False):
     names = [names] if isinstance(names, str) else list(names)
     if not names or len(set(names)) != len(names) or "time" in names:
         raise MeasureError(f"names must be unique, not empty and not 'time': {names}")
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"no rawfile at {path}")
-    blob = path.read_bytes()
-    marker = blob.find(b"Binary:\n")
-    if marker < 0:
-        raise MeasureError(f"{path} is not a binary rawfile")
+    path, blob, marker = _raw_table(path)
 
     # Read the header
     header = blob[:marker].decode("ascii", "replace").splitlines()

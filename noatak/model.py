@@ -289,8 +289,12 @@ def _sweep(rows, name):
     return vctrl, [x for _, x in rows]
 
 
-def fit_from_figures(figures, corner):
-    """Build a Fit from bench figures (oscillator, pump, PFD, filter, DIV16, window)."""
+def fit_from_figures(figures, corner, bands=None):
+    """Build a Fit from bench figures (oscillator, pump, PFD, filter, DIV16, window).
+
+    bands names the bands whose curves must be there (default: all sixteen); the loop bench
+    measures only the band it runs on.
+    """
     notes = []
 
     # oscillator tuning curves
@@ -300,8 +304,9 @@ def fit_from_figures(figures, corner):
         if match:
             band, millivolts = int(match.group(1)), int(match.group(2))
             points.setdefault(band, []).append((millivolts / 1000, _finite(value, name) * 1e9))
-    if sorted(points) != list(range(BANDS)):
-        raise FitError(f"the oscillator figures cover bands {sorted(points)}, not 0 to 15")
+    wanted = list(range(BANDS)) if bands is None else sorted(bands)
+    if sorted(points) != wanted:
+        raise FitError(f"the oscillator figures cover bands {sorted(points)}, not {wanted}")
     curves = {}
     for band, rows in points.items():
         vctrl, freq = _sweep(rows, f"band {band}")

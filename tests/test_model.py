@@ -301,3 +301,14 @@ def test_sequencer_steps_up_from_a_band_that_rails_high():
     assert result.attempts[0][0] == 7 and result.attempts[0][1] in ("outside", "lost")
     assert result.attempts[1:] == [(8, "lock")]
     assert result.lock_us > (100 + 1072 + 2 + 16 + 32 + 128) * 0.01
+
+
+def test_fit_from_one_band_only_when_asked():
+    figures = {k: v for k, v in bench_figures().items()
+               if not k.startswith("f_b") or k.startswith("f_b8_")}
+    with pytest.raises(FitError, match="cover bands"):
+        model.fit_from_figures(figures, "tt")
+    fit = model.fit_from_figures(figures, "tt", bands=[8])
+    assert sorted(fit.curves) == [8]
+    with pytest.raises(FitError, match="cover bands"):
+        model.fit_from_figures(figures, "tt", bands=[7, 8])

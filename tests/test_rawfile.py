@@ -55,3 +55,20 @@ def test_missing_vector_and_garbled_header_fail(tmp_path):
         measure.read_raw(text, ["v(a)"])
     with pytest.raises(measure.MeasureError, match="no rawfile"):
         measure.read_raw(tmp_path / "none.raw", ["v(a)"])
+
+
+def test_last_point_of_a_sweep(tmp_path):
+    sweep = np.array([27.0, 0.0, -40.0])
+    raw = write_raw(tmp_path / "f.raw", [sweep, 0.67 + 0 * sweep, [0.1, 0.2, 0.3]],
+                    ["temp-sweep", "v(xpll.xbias.vbg)", "v(a)"])
+    point = measure.last_point(raw)
+    assert point["temp-sweep"] == -40.0
+    assert point["v(a)"] == pytest.approx(0.3)
+    assert point["v(xpll.xbias.vbg)"] == pytest.approx(0.67)
+
+
+def test_last_point_of_a_cut_file_fails(tmp_path):
+    sweep = np.array([27.0, 0.0, -40.0])
+    raw = write_raw(tmp_path / "g.raw", [sweep, sweep], ["temp-sweep", "v(a)"], cut=8)
+    with pytest.raises(measure.MeasureError, match="whole points"):
+        measure.last_point(raw)

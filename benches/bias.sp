@@ -40,14 +40,14 @@ echo "progress: transient"
 tran 2n 10u
 
 * final values
-meas tran vbg avg v(xramp.vbg) from=9.5u to=10u
-meas tran icp avg i(vr1) from=9.5u to=10u
-meas tran ivco avg i(vr2) from=9.5u to=10u
-meas tran idiv2 avg i(vr3) from=9.5u to=10u
-meas tran idiv16 avg i(vr4) from=9.5u to=10u
-meas tran pin avg v(r1) from=9.5u to=10u
-meas tran isupply avg i(vsr) from=9.5u to=10u
-meas tran vsupply avg v(vr) from=9.5u to=10u
+meas tran vbg avg v(xramp.vbg) from=9.5u to=10u > /dev/null
+meas tran icp avg i(vr1) from=9.5u to=10u > /dev/null
+meas tran ivco avg i(vr2) from=9.5u to=10u > /dev/null
+meas tran idiv2 avg i(vr3) from=9.5u to=10u > /dev/null
+meas tran idiv16 avg i(vr4) from=9.5u to=10u > /dev/null
+meas tran pin avg v(r1) from=9.5u to=10u > /dev/null
+meas tran isupply avg i(vsr) from=9.5u to=10u > /dev/null
+meas tran vsupply avg v(vr) from=9.5u to=10u > /dev/null
 let bias_vbg_v = vbg
 let bias_i_cp_ua = icp * 1e6
 let bias_i_vco_ua = ivco * 1e6
@@ -66,10 +66,10 @@ let tlast = vecmax(time * (bad1 or bad2 or bad3 or bad4))
 let bias_startup_us = (tlast - tvdd) * 1e6
 
 * settling after the second enable
-meas tran ecp avg i(ve1) from=9.5u to=10u
-meas tran evco avg i(ve2) from=9.5u to=10u
-meas tran ediv2 avg i(ve3) from=9.5u to=10u
-meas tran ediv16 avg i(ve4) from=9.5u to=10u
+meas tran ecp avg i(ve1) from=9.5u to=10u > /dev/null
+meas tran evco avg i(ve2) from=9.5u to=10u > /dev/null
+meas tran ediv2 avg i(ve3) from=9.5u to=10u > /dev/null
+meas tran ediv16 avg i(ve4) from=9.5u to=10u > /dev/null
 let late = time gt 7u
 let ebad1 = abs(i(ve1) / ecp - 1) gt 0.05
 let ebad2 = abs(i(ve2) / evco - 1) gt 0.05
@@ -79,33 +79,33 @@ let elast = vecmax(time * late * (ebad1 or ebad2 or ebad3 or ebad4))
 let bias_enable_us = (elast - 7.005u) * 1e6
 
 * off currents, averaged because trap rings on the unloaded output nodes
-meas tran ioff1 avg i(ve1) from=6u to=7u
-meas tran ioff2 avg i(ve2) from=6u to=7u
-meas tran ioff3 avg i(ve3) from=6u to=7u
-meas tran ioff4 avg i(ve4) from=6u to=7u
-meas tran isoff avg i(vse) from=6u to=7u
+meas tran ioff1 avg i(ve1) from=6u to=7u > /dev/null
+meas tran ioff2 avg i(ve2) from=6u to=7u > /dev/null
+meas tran ioff3 avg i(ve3) from=6u to=7u > /dev/null
+meas tran ioff4 avg i(ve4) from=6u to=7u > /dev/null
+meas tran isoff avg i(vse) from=6u to=7u > /dev/null
 let bias_off_ua = (ioff1 + ioff2 + ioff3 + ioff4) * 1e6
 let bias_off_supply_ua = -isoff * 1e6
 
 * overshoot after each start
-meas tran peak1 max i(vr1) from=1.1u to=10u
-meas tran peak2 max i(ve1) from=7u to=10u
+meas tran peak1 max i(vr1) from=1.1u to=10u > /dev/null
+meas tran peak2 max i(ve1) from=7u to=10u > /dev/null
 let bias_overshoot_pct = (peak1 / icp - 1) * 100
 let bias_enable_overshoot_pct = (peak2 / ecp - 1) * 100
 
 * start-up check, all outputs within 10 % of final 2 us after each start
-meas tran c1 avg i(vr1) from=3.05u to=3.1u
-meas tran c2 avg i(vr2) from=3.05u to=3.1u
-meas tran c3 avg i(vr3) from=3.05u to=3.1u
-meas tran c4 avg i(vr4) from=3.05u to=3.1u
-meas tran f1 avg i(ve1) from=4.85u to=4.9u
-meas tran f2 avg i(ve2) from=4.85u to=4.9u
-meas tran f3 avg i(ve3) from=4.85u to=4.9u
-meas tran f4 avg i(ve4) from=4.85u to=4.9u
-meas tran g1 avg i(ve1) from=8.95u to=9u
-meas tran g2 avg i(ve2) from=8.95u to=9u
-meas tran g3 avg i(ve3) from=8.95u to=9u
-meas tran g4 avg i(ve4) from=8.95u to=9u
+meas tran c1 avg i(vr1) from=3.05u to=3.1u > /dev/null
+meas tran c2 avg i(vr2) from=3.05u to=3.1u > /dev/null
+meas tran c3 avg i(vr3) from=3.05u to=3.1u > /dev/null
+meas tran c4 avg i(vr4) from=3.05u to=3.1u > /dev/null
+meas tran f1 avg i(ve1) from=4.85u to=4.9u > /dev/null
+meas tran f2 avg i(ve2) from=4.85u to=4.9u > /dev/null
+meas tran f3 avg i(ve3) from=4.85u to=4.9u > /dev/null
+meas tran f4 avg i(ve4) from=4.85u to=4.9u > /dev/null
+meas tran g1 avg i(ve1) from=8.95u to=9u > /dev/null
+meas tran g2 avg i(ve2) from=8.95u to=9u > /dev/null
+meas tran g3 avg i(ve3) from=8.95u to=9u > /dev/null
+meas tran g4 avg i(ve4) from=8.95u to=9u > /dev/null
 let okr = (abs(c1 / icp - 1) lt 0.1) and (abs(c2 / ivco - 1) lt 0.1) and (abs(c3 / idiv2 - 1) lt 0.1) and (abs(c4 / idiv16 - 1) lt 0.1)
 let oke = (abs(f1 / ecp - 1) lt 0.1) and (abs(f2 / evco - 1) lt 0.1) and (abs(f3 / ediv2 - 1) lt 0.1) and (abs(f4 / ediv16 - 1) lt 0.1)
 let okg = (abs(g1 / ecp - 1) lt 0.1) and (abs(g2 / evco - 1) lt 0.1) and (abs(g3 / ediv2 - 1) lt 0.1) and (abs(g4 / ediv16 - 1) lt 0.1)
@@ -152,11 +152,11 @@ echo "bias_i_cp_supply_pct = $&bias_i_cp_supply_pct"
 echo "progress: temperature sweep"
 reset
 dc temp -40 125 5
-meas dc vmax max v(xdc.vbg)
-meas dc vmin min v(xdc.vbg)
-meas dc vmean avg v(xdc.vbg)
-meas dc imax max i(vpin)
-meas dc imin min i(vpin)
+meas dc vmax max v(xdc.vbg) > /dev/null
+meas dc vmin min v(xdc.vbg) > /dev/null
+meas dc vmean avg v(xdc.vbg) > /dev/null
+meas dc imax max i(vpin) > /dev/null
+meas dc imin min i(vpin) > /dev/null
 let bias_vbg_tc_ppm = (vmax - vmin) / vmean / 165 * 1e6
 let bias_i_cp_temp_pct = (imax - imin) / imin * 100
 echo "bias_vbg_tc_ppm = $&bias_vbg_tc_ppm"

@@ -1,6 +1,6 @@
 cml to cmos buffer into 50 fF
 .options method=trap
-.param freq=1.6g amp=0.16 ramp=1n code=16
+.param freq=1.6g amp=0.098 ramp=1n code=16
 
 vsup vdd 0 {vdd}
 vaux vdda 0 {vdd}
@@ -10,6 +10,8 @@ xcm cm vdda 0 interpolator_bias
 
 * Each input is fed as an interpolator output: a sine behind 200 Ohm, a cell's
 * worth of series capacitance and the 100 kOhm bias resistor to the common mode.
+* The source amplitude gives 0.147 V differential at the pins. The interpolator
+* bench delivers 0.185 V to eight of these buffers at tt, so the bench errs low.
 bsp sp 0 v = 0.9 + amp*(time < ramp ? 0.5*(1-cos(pi*time/ramp)) : 1)*sin(2*pi*freq*time)
 bsn sn 0 v = 0.9 - amp*(time < ramp ? 0.5*(1-cos(pi*time/ramp)) : 1)*sin(2*pi*freq*time)
 rsp sp cp 200
@@ -126,7 +128,7 @@ echo "buffer_power_uw = $&power"
 
 * repeat the duty with 30 percent less input
 echo "progress: low amplitude"
-alterparam amp=0.112
+alterparam amp=0.069
 reset
 tran 3p 6n 0 3p
 let period = 625p
@@ -151,10 +153,11 @@ if bad
 else
   echo "buffer_duty_low_amp_pct = $&duty"
 end
-alterparam amp=0.16
+alterparam amp=0.098
 destroy all
 
 * sweep the trim, duty over three cycles at each code
+* The coupled stages are still settling at 2 ns, so the cycles are taken from 3.3 ns.
 * vectors die with each new plot, so running results are kept in shell variables
 echo "progress: trim sweep"
 alterparam ramp=0.6n
@@ -165,12 +168,12 @@ set previous = none
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   alterparam code=$code
   reset
-  tran 3p 4.6n 0 3p
+  tran 3p 5.9n 0 3p
   let period = 625p
   let half = 0.5*v(vdd)[0]
   let high = 0
   foreach j 0 1 2
-    let tstart = 2n + $j*period
+    let tstart = 3.3n + $j*period
     let trise = -1
     let tfall = -1
     meas tran trise when v(o)=$&half rise=1 td=$&tstart > /dev/null

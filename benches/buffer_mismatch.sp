@@ -1,6 +1,6 @@
 cml to cmos buffer duty at mid code, one mismatch sample
 .options method=trap
-.param freq=1.6g amp=0.16 ramp=1n
+.param freq=1.6g amp=0.098 ramp=1n
 
 vsup vdd 0 {vdd}
 vaux vdda 0 {vdd}

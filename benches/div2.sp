@@ -53,9 +53,9 @@ let di = v(ip)-v(in)
 let dq = v(qp)-v(qn)
 
 * measure the output period over 16 cycles after 6 ns
-meas tran tfirst when di=0 rise=1 td=6n
+meas tran tfirst when di=0 rise=1 td=6n > /dev/null
 let tlast_from = tfirst + 0.1n
-meas tran tlast when di=0 rise=16 td=$&tlast_from
+meas tran tlast when di=0 rise=16 td=$&tlast_from > /dev/null
 let period = (tlast-tfirst)/16
 let fout_ghz = 1/period/1e9
 
@@ -64,10 +64,10 @@ let lagsum = 0
 let count = 0
 let tnext = tfirst - 10p
 while count < 16
-  meas tran tirise when di=0 rise=1 td=$&tnext
-  meas tran tqrise when dq=0 rise=1 td=$&tirise
-  meas tran tifall when di=0 fall=1 td=$&tirise
-  meas tran tqfall when dq=0 fall=1 td=$&tifall
+  meas tran tirise when di=0 rise=1 td=$&tnext > /dev/null
+  meas tran tqrise when dq=0 rise=1 td=$&tirise > /dev/null
+  meas tran tifall when di=0 fall=1 td=$&tirise > /dev/null
+  meas tran tqfall when dq=0 fall=1 td=$&tifall > /dev/null
   let lagsum = lagsum + tqrise - tirise + tqfall - tifall
   let count = count + 1
   let tnext = tifall + 10p
@@ -75,18 +75,18 @@ end
 let quad_err = lagsum/(2*count)/period*360 - 90
 
 * find levels, swing and common mode over the same window
-meas tran dimax max di from=$&tfirst to=$&tlast
-meas tran dimin min di from=$&tfirst to=$&tlast
-meas tran dqmax max dq from=$&tfirst to=$&tlast
-meas tran dqmin min dq from=$&tfirst to=$&tlast
-meas tran ipmax max v(ip) from=$&tfirst to=$&tlast
-meas tran ipmin min v(ip) from=$&tfirst to=$&tlast
-meas tran inmax max v(in) from=$&tfirst to=$&tlast
-meas tran inmin min v(in) from=$&tfirst to=$&tlast
-meas tran qpmax max v(qp) from=$&tfirst to=$&tlast
-meas tran qpmin min v(qp) from=$&tfirst to=$&tlast
-meas tran qnmax max v(qn) from=$&tfirst to=$&tlast
-meas tran qnmin min v(qn) from=$&tfirst to=$&tlast
+meas tran dimax max di from=$&tfirst to=$&tlast > /dev/null
+meas tran dimin min di from=$&tfirst to=$&tlast > /dev/null
+meas tran dqmax max dq from=$&tfirst to=$&tlast > /dev/null
+meas tran dqmin min dq from=$&tfirst to=$&tlast > /dev/null
+meas tran ipmax max v(ip) from=$&tfirst to=$&tlast > /dev/null
+meas tran ipmin min v(ip) from=$&tfirst to=$&tlast > /dev/null
+meas tran inmax max v(in) from=$&tfirst to=$&tlast > /dev/null
+meas tran inmin min v(in) from=$&tfirst to=$&tlast > /dev/null
+meas tran qpmax max v(qp) from=$&tfirst to=$&tlast > /dev/null
+meas tran qpmin min v(qp) from=$&tfirst to=$&tlast > /dev/null
+meas tran qnmax max v(qn) from=$&tfirst to=$&tlast > /dev/null
+meas tran qnmin min v(qn) from=$&tfirst to=$&tlast > /dev/null
 let sides = vector(4)
 let sides[0] = ipmax-ipmin
 let sides[1] = inmax-inmin
@@ -94,7 +94,7 @@ let sides[2] = qpmax-qpmin
 let sides[3] = qnmax-qnmin
 let swing = vecmin(sides)
 let outsum = v(ip)+v(in)+v(qp)+v(qn)
-meas tran cm4 avg outsum from=$&tfirst to=$&tlast
+meas tran cm4 avg outsum from=$&tfirst to=$&tlast > /dev/null
 let cm = cm4/4
 
 * take the shortest 10-90 % differential edge of I and Q
@@ -103,10 +103,10 @@ let i90 = dimin + 0.9*(dimax-dimin)
 let q10 = dqmin + 0.1*(dqmax-dqmin)
 let q90 = dqmin + 0.9*(dqmax-dqmin)
 let tearly = tfirst - period/4
-meas tran irise trig di val=$&i10 rise=1 td=$&tearly targ di val=$&i90 rise=1 td=$&tfirst
-meas tran ifall trig di val=$&i90 fall=1 td=$&tfirst targ di val=$&i10 fall=1 td=$&tfirst
-meas tran qrise trig dq val=$&q10 rise=1 td=$&tfirst targ dq val=$&q90 rise=1 td=$&tfirst
-meas tran qfall trig dq val=$&q90 fall=1 td=$&tfirst targ dq val=$&q10 fall=1 td=$&tfirst
+meas tran irise trig di val=$&i10 rise=1 td=$&tearly targ di val=$&i90 rise=1 td=$&tfirst > /dev/null
+meas tran ifall trig di val=$&i90 fall=1 td=$&tfirst targ di val=$&i10 fall=1 td=$&tfirst > /dev/null
+meas tran qrise trig dq val=$&q10 rise=1 td=$&tfirst targ dq val=$&q90 rise=1 td=$&tfirst > /dev/null
+meas tran qfall trig dq val=$&q90 fall=1 td=$&tfirst targ dq val=$&q10 fall=1 td=$&tfirst > /dev/null
 let edges = vector(4)
 let edges[0] = irise
 let edges[1] = ifall
@@ -115,15 +115,15 @@ let edges[3] = qfall
 let edge_ps = vecmin(edges)*1e12
 
 * read the div2 supply, dummy included
-meas tran idd avg i(vdut) from=$&tfirst to=$&tlast
+meas tran idd avg i(vdut) from=$&tfirst to=$&tlast > /dev/null
 let power_mw = -idd*vsup*1000
 
 * get the load capacitance from the fixture current at 1.6 GHz
 let phase = 2*pi*1.6e9*time
 let qi = i(vmeasi)*cos(phase)
 let qq = i(vmeasq)*cos(phase)
-meas tran chargei integ qi from=10n to=20n
-meas tran chargeq integ qq from=10n to=20n
+meas tran chargei integ qi from=10n to=20n > /dev/null
+meas tran chargeq integ qq from=10n to=20n > /dev/null
 let load_i_ff = 2*chargei/(0.25*2*pi*1.6e9*10n)*1e15
 let load_q_ff = 2*chargeq/(0.25*2*pi*1.6e9*10n)*1e15
 
@@ -134,10 +134,10 @@ let ic = itank*cos(wt)
 let is = itank*sin(wt)
 let vc = v(inp)*cos(wt)
 let vs = v(inp)*sin(wt)
-meas tran cic integ ic from=10n to=20n
-meas tran cis integ is from=10n to=20n
-meas tran cvc integ vc from=10n to=20n
-meas tran cvs integ vs from=10n to=20n
+meas tran cic integ ic from=10n to=20n > /dev/null
+meas tran cis integ is from=10n to=20n > /dev/null
+meas tran cvc integ vc from=10n to=20n > /dev/null
+meas tran cvs integ vs from=10n to=20n > /dev/null
 let tank_ff = (cic*cvs-cis*cvc)/(cvc^2+cvs^2)/(2*pi*3.2e9)*1e15
 
 echo "div2_quadrature_error_deg = $&quad_err"
@@ -158,9 +158,9 @@ foreach fcheck 3.12e9 3.5e9
   echo "div2: $fcheck Hz run"
   tran 5p 12n 0 5p
   let di = v(ip)-v(in)
-  meas tran tstart when di=0 rise=1 td=6n
+  meas tran tstart when di=0 rise=1 td=6n > /dev/null
   let tstop_from = tstart + 0.1n
-  meas tran tstop when di=0 rise=8 td=$&tstop_from
+  meas tran tstop when di=0 rise=8 td=$&tstop_from > /dev/null
   let ratio = $fcheck*(tstop-tstart)/8
   echo "input $fcheck Hz, ratio $&ratio"
   if abs(ratio-2) > 0.004

@@ -85,15 +85,15 @@ foreach k 0 1 2 3 4 5 6 7
   let sum = 0
   foreach j 0 1 2 3 4
     let tstart = t0 + $j*period
-    meas tran tref when v(ip)=v(in) rise=1 td=$&tstart
+    meas tran tref when v(ip)=v(in) rise=1 td=$&tstart > /dev/null
     let tsearch = tref + ($k*45 - 22.5)/360*period
-    meas tran tout when v(op{$k})=v(on{$k}) rise=1 td=$&tsearch
+    meas tran tout when v(op{$k})=v(on{$k}) rise=1 td=$&tsearch > /dev/null
     let sum = sum + 360*(tout - tref)/period
   end
   let phase = sum/5
   let ph{$k} = phase
   let diff = v(op{$k}) - v(on{$k})
-  meas tran swing pp diff from=3.2n to=6.325n
+  meas tran swing pp diff from=3.2n to=6.325n > /dev/null
   let amplitude = swing/2
   let amp{$k} = amplitude
   echo "interp_phase_{$k}_deg = $&phase"
@@ -131,16 +131,16 @@ let isn = iin*sin(omega*time)
 let icn = iin*cos(omega*time)
 let vsn = vin*sin(omega*time)
 let vcn = vin*cos(omega*time)
-meas tran ia integ isn from=3.2n to=6.325n
-meas tran ib integ icn from=3.2n to=6.325n
-meas tran va integ vsn from=3.2n to=6.325n
-meas tran vb integ vcn from=3.2n to=6.325n
+meas tran ia integ isn from=3.2n to=6.325n > /dev/null
+meas tran ib integ icn from=3.2n to=6.325n > /dev/null
+meas tran va integ vsn from=3.2n to=6.325n > /dev/null
+meas tran vb integ vcn from=3.2n to=6.325n > /dev/null
 let cin = 1e15*(ib*va - ia*vb)/(va^2 + vb^2)/omega
 echo "interp_cin_ff = $&cin"
 
 * supply power
-meas tran isup avg i(vsup) from=3.2n to=6.325n
-meas tran ibuf avg i(vbuf) from=3.2n to=6.325n
+meas tran isup avg i(vsup) from=3.2n to=6.325n > /dev/null
+meas tran ibuf avg i(vbuf) from=3.2n to=6.325n > /dev/null
 let pint = -1e6*isup*v(vdd)[0]
 let pbuf = -1e3*ibuf*v(vdd)[0]
 echo "interp_power_uw = $&pint"
@@ -160,9 +160,9 @@ foreach cell 1 0
     let sum = 0
     foreach j 0 1
       let tstart = 2.5n + $j*period
-      meas tran tref when v(ip)=v(in) rise=1 td=$&tstart
+      meas tran tref when v(ip)=v(in) rise=1 td=$&tstart > /dev/null
       let tsearch = tref + ($cell*45 - 22.5)/360*period
-      meas tran tout when v(op{$cell})=v(on{$cell}) rise=1 td=$&tsearch
+      meas tran tout when v(op{$cell})=v(on{$cell}) rise=1 td=$&tsearch > /dev/null
       let sum = sum + 360*(tout - tref)/period
     end
     let phase = sum/2

@@ -21,22 +21,22 @@ let vs = v(vdd)[0]
 let half = vs/2
 
 * measure 25 periods in each window, 100 ns after each code change
-meas tran t00 trig v(clk) val=$&half rise=1 td=120n targ v(clk) val=$&half rise=26 td=120n
-meas tran t01 trig v(clk) val=$&half rise=1 td=720n targ v(clk) val=$&half rise=26 td=720n
-meas tran t10 trig v(clk) val=$&half rise=1 td=1320n targ v(clk) val=$&half rise=26 td=1320n
-meas tran t11 trig v(clk) val=$&half rise=1 td=1920n targ v(clk) val=$&half rise=26 td=1920n
+meas tran t00 trig v(clk) val=$&half rise=1 td=120n targ v(clk) val=$&half rise=26 td=120n > /dev/null
+meas tran t01 trig v(clk) val=$&half rise=1 td=720n targ v(clk) val=$&half rise=26 td=720n > /dev/null
+meas tran t10 trig v(clk) val=$&half rise=1 td=1320n targ v(clk) val=$&half rise=26 td=1320n > /dev/null
+meas tran t11 trig v(clk) val=$&half rise=1 td=1920n targ v(clk) val=$&half rise=26 td=1920n > /dev/null
 
 * measure supply and clk edges with code 00
-meas tran isupply avg i(vsup) from=120n to=620n
+meas tran isupply avg i(vsup) from=120n to=620n > /dev/null
 let low = 0.1*vs
 let high = 0.9*vs
-meas tran trise trig v(clk) val=$&low rise=1 td=120n targ v(clk) val=$&high rise=1 td=120n
-meas tran tfall trig v(clk) val=$&high fall=1 td=120n targ v(clk) val=$&low fall=1 td=120n
+meas tran trise trig v(clk) val=$&low rise=1 td=120n targ v(clk) val=$&high rise=1 td=120n > /dev/null
+meas tran tfall trig v(clk) val=$&high fall=1 td=120n targ v(clk) val=$&low fall=1 td=120n > /dev/null
 
 * check that clk rests low and the supply is idle after disable
-meas tran clkmax max v(clk) from=2470n to=2720n
-meas tran clkmin min v(clk) from=2470n to=2720n
-meas tran ioff avg i(vsup) from=2470n to=2720n
+meas tran clkmax max v(clk) from=2470n to=2720n > /dev/null
+meas tran clkmin min v(clk) from=2470n to=2720n > /dev/null
+meas tran ioff avg i(vsup) from=2470n to=2720n > /dev/null
 
 * report
 let f00 = 25/t00/1e6

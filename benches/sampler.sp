@@ -27,28 +27,28 @@ tran 5p 1.32u 0 10p
 * find the first clock edge and the data crossings next to it
 let vs = v(vdd)[0]
 let half = vs/2
-meas tran tclk0 trig at=0 targ v(clk) val=$&half rise=1
+meas tran tclk0 trig at=0 targ v(clk) val=$&half rise=1 > /dev/null
 let before = tclk0 - 937p
-meas tran tdata0 trig at=0 targ v(d) val=$&half rise=1 td=$&before
+meas tran tdata0 trig at=0 targ v(d) val=$&half rise=1 td=$&before > /dev/null
 let before = tclk0 + period - 937p
-meas tran tdatafall0 trig at=0 targ v(d) val=$&half fall=1 td=$&before
+meas tran tdatafall0 trig at=0 targ v(d) val=$&half fall=1 td=$&before > /dev/null
 let rise0 = tclk0 - tdata0 - 625p
 let fall0 = tclk0 + period - tdatafall0 - 625p
 
 * measure clk to q on a rising and a falling q, far from any data edge
 let after = tclk0 + 100p
-meas tran tcqrise trig v(clk) val=$&half rise=2 targ v(q) val=$&half rise=1 td=$&after
+meas tran tcqrise trig v(clk) val=$&half rise=2 targ v(q) val=$&half rise=1 td=$&after > /dev/null
 let after = tclk0 + period + 100p
-meas tran tcqfall trig v(clk) val=$&half rise=3 targ v(q) val=$&half fall=1 td=$&after
+meas tran tcqfall trig v(clk) val=$&half rise=3 targ v(q) val=$&half fall=1 td=$&after > /dev/null
 
 * measure supply power over the whole sweep
 let stop = tclk0 + 2*edges*period
-meas tran isupply avg i(vsup) from=$&tclk0 to=$&stop
+meas tran isupply avg i(vsup) from=$&tclk0 to=$&stop > /dev/null
 
 * measure the charge drawn by the clock pin over one rising edge
 let qstart = tclk0 + 2*period - 50p
 let qstop = qstart + 600p
-meas tran qclock integ i(vclock) from=$&qstart to=$&qstop
+meas tran qclock integ i(vclock) from=$&qstart to=$&qstop > /dev/null
 
 * read q 1 ns after every clock edge and find where the decision changes
 linearize v(q)

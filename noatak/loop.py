@@ -10,6 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
 
 from . import measure, model
 from .corners import CORNERS
@@ -25,15 +26,15 @@ FIRST_FB_DELAY = 1.0e-9
 EDGE = 50e-12
 STEP_TIME = 1e-6
 STEP_FRACTION = 0.0025
-STOP = 3e-6
+STOP = 4e-6
 PHASE_STOP = 1.6e-6
 CHECK_CYCLES = 10
 CHECK_ERROR = 100e-12
 PROFILE_STOP = 30e-9
 TRIM_MID = 8
 DTRIM_MID = 16
-# buffer input, 37.9 fF from the buffer bench at tt, as a cap_cmim of this side
-BUFFER_LOAD_SIDE = "4.97u"
+# buffer input, 20.6 fF from the buffer bench at tt, as a cap_cmim of this side
+BUFFER_LOAD_SIDE = "3.65u"
 CURVE_VCTRL = (0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9)
 SETTLING_STEP = 50e-12
 TRANSISTOR_STEP = 6.25e-12
@@ -109,7 +110,9 @@ def bias_seeds(corner, folder):
     if missing:
         raise RuntimeError(f"the bias point run printed no voltage for {missing}")
     seeds = " ".join(f"v(xpll.xbias.{n})={figures['v_' + n]:.4f}" for n in BIAS_NODES)
-    return f".nodeset {seeds}"
+    if "bias_i_cp_ua" not in figures:
+        raise RuntimeError("the bias point run printed no pump bias current")
+    return f".nodeset {seeds}", figures["bias_i_cp_ua"]
 
 
 def band_point(corner, band, vctrl, folder):
@@ -178,7 +181,11 @@ def feedback_model(curve):
     The phase integrates only while DIV16 is out of reset, and the first feedback edge comes
     FIRST_FB_DELAY after the release, as the transistor divider's does.
     """
-    table = ", ".join(f"{v:.4f}, {f:.6e}" for v, f in zip(*curve))
+    # the model's own monotone cubic through the measured points, on a 10 mV grid
+    vctrl, freq = curve
+    grid = np.arange(vctrl[0], vctrl[-1] + 1e-6, 0.01)
+    table = ", ".join(f"{v:.4f}, {f:.6e}"
+                      for v, f in zip(grid, PchipInterpolator(vctrl, freq)(grid)))
     offset = 2 * np.pi * FIRST_FB_DELAY / REF_PERIOD
     return f"""* oscillator and dividers as one phase model, on the measured curve
 .subckt feedback_model outp outn vctrl rst fb tap200 ibias_vco ibias_div2 ibias_div16 vdd vss
@@ -347,8 +354,9 @@ def check_figures(data, vdd, start=0.0):
 def start_state(corner, folder, jobs=1):
     """Bias seeds, the block figures, the band the sequencer keeps at the preset, its curve."""
     vdd = CORNERS[corner]["vdd"]
-    seeds = bias_seeds(corner, folder / "bias_point")
+    seeds, pump_bias = bias_seeds(corner, folder / "bias_point")
     figures = fit_benches(corner, folder, jobs)
+    figures["bias_i_cp_ua"] = pump_bias
     preset_v = figures["cp_preset_v"]
     print(f"  preset {preset_v:.4f} V at {corner} ({vdd} V)", flush=True)
     band = choose_band(corner, preset_v, folder / "vco_point")

@@ -27,6 +27,7 @@ CODES = 4
 
 # netlist values used while the filter bench prints no element figures
 FILTER_NETLIST = {"filter_r1_kohm": 13.7, "filter_c1_pf": 60.0, "filter_c2_pf": 0.9}
+PUMP_BENCH_BIAS_UA = 50.0
 WINDOW_DEFAULT = {"window_low_trip_v": 0.25, "window_high_trip_v": 0.90}
 
 # sequencer counts, in reference cycles
@@ -350,6 +351,18 @@ def fit_from_figures(figures, corner, bands=None):
                 vctrl, amps = _sweep(plain[side], f"pump {side}")
                 table[code] = (vctrl, [a * ratio for a in amps])
         notes.append("pump codes 0, 1, 3 scaled from the code 2 sweep by cp_icp_code<k>_ua")
+
+    # The pump bench feeds an ideal 50 uA, so the bias block's own output at the corner
+    # scales every pump current.
+    if "bias_i_cp_ua" in figures:
+        ratio = _figure(figures, "bias_i_cp_ua") / PUMP_BENCH_BIAS_UA
+        if not 0.5 < ratio < 2:
+            raise FitError(f"the bias block's pump current is {ratio:.2f} of the bench's 50 uA")
+        for table in (icp_up, icp_dn):
+            for code, (vctrl, amps) in table.items():
+                table[code] = (vctrl, [a * ratio for a in amps])
+    else:
+        notes.append("no bias_i_cp_ua figure, so the pump keeps the bench's ideal 50 uA bias")
 
     # filter elements
     present = [name for name in FILTER_NETLIST if name in figures]

@@ -196,7 +196,7 @@ def test_fit_prefers_coded_pump_and_filter_figures():
     fit = model.fit_from_figures(figures, "tt")
     assert float(fit.pump(3, 0.6)[0]) == pytest.approx(130e-6)
     assert fit.c1_f == pytest.approx(58e-12)
-    assert not fit.notes or all("window" in note for note in fit.notes)
+    assert not fit.notes or all("window" in note or "bias_i_cp_ua" in note for note in fit.notes)
 
 
 @pytest.mark.parametrize("change", [
@@ -312,3 +312,16 @@ def test_fit_from_one_band_only_when_asked():
     assert sorted(fit.curves) == [8]
     with pytest.raises(FitError, match="cover bands"):
         model.fit_from_figures(figures, "tt", bands=[7, 8])
+
+
+def test_bias_current_scales_the_pump():
+    plain = model.fit_from_figures(bench_figures(), "tt")
+    figures = bench_figures()
+    figures["bias_i_cp_ua"] = 40.0
+    scaled = model.fit_from_figures(figures, "tt")
+    up_plain, _ = plain.pump(2, 0.6)
+    up_scaled, _ = scaled.pump(2, 0.6)
+    assert float(up_scaled) == pytest.approx(0.8 * float(up_plain), rel=1e-9)
+    figures["bias_i_cp_ua"] = "x"
+    with pytest.raises(FitError):
+        model.fit_from_figures(figures, "tt")

@@ -1,21 +1,21 @@
 # Offset trim cannot meet its step and its range together
 
 ## What failed
-With the trim unit set so that no step exceeds 0.2 % of duty at any corner, the range about code 16 is +1.97 and -1.85 % at tt, +2.87 and -2.74 % at ss_hot and +1.96 and -1.84 % at ff_cold, short of plus or minus 3 %.
+The trim now steers 0.36/14 um units into the second coupled inverters' inputs. With the unit set so that no step exceeds 0.2 % of duty at any corner, the range about code 16 falls well short of plus or minus 3 %, most of all at ss_hot.
 
 | corner | smallest step | largest step | code 0 less code 16 | code 31 less code 16 |
 |---|---|---|---|---|
-| tt | 0.120 % | 0.132 % | +1.97 % | -1.85 % |
-| ss_hot | 0.174 % | 0.191 % | +2.87 % | -2.74 % |
-| ff_cold | 0.116 % | 0.136 % | +1.96 % | -1.84 % |
+| tt | 0.083 % | 0.129 % | +1.97 % | -1.65 % |
+| ss_hot | 0.020 % | 0.040 % | +0.49 % | -0.42 % |
+| ff_cold | 0.148 % | 0.187 % | +2.89 % | -2.53 % |
+
+With 0.36/9 um units the largest step was 0.197 % at tt (range +2.81 and -2.24 %) but 0.288 % at ff_cold, and with 0.36/13 um units it was 0.2016 % at ff_cold. The first-round buffer, whose trim acted on the input pair, stepped 0.120 to 0.191 % over the corners at 0.209 V and reached about plus or minus 1.9 % at tt.
 
 ## Cause
-Only fifteen steps lie above code 16, so a range of 3 % with no step above 0.2 % needs every step at exactly 0.2 %. The step also varies by a factor of 1.45 over the corners, because the trim current is referred to the input through the pair's transconductance, which falls at ss_hot while the trim current does not.
-
-The bench feeds 0.209 V at tt. At the 0.147 V that the interpolator bench delivers to eight buffers, the same circuit steps 0.211 to 0.220 % at tt (range +3.42 and -3.23 %) and 0.42 to 0.53 % at ss_hot (fed 0.154 V), so the step limit then fails too.
+Only fifteen steps lie above code 16, so a range of 3 % with no step above 0.2 % needs every step at exactly 0.2 % at every corner. The step now varies by a factor of 4.7 over the corners. A shift at the second inverter's input turns into duty only through that inverter's clipping, which depends on its gain and edge rate (the output rises in 199 ps at ss_hot against 55 ps at ff_cold), while the unit current follows only the reference over its rppd resistor. The step is also largest at code 16 and falls toward both ends, by a factor of 1.6 at tt, because the shifted input leaves the inverter's steepest region. Note that the sweep at ss_hot reads 48.98 % at code 16 from 3.3 ns against 50.28 % from 4 ns, so the coupled stages are still settling there and the ss_hot steps are less certain than the others.
 
 ## Fix
-Not made yet. The unit current would have to follow the pair's transconductance (for example from a constant-gm reference), and even then the two requirements meet only at exactly 0.2 % a step, so one of them has to change (a sixth bit, or a range counted from code 15.5).
+Not made. The unit current would have to follow the second inverter's slope, for example a unit mirrored from a replica of that inverter biased at its threshold, and even then the step and the range meet only at exactly 0.2 % a step, so either a sixth bit or a range counted from code 15.5 is needed.
 
 ## Run
-`benches/buffer.sp` at tt, ss_hot and ff_cold.
+`benches/buffer.sp` at tt, ss_hot and ff_cold, fed at 0.147 V differential, with each unit length, through `build/buffer2/final.py`.

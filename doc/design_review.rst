@@ -27,8 +27,9 @@ the item stands in ``signoff/pending``.
      - high
      - The rising-edge spacing is taken as 180 (D(k) + H(k) - H(k+1)) / N over 2^18 samples, and
        the model builds counts from both edges of each transistor waveform.
-     - Count conversion tests with unequal duties in both orders, and the monitor and trimmed
-       spacing rows. Not built yet (monitor stage).
+     - Count-generator and conversion tests with unequal lanes and both duty orders
+       (``tests/test_counts.py``). The monitor and trimmed-spacing rows come with the monitor and
+       spacing benches.
    * - DR2
      - A frequency-count lock detector (32 plus or minus 1 in 32 cycles) accepts a loop that is
        0.43% slow and slips a cycle every 2.3 us.
@@ -36,8 +37,8 @@ the item stands in ``signoff/pending``.
      - The PFD samples up or dn about 1 ns after the reference edge (phase_err). Lock needs 128
        clean reference cycles and is lost after 4 bad ones.
      - The PFD bench prints phase_err for late and early feedback. The loop bench counts
-       lock_held_cycles with the lock detector co-simulated. Logic cases for a slipping loop come
-       with the logic bench.
+       lock_held_cycles with the lock detector co-simulated. Logic cases of slips of 0.05% and
+       0.5% both ways (cocotb, around the loop model).
    * - DR3
      - The band search can keep a band that cannot reach the target. At 101.37 MHz band 9 tops out
        at 3.2431 GHz against 3.2439 GHz, and at ss_hot it falls 7 MHz short, so the loop rails.
@@ -45,16 +46,17 @@ the item stands in ``signoff/pending``.
      - Count the 200 MHz tap, compare the two bracketing bands and keep the nearer, preset where a
        band reaches as far up as down at ss_hot, let every band span its step plus two counts at
        every corner, and step the band on a lock time-out.
-     - lock_time_us as the worst over a reference sweep near every band edge (model), and logic
-       cases at 97.5 and 102.5 MHz. Not built yet (logic and model stage).
+     - lock_time_us as the worst over a reference sweep near every band edge and over the
+       starting phase (model), and logic cases at 97.5, 100 and 102.5 MHz and in a band-edge gap.
    * - DR4
      - With cell 0 held at code 8 the others reach only +7 LSB, and a sign-sign LMS never rests, so
        a spacing can keep 2 LSB (2.3 to 2.9 degrees against 2.5).
      - medium
      - LSB of 0.65 to 0.7 degree, a dead zone, odd and even codes on alternate passes, done after
        two quiet passes, re-centring of all codes when one reaches a rail, and a saturation flag.
-     - spacing_trimmed with mismatch at every corner, and logic cases for convergence and
-       saturation. Not built yet. R2-2 changes the dead zone.
+     - Logic cases for convergence and saturation, against the model's copy of the calibration.
+       spacing_trimmed with mismatch comes with the spacing bench. DR13, DR16 and DR19 changed the
+       rule.
    * - DR5
      - At ff_cold the tank swing can put more than 1.6 V across the cross-coupled gates and the
        varactors of lv devices.
@@ -81,7 +83,9 @@ the item stands in ``signoff/pending``.
      - low
      - Icp 300 uA, R1 13.7 kOhm, C1 60 pF, C2 0.9 pF, and the pump scaled by band to hold Icp
        times Kvco within 20%.
-     - Peaking and bandwidth rows (model). Not built yet.
+     - Peaking and bandwidth rows (model, at the settled vctrl of every swept reference). The
+       bandwidth stretch row is missed because the pump code follows the band number, which does
+       not hold Icp times Kvco at the corners; see the pending list.
    * - DR9
      - A trim capacitor to ground only scales the interpolator's output and leaves its crossing
        where it was.

@@ -5,8 +5,9 @@ cml to cmos buffer duty at mid code, one mismatch sample
 vsup vdd 0 {vdd}
 vaux vdda 0 {vdd}
 
-* take the common mode from the interpolator's own bias generator
-xcm cm vdda 0 interpolator_bias
+* common mode from a divider like the interpolator's own bias generator
+xrtop vdda cm 0 rhigh w=0.5u l=27u b=0
+xrbottom cm 0 0 rhigh w=0.5u l=9u b=0
 
 * feed each input as an interpolator output, as in the buffer bench
 bsp sp 0 v = 0.9 + amp*(time < ramp ? 0.5*(1-cos(pi*time/ramp)) : 1)*sin(2*pi*freq*time)

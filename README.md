@@ -3,23 +3,28 @@
 noatak-clock is integer-N clock generator IP for the PHY of a wide stacked-memory interface, in
 IHP SG13G2 at 1.2 V. A 3.2 GHz LC oscillator is locked to a 100 MHz reference (N = 32) and divided
 to quadrature at 1.6 GHz. A capacitive interpolator turns the four quadrature phases into the
-eight 45-degree phases that the DQ serializers need, and CML-to-CMOS buffers drive them. An on-chip
-monitor (a free-running ring near 90 MHz clocking StrongARM samplers) will measure the spacing and
-duty cycle, and a trim loop in the logic will correct the spacing.
+eight 45-degree phases that the DQ serializers need, and CML-to-CMOS buffers with an offset trim
+each drive them. The control logic searches the band, detects lock and loss of lock, and
+calibrates the phases from the counts of an on-chip monitor (a free-running ring near 90 MHz
+clocking StrongARM samplers).
 
 Every analog block is a hand-written SPICE subcircuit on the kit's transistors, resistors and
-capacitors, simulated in ngspice 45 with junction areas and estimated wire loads. The lock detector
-is SystemVerilog, co-simulated in the loop through `d_cosim` with Verilator.
+capacitors, simulated in ngspice 45 with junction areas and estimated wire loads. The logic is
+synthesisable SystemVerilog. Its lock detector is co-simulated in the loop through `d_cosim` with
+Verilator, and the whole logic is tested in cocotb against the loop model.
 
 ```
  ref 100 MHz ─►┌─────┐ up/dn ┌──────┐ vctrl ┌────────────┐ 3.2 GHz ┌──────┐ I,Q 1.6 GHz ┌──────────────┐   ┌──────────┐
                │ PFD ├──────►│  CP  ├───┬──►│ VCO (LC)   ├────────►│ DIV2 ├────────────►│ INTERPOLATOR ├──►│ BUFFER×8 ├─► ph[7:0]
-          ┌───►└──┬──┘       └──────┘  LF   │ band[3:0]  │         │ CML  │             │ 8 cells,     │   │ CML→CMOS │   (50 fF each)
-          │ fb    │ phase_err               └────────────┘         └──┬───┘             │ trim 8×4 bit │   └────┬─────┘
-          │       ▼                                                   │ I             └──────────────┘        │ ph[7:0]
-          │  lock_detect (RTL)    ┌──────────────────────┐            │                                 ┌─────▼──────┐  ┌──────┐
-          └───────────────────────┤ DIV16: CML ÷2, TSPC ÷8├◄───────────┘                                 │ SAMPLER×8  │◄─┤ RING │
-                                  └──────────────────────┘                                              └────────────┘  └──────┘
+          ┌───►└──┬──┘       └──┬───┘  LF   │ band[3:0]  │         │ CML  │             │ 8 cells,     │   │ CML→CMOS │   (50 fF each)
+          │ fb    │ phase_err     │ preset  └────────────┘         └──┬───┘             │ trim 8×4 bit │   │ dtrim 8×5│
+          │       │         mid ┌─┴──────────┐                        │ I             └──────▲───────┘   └────┬─────┘
+          │       │   ┌────────►│vctrl_window├─► low, high            │                      │ trim, dtrim     │ ph[7:0]
+          │       ▼   │         └────────────┘                        │               ┌──────┴──────┐  ┌─────▼──────┐  ┌──────┐
+          │  LOGIC: sequencer, lock_detect, trim_lms, bist_count, regs◄───────────────┤ noatak_ctrl │◄─┤ SAMPLER×8  │◄─┤ RING │
+          │                       ┌──────────────────────┐            │               └─────────────┘  └────────────┘  └──────┘
+          └───────────────────────┤ DIV16: CML ÷2, TSPC ÷8├◄───────────┘ (rst from the logic, tap200 to the frequency count)
+                                  └──────────────────────┘
  BIAS (bandgap, V_BG over rppd) ─► CP, VCO tail, DIV2, DIV16
 ```
 
@@ -27,105 +32,204 @@ is SystemVerilog, co-simulated in the loop through `d_cosim` with Verilator.
 
 | command | what it does |
 |---|---|
-| `make loop CORNER=tt` | the closed loop at one corner (the two runs described under Loop) and its figures |
-| `make test` | the pytest cases, then `signoff run signoff/noatak.toml` on every configuration |
-| `make blocks CORNER=tt` | every block bench at one corner, and the figures drawn from them |
+| `make loop CORNER=tt` | the whole loop on transistors: phase step from the aligned start, then a 0.25% reference step at 1 us, 3 us in all (hours) |
+| `make loop-phase CORNER=tt` | the whole loop on transistors, the phase step alone, 1.6 us |
+| `make loop-substitute CORNER=tt` | the two runs that CI serves the lock rows with, and the model from the same start |
+| `make loop-profile CORNER=tt` | the CPU time of a 30 ns whole-loop run with each block in turn behavioural |
+| `make test` | the pytest cases, then `signoff run signoff/noatak.toml` |
+| `make blocks CORNER=tt` | every block bench at one corner, the model's fit, lock time, peaking, bandwidth and spur |
 | `make bench B=vco CORNER=tt` | one block bench |
+| `make model STEP=phase CORNER=tt` | the loop model's phase (or frequency) step response at a corner |
+| `make logic` | the cocotb bench under Icarus and Verilator and the Icarus reset test |
 
 Both README commands set themselves up on a fresh machine: the Makefile makes the pinned Python
 environment (`requirements.txt`) in `.venv` and builds the lock detector's co-simulation library
-with `tb/build_cosim.sh`. They need ngspice 45, Verilator, g++ and the IHP SG13G2 PDK under
-`$PDK_ROOT`.
+with `tb/build_cosim.sh`. They need ngspice 45, Verilator, Icarus Verilog, g++ and the IHP SG13G2
+PDK under `$PDK_ROOT`.
 
 The project needs the `signoff` command. Only a last line of SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is on the pending list `signoff/pending`, which CI prints.
 
 ## Results
 
-Each figure names its run. "Schematic" means the hand-written netlists with junction areas and
-estimated wire loads. No layout is drawn yet, so no figure is from an extraction, and no figure is
-from the loop model, which is not built yet.
+Each figure names its run and says whether it comes from the schematic or the model. "Schematic"
+means the hand-written netlists with junction areas and estimated wire loads. No layout is drawn
+yet, so no figure is from an extraction. "CI" is the run of `.ci/run` (`make test`, which runs
+`signoff run signoff/noatak.toml`) on a clean clone at commit f2501e2 with the project's `shared`
+folder beside it, with its figures taken from its `build/signoff/noatak/report.json`. It took
+53 minutes of wall time on 8 cores (the signoff spec check 2975 s), while three whole-loop runs
+shared the machine. It ended SIGNOFF FAIL on one row: the buffer's mismatch deck
+named a subcircuit of the interpolator's file, which signoff does not give a deck bench, so its
+five samples gave no value. The deck now draws its common mode from its own kit resistors, and
+`signoff sim signoff/noatak.toml buffer_mismatch` met the row at all three corners (last table).
+Every other row that failed is on the pending list, so the same run would now end SIGNOFF OPEN;
+the whole of CI was not run again after that fix.
+
+| figure | tt | ss_hot | ff_cold | limit or target | source |
+|---|---|---|---|---|---|
+| oscillator lowest / highest frequency | 2.880 / 3.515 GHz | 2.763 / 3.389 GHz | 3.009 / 3.640 GHz | at most 3.12 / at least 3.28 GHz | schematic, blocks bench |
+| least band overlap | 31.6 % | 24.3 % | 32.2 % | at least 20 % | schematic, blocks bench |
+| largest voltage across the pair, a varactor or a band switch | 1.40 V | 1.29 V | 1.50 V | at most 1.6 V (DR5) | schematic, blocks bench |
+| lock held at the end of the settling run (`lock_held_cycles`) | 186 cycles | 132 cycles | 254 cycles | at least 32 | schematic with the oscillator and dividers as a phase model, loop bench (4 us) |
+| final phase error of the settling run | -11.1 ps | -7.1 ps | -10.3 ps | within 50 ps | as above |
+| oscillator cycles in each feedback period of the check run | 32 | 32 | 32 | 32 | schematic, every block on transistors, loop bench |
+| pump corrections of the check run (cycles judged) | right sign (12) | right sign (12) | right sign (11) | right sign | as above |
+| model against the settling run, phase step / frequency step | 20.06 / 21.64 % | 20.12 / 27.95 % | 22.79 / 15.24 % | at most 20 % | model and schematic, loop bench; unmet, on the pending list |
+| lock time, worst over 87 references and five starting phases | 13.55 us | 13.52 us | 13.42 us | at most 25 us | model, blocks bench |
+| closed-loop peaking at the settled points (stretch) | 0.64 dB | 0.71 dB | 0.58 dB | at most 1 dB | model, blocks bench |
+| open-loop unity-gain frequency, farthest from 2 MHz (stretch) | 3.39 MHz (1.97 to 3.39) | 2.59 MHz (1.42 to 2.59) | 4.01 MHz (2.83 to 4.01) | 1.6 to 2.4 MHz | model, blocks bench; missed |
+| reference spur at the steepest settled point | -70.8 dBc | -69.4 dBc | -67.6 dBc | at most -40 dBc | schematic spur bench (vctrl ripple 330, 416, 464 uV at 100 MHz) with the model's local gain (175, 163, 180 MHz/V) |
+| pump static phase error at vctrl 0.6 V | 2.3 ps | 6.0 ps | -7.3 ps | about 10 ps (DR24) | schematic, static-error bench |
+| pump UP/DN mismatch, worst over codes and vctrl 0.3 to 0.9 V (0.84 V at ss_hot) | 0.82 % | 2.51 % | 1.70 % | within 3 % | schematic, pump bench |
+| pump preset | 0.560 V | 0.531 V | 0.588 V | equal-reach point at ss_hot, 0.529 V | schematic, pump bench |
+| PFD reset pulse | 232 ps | 328 ps | 170 ps | 150 to 250 ps | schematic, PFD bench; unmet at ss_hot, on the pending list |
+| vctrl_window low / high trip | 0.241 / 0.936 V | 0.229 / 0.892 V | 0.253 / 0.981 V | 0.22 to 0.28 / 0.87 to 1.0 V | schematic, vctrl_window bench |
+| DIV16 release to first fb edge, worst over the release phase | 1.64 ns | 1.87 ns | 1.57 ns | at most 2 ns | schematic, DIV16 bench |
+| buffer duty / input capacitance / power | 50.20 % / 20.6 fF / 0.80 mW | 50.29 % / 18.5 fF / 0.59 mW | 50.38 % / 22.3 fF / 1.00 mW | 50 plus or minus 1.5 % | schematic, buffer bench |
+| buffer offset trim: largest step, range at code 0 / 31 | 0.13 %, +1.97 / -1.65 % | 0.04 %, +0.49 / -0.42 % | 0.19 %, +2.89 / -2.53 % | at most 0.2 %, at least plus or minus 3 % | schematic, buffer bench; the range is unmet, on the pending list |
+| interpolator spacing error at mid codes, with eight buffers | 0.078 degree | 0.392 degree | 0.283 degree | | schematic, interpolator bench |
+| DIV2 quadrature error / swing / power | -0.31 degree / 0.48 V / 9.5 mW | -0.21 degree / 0.40 V / 8.3 mW | -0.30 degree / 0.52 V / 10.6 mW | below 1 degree / about 0.5 V / 10 mW | schematic, DIV2 bench |
+| power of the whole IP | 24.0 mW | 20.4 mW | 27.5 mW | at most 45 mW at tt | schematic block benches plus 1.0 mW budgeted for the logic, blocks bench |
+| logic bench | 74 of 78 cases pass, 0 unknown outputs after reset | | | no failure | cocotb under Icarus and Verilator, logic bench; the four misses are on the pending list |
+| loop bench CPU time | 52.7 min | 46.9 min | 56.3 min | | the loop bench with the settling and check runs side by side |
+
+Figures from hand runs of single benches (`make bench B=... CORNER=...`, schematic):
 
 | figure | value | limit or target | run |
 |---|---|---|---|
-| lock held at the end of the settling run (tt) | 139 cycles | at least 32 | `make loop CORNER=tt`, settling run, schematic with the oscillator and dividers behavioural |
-| lock held at the end of the settling run (ss_hot, ff_cold) | 112 cycles; ff_cold has no operating point yet | at least 32 | loop bench of `make test` at ss_hot and ff_cold, settling run, schematic as above |
-| oscillator cycles in each feedback period on transistors (tt) | 32 in every period | 32 | `make loop CORNER=tt`, check run, schematic |
-| pump corrections on transistors (tt) | right sign in all 4 cycles with 100 ps or more of error; 0.2 ns late feedback raised vctrl by 37 mV at once | right sign | `make loop CORNER=tt`, check run, schematic |
-| oscillator lowest / highest frequency (tt) | 2.880 / 3.515 GHz | at most 3.12 / at least 3.28 GHz | oscillator bench at tt, schematic |
-| oscillator lowest / highest frequency (ss_hot) | 2.763 / 3.389 GHz | as above | oscillator bench at ss_hot, schematic |
-| oscillator lowest / highest frequency (ff_cold) | 3.009 / 3.640 GHz | as above | oscillator bench at ff_cold, schematic |
-| least band overlap (tt, ss_hot, ff_cold) | 31.7, 24.3, 32.2 % | at least 20 % | oscillator bench, schematic |
-| Kvco per band (tt) | 96 to 129 MHz/V | 60 to 140 MHz/V | oscillator bench at tt, schematic |
-| largest voltage across an lv device (tt, ss_hot, ff_cold) | 1.40, 1.29, 1.50 V | at most 1.6 V (DR5) | oscillator bench, schematic |
-| DIV2 quadrature error (tt) | -0.31 degree | below 1 degree | DIV2 bench at tt, schematic |
-| DIV2 10 to 90 % edge (tt) | 207 ps | at least 120 ps (DR11) | DIV2 bench at tt, schematic |
-| DIV2 load on I and on Q from DIV16 and its dummy (tt) | 24.30 / 24.39 fF | equal (DR6) | DIV2 bench at tt, schematic |
-| interpolator phase spacing error, code 8 (tt) | 0.013 degree | | interpolator bench at tt, schematic |
-| interpolator amplitude ratio, largest over smallest (tt) | 1.006 | near 1 (DR10) | interpolator bench at tt, schematic |
-| trim step, pure cell 0 / 45-degree cell 1 (tt) | 0.65 to 0.66 / 0.59 to 0.87 degree, monotonic | 0.65 to 0.7 degree (DR9) | interpolator bench at tt, schematic |
-| buffer duty (tt, ss_hot, ff_cold) | 50.0, 49.8, 50.7 % | 50 plus or minus 1.5 % | buffer bench, schematic |
-| PFD reset pulse (tt) | 232 ps | 150 to 250 ps | PFD bench at tt, schematic |
-| phase_err with feedback 3 ns late / 3 ns early / 0.5 ns late (tt) | 1 / 1 / 0 | 1 / 1 / 0 (DR2, R2-1) | PFD bench at tt, schematic |
-| pump UP/DN mismatch over vctrl 0.3 to 0.9 V (tt) | 0.42 % | within 3 % | charge pump bench at tt, schematic |
-| bias output current, V_BG (tt) | 50.3 uA, 0.669 V | 50 uA | bias bench at tt, schematic |
-| bias start-up at ss_hot (1.14 V, 125 C) | starts in 0.52 us | starts | bias bench at ss_hot, schematic |
-| ring frequency and dither step (tt) | 89.7 MHz, 3.1 % | about 90 MHz, 2 to 5 % | ring bench at tt, schematic |
-| sampler decision point and clock to q (tt) | decides with its clock edge 37.5 ps ahead of the data crossing; 314 ps | resolves | sampler bench at tt, schematic |
-| power of the whole IP (tt) | 20.1 mW | at most 45 mW | `make blocks CORNER=tt`, sum of the block benches (schematic) plus 1.0 mW budgeted for the logic, which is not built |
-| loop CPU time (tt) | 41 minutes (settling run with 50 ps steps, then the check run) | | loop bench of `make test` at tt, with eight other simulations on the machine |
+| buffer duty under mismatch at mid code, five samples | tt 49.97 to 50.51 %, ss_hot 50.07 to 50.72 %, ff_cold 50.14 to 50.66 % | 48.5 to 51.5 % (own row buffer_duty_mismatch) | `signoff sim signoff/noatak.toml buffer_mismatch --corner C` on the fixed deck |
+| buffer input capacitance, a pin (tt, ss_hot, ff_cold) | 20.6, 18.5, 22.3 fF | | buffer bench by hand |
+| buffer 20 to 80 % rise at ss_hot | 199 ps (85 ps with the first-round buffer) | none set | buffer bench by hand |
+| interpolator amplitude with eight buffers, and power of the eight buffers (tt) | 0.185 V, 6.47 mW | 6.4 to 10 mW with the interpolator | interpolator bench by hand |
+| pump static phase error at vctrl 0.6 V (tt, ss_hot, ff_cold) | 2.3, 6.0, -7.3 ps (-3.9 ps at tt before the fix) | about 10 ps | `benches/static_error.sp` by hand |
+| vctrl_window trips (tt, ss_hot, ff_cold) | low 0.241, 0.229, 0.253 V; high 0.936, 0.892, 0.981 V | 0.2 and 0.78 of vdd within 30 mV | `benches/vctrl_window.sp` by hand |
 
 ## Loop
 
-`make loop CORNER=tt` starts the loop from a preset band and control voltage with a reference
-phase error of 0.2 ns, and steps the reference frequency by 0.25% at 1 us. The band and the start
-voltage come from two short runs of the oscillator with DIV2 as its load at the corner. A 20 ns
-pre-run finds the phase of the first settled feedback edge, and the reference is then placed 0.2 ns
-ahead of it. `lock_held_cycles` counts the reference cycles at the end of the run in which the lock
-detector's output is asserted and the phase error is within 50 ps.
+### Start
 
-The whole loop on transistors takes far longer than 30 minutes a corner (3.8 s of CPU for each
-simulated ns at tt in a 30 ns probe, so about 3 hours for 3 us), so the
-specification's two-run substitute serves in its place:
+Every transistor run starts as the product does. The reference runs from 5 ns with 50 ps edges.
+The pump's preset holds vctrl at its preset voltage (20/43 of vdd, 0.560 V at tt, placed at the
+point where the bands reach as far up as down at ss_hot) while the oscillator starts, and DIV16
+is held in reset. Both are released 80 ps after the third reference edge (25.08 ns), as a flop of
+the logic would release them. The CML divide-by-two ahead of DIV16's TSPC stages is not reset,
+so the first feedback edge comes 0.5 to 1.9 ns after the release, and the loop starts with that
+phase error (1.10 ns at tt in the runs below). The band is the one the sequencer keeps: the
+nearer to N times the reference of the two bands around it, measured at the preset with DIV2 as
+the oscillator's load, and the pump's code follows the band (3 for bands 0 to 3, down to 0 for
+bands 12 to 15).
 
-- The settling run (3 us, steps of at most 50 ps) has the PFD, charge pump, loop filter, bias and
-  lock detector on transistors, and the oscillator and both dividers as one behavioural phase
-  model, fitted at the corner to the oscillator's frequency against vctrl in the preset band. It
-  gives `lock_held_cycles`.
-- The check run has every block on transistors, started in lock with the 0.2 ns phase error, for
-  10 reference cycles at steps of at most 6.25 ps. It gives the oscillator cycles in each feedback
-  period (`check_divide_min`, `check_divide_max`) and whether every pump pulse in a cycle with at
-  least 100 ps of error moves vctrl the way that shrinks the error (`check_correction_ok`). Smaller
-  errors are not judged, because the pump's own offset and ripple decide their sign.
+Before the transient, each run solves its own deck at 27 C and carries the solution to the
+corner's temperature by a DC sweep, and the transient starts from every node voltage of that
+sweep. At -40 C no stepping method found the operating point from seeds of the bandgap alone (see
+`doc/failures/loop-operating-point.md`).
 
-In the check run at tt the oscillator ran 9 MHz above the fitted start value, so the feedback
-drifted early by about 28 ps a cycle while the pump pulled it back. The settling run at tt shows a
-static phase error of -25 ps before the frequency step and -9 ps at the end, within the 50 ps
-window. Its cause was not isolated. The pump's leakage into vctrl (147 nA at 0.3 V in the pump
-bench) accounts for about 5 ps of it.
+### Two-run substitute (CI)
 
-The run lasts 3 us instead of 2 us because the frequency step leaves a tail that decays with
-R1·C1 = 0.82 us (see `doc/failures/loop-frequency-step-tail.md`).
+The whole loop on transistors takes hours a corner, so CI's `loop` bench serves the lock rows with
+the specification's two runs, started as above, side by side:
 
-### Closing the loop block by block
+- The settling run (4 us, steps of at most 50 ps, a 0.25% reference step at 1 us) has the PFD,
+  pump, filter, vctrl_window, bias and lock detector on transistors, and the oscillator and both
+  dividers as one phase model on the kept band's measured curve (seven points from 0.3 to 0.9 V,
+  through the same monotone cubic that the loop model uses). It gives `lock_held_cycles`: the
+  reference cycles at the end of the run with lock asserted and the phase error within 50 ps.
+- The check run has every block on transistors for ten reference cycles after the release, at
+  steps of at most 6.25 ps. It gives the oscillator cycles in each feedback period and whether
+  every pump pulse in a cycle with at least 100 ps of error moves vctrl the way that shrinks it.
 
-The loop was first closed on behavioural models of every block but the filter and interpolator,
-and the blocks were then put on transistors one at a time. Each row is a 3 us run at tt with the
-0.2 ns phase step and the frequency step at 1 us. The behavioural models are in
-`benches/swap/behavioural.sp` and serve only these runs (`python -m noatak.loop --swap ...`).
+The run is 4 us because the aligned start leaves about 1.1 ns of error and the preset lies 0.19 V
+(tt) to 0.24 V (ss_hot) below the settled vctrl, so the integrating capacitor charges through the
+phase error for about 2 us, and the frequency step's tail then decays with R1·C1 = 0.82 us. In a
+3 us run at ss_hot the error was still 32 ps at the end and lock was held for only 23 cycles
+(loop bench by hand).
 
-| step | blocks on transistors | behavioural | result at the end of 3 us | CPU time |
-|---|---|---|---|---|
-| 1 | filter, interpolator | PFD, pump, bias, oscillator, DIV2, DIV16 | locked, 108 cycles held, -16 ps error at the end | 51 min |
-| 2 | as 1, and the PFD | pump, bias, oscillator, DIV2, DIV16 | unfinished: the 3 us run was stopped after 60 minutes by a time limit in the bench runner, since removed | over 60 min |
-| 3 | as 2, and the pump | bias, oscillator, DIV2, DIV16 | unfinished, as step 2 | over 60 min |
-| 4 | PFD, pump, filter, bias (the settling run) | oscillator and dividers as one fitted phase model; interpolator idle | locked, 139 cycles held, -9 ps error at the end | 11 min (50 ps steps) |
-| 5 | every block | none | 10-cycle check run: 32 oscillator cycles in each feedback period, corrections of the right sign | about 15 min |
-| 6 | every block, 1.8 us phase step only | none | stopped after about 55 minutes of CPU, unfinished, to free the machine for CI | |
+The bench then runs the loop model from the settling run's start (band, pump code, preset and
+first error) over the same reference edges, and prints the largest difference before the step as
+a share of the run's peak error (`model_phase_error_pct`) and the largest difference of the error's
+move after the step as a share of that move's peak (`model_frequency_error_pct`).
 
-In step 1 the behavioural DIV16 gave a feedback edge at 0.18 ns, before the first reference edge,
-so the pump pulled vctrl down for 10 ns and the peak phase error reached 1.2 ns before the loop
-recovered. The settling model starts its feedback edges at 4.8 ns to avoid this.
+### Whole loop on transistors
+
+`make loop` and `make loop-phase` run every block on transistors, with vctrl_window and the
+co-simulated lock detector, started as above, with the interpolator as DIV2's load and each of
+its outputs loaded by two buffer inputs as kit capacitors. ngspice streams the run to a rawfile,
+so a run that cannot end in time is read as far as it got. The runs below were started at
+17:33 on the cells of that time: the pump was the one before its replica resistor was raised to
+20 kOhm, the buffer loads were 35.8 fF a pin (the first-round buffer) and the bandgap was seeded
+from its own operating point at the corner. Each ran on one core with the machine shared by the
+design work.
+
+| run | corner | band | start error | reached | result | CPU | wall |
+|---|---|---|---|---|---|---|---|
+| phase step alone (`make loop-phase`) | tt | 8 | 1.06 ns | 1.236 us, stopped for CI | within 50 ps from 0.80 us, phase_err low from 0.17 us, lock not yet asserted (due near 1.46 us), 16 ps and vctrl 0.663 V at the end; lock_held_cycles 0 | 162 min | 214 min |
+| phase step alone | ss_hot | 11 | 1.83 ns | 1.6 us, finished | within 50 ps from 0.67 us, lock asserted at 1.585 us, -9 ps and vctrl 0.664 V at the end; lock_held_cycles 1, because 128 clean cycles after phase_err fell at 0.29 us end at 1.58 us | 149 min | 186 min |
+| phase step alone | ff_cold | 5 | 0.66 ns | 1.213 us, stopped for CI | the error swung to -139 ps at 0.3 us and crept back, within 50 ps from 1.02 us, lock not yet asserted, -36 ps and vctrl 0.555 V at the end; lock_held_cycles 0 | 161 min | 211 min |
+| phase step, then the reference step (`make loop`) | tt, ss_hot, ff_cold | 8, 11, 5 | as above | 93, 129 and 74 ns | stopped after about 12 minutes of CPU each, to give their cores to the three runs above; nothing beyond the start is recorded | 12.8, 12.1, 11.8 min | 49, 48, 47 min |
+
+The whole loop at ss_hot settles at vctrl 0.664 V, where the settling run of the substitute, on
+the curve measured with DIV2 alone as the oscillator's load, settles at 0.762 V: the oscillator in
+the whole loop runs faster at a given vctrl than in that short bench. The loop model, fitted to the
+loop bench's benches of the same corner and started from each run's band, preset and first error,
+follows these runs within 18.4 % (tt), 7.2 % (ss_hot) and 34.3 % (ff_cold) of their peak error
+over the span they reached (model against recorded runs, by hand). The ff_cold run's early swing
+to -139 ps is not in the model, whose error stays within 50 ps after 0.12 us.
+
+### Where the whole loop's time goes
+
+A 30 ns run at tt with every block on transistors took 224 s of CPU (`make loop-profile`, which
+includes the operating point). Each row is the same run with one block behavioural; the share is
+the CPU time saved as a fraction of the whole. The shares overlap, because each block also sets
+the time step of the others.
+
+| block made behavioural | CPU for 30 ns | share |
+|---|---|---|
+| oscillator | 126.6 s | 44 % |
+| interpolator | 132.8 s | 41 % |
+| PFD | 169.4 s | 25 % |
+| DIV16 | 177.1 s | 21 % |
+| DIV2 | 180.5 s | 20 % |
+| charge pump | 190.8 s | 15 % |
+| bias | 193.6 s | 14 % |
+| vctrl_window | 214.0 s | 5 % |
+
+The oscillator sets the 6.25 ps step, and the interpolator's 32 trim switches and 64 unit
+capacitors add the most unknowns, so a behavioural interpolator load in the whole loop and a
+larger step between reference edges are the first candidates for a faster whole loop.
+
+## Logic
+
+The control logic is synthesisable SystemVerilog in `rtl/`, clocked by the reference, with the
+top `noatak_ctrl`. The register map is in `doc/registers.md`.
+
+| module | function |
+|---|---|
+| `sequencer` | bias wait, binary band search by counting tap200 (windows of 64, 64, 128 and 256 reference cycles), the nearer of two bands, pump code from the band, preset and DIV16 released on one reference edge, lock time-out and band steps toward the window, restart on loss of lock |
+| `freq_count` | tap200 counter over a window of reference cycles, handed over in Gray code |
+| `lock_detect` | lock after 128 clean cycles with the filter's integrating node inside the window for the last 8; loss after 4 bad cycles |
+| `trim_lms` | coarse step on the capacitor codes (2^18 samples, pairs held within 0.4 degree) and fine step on the offset codes (2^22 samples, edges held within 0.2 degree), positions referred to the mean of all eight, saturation flags and a pass limit |
+| `bist_count` | ring-clock counters of H(k) and D(k), a 31-bit LFSR on the ring's dither, snapshot by request and acknowledge |
+| `regs` | control, status, band, codes and counts on a synchronous register port |
+
+The cocotb bench (`make logic`) runs under Icarus and Verilator and closes its loops around the
+Python model: `noatak.model.LoopModel` on the committed fit `tests/cases/fit_tt.json` (generated
+by `python -m noatak.model` from the tt block benches) for band search, lock and loss, and the
+monitor's count generator `noatak.counts` for calibration. Its cases, the Icarus reset test and
+the result of the CI run are listed below. A case that fails stays in and is printed as a miss.
+
+| case group | result (CI) |
+|---|---|
+| band search and lock at 97.5, 100 and 102.5 MHz and in a band-edge gap | pass, lock 1323 cycles after enable |
+| a loop railed 0.03% short never locks, and the band steps | pass |
+| slips of 0.05% and 0.5% both ways | pass |
+| aligned start and an early loss of lock | pass |
+| calibration from untrimmed pair errors and buffer offsets, with count noise and a 6.5 ps sampler bias | pass, done in 14 windows at the top, worst spacing 0.17 degree |
+| calibration that cannot succeed, offset codes at a rail, abort | pass, codes agree pass by pass with the model's copy |
+| calibration interrupted by a loss of lock | pass |
+| references of 95 and 105 MHz end with out_of_range | miss under both simulators: the bank reaches those references at tt and the loop model locks there, and the logic holds no absolute frequency |
+| a stopped reference clears lock (watchdog on the ring clock), enable dropped mid-search and mid-calibration | pass, lock clears 720 ns after the reference stops |
+| register reads, writes and reset values; bist_count on short windows against a Python count | pass |
+| Icarus reset test | 0 unknown outputs |
 
 ## Deviations from the specification
 
@@ -136,9 +240,13 @@ recovered. The settling model starts its feedback edges at 4.8 ns to avoid this.
 - The oscillator has a fourth supply-side port, `ct`, for the coil's centre tap, which is fed from
   vdd through a 40 Ohm rppd so that the tank sits near 1.0 V and keeps every lv device under 1.6 V.
   The coil stays outside the cell, in `models/coil.sp`.
-- The bias block has outputs for the pump, the oscillator, DIV2 and DIV16. The buffers are
-  self-biased and need none.
-- The pump's 2-bit scale gives 200, 250, 300 and 350 uA (code 2 is the nominal 300 uA).
+- The bias block has outputs for the pump, the oscillator, DIV2 and DIV16. The buffers and
+  vctrl_window bias themselves from the supply through kit resistors.
+- The pump's 2-bit scale gives 200, 250, 300 and 350 uA (code 2 is the nominal 300 uA), from the
+  bias block's 50 uA; the bias block gives 44 uA at ss_hot and 57 uA at ff_cold.
+- The vctrl_window thresholds are fractions of the supply (0.2 and 0.78 of vdd), not fixed
+  voltages, because the pump's compliance follows the supply.
+- The reference is an ideal source with a 50 Ohm source resistance in every bench.
 
 ## Layout of the repository
 
@@ -146,8 +254,9 @@ recovered. The settling model starts its feedback edges at 4.8 ns to avoid this.
 |---|---|
 | `cells/` | one block a file; `pll_core.sp` is the parent of the loop, interpolator and buffers |
 | `models/coil.sp` | the centre-tapped coil as a pi model |
-| `benches/` | one ngspice deck a block, the loop deck, and the swap models |
-| `rtl/`, `tb/` | the lock detector and its co-simulation build |
-| `noatak/` | bench runner, measurements, loop and block scripts, with pytest cases in `tests/` |
+| `benches/` | one ngspice deck a block, the loop deck, and the behavioural models of the swap record and the profile |
+| `rtl/`, `tb/` | the control logic, its cocotb bench and reset test, and the lock detector's co-simulation build |
+| `noatak/` | bench runner, measurements, loop model, count generator, calibration model, loop, block and logic scripts |
+| `tests/` | pytest cases, with the project's own inputs in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review table and the failure notes |
+| `doc/` | the design review table, the register map and the failure notes |

@@ -154,10 +154,10 @@ move after the step as a share of that move's peak (`model_frequency_error_pct`)
 `make loop` and `make loop-phase` run every block on transistors, with vctrl_window and the
 co-simulated lock detector, started as above, with the interpolator as DIV2's load and each of
 its outputs loaded by two buffer inputs as kit capacitors. ngspice streams the run to a rawfile,
-so a run that cannot end in time is read as far as it got. The runs below were started at
-17:33 on the cells of that time: the pump was the one before its replica resistor was raised to
-20 kOhm, the buffer loads were 35.8 fF a pin (the first-round buffer) and the bandgap was seeded
-from its own operating point at the corner. Each ran on one core with the machine shared by the
+so a run that cannot end in time is read as far as it got. The runs below were started as soon
+as the start, vctrl_window and ff_cold repairs stood, on the cells of that time: the pump was the
+one before its replica resistor was raised to 20 kOhm, the buffer loads were 35.8 fF a pin (the
+first-round buffer) and the bandgap was seeded from its own operating point at the corner. Each ran on one core with the machine shared by the
 design work.
 
 | run | corner | band | start error | reached | result | CPU | wall |
@@ -178,7 +178,7 @@ to -139 ps is not in the model, whose error stays within 50 ps after 0.12 us.
 ### Where the whole loop's time goes
 
 A 30 ns run at tt with every block on transistors took 224 s of CPU (`make loop-profile`, which
-includes the operating point). Each row is the same run with one block behavioural; the share is
+includes the operating point, on the repaired pump and the first-round buffer loads). Each row is the same run with one block behavioural; the share is
 the CPU time saved as a fraction of the whole. The shares overlap, because each block also sets
 the time step of the others.
 
@@ -193,9 +193,8 @@ the time step of the others.
 | bias | 193.6 s | 14 % |
 | vctrl_window | 214.0 s | 5 % |
 
-The oscillator sets the 6.25 ps step, and the interpolator's 32 trim switches and 64 unit
-capacitors add the most unknowns, so a behavioural interpolator load in the whole loop and a
-larger step between reference edges are the first candidates for a faster whole loop.
+The oscillator sets the 6.25 ps step, and the interpolator's 32 trim switches and their unit
+capacitors add the most unknowns, so these two blocks are where a faster whole loop must start.
 
 ## Logic
 
@@ -215,19 +214,20 @@ The cocotb bench (`make logic`) runs under Icarus and Verilator and closes its l
 Python model: `noatak.model.LoopModel` on the committed fit `tests/cases/fit_tt.json` (generated
 by `python -m noatak.model` from the tt block benches) for band search, lock and loss, and the
 monitor's count generator `noatak.counts` for calibration. Its cases, the Icarus reset test and
-the result of the CI run are listed below. A case that fails stays in and is printed as a miss.
+the result of the CI run (74 of 78 cases passed, 0 unknown outputs) are listed below. A case that
+fails stays in and is printed as a miss.
 
 | case group | result (CI) |
 |---|---|
-| band search and lock at 97.5, 100 and 102.5 MHz and in a band-edge gap | pass, lock 1323 cycles after enable |
+| band search and lock at 97.5, 100 and 102.5 MHz and in a band-edge gap | pass |
 | a loop railed 0.03% short never locks, and the band steps | pass |
 | slips of 0.05% and 0.5% both ways | pass |
 | aligned start and an early loss of lock | pass |
-| calibration from untrimmed pair errors and buffer offsets, with count noise and a 6.5 ps sampler bias | pass, done in 14 windows at the top, worst spacing 0.17 degree |
+| calibration from untrimmed pair errors and buffer offsets, with count noise and a 6.5 ps sampler bias | pass |
 | calibration that cannot succeed, offset codes at a rail, abort | pass, codes agree pass by pass with the model's copy |
 | calibration interrupted by a loss of lock | pass |
 | references of 95 and 105 MHz end with out_of_range | miss under both simulators: the bank reaches those references at tt and the loop model locks there, and the logic holds no absolute frequency |
-| a stopped reference clears lock (watchdog on the ring clock), enable dropped mid-search and mid-calibration | pass, lock clears 720 ns after the reference stops |
+| a stopped reference clears lock within 2 us (watchdog on the ring clock), enable dropped mid-search and mid-calibration | pass |
 | register reads, writes and reset values; bist_count on short windows against a Python count | pass |
 | Icarus reset test | 0 unknown outputs |
 

@@ -63,6 +63,10 @@ let zero = 1e12*(xm - ym/slope)
 let resid = 1e6*vecmax(abs(drift - ym - slope*(offsets - xm)))
 echo "fit residual $&resid uV a cycle"
 echo "static_error_ps = $&zero"
+* The slope is the charge each picosecond of error puts on the filter, over C1 + C2: the
+* loop model takes it against the pump's DC current as the short pulses' efficiency.
+let slopeuv = slope*1e-6
+echo "static_slope_uv_per_ps = $&slopeuv"
 rusage totcputime
 .endc
 .end

@@ -42,7 +42,8 @@ BIAS_NODES = ("a", "b", "e2", "vg", "vbg", "dl", "tail", "nb")
 SAVED = {"ref": "v(ref)", "fb": "v(fb)", "lock": "v(lock)", "vctrl": "v(xpll.vctrl)",
          "mid": "v(xpll.mid)", "phase_err": "v(phase_err)", "low": "v(low)", "high": "v(high)",
          "outp": "v(xpll.outp)", "outn": "v(xpll.outn)"}
-FIT_BENCHES = ("charge_pump", "pfd_reset", "loop_filter", "div16", "vctrl_window")
+FIT_BENCHES = ("charge_pump", "pfd_reset", "loop_filter", "div16", "vctrl_window",
+               "static_error")
 SWAPPABLE = ("pfd", "charge_pump", "vco", "div2", "div16", "bias", "interpolator",
              "vctrl_window")
 
@@ -365,28 +366,34 @@ def start_state(corner, folder, jobs=1):
     return seeds, figures, band, curve
 
 
-def model_agreement(figures, corner, band, preset_v, data, vdd):
-    """The model from the settling run's start, against the run, before and after the step."""
+def model_agreement(figures, corner, band, preset_v, data, vdd, step_time=STEP_TIME,
+                    prefix="model", need_step=True):
+    """The model from the run's start, against the run, before and after the reference step.
+
+    A whole-loop run that stopped before the step (or never had one) is judged on the phase
+    step alone, with need_step False.
+    """
     fit = model.fit_from_figures(figures, corner, bands=[band])
     t = data["time"]
     ref_edges = measure.crossings(t, data["ref"], vdd / 2, "rise")
     fb_edges = measure.crossings(t, data["fb"], vdd / 2, "rise")
     ref_times, errors = measure.phase_errors(ref_edges[ref_edges > released()], fb_edges)
     predicted = model.step_run(fit, band, pump_code(band), preset_v, errors[0], ref_times)
-    before = ref_times < STEP_TIME
+    before = ref_times < step_time
     after = ~before
-    if before.sum() < 10 or after.sum() < 10:
-        raise RuntimeError("the settling run has too few edges on one side of the step")
-
-    # The frequency step is judged on the error's move from its value at the step.
-    base_run = errors[before][-1]
-    base_model = predicted[before][-1]
-    return {
-        "model_phase_error_pct": model.agreement_pct(predicted[before], errors[before]),
-        "model_frequency_error_pct": model.agreement_pct(predicted[after] - base_model,
-                                                         errors[after] - base_run),
-        "model_final_phase_error_ps": float(predicted[-1]) * 1e12,
-    }
+    if before.sum() < 10:
+        raise RuntimeError("the run has too few edges before the reference step")
+    result = {f"{prefix}_phase_error_pct": model.agreement_pct(predicted[before], errors[before])}
+    if after.sum() >= 10:
+        # The frequency step is judged on the error's move from its value at the step.
+        base_run = errors[before][-1]
+        base_model = predicted[before][-1]
+        result[f"{prefix}_frequency_error_pct"] = model.agreement_pct(
+            predicted[after] - base_model, errors[after] - base_run)
+    elif need_step:
+        raise RuntimeError("the settling run has too few edges after the reference step")
+    result[f"{prefix}_final_phase_error_ps"] = float(predicted[-1]) * 1e12
+    return result
 
 
 def print_figures(label, figures):
@@ -407,16 +414,29 @@ def whole_loop(args, corner, folder):
           f"band {band}", flush=True)
     start = cpu_seconds()
     wall = clock.time()
-    data = renamed(simulate(folder / "whole", corner, band, preset_v, seeds, stop, step_time,
-                            partial=True))
+    if args.reread:
+        # a run already made (or still running) in this folder, read as far as it got
+        print("  reading the run already in the folder", flush=True)
+        data = renamed(measure.read_raw(folder / "whole" / "loop.raw", list(SAVED.values()),
+                                        partial=True))
+    else:
+        data = renamed(simulate(folder / "whole", corner, band, preset_v, seeds, stop,
+                                step_time, partial=True))
     reached = float(data["time"][-1])
     figures = {"band": band, "preset_v": preset_v, "reached_us": reached * 1e6}
     try:
         figures.update(settling_figures(data, vdd, reached, released()))
     except (RuntimeError, measure.MeasureError) as error:
         print(f"  no settling figures: {error}", flush=True)
-    figures["cpu_minutes"] = (cpu_seconds() - start) / 60
-    figures["wall_minutes"] = (clock.time() - wall) / 60
+    # the loop model from the same start, over the span the run reached
+    try:
+        figures.update(model_agreement(bench_figures, corner, band, preset_v, data, vdd,
+                                       step_time, prefix="model_whole", need_step=False))
+    except (RuntimeError, measure.MeasureError, model.FitError) as error:
+        print(f"  no model comparison: {error}", flush=True)
+    if not args.reread:
+        figures["cpu_minutes"] = (cpu_seconds() - start) / 60
+        figures["wall_minutes"] = (clock.time() - wall) / 60
     print_figures(f"figures of the whole loop at {corner} (schematic)", figures)
     return 0
 
@@ -450,6 +470,8 @@ def main(argv=None):
     parser.add_argument("--phase-only", action="store_true",
                         help="with --whole: the phase step alone, no reference step")
     parser.add_argument("--stop", type=float, default=None, help="run length in seconds")
+    parser.add_argument("--reread", action="store_true",
+                        help="with --whole: read the run already in the folder, simulate nothing")
     parser.add_argument("--profile", action="store_true",
                         help="CPU share of each block in a 30 ns run")
     parser.add_argument("--jobs", type=int, default=2)

@@ -28,6 +28,8 @@ CODES = 4
 # netlist values used while the filter bench prints no element figures
 FILTER_NETLIST = {"filter_r1_kohm": 13.7, "filter_c1_pf": 60.0, "filter_c2_pf": 0.9}
 PUMP_BENCH_BIAS_UA = 50.0
+STATIC_CODE = 2          # the static-error bench's pump code and settled vctrl
+STATIC_VSET = 0.6
 WINDOW_DEFAULT = {"window_low_trip_v": 0.25, "window_high_trip_v": 0.90}
 
 # sequencer counts, in reference cycles
@@ -290,6 +292,13 @@ def _sweep(rows, name):
     return vctrl, [x for _, x in rows]
 
 
+def _scale_pump(tables, factor):
+    """Every current of the pump's tables times factor, in place."""
+    for table in tables:
+        for code, (vctrl, amps) in table.items():
+            table[code] = (vctrl, [a * factor for a in amps])
+
+
 def fit_from_figures(figures, corner, bands=None):
     """Build a Fit from bench figures (oscillator, pump, PFD, filter, DIV16, window).
 
@@ -352,18 +361,6 @@ def fit_from_figures(figures, corner, bands=None):
                 table[code] = (vctrl, [a * ratio for a in amps])
         notes.append("pump codes 0, 1, 3 scaled from the code 2 sweep by cp_icp_code<k>_ua")
 
-    # The pump bench feeds an ideal 50 uA, so the bias block's own output at the corner
-    # scales every pump current.
-    if "bias_i_cp_ua" in figures:
-        ratio = _figure(figures, "bias_i_cp_ua") / PUMP_BENCH_BIAS_UA
-        if not 0.5 < ratio < 2:
-            raise FitError(f"the bias block's pump current is {ratio:.2f} of the bench's 50 uA")
-        for table in (icp_up, icp_dn):
-            for code, (vctrl, amps) in table.items():
-                table[code] = (vctrl, [a * ratio for a in amps])
-    else:
-        notes.append("no bias_i_cp_ua figure, so the pump keeps the bench's ideal 50 uA bias")
-
     # filter elements
     present = [name for name in FILTER_NETLIST if name in figures]
     if present and len(present) < len(FILTER_NETLIST):
@@ -377,6 +374,31 @@ def fit_from_figures(figures, corner, bands=None):
         c1 = FILTER_NETLIST["filter_c1_pf"] * 1e-12
         c2 = FILTER_NETLIST["filter_c2_pf"] * 1e-12
         notes.append("filter R1, C1, C2 are the netlist's 13.7 kOhm, 60 pF, 0.9 pF")
+
+    # Short pulses deliver less than the DC current times their width. The static-error
+    # bench (code 2, vctrl 0.6 V, the same ideal 50 uA bias) gives the filter's drift per
+    # cycle for each second of error; times C1 + C2 that is the current a unit of error
+    # really delivers, and its ratio to the DC table scales every pump current.
+    if "static_slope_uv_per_ps" in figures:
+        slope = _figure(figures, "static_slope_uv_per_ps") * 1e6
+        dc = 0.5 * (np.interp(STATIC_VSET, *icp_up[STATIC_CODE])
+                    + np.interp(STATIC_VSET, *icp_dn[STATIC_CODE]))
+        efficiency = slope * (c1 + c2) / dc
+        if not 0.5 < efficiency < 1.2:
+            raise FitError(f"the pump's short-pulse efficiency is {efficiency:.2f} of its DC table")
+        _scale_pump((icp_up, icp_dn), efficiency)
+    else:
+        notes.append("no static_slope_uv_per_ps figure, so pulses deliver the pump's DC current")
+
+    # The pump bench feeds an ideal 50 uA, so the bias block's own output at the corner
+    # scales every pump current.
+    if "bias_i_cp_ua" in figures:
+        ratio = _figure(figures, "bias_i_cp_ua") / PUMP_BENCH_BIAS_UA
+        if not 0.5 < ratio < 2:
+            raise FitError(f"the bias block's pump current is {ratio:.2f} of the bench's 50 uA")
+        _scale_pump((icp_up, icp_dn), ratio)
+    else:
+        notes.append("no bias_i_cp_ua figure, so the pump keeps the bench's ideal 50 uA bias")
 
     # idle pump current, positive into vctrl
     idle = [(int(match.group(1)) / 1000, _finite(value, name) * 1e-9)
@@ -419,7 +441,8 @@ def fit_from_figures(figures, corner, bands=None):
     )
 
 
-FIT_BENCHES = ("vco", "charge_pump", "pfd", "loop_filter", "div16", "vctrl_window")
+FIT_BENCHES = ("vco", "charge_pump", "pfd", "loop_filter", "div16", "vctrl_window",
+               "static_error")
 
 
 def fit_from_benches(corner, folder):

@@ -186,17 +186,44 @@ def test_fit_from_figures_with_fallbacks():
     assert float(fit.leakage(0.3)) == pytest.approx(147e-9)
 
 
-def test_fit_prefers_coded_pump_and_filter_figures():
+def coded_pump_figures():
+    """Bench figures with a coded pump table: 100 + 10 * code uA on both sides at every vctrl."""
     figures = bench_figures()
     for side in ("up", "dn"):
         for code in range(4):
             for millivolts in (300, 600, 900):
                 figures[f"cp_i{side}_ua_c{code}_v{millivolts}"] = 100.0 + 10 * code
+    return figures
+
+
+def test_fit_prefers_coded_pump_and_filter_figures():
+    figures = coded_pump_figures()
     figures.update(filter_r1_kohm=14.0, filter_c1_pf=58.0, filter_c2_pf=1.0)
     fit = model.fit_from_figures(figures, "tt")
     assert float(fit.pump(3, 0.6)[0]) == pytest.approx(130e-6)
     assert fit.c1_f == pytest.approx(58e-12)
-    assert not fit.notes or all("window" in note or "bias_i_cp_ua" in note for note in fit.notes)
+    assert not fit.notes or all("window" in note or "bias_i_cp_ua" in note
+                                or "static_slope" in note for note in fit.notes)
+
+
+def test_short_pulse_efficiency_scales_the_pump():
+    # Code 2 gives 120 uA at 0.6 V; a drift of 1.5 uV a cycle per ps on C1 + C2 = 60 pF is
+    # 90 uA, so every pump current is scaled by 0.75.
+    figures = coded_pump_figures()
+    figures.update(filter_r1_kohm=14.0, filter_c1_pf=59.0, filter_c2_pf=1.0,
+                   static_slope_uv_per_ps=1.5)
+    fit = model.fit_from_figures(figures, "tt")
+    print(f"  code 3 at 0.6 V: {float(fit.pump(3, 0.6)[0]) * 1e6:.2f} uA")
+    assert float(fit.pump(3, 0.6)[0]) == pytest.approx(130e-6 * 0.75)
+    assert float(fit.pump(0, 0.3)[1]) == pytest.approx(100e-6 * 0.75)
+
+
+@pytest.mark.parametrize("slope", [0.5, 6.0, float("nan"), "garbled"])
+def test_implausible_short_pulse_slope_fails(slope):
+    figures = bench_figures()
+    figures["static_slope_uv_per_ps"] = slope
+    with pytest.raises(FitError):
+        model.fit_from_figures(figures, "tt")
 
 
 @pytest.mark.parametrize("change", [

@@ -74,7 +74,7 @@ the whole of CI was not run again after that fix.
 | final phase error of the settling run | -11.1 ps | -7.1 ps | -10.3 ps | within 50 ps | as above |
 | oscillator cycles in each feedback period of the check run | 32 | 32 | 32 | 32 | schematic, every block on transistors, loop bench |
 | pump corrections of the check run (cycles judged) | right sign (12) | right sign (12) | right sign (11) | right sign | as above |
-| model against the settling run, phase step / frequency step | 20.06 / 21.64 % | 20.12 / 27.95 % | 22.79 / 15.24 % | at most 20 % | model and schematic, loop bench; unmet, on the pending list |
+| model against the settling run, phase step / frequency step | 18.46 / 16.73 % | 17.65 / 21.59 % | 21.09 / 5.98 % | at most 20 % | model and schematic, loop bench by hand with the short-pulse efficiency (`build/attempt3`; CI at f2501e2, without it: 20.06 / 21.64, 20.12 / 27.95, 22.79 / 15.24 %); unmet at ss_hot and ff_cold after three attempts, on the pending list |
 | lock time, worst over 87 references and five starting phases | 13.55 us | 13.52 us | 13.42 us | at most 25 us | model, blocks bench |
 | closed-loop peaking at the settled points (stretch) | 0.64 dB | 0.71 dB | 0.58 dB | at most 1 dB | model, blocks bench |
 | open-loop unity-gain frequency, farthest from 2 MHz (stretch) | 3.39 MHz (1.97 to 3.39) | 2.59 MHz (1.42 to 2.59) | 4.01 MHz (2.83 to 4.01) | 1.6 to 2.4 MHz | model, blocks bench; missed |
@@ -147,7 +147,11 @@ phase error for about 2 us, and the frequency step's tail then decays with R1·C
 The bench then runs the loop model from the settling run's start (band, pump code, preset and
 first error) over the same reference edges, and prints the largest difference before the step as
 a share of the run's peak error (`model_phase_error_pct`) and the largest difference of the error's
-move after the step as a share of that move's peak (`model_frequency_error_pct`).
+move after the step as a share of that move's peak (`model_frequency_error_pct`). The model's pump is the
+pump bench's DC table scaled twice: by the bias block's output at the corner over the bench's
+ideal 50 uA, and by the short-pulse efficiency, the static-error bench's slope times C1 + C2 over
+the DC current at 0.6 V (0.94, 0.91 and 0.89 at tt, ss_hot and ff_cold). A `make loop-phase` run
+prints the same comparison over the span it reached (`model_whole_phase_error_pct`).
 
 ### Whole loop on transistors
 

@@ -34,7 +34,32 @@ at ss_hot, where the pump bench's DC table gives about 250 uA for code 1. Two pa
    points on a 10 mV grid, where it had straight lines between points 0.1 V apart. On the same
    runs this alone moved tt to 20.0 and 21.6 %.
 
-Both are in the CI run; its figures are in the README. Scaling the model's pump by the short-pulse
-efficiency above (about 0.9) would bring the model within 20 % at tt and ff_cold on these runs
-(by hand, tt: 18.2 and 17.6 % at 0.9), but it is not built yet: the loop bench would have to run
-the static-error bench and the model take its slope. This is the next attempt.
+Both were in the CI run at f2501e2: 20.06 / 21.64 % (tt), 20.12 / 27.95 % (ss_hot) and
+22.79 / 15.24 % (ff_cold), phase step / frequency step.
+
+3. The static-error bench prints its slope (`static_slope_uv_per_ps`), the loop bench runs it with
+   the other benches the model takes, and the model scales every pump current by the slope times
+   C1 + C2 over the DC table's code 2 current at 0.6 V (0.94, 0.91 and 0.89 at tt, ss_hot and
+   ff_cold). Loop bench by hand (`build/attempt3`, schematic, the settling run with the model
+   from its start):
+
+   | corner | phase step | frequency step |
+   |---|---|---|
+   | tt | 18.46 % | 16.73 % |
+   | ss_hot | 17.65 % | 21.59 % |
+   | ff_cold | 21.09 % | 5.98 % |
+
+## Still unmet after three attempts
+Two of six figures stay above 20 %, and the rows stay on the pending list with these figures:
+
+- ss_hot, frequency step: after the step the run's error rises 203 ps above its value at the step,
+  the model's 170 ps. The loop settles at vctrl 0.76 V there, where the pump's UP source has the
+  least headroom at 1.08 V; the efficiency is taken at 0.6 V only.
+- ff_cold, phase step: the largest gap is in the first 200 ns, while the error is near 1 ns and
+  vctrl swings from the preset 0.588 V to 0.72 V and back (run 287 ps, model 123 ps at 0.125 us).
+  A constant efficiency cannot be right both for pulses of 1 ns, which deliver close to the DC
+  current, and for the pulses near lock that the slope is taken from.
+
+A fourth attempt would take the charge of one pulse against its width at two or three control
+voltages, UP and DN apart, from a short pump bench, and let the model take charge per pulse in
+place of a current times a width.

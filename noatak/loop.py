@@ -410,8 +410,9 @@ def whole_loop(args, corner, folder):
     stop = args.stop or (PHASE_STOP if args.phase_only else STOP)
     step_time = 2 * stop if args.phase_only else STEP_TIME
     label = "phase step alone" if args.phase_only else "phase step, then the reference step at 1 us"
-    print(f"loop at {corner}: whole loop on transistors, {label}, {stop * 1e6:.2f} us, "
-          f"band {band}", flush=True)
+    length = "as far as the run in the folder got" if args.reread else f"{stop * 1e6:.2f} us"
+    print(f"loop at {corner}: whole loop on transistors, {label}, {length}, band {band}",
+          flush=True)
     start = cpu_seconds()
     wall = clock.time()
     if args.reread:

@@ -55,15 +55,17 @@ OPEN means that everything that failed is on the pending list `signoff/pending`,
 Each figure names its run and says whether it comes from the schematic or the model. "Schematic"
 means the hand-written netlists with junction areas and estimated wire loads. No layout is drawn
 yet, so no figure is from an extraction. "CI" is the run of `.ci/run` (`make test`, which runs
-`signoff run signoff/noatak.toml`) on a clean clone at commit f2501e2 with the project's `shared`
-folder beside it, with its figures taken from its `build/signoff/noatak/report.json`. It took
-53 minutes of wall time on 8 cores (the signoff spec check 2975 s), while three whole-loop runs
-shared the machine. It ended SIGNOFF FAIL on one row: the buffer's mismatch deck
-named a subcircuit of the interpolator's file, which signoff does not give a deck bench, so its
-five samples gave no value. The deck now draws its common mode from its own kit resistors, and
-`signoff sim signoff/noatak.toml buffer_mismatch` met the row at all three corners (last table).
-Every other row that failed is on the pending list, so the same run would now end SIGNOFF OPEN;
-the whole of CI was not run again after that fix.
+`signoff run signoff/noatak.toml`) on a clean clone at commit 39e9b62 with the project's `shared`
+folder beside it and an empty HOME, with its figures taken from its
+`build/signoff/noatak/report.json`. It passed its 184 pytest cases and ended SIGNOFF OPEN (exit
+0): every row that failed is on the pending list. It took 59.9 minutes of wall time on 8 cores
+(3591 s; the signoff spec check 3496 s), while three whole-loop runs shared the machine, one core
+each. The same commit was run again on a clean clone with nothing beside it and an empty HOME:
+184 passed, the lock check N/A ("there is no ../shared/lock"), every figure the same as in the
+first run, SIGNOFF OPEN (exit 0), in 61.5 minutes (3692 s; spec check 3618 s) with the same three
+whole-loop runs on the machine and, for its first 40 minutes, a fourth job rereading one of them.
+Neither run had the machine to itself; the CI that landed the previous commit, 8d63b6d, reported
+2972 s (49.5 minutes).
 
 | figure | tt | ss_hot | ff_cold | limit or target | source |
 |---|---|---|---|---|---|
@@ -74,10 +76,10 @@ the whole of CI was not run again after that fix.
 | final phase error of the settling run | -11.1 ps | -7.1 ps | -10.3 ps | within 50 ps | as above |
 | oscillator cycles in each feedback period of the check run | 32 | 32 | 32 | 32 | schematic, every block on transistors, loop bench |
 | pump corrections of the check run (cycles judged) | right sign (12) | right sign (12) | right sign (11) | right sign | as above |
-| model against the settling run, phase step / frequency step | 18.46 / 16.73 % | 17.65 / 21.59 % | 21.09 / 5.98 % | at most 20 % | model and schematic, loop bench by hand with the short-pulse efficiency (`build/attempt3`; CI at f2501e2, without it: 20.06 / 21.64, 20.12 / 27.95, 22.79 / 15.24 %); unmet at ss_hot and ff_cold after three attempts, on the pending list |
+| model against the settling run, phase step / frequency step | 18.46 / 16.73 % | 17.65 / 21.59 % | 21.09 / 5.98 % | at most 20 % | model and schematic, loop bench (before the short-pulse efficiency, CI at f2501e2: 20.06 / 21.64, 20.12 / 27.95, 22.79 / 15.24 %); unmet at ss_hot and ff_cold after three attempts, on the pending list |
 | lock time, worst over 87 references and five starting phases | 13.55 us | 13.52 us | 13.42 us | at most 25 us | model, blocks bench |
-| closed-loop peaking at the settled points (stretch) | 0.64 dB | 0.71 dB | 0.58 dB | at most 1 dB | model, blocks bench |
-| open-loop unity-gain frequency, farthest from 2 MHz (stretch) | 3.39 MHz (1.97 to 3.39) | 2.59 MHz (1.42 to 2.59) | 4.01 MHz (2.83 to 4.01) | 1.6 to 2.4 MHz | model, blocks bench; missed |
+| closed-loop peaking at the settled points (stretch) | 0.68 dB | 0.76 dB | 0.62 dB | at most 1 dB | model, blocks bench |
+| open-loop unity-gain frequency, farthest from 2 MHz (stretch) | 3.20 MHz (1.86 to 3.20) | 1.30 MHz (1.30 to 2.38) | 3.64 MHz (2.57 to 3.64) | 1.6 to 2.4 MHz | model, blocks bench; missed |
 | reference spur at the steepest settled point | -70.8 dBc | -69.4 dBc | -67.6 dBc | at most -40 dBc | schematic spur bench (vctrl ripple 330, 416, 464 uV at 100 MHz) with the model's local gain (175, 163, 180 MHz/V) |
 | pump static phase error at vctrl 0.6 V | 2.3 ps | 6.0 ps | -7.3 ps | about 10 ps (DR24) | schematic, static-error bench |
 | pump UP/DN mismatch, worst over codes and vctrl 0.3 to 0.9 V (0.84 V at ss_hot) | 0.82 % | 2.51 % | 1.70 % | within 3 % | schematic, pump bench |
@@ -91,13 +93,13 @@ the whole of CI was not run again after that fix.
 | DIV2 quadrature error / swing / power | -0.31 degree / 0.48 V / 9.5 mW | -0.21 degree / 0.40 V / 8.3 mW | -0.30 degree / 0.52 V / 10.6 mW | below 1 degree / about 0.5 V / 10 mW | schematic, DIV2 bench |
 | power of the whole IP | 24.0 mW | 20.4 mW | 27.5 mW | at most 45 mW at tt | schematic block benches plus 1.0 mW budgeted for the logic, blocks bench |
 | logic bench | 74 of 78 cases pass, 0 unknown outputs after reset | | | no failure | cocotb under Icarus and Verilator, logic bench; the four misses are on the pending list |
-| loop bench CPU time | 52.7 min | 46.9 min | 56.3 min | | the loop bench with the settling and check runs side by side |
+| loop bench CPU time | 55.2 min | 50.5 min | 60.0 min | | the loop bench with the settling and check runs side by side |
 
 Figures from hand runs of single benches (`make bench B=... CORNER=...`, schematic):
 
 | figure | value | limit or target | run |
 |---|---|---|---|
-| buffer duty under mismatch at mid code, five samples | tt 49.97 to 50.51 %, ss_hot 50.07 to 50.72 %, ff_cold 50.14 to 50.66 % | 48.5 to 51.5 % (own row buffer_duty_mismatch) | `signoff sim signoff/noatak.toml buffer_mismatch --corner C` on the fixed deck |
+| buffer duty under mismatch at mid code, five samples | tt 49.97 to 50.51 %, ss_hot 50.07 to 50.72 %, ff_cold 50.14 to 50.66 % | 48.5 to 51.5 % (own row buffer_duty_mismatch) | `signoff sim signoff/noatak.toml buffer_mismatch --corner C` on the fixed deck; CI at 39e9b62 gave the same fifteen values |
 | buffer input capacitance, a pin (tt, ss_hot, ff_cold) | 20.6, 18.5, 22.3 fF | | buffer bench by hand |
 | buffer 20 to 80 % rise at ss_hot | 199 ps (85 ps with the first-round buffer) | none set | buffer bench by hand |
 | interpolator amplitude with eight buffers, and power of the eight buffers (tt) | 0.185 V, 6.47 mW | 6.4 to 10 mW with the interpolator | interpolator bench by hand |

@@ -40,8 +40,8 @@ Both were in the CI run at f2501e2: 20.06 / 21.64 % (tt), 20.12 / 27.95 % (ss_ho
 3. The static-error bench prints its slope (`static_slope_uv_per_ps`), the loop bench runs it with
    the other benches the model takes, and the model scales every pump current by the slope times
    C1 + C2 over the DC table's code 2 current at 0.6 V (0.94, 0.91 and 0.89 at tt, ss_hot and
-   ff_cold). Loop bench by hand (`build/attempt3`, schematic, the settling run with the model
-   from its start):
+   ff_cold). Loop bench, schematic, the settling run with the model from its start (by hand,
+   and the same figures in CI at 39e9b62):
 
    | corner | phase step | frequency step |
    |---|---|---|
@@ -53,8 +53,9 @@ Both were in the CI run at f2501e2: 20.06 / 21.64 % (tt), 20.12 / 27.95 % (ss_ho
 Two of six figures stay above 20 %, and the rows stay on the pending list with these figures:
 
 - ss_hot, frequency step: after the step the run's error rises 203 ps above its value at the step,
-  the model's 170 ps. The loop settles at vctrl 0.76 V there, where the pump's UP source has the
-  least headroom at 1.08 V; the efficiency is taken at 0.6 V only.
+  the model's 170 ps. The loop settles at vctrl 0.76 V there, which leaves the pump's UP source
+  0.38 V, the least of the three corners; the efficiency is taken at 0.6 V only, and whether it
+  falls at 0.76 V was not measured.
 - ff_cold, phase step: the largest gap is in the first 200 ns, while the error is near 1 ns and
   vctrl swings from the preset 0.588 V to 0.72 V and back (run 287 ps, model 123 ps at 0.125 us).
   A constant efficiency cannot be right both for pulses of 1 ns, which deliver close to the DC

@@ -159,27 +159,47 @@ prints the same comparison over the span it reached (`model_whole_phase_error_pc
 
 `make loop` and `make loop-phase` run every block on transistors, with vctrl_window and the
 co-simulated lock detector, started as above, with the interpolator as DIV2's load and each of
-its outputs loaded by two buffer inputs as kit capacitors. ngspice streams the run to a rawfile,
-so a run that cannot end in time is read as far as it got. The runs below were started as soon
-as the start, vctrl_window and ff_cold repairs stood, on the cells of that time: the pump was the
-one before its replica resistor was raised to 20 kOhm, the buffer loads were 35.8 fF a pin (the
-first-round buffer) and the bandgap was seeded from its own operating point at the corner. Each ran on one core with the machine shared by the
-design work.
+its outputs loaded by two buffer inputs as kit capacitors (20.6 fF a pin). ngspice streams the
+run to a rawfile, so a run that cannot end in time is read as far as it got
+(`--reread` reads a run already in its folder). The runs print `lock_held_cycles`, the final
+phase error and vctrl, and the loop model's agreement over the span they reached
+(`model_whole_phase_error_pct`: the model, fitted to the loop bench's benches at the corner and
+started from the run's band, preset and first error, as a share of the run's peak error). The
+CPU and wall times of the tt and ff_cold runs are the ngspice process's own at the moment they
+were read, from `ps`; the finished ss_hot run printed its own.
+
+This stop's runs, on the cells of commit 8d63b6d, unchanged since (the pump with its 20 kOhm
+replica resistor, the second-round buffer loads), `python -m noatak.loop --whole --phase-only
+--stop 2e-6`, one core each, the machine shared with two CI runs for two of their four hours:
+
+| run | corner | band | start error | reached | result | model over the span | CPU | wall |
+|---|---|---|---|---|---|---|---|---|
+| phase step alone | tt | 8 | 1.02 ns | 1.512 us when read; the run went on to the session's end | lock asserted, held 4 cycles when read; 23.7 ps and vctrl 0.658 V then | 17.3 % (to 1.51 us) | 191 min | 248 min |
+| phase step alone | ss_hot | 11 | 1.52 ns | 2.0 us, finished | lock held 47 cycles at the end (at least 32 asked), 9.3 ps and vctrl 0.667 V at the end | 9.4 % | 182 min | 237 min |
+| phase step alone | ff_cold | 5 | 0.67 ns | 1.452 us when read; the run went on to the session's end | lock asserted, held 5 cycles when read; -18.2 ps and vctrl 0.568 V then | 30.0 % (to 1.45 us) | 189 min | 245 min |
+
+`make loop` (the reference step at 1 us, then 3 us to settle) runs 4 us; at the 7.6 s of CPU
+per simulated ns that the tt run took, that is about 500 minutes on one core, longer than a
+session, and it was not started this stop. Its first microsecond is the same run as
+`make loop-phase`.
+
+The whole loop at ss_hot settles at vctrl 0.667 V, and the substitute's settling run at the same
+corner stands at 0.668 V just before its reference step (CI at 39e9b62): on the same reference
+the two agree. (An earlier version of this page compared the whole loop with the settling run's
+final vctrl, 0.762 V, which is after the 0.25 % step, and wrongly concluded that the oscillator
+runs faster in the whole loop.) At ff_cold the model misses most in the first 200 ns, where the
+run's error falls more slowly than the model's from about 0.67 ns, as in the settling run
+(doc/failures/model-pump-charge.md).
+
+Earlier runs, on the cells of the previous stop (the pump before its replica fix, the first-round
+buffer loads of 35.8 fF), each on one core with the machine shared by the design work:
 
 | run | corner | band | start error | reached | result | CPU | wall |
 |---|---|---|---|---|---|---|---|
-| phase step alone (`make loop-phase`) | tt | 8 | 1.06 ns | 1.236 us, stopped for CI | within 50 ps from 0.80 us, phase_err low from 0.17 us, lock not yet asserted (due near 1.46 us), 16 ps and vctrl 0.663 V at the end; lock_held_cycles 0 | 162 min | 214 min |
-| phase step alone | ss_hot | 11 | 1.83 ns | 1.6 us, finished | within 50 ps from 0.67 us, lock asserted at 1.585 us, -9 ps and vctrl 0.664 V at the end; lock_held_cycles 1, because 128 clean cycles after phase_err fell at 0.29 us end at 1.58 us | 149 min | 186 min |
-| phase step alone | ff_cold | 5 | 0.66 ns | 1.213 us, stopped for CI | the error swung to -139 ps at 0.3 us and crept back, within 50 ps from 1.02 us, lock not yet asserted, -36 ps and vctrl 0.555 V at the end; lock_held_cycles 0 | 161 min | 211 min |
-| phase step, then the reference step (`make loop`) | tt, ss_hot, ff_cold | 8, 11, 5 | as above | 93, 129 and 74 ns | stopped after about 12 minutes of CPU each, to give their cores to the three runs above; nothing beyond the start is recorded | 12.8, 12.1, 11.8 min | 49, 48, 47 min |
-
-The whole loop at ss_hot settles at vctrl 0.664 V, where the settling run of the substitute, on
-the curve measured with DIV2 alone as the oscillator's load, settles at 0.762 V: the oscillator in
-the whole loop runs faster at a given vctrl than in that short bench. The loop model, fitted to the
-loop bench's benches of the same corner and started from each run's band, preset and first error,
-follows these runs within 18.4 % (tt), 7.2 % (ss_hot) and 34.3 % (ff_cold) of their peak error
-over the span they reached (model against recorded runs, by hand). The ff_cold run's early swing
-to -139 ps is not in the model, whose error stays within 50 ps after 0.12 us.
+| phase step alone | tt | 8 | 1.06 ns | 1.236 us, stopped for CI | within 50 ps from 0.80 us, lock not yet asserted, 16 ps and vctrl 0.663 V at the end | 162 min | 214 min |
+| phase step alone | ss_hot | 11 | 1.83 ns | 1.6 us, finished | lock asserted at 1.585 us, held 1 cycle; -9 ps and vctrl 0.664 V at the end | 149 min | 186 min |
+| phase step alone | ff_cold | 5 | 0.66 ns | 1.213 us, stopped for CI | within 50 ps from 1.02 us, lock not yet asserted, -36 ps and vctrl 0.555 V at the end | 161 min | 211 min |
+| phase step, then the reference step | tt, ss_hot, ff_cold | 8, 11, 5 | as above | 93, 129 and 74 ns | stopped to give their cores to the runs above | 12.8, 12.1, 11.8 min | 49, 48, 47 min |
 
 ### Where the whole loop's time goes
 

@@ -165,8 +165,8 @@ run to a rawfile, so a run that cannot end in time is read as far as it got
 phase error and vctrl, and the loop model's agreement over the span they reached
 (`model_whole_phase_error_pct`: the model, fitted to the loop bench's benches at the corner and
 started from the run's band, preset and first error, as a share of the run's peak error). The
-CPU and wall times of the tt and ff_cold runs are the ngspice process's own at the moment they
-were read, from `ps`; the finished ss_hot run printed its own.
+CPU and wall times of the tt and ff_cold runs are the ngspice process's own when they were
+stopped, from `ps`; the finished ss_hot run printed its own.
 
 This stop's runs, on the cells of commit 8d63b6d, unchanged since (the pump with its 20 kOhm
 replica resistor, the second-round buffer loads), `python -m noatak.loop --whole --phase-only
@@ -174,9 +174,9 @@ replica resistor, the second-round buffer loads), `python -m noatak.loop --whole
 
 | run | corner | band | start error | reached | result | model over the span | CPU | wall |
 |---|---|---|---|---|---|---|---|---|
-| phase step alone | tt | 8 | 1.02 ns | 1.512 us when read; the run went on to the session's end | lock asserted, held 4 cycles when read; 23.7 ps and vctrl 0.658 V then | 17.3 % (to 1.51 us) | 191 min | 248 min |
+| phase step alone | tt | 8 | 1.02 ns | 1.699 us, stopped at the session's end | lock asserted, held 23 cycles at the end; 15.7 ps and vctrl 0.658 V at the end | 17.3 % (to 1.70 us) | 215 min | 272 min |
 | phase step alone | ss_hot | 11 | 1.52 ns | 2.0 us, finished | lock held 47 cycles at the end (at least 32 asked), 9.3 ps and vctrl 0.667 V at the end | 9.4 % | 182 min | 237 min |
-| phase step alone | ff_cold | 5 | 0.67 ns | 1.452 us when read; the run went on to the session's end | lock asserted, held 5 cycles when read; -18.2 ps and vctrl 0.568 V then | 30.0 % (to 1.45 us) | 189 min | 245 min |
+| phase step alone | ff_cold | 5 | 0.67 ns | 1.630 us, stopped at the session's end | lock asserted, held 23 cycles at the end; -13.9 ps and vctrl 0.568 V at the end | 30.0 % (to 1.63 us) | 213 min | 269 min |
 
 `make loop` (the reference step at 1 us, then 3 us to settle) runs 4 us; at the 7.6 s of CPU
 per simulated ns that the tt run took, that is about 500 minutes on one core, longer than a

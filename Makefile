@@ -4,9 +4,11 @@ CORNER ?= tt
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PDK_ROOT ?= /opt/pdk
 export TMPDIR := /tmp
 
-.PHONY: all venv cosim loop loop-phase loop-substitute loop-profile blocks bench model logic test pytest signoff clean
+.PHONY: all venv cosim layout layout-picture loop loop-phase loop-substitute loop-profile blocks bench model logic spacing test pytest signoff clean
 
 all: cosim venv
 
@@ -22,29 +24,41 @@ venv: $(VENV)/.stamp
 cosim:
 	bash tb/build_cosim.sh
 
+# interpolator layout, its rhigh markers, and the match and extraction
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/interpolator.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/interpolator.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail build/layout/magic.log; exit 1; }
+	$(PYTHON_EXE) layout/rhigh_marks.py build/layout/interpolator.gds
+	signoff extract signoff/interpolator.toml interpolator
+
+# the layout picture in doc/
+layout-picture: layout
+	$(PYTHON_EXE) layout/render.py build/layout/interpolator.gds doc/interpolator_layout.png
+
 # the whole loop on transistors, phase step then reference step (hours)
-loop: venv cosim
+loop: venv cosim layout
 	$(PY) -m noatak.loop --whole --corner $(CORNER)
 
 # the whole loop on transistors, phase step alone
-loop-phase: venv cosim
+loop-phase: venv cosim layout
 	$(PY) -m noatak.loop --whole --phase-only --corner $(CORNER)
 
 # the two-run substitute that CI runs
-loop-substitute: venv cosim
+loop-substitute: venv cosim layout
 	$(PY) -m noatak.loop --corner $(CORNER)
 
 # where the whole loop's CPU time goes, block by block
-loop-profile: venv cosim
+loop-profile: venv cosim layout
 	$(PY) -m noatak.loop --profile --corner $(CORNER)
 
 # every block bench at one corner
-blocks: venv
+blocks: venv layout
 	$(PY) -m noatak.blocks --corner $(CORNER)
 
 # loop model, as make model STEP=phase
 STEP ?= phase
-model: venv
+model: venv layout
 	$(PY) -m noatak.model --step $(STEP) --corner $(CORNER)
 
 # control logic under cocotb and the reset test
@@ -52,13 +66,19 @@ logic: venv
 	$(PY) -m noatak.logic
 
 # one block bench, as make bench B=vco
-bench: venv
+bench: venv layout
 	$(PY) -m noatak.spice $(B) --corner $(CORNER)
 
 pytest: venv
 	$(PY) -m pytest tests -v
 
-signoff: venv cosim
+# mismatch sample SEED of the phase path, as make spacing SEED=1
+SEED ?= 1
+spacing: venv layout
+	$(PY) -m noatak.spacing --corner $(CORNER) --seed $(SEED)
+
+signoff: venv cosim layout
+	signoff run signoff/interpolator.toml
 	signoff run signoff/noatak.toml
 
 test: pytest signoff

@@ -5,8 +5,9 @@ cml to cmos buffer into 50 fF
 vsup vdd 0 {vdd}
 vaux vdda 0 {vdd}
 
-* take the common mode from the interpolator's own bias generator
-xcm cm vdda 0 interpolator_bias
+* common mode from a divider like the interpolator's own bias generator
+xrtop vdda cm 0 rhigh w=0.5u l=27u b=0
+xrbottom cm 0 0 rhigh w=0.5u l=9u b=0
 
 * Each input is fed as an interpolator output: a sine behind 200 Ohm, a cell's
 * worth of series capacitance and the 100 kOhm bias resistor to the common mode.

@@ -1,4 +1,4 @@
-interpolator with eight buffers, phases, amplitudes and trim steps
+interpolator with eight buffers, phases, amplitudes and power at mid codes
 .options method=trap
 .param freq=1.6g cm=0.9 amp=0.25 ramp=2n
 .param code0=8 code1=8 code2=8 code3=8 code4=8 code5=8 code6=8 code7=8
@@ -145,48 +145,5 @@ let pint = -1e6*isup*v(vdd)[0]
 let pbuf = -1e3*ibuf*v(vdd)[0]
 echo "interp_power_uw = $&pint"
 echo "interp_buffers_power_mw = $&pbuf"
-
-* trim sweeps of cell 1 (45 degrees) and cell 0 (0 degrees), the others at code 8
-* vectors die with each new plot, so running results are kept in shell variables
-set lsbmin = 1000
-set lsbmax = -1000
-foreach cell 1 0
-  set previous = none
-  foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    alterparam code{$cell}=$code
-    reset
-    tran 3p 4.4n 0 3p
-    let period = 625p
-    let sum = 0
-    foreach j 0 1
-      let tstart = 2.5n + $j*period
-      meas tran tref when v(ip)=v(in) rise=1 td=$&tstart > /dev/null
-      let tsearch = tref + ($cell*45 - 22.5)/360*period
-      meas tran tout when v(op{$cell})=v(on{$cell}) rise=1 td=$&tsearch > /dev/null
-      let sum = sum + 360*(tout - tref)/period
-    end
-    let phase = sum/2
-    echo "interp_c{$cell}_code{$code}_deg = $&phase"
-    if $code > 0
-      let step = phase - $previous
-      if step < $lsbmin
-        set lsbmin = "$&step"
-      end
-      if step > $lsbmax
-        set lsbmax = "$&step"
-      end
-    end
-    set previous = "$&phase"
-    destroy all
-  end
-  alterparam code{$cell}=8
-end
-let monotonic = 0
-if $lsbmin > 0
-  let monotonic = 1
-end
-echo "interp_lsb_min_deg = $lsbmin"
-echo "interp_lsb_max_deg = $lsbmax"
-echo "interp_monotonic = $&monotonic"
 .endc
 .end

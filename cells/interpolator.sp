@@ -7,31 +7,47 @@ xrtop vdd bias vss rhigh w=0.5u l=27u b=0
 xrbottom bias vss vss rhigh w=0.5u l=9u b=0
 .ends interpolator_bias
 
-* trim switch, steers one bottom plate to lead or lag
-.subckt interpolator_switch plate lead lag trim vdd vss width=1u fingers=1
-xmpi trimb trim vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xmni trimb trim vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* trim inverter, drives the lag switches
+.subckt interpolator_inverter trimb trim vdd vss
+xmp trimb trim vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xmn trimb trim vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+.ends interpolator_inverter
+
+* one trim unit: a unit mim whose bottom plate goes to lead or lag
+.subckt interpolator_unit sum lead lag trim trimb vdd
 * pmos only, because the inputs sit at 0.9 V where an nmos will not conduct
-xmlead plate trim lead vdd sg13_lv_pmos w={width} l=0.13u ng={fingers} ad={width*0.34u} as={width*0.34u} pd={2*(width+fingers*0.34u)} ps={2*(width+fingers*0.34u)}
-xmlag plate trimb lag vdd sg13_lv_pmos w={width} l=0.13u ng={fingers} ad={width*0.34u} as={width*0.34u} pd={2*(width+fingers*0.34u)} ps={2*(width+fingers*0.34u)}
-xcw1 trimb vss cparasitic c=0.5f
-xcw2 plate vss cparasitic c={0.3f+0.2f*width/1u}
-.ends interpolator_switch
+xmlead plate trim lead vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmlag plate trimb lag vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* 1.15 by 1.14 um, since MIM.f wants 1.3 um2 of plate
+xc sum plate cap_cmim w=1.15u l=1.14u
+.ends interpolator_unit
 
 * trim array of sixteen unit mims on a shared node
 .subckt interpolator_trim out lead lag t0 t1 t2 t3 bias vdd vss series=4.91u
-* binary units, 1 um of switch per 2.1 fF unit
-xs0 p0 lead lag t0 vdd vss interpolator_switch width=1u fingers=1
-xs1 p1 lead lag t1 vdd vss interpolator_switch width=2u fingers=1
-xs2 p2 lead lag t2 vdd vss interpolator_switch width=4u fingers=2
-xs3 p3 lead lag t3 vdd vss interpolator_switch width=8u fingers=4
-xc0 sum p0 cap_cmim w=1.14u l=1.14u m=1
-xc1 sum p1 cap_cmim w=1.14u l=1.14u m=2
-xc2 sum p2 cap_cmim w=1.14u l=1.14u m=4
-xc3 sum p3 cap_cmim w=1.14u l=1.14u m=8
+xi0 tb0 t0 vdd vss interpolator_inverter
+xi1 tb1 t1 vdd vss interpolator_inverter
+xi2 tb2 t2 vdd vss interpolator_inverter
+xi3 tb3 t3 vdd vss interpolator_inverter
+
+* binary weights from 1, 2, 4 and 8 units, each with its own 1 um switches
+xu0 sum lead lag t0 tb0 vdd interpolator_unit
+xu1a sum lead lag t1 tb1 vdd interpolator_unit
+xu1b sum lead lag t1 tb1 vdd interpolator_unit
+xu2a sum lead lag t2 tb2 vdd interpolator_unit
+xu2b sum lead lag t2 tb2 vdd interpolator_unit
+xu2c sum lead lag t2 tb2 vdd interpolator_unit
+xu2d sum lead lag t2 tb2 vdd interpolator_unit
+xu3a sum lead lag t3 tb3 vdd interpolator_unit
+xu3b sum lead lag t3 tb3 vdd interpolator_unit
+xu3c sum lead lag t3 tb3 vdd interpolator_unit
+xu3d sum lead lag t3 tb3 vdd interpolator_unit
+xu3e sum lead lag t3 tb3 vdd interpolator_unit
+xu3f sum lead lag t3 tb3 vdd interpolator_unit
+xu3g sum lead lag t3 tb3 vdd interpolator_unit
+xu3h sum lead lag t3 tb3 vdd interpolator_unit
 
 * fixed unit on lead, centres code 8
-xcx sum lead cap_cmim w=1.14u l=1.14u m=1
+xcx sum lead cap_cmim w=1.15u l=1.14u
 
 * series cap scales the smallest mim down to the unit step
 xcs out sum cap_cmim w={series} l={series}
@@ -40,7 +56,6 @@ xcs out sum cap_cmim w={series} l={series}
 * 1.6 GHz cancels the lag of the switches, which would otherwise make the
 * 45-degree cells late by about a degree.
 xrs sum bias vss rhigh w=0.5u l=9u b=0
-xcw sum vss cparasitic c=3f
 .ends interpolator_trim
 
 * 45-degree cell between two quadrature phases
@@ -102,26 +117,4 @@ xrb7 op7 bias vss rhigh w=0.5u l=30u b=0
 xbias bias vdd vss interpolator_bias
 xcdec bias vss cap_cmim w=10u l=10u
 
-* wire estimates, the inputs run past all eight cells
-xcwip ip vss cparasitic c=15f
-xcwin in vss cparasitic c=15f
-xcwqp qp vss cparasitic c=15f
-xcwqn qn vss cparasitic c=15f
-xcwb bias vss cparasitic c=5f
-xcwo0 op0 vss cparasitic c=5f
-xcwo1 op1 vss cparasitic c=5f
-xcwo2 op2 vss cparasitic c=5f
-xcwo3 op3 vss cparasitic c=5f
-xcwo4 op4 vss cparasitic c=5f
-xcwo5 op5 vss cparasitic c=5f
-xcwo6 op6 vss cparasitic c=5f
-xcwo7 op7 vss cparasitic c=5f
-xcwn0 on0 vss cparasitic c=5f
-xcwn1 on1 vss cparasitic c=5f
-xcwn2 on2 vss cparasitic c=5f
-xcwn3 on3 vss cparasitic c=5f
-xcwn4 on4 vss cparasitic c=5f
-xcwn5 on5 vss cparasitic c=5f
-xcwn6 on6 vss cparasitic c=5f
-xcwn7 on7 vss cparasitic c=5f
 .ends interpolator

@@ -55,8 +55,8 @@ the item stands in ``signoff/pending``.
      - LSB of 0.65 to 0.7 degree, a dead zone, odd and even codes on alternate passes, done after
        two quiet passes, re-centring of all codes when one reaches a rail, and a saturation flag.
      - Logic cases for convergence and saturation, against the model's copy of the calibration.
-       spacing_trimmed with mismatch comes with the spacing bench. DR13, DR16 and DR19 changed the
-       rule.
+       spacing_trimmed on the spacing bench (five samples, three corners). DR13, DR16 and DR19
+       changed the rule.
    * - DR5
      - At ff_cold the tank swing can put more than 1.6 V across the cross-coupled gates and the
        varactors of lv devices.
@@ -128,8 +128,8 @@ the item stands in ``signoff/pending``.
        spacings less 45 degrees each), held within 0.4 degree, and the spacing bench fails unless
        calibration reports done.
      - Superseded by DR13, DR16 and DR19: positions are referred to the mean of all eight, and
-       the coarse step holds a pair within 0.4 degree. Logic cases cover it, and spacing_trimmed
-       comes with the spacing bench.
+       the coarse step holds a pair within 0.4 degree. Logic cases cover it, and the spacing bench
+       fails unless calibration reports done.
    * - DR13
      - Buffer k takes op[k] against op[k+4] and buffer k+4 the same nets reversed, so both switch
        on the two zero crossings of one sinusoid. No capacitor code can move phase k+4 against
@@ -139,7 +139,8 @@ the item stands in ``signoff/pending``.
      - Each buffer has a 5-bit offset trim. Calibration places the four pairs with the capacitor
        codes (coarse step) and each rising edge with the offset codes (fine step).
      - Logic cases for coarse and fine convergence (cocotb, against the model's copy of the
-       calibration). spacing_trimmed comes with the spacing bench (next stage).
+       calibration), spacing_trimmed on the spacing bench, and the cocotb case that runs one
+       sample's recorded counts through trim_lms and gets the model's codes.
    * - DR14
      - The first-cut buffer under the kit's mismatch models gave duties of 42.6 to 57.7% over six
        seeds at tt, and two of six stopped toggling at 70% input. With the interpolator and eight
@@ -147,7 +148,7 @@ the item stands in ``signoff/pending``.
      - high
      - A differential PMOS input pair sized for an offset sigma near 2 mV, then CMOS stages.
      - Own row buffer_duty_mismatch (buffer alone, five samples, three corners, 48.5 to 51.5%).
-       duty_low and duty_high come with the spacing bench.
+       duty_low and duty_high on the spacing bench (DIV2, interpolator and eight buffers).
    * - DR15
      - The sampler decides 37.5 ps after rising data and 44.0 ps after falling data, so every
        high count reads about 1% of duty high.
@@ -185,14 +186,15 @@ the item stands in ``signoff/pending``.
      - medium
      - Positions are referred to the mean of all eight, and the fine step holds each within 0.2
        degree.
-     - Calibration runs of the model (worst trimmed spacing over 50 seeds). spacing_trimmed and
-       monitor_error come later.
+     - Calibration runs of the model (worst trimmed spacing over 50 seeds) and spacing_trimmed
+       on the spacing bench. monitor_error comes with the monitor bench.
    * - DR20
      - A weak driver in one buffer makes both its edges late at 50% duty, which no duty-driven
        step sees.
      - medium
      - The fine step acts on rising-edge positions, never on duty.
-     - Calibration cases. spacing_trimmed under mismatch comes with the spacing bench.
+     - Calibration cases, and spacing_trimmed under mismatch on the spacing bench, whose plant
+       takes each buffer's rising and falling edges from the transistors.
    * - DR21
      - The whole loop on transistors had never been run to its end.
      - medium

@@ -7,10 +7,10 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import measure, model, spur
+from . import jitter, measure, model, spur
 from .spice import ROOT, run_deck
 
-BENCHES = ["vco", "charge_pump", "interpolator", "static_error", "spur", "ring", "pfd", "div2",
+BENCHES = ["vco", "charge_pump", "interpolator", "interpolator_trim", "static_error", "spur", "ring", "pfd", "div2",
            "sampler", "div16", "bias", "buffer", "loop_filter", "vctrl_window", "lock_detect"]
 VMIN = 0.3
 VMAX = 0.84
@@ -109,6 +109,9 @@ def run(corner, folder, jobs=2):
     summary.update({f"power_{name}_mw": value for name, value in parts.items()})
     print(f"blocks: model fit, lock sweep and spur at {corner}", flush=True)
     summary.update(loop_and_spur(figures, corner))
+    print(f"blocks: jitter estimate at {corner}", flush=True)
+    fit = model.fit_from_figures(figures, corner)
+    summary.update(jitter.summary(jitter.estimate(fit, corner, folder / "jitter")))
     return figures, summary
 
 
@@ -120,7 +123,8 @@ def main(argv=None):
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "blocks" / args.corner)
     figures, summary = run(args.corner, folder, args.jobs)
     print(f"figures of the block benches and the model at {args.corner} "
-          "(schematic; lock time, peaking and bandwidth from the model)")
+          "(schematic; lock time, peaking and bandwidth from the model; jitter a noise "
+          "estimate in the model)")
     # the summary's own figures replace any a bench printed under the same name
     for name, value in sorted(figures.items()):
         if printable(name) and name not in summary:

@@ -20,6 +20,7 @@ SEED = 20260101
 SUITES = {
     "test_noatak_ctrl": ("noatak_ctrl", {"LOG_SHORT": 6, "LOG_LONG": 7}),
     "test_bist_count": ("bist_count", {"LOG_SHORT": 8, "LOG_LONG": 10}),
+    "test_trim_lms_recorded": ("trim_lms", {}),
 }
 
 

@@ -10,6 +10,7 @@ from .corners import CORNERS
 
 ROOT = Path(__file__).resolve().parent.parent
 PARENTS = {"pll_core", "monitor"}
+DRAWN = {"interpolator"}
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$")
 
@@ -48,12 +49,22 @@ def write_header(path, corner, mismatch=False):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def cell_netlist(name):
+    """A drawn cell's extracted netlist, else its schematic."""
+    if name not in DRAWN:
+        return ROOT / "cells" / f"{name}.sp"
+    extracted = ROOT / "build" / "extracted" / f"{name}.spice"
+    if not extracted.is_file():
+        raise RuntimeError(f"{name} is drawn but {extracted} is missing: run make layout first")
+    return extracted
+
+
 def write_netlist(path, cells=None):
     """Concatenate the leaf cells, as signoff does for a bench."""
     names = cells or leaf_cells()
     parts = [f"* cells: {' '.join(names)}"]
     for name in names:
-        parts.append((ROOT / "cells" / f"{name}.sp").read_text())
+        parts.append(cell_netlist(name).read_text())
     Path(path).write_text("\n".join(parts) + "\n")
 
 

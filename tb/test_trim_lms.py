@@ -10,26 +10,11 @@ from cocotb.triggers import ClockCycles, FallingEdge
 
 from noatak import calibration, counts
 from noatak.calibration import Plant, TrimLms
+from words import bits, pack, unpack
 
 PASS_CYCLES = 20
 IDLE_CYCLES = 200
 MONITOR = counts.Monitor(rise_delay_ps=37.5, fall_delay_ps=44.0)
-
-
-def pack(values, width):
-    word = 0
-    for k, value in enumerate(values):
-        word |= int(value) << (width * k)
-    return word
-
-
-def unpack(word, width, count=8):
-    word = int(word)
-    return [(word >> (width * k)) & ((1 << width) - 1) for k in range(count)]
-
-
-def bits(word, count):
-    return [bool((int(word) >> k) & 1) for k in range(count)]
 
 
 class Bench:

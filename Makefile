@@ -69,7 +69,7 @@ logic: venv
 bench: venv layout
 	$(PY) -m noatak.spice $(B) --corner $(CORNER)
 
-pytest: venv
+pytest: venv layout
 	$(PY) -m pytest tests -v
 
 # mismatch sample SEED of the phase path, as make spacing SEED=1

@@ -36,7 +36,7 @@ Verilator, and the whole logic is tested in cocotb against the loop model.
 | `make loop-phase CORNER=tt` | the whole loop on transistors, the phase step alone, 1.6 us |
 | `make loop-substitute CORNER=tt` | the two runs that CI serves the lock rows with, and the model from the same start |
 | `make loop-profile CORNER=tt` | the CPU time of a 30 ns whole-loop run with each block in turn behavioural |
-| `make test` | the pytest cases, then `make layout`, `signoff run signoff/interpolator.toml` and `signoff run signoff/noatak.toml` |
+| `make test` | `make layout` (the hand-run benches and pytest take the extracted interpolator), the pytest cases, then `signoff run signoff/interpolator.toml` and `signoff run signoff/noatak.toml` |
 | `make layout` | draws the interpolator in Magic (`layout/interpolator.tcl`), marks its rhigh bodies and writes its extracted netlist with `signoff extract` |
 | `make layout-picture` | renders `doc/interpolator_layout.png` from the layout with KLayout |
 | `make spacing SEED=1 CORNER=tt` | one mismatch sample of DIV2, the extracted interpolator and the eight buffers, calibrated by the model's copy of trim_lms |
@@ -56,8 +56,9 @@ OPEN means that everything that failed is on the pending list `signoff/pending`,
 ## Results
 
 Each figure names its run and says whether it comes from the schematic or the model. "Schematic"
-means the hand-written netlists with junction areas and estimated wire loads. No layout is drawn
-yet, so no figure is from an extraction. "CI" is the run of `.ci/run` (`make test`, which runs
+means the hand-written netlists with junction areas and estimated wire loads. "Extracted" means
+that the interpolator in the run is its layout's capacitance extraction; every bench that holds
+the interpolator simulates it, so those figures say so. "CI" is the run of `.ci/run` (`make test`, which runs
 `signoff run signoff/noatak.toml`) on a clean clone at commit 39e9b62 with the project's `shared`
 folder beside it and an empty HOME, with its figures taken from its
 `build/signoff/noatak/report.json`. It passed its 184 pytest cases and ended SIGNOFF OPEN (exit
@@ -260,6 +261,130 @@ fails stays in and is printed as a miss.
 | register reads, writes and reset values; bist_count on short windows against a Python count | pass |
 | Icarus reset test | 0 unknown outputs |
 
+## Interpolator layout
+
+The interpolator is drawn by `layout/interpolator.tcl`, a Magic script that places the kit's own
+devices (`sg13g2::` generators for the pmos switches, inverters, MIM units and rhigh resistors)
+and draws every wire at explicit coordinates. The eight cells are two footprints, the 0-degree
+and the 45-degree cell, repeated with one pitch, and the four input lines run the whole length as
+shielded buses that each cell taps alike. Each trim bit drives its own units (one, two, four and
+eight 1.15 by 1.14 um MIMs), each unit with its own 1 um lead and lag switches. The large cell
+plates are joined in TopMetal2. Every port is labelled on metal in the top cell, and `on[k+4]`
+is brought out beside `op[k]` over cell k, so that each buffer's pair stays local.
+
+`make layout` writes `build/layout/interpolator.gds`, adds the EXTBlock and nSD markers that Magic
+leaves off the rhigh bodies (`layout/rhigh_marks.py`), and extracts capacitance only with
+`signoff extract` into `build/extracted/interpolator.spice`. Every bench that holds the
+interpolator simulates that netlist, under signoff (the `layout` key in `signoff/noatak.toml`)
+and by hand (`noatak/spice.py`); the schematic no longer carries wire estimates.
+`signoff/interpolator.toml` judges the drawn block alone: DRC in the kit's KLayout deck, LVS in
+netgen, and the row interpolator_spacing on `benches/interpolator_drawn.sp` (ideal quadrature
+sources through 200 Ohm, each output loaded by one buffer input of about 20 fF).
+
+| figure | value | run |
+|---|---|---|
+| size, area | 505.4 by 41.5 um, 20974 um2 | `signoff run signoff/interpolator.toml` |
+| wiring capacitance | 963 fF | as above, extracted |
+| LVS | 483 devices and 54 ports match | as above |
+| spacing error at mid codes, tt / ss_hot / ff_cold | 0.269 / 0.602 / 0.150 degree (limit 1.0) | as above, extracted |
+| load on each input line | 398 fF (249 fF on the bare schematic) | interpolator bench with eight buffers, tt, extracted |
+| differential amplitude at the buffers | 0.170 V (0.185 V on the schematic with wire estimates) | as above |
+| trim step, cells 0 and 1 over all codes | 0.55 to 0.78 degree per LSB (schematic 0.58 to 0.86) | `make bench B=interpolator_trim`, tt, extracted |
+
+The wiring adds about 125 fF to each input line, 53 fF of it to ground from the 488 um buses and
+their shields and 29 fF to the other lines, and the four lines agree within 1.5 fF. This extra
+load lowers DIV2's swing at the interpolator and the buffers' input amplitude. Placing the cells
+in two rows would halve the buses; it was not done.
+
+The planted layout fault `lag_source_on_lead` (`tests/faults/interpolator_lag_on_lead.patch`)
+drops every lag switch's source on the lead track, so that no trim unit can reach its cell's
+lagging input. LVS catches it.
+
+Kit traps met while drawing: a 1.14 by 1.14 um MIM breaks the 1.3 um2 minimum plate area
+(MIM.f); the kit's arrayed `cap_cmim` fails Magic's MIM.e even before a GDS round trip, so the
+large plates are single devices joined in TopMetal2; a 1.14 um MIM gets no Vmim cut unless
+`cap_surround 0` is given; and at w = 0.3 um the nmos generator's vias break M1.b, M2.b and V1.b.
+A lone kit MIM written to GDS and read back into Magic shows MIM.e errors there that the KLayout
+deck does not report.
+
+## Phase spacing
+
+`make spacing SEED=1 CORNER=tt` (the signoff bench `spacing`, five samples at each corner) runs
+DIV2, DIV16 on the I outputs, the extracted interpolator and eight buffers, each into 50 fF, on
+transistors under mismatch. DIV2 is driven at 3.2 GHz with the tank swing and common mode of the
+oscillator bench at the corner, through 123 Ohm a side, the coil's loss as a parallel resistance.
+A first run at mid codes (capacitor codes 8, offset codes 16) gives the untrimmed spacings and
+duties. Two more runs, with every capacitor code moved by 2 and half of the offset codes by 4,
+give each code's step on every phase, so the plant that the calibration acts on is the transistor
+plant, linearised about mid codes. Both calibration steps then run in the model's copy of
+`trim_lms` on counts that `noatak.counts` makes from these edges, with the ring's frequency and
+dither step from a ring run and the sampler's decision offsets from a sampler run at the same
+corner and sample. The transistors run again at the chosen codes for the trimmed figure. The bench
+fails unless calibration reports done. The cocotb case `test_trim_lms_recorded` runs the counts
+recorded from tt sample 1 (`tests/cases/spacing_counts_tt_seed1.json`, generated by
+`python -m noatak.spacing --corner tt --seed 1 --record ...`) through `rtl/trim_lms.sv` and gets
+the model's codes pass by pass.
+
+Hand runs (`signoff sim signoff/noatak.toml spacing`, extracted interpolator, samples are the
+signoff seeds 1 to 5; ss_hot and ff_cold ran two samples each):
+
+| sample | untrimmed spacing error | duty, lowest / highest | trimmed spacing error | calibration |
+|---|---|---|---|---|
+| tt 1 | 4.43 degree | 50.02 / 50.50 % | 1.14 degree | done |
+| tt 2 | 5.48 degree | 49.90 / 50.61 % | 1.71 degree | done |
+| tt 3 | 7.96 degree | 50.12 / 50.81 % | 0.97 degree | done |
+| tt 4 | 5.91 degree | 49.93 / 50.50 % | 1.60 degree | done |
+| tt 5 | 8.04 degree | 49.88 / 50.60 % | 0.48 degree | done |
+| ss_hot 1 | 6.46 degree | 49.86 / 50.50 % | 1.15 degree | done |
+| ss_hot 2 | 6.48 degree | 50.00 / 50.56 % | 1.65 degree | done |
+| ff_cold 1 | 5.60 degree | 50.27 / 50.63 % | 0.62 degree | done |
+| ff_cold 2 | 6.32 degree | 50.09 / 50.83 % | 1.17 degree | done |
+| limit | at most 4 (stretch) | 47 / 53 % | at most 2.5 | |
+
+The untrimmed spacing misses its stretch target in every sample because buffers k and k+4
+differ in delay (doc/failures/spacing-untrimmed-buffer-delay.md). The trimmed error on
+transistors runs 0.5 to 1.7 degrees where the linearised plant predicts 0.2 to 1.0, because the
+trims are not linear about mid code (the offset trim's carry from code 16 to 15, and a capacitor
+code's effect on the other pairs). At ss_hot the offset step is 0.05 to 0.11 degree a code and
+some offset codes reach a rail (pending rows buffer_trim_range_low and _high). The eight
+samplers take one sampler's measured offsets; sampler mismatch belongs to the monitor bench.
+
+## Jitter estimate
+
+Jitter is an estimate from simulated sensitivities and device noise, because ngspice's devices
+are silent in a transient. The reference is an ideal source, and its noise is excluded.
+
+- The oscillator's impulse sensitivity comes from one transient at the band and vctrl where the
+  loop settles (trap, 200 steps a 3.2 GHz cycle): 32 kicks of 5 fC on the tank and 16 on the
+  tail node, about eight cycles apart, read against an unkicked run; a check at 10 fC stays
+  within 1.2 % of linear (`benches/vco_isf.sp`).
+- The oscillator's device noise comes from `.noise` with the oscillator held at 16 phases of its
+  cycle by DC sources, the bias block feeding the tail mirror (`benches/vco_noise.sp`), and the
+  two are combined as in the linear time-variant theory (Hajimiri and Lee, "A general theory of
+  phase noise in electrical oscillators").
+- The pump's noise is `.noise` with both sources on at the locked vctrl, scaled by the reset
+  pulse's share of the reference period, and R1's comes from the filter alone
+  (`benches/pump_noise.sp`).
+- DIV2, DIV16's CML-to-CMOS stage and the buffer give noise over slope at their crossings
+  (`benches/edge_slope.sp`, `benches/edge_noise.sp`).
+
+`noatak/jitter.py` shapes the oscillator and R1 by 1/(1 + G), the pump and DIV16 by the
+closed-loop gain, adds DIV2 and the buffer directly, divides to 1.6 GHz and integrates 10 kHz to
+40 MHz. The `blocks` bench prints `jitter_rms_ps` at every corner. `doc/phase_noise_tt.png`
+shows the sources at tt (`python -m noatak.jitter --plot doc/phase_noise_tt.png --corner tt`).
+
+| corner | jitter, rms | oscillator | pump | R1 | dividers and buffer | run |
+|---|---|---|---|---|---|---|
+| tt | 0.72 ps | 0.60 ps | 0.37 ps | 0.085 ps | 0.13 ps | `make blocks CORNER=tt`, estimate |
+| ss_hot | 0.81 ps | 0.64 ps | 0.45 ps | 0.11 ps | 0.18 ps | `python -m noatak.jitter --corner ss_hot`, estimate |
+| ff_cold | 0.53 ps | 0.38 ps | 0.34 ps | 0.073 ps | 0.10 ps | `python -m noatak.jitter --corner ff_cold`, estimate |
+
+The free-running oscillator reads -99.0 dBc/Hz at 1 MHz and -129.1 dBc/Hz at 10 MHz at tt
+(3.2 GHz). Its share is over the plan's 0.35 ps at tt and ss_hot: the bias block's and the
+tail's noise reach the tank through the tail current's frequency pushing, and the 0.6 pF on the
+tail mirror's gate filters only near 100 MHz. The estimate leaves out DIV2's core latches, the
+interpolator's trim switches, the PFD's own delay noise and the centre-tap resistor.
+
 ## Deviations from the specification
 
 - The varactor is an inversion-mode `sg13_lv_nmos` with `rfmode=1` (gate on the tank, source and
@@ -286,6 +411,7 @@ fails stays in and is printed as a miss.
 | `benches/` | one ngspice deck a block, the loop deck, and the behavioural models of the swap record and the profile |
 | `rtl/`, `tb/` | the control logic, its cocotb bench and reset test, and the lock detector's co-simulation build |
 | `noatak/` | bench runner, measurements, loop model, count generator, calibration model, loop, block and logic scripts |
-| `tests/` | pytest cases, with the project's own inputs in `tests/cases/` |
+| `tests/` | pytest cases, with the project's own inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review table, the register map and the failure notes |
+| `layout/` | the interpolator's Magic script, its GDS marker script and the script that renders its picture |
+| `doc/` | the design review table, the register map, the failure notes and the plots |

@@ -58,18 +58,19 @@ OPEN means that everything that failed is on the pending list `signoff/pending`,
 Each figure names its run and says whether it comes from the schematic or the model. "Schematic"
 means the hand-written netlists with junction areas and estimated wire loads. "Extracted" means
 that the interpolator in the run is its layout's capacitance extraction; every bench that holds
-the interpolator simulates it, so those figures say so. "CI" is the run of `.ci/run` (`make test`, which runs
-`signoff run signoff/noatak.toml`) on a clean clone at commit 39e9b62 with the project's `shared`
-folder beside it and an empty HOME, with its figures taken from its
-`build/signoff/noatak/report.json`. It passed its 184 pytest cases and ended SIGNOFF OPEN (exit
-0): every row that failed is on the pending list. It took 59.9 minutes of wall time on 8 cores
-(3591 s; the signoff spec check 3496 s), while three whole-loop runs shared the machine, one core
-each. The same commit was run again on a clean clone with nothing beside it and an empty HOME:
-184 passed, the lock check N/A ("there is no ../shared/lock"), every figure the same as in the
-first run, SIGNOFF OPEN (exit 0), in 61.5 minutes (3692 s; spec check 3618 s) with the same three
-whole-loop runs on the machine and, for its first 40 minutes, a fourth job rereading one of them.
-Neither run had the machine to itself; the CI that landed the previous commit, 8d63b6d, reported
-2972 s (49.5 minutes).
+the interpolator simulates it, so those figures say so. "CI" is the run of `.ci/run` (`make
+test`: `make layout`, pytest, `signoff run signoff/interpolator.toml`, then `signoff run
+signoff/noatak.toml`) on a clean clone at commit 4b27f93 with the project's `shared` folder beside
+it and an empty HOME, with its figures taken from `build/signoff/noatak/report.json`. It passed
+its 230 pytest cases, and the drawn interpolator ended SIGNOFF PASS. The whole IP ended SIGNOFF
+FAIL (exit 2), because spacing_trimmed missed at ss_hot sample 3 (2.78 degrees against 2.5) and
+was not on the pending list; it is listed now, and every other failing row was on the list. The
+run took 4030 s (67.2 minutes) of wall time on 8 cores, over the 60-minute aim, while one
+whole-loop run shared the machine at the lowest priority. The loop bench took 63.6, 56.9 and 69.4
+minutes of CPU at tt, ss_hot and ff_cold; the spacing bench's fifteen samples and the blocks
+bench's jitter decks and trim sweep are new this stop. A run with nothing beside the clone was not
+made this stop. The figures of the rows that did not change since the previous CI (39e9b62) came
+out the same.
 
 | figure | tt | ss_hot | ff_cold | limit or target | source |
 |---|---|---|---|---|---|
@@ -78,7 +79,7 @@ Neither run had the machine to itself; the CI that landed the previous commit, 8
 | largest voltage across the pair, a varactor or a band switch | 1.40 V | 1.29 V | 1.50 V | at most 1.6 V (DR5) | schematic, blocks bench |
 | lock held at the end of the settling run (`lock_held_cycles`) | 186 cycles | 132 cycles | 254 cycles | at least 32 | schematic with the oscillator and dividers as a phase model, loop bench (4 us) |
 | final phase error of the settling run | -11.1 ps | -7.1 ps | -10.3 ps | within 50 ps | as above |
-| oscillator cycles in each feedback period of the check run | 32 | 32 | 32 | 32 | schematic, every block on transistors, loop bench |
+| oscillator cycles in each feedback period of the check run | 32 | 32 | 32 | 32 | schematic with the extracted interpolator, every block on transistors, loop bench |
 | pump corrections of the check run (cycles judged) | right sign (12) | right sign (12) | right sign (11) | right sign | as above |
 | model against the settling run, phase step / frequency step | 18.46 / 16.73 % | 17.65 / 21.59 % | 21.09 / 5.98 % | at most 20 % | model and schematic, loop bench (before the short-pulse efficiency, CI at f2501e2: 20.06 / 21.64, 20.12 / 27.95, 22.79 / 15.24 %); unmet at ss_hot and ff_cold after three attempts, on the pending list |
 | lock time, worst over 87 references and five starting phases | 13.55 us | 13.52 us | 13.42 us | at most 25 us | model, blocks bench |
@@ -93,20 +94,27 @@ Neither run had the machine to itself; the CI that landed the previous commit, 8
 | DIV16 release to first fb edge, worst over the release phase | 1.64 ns | 1.87 ns | 1.57 ns | at most 2 ns | schematic, DIV16 bench |
 | buffer duty / input capacitance / power | 50.20 % / 20.6 fF / 0.80 mW | 50.29 % / 18.5 fF / 0.59 mW | 50.38 % / 22.3 fF / 1.00 mW | 50 plus or minus 1.5 % | schematic, buffer bench |
 | buffer offset trim: largest step, range at code 0 / 31 | 0.13 %, +1.97 / -1.65 % | 0.04 %, +0.49 / -0.42 % | 0.19 %, +2.89 / -2.53 % | at most 0.2 %, at least plus or minus 3 % | schematic, buffer bench; the range is unmet, on the pending list |
-| interpolator spacing error at mid codes, with eight buffers | 0.078 degree | 0.392 degree | 0.283 degree | | schematic, interpolator bench |
+| interpolator spacing error at mid codes, with eight buffers | 0.285 degree | 0.599 degree | 0.115 degree | | extracted, interpolator bench |
+| interpolator amplitude at the buffers / load on each input line | 0.170 V / 398 fF | 0.177 V / 408 fF | 0.163 V / 388 fF | | extracted, interpolator bench |
+| interpolator trim step, cells 0 and 1 over all codes | 0.55 to 0.78 degree | 0.53 to 0.78 degree | 0.56 to 0.79 degree | 0.65 to 0.7 degree | extracted, interpolator_trim bench; on the pending list |
+| trimmed spacing error, five samples | 0.48 to 1.70 degree | 1.15 to 2.78 degree | 0.38 to 1.17 degree | at most 2.5 degree | extracted interpolator, spacing bench; unmet at ss_hot sample 3, on the pending list |
+| untrimmed spacing error, five samples (stretch) | 4.43 to 8.04 degree | 5.05 to 6.84 degree | 3.87 to 6.32 degree | at most 4 degree | as above; missed |
+| duty of the eight phases, untrimmed, five samples | 49.88 to 50.81 % | 49.70 to 50.88 % | 50.03 to 50.84 % | 47 to 53 % | as above |
+| jitter, 10 kHz to 40 MHz at 1.6 GHz (oscillator / pump / R1 / dividers and buffer) | 0.72 ps (0.59 / 0.37 / 0.085 / 0.13) | 0.88 ps (0.70 / 0.48 / 0.12 / 0.18) | 0.49 ps (0.35 / 0.31 / 0.069 / 0.10) | at most 1.5 ps | estimate in the model from schematic noise and sensitivity, blocks bench |
+| free-running oscillator phase noise at 1 MHz (3.2 GHz) | -99.0 dBc/Hz | -99.3 dBc/Hz | -101.7 dBc/Hz | | estimate, blocks bench |
 | DIV2 quadrature error / swing / power | -0.31 degree / 0.48 V / 9.5 mW | -0.21 degree / 0.40 V / 8.3 mW | -0.30 degree / 0.52 V / 10.6 mW | below 1 degree / about 0.5 V / 10 mW | schematic, DIV2 bench |
 | power of the whole IP | 24.0 mW | 20.4 mW | 27.5 mW | at most 45 mW at tt | schematic block benches plus 1.0 mW budgeted for the logic, blocks bench |
-| logic bench | 74 of 78 cases pass, 0 unknown outputs after reset | | | no failure | cocotb under Icarus and Verilator, logic bench; the four misses are on the pending list |
-| loop bench CPU time | 55.2 min | 50.5 min | 60.0 min | | the loop bench with the settling and check runs side by side |
+| logic bench | 76 of 80 cases pass, 0 unknown outputs after reset | | | no failure | cocotb under Icarus and Verilator, logic bench; the four misses are on the pending list |
+| loop bench CPU time | 63.6 min | 56.9 min | 69.4 min | | the loop bench with the settling and check runs side by side (the check run holds the extracted interpolator) |
 
-Figures from hand runs of single benches (`make bench B=... CORNER=...`, schematic):
+Figures from hand runs of single benches (`make bench B=... CORNER=...`, schematic unless marked):
 
 | figure | value | limit or target | run |
 |---|---|---|---|
 | buffer duty under mismatch at mid code, five samples | tt 49.97 to 50.51 %, ss_hot 50.07 to 50.72 %, ff_cold 50.14 to 50.66 % | 48.5 to 51.5 % (own row buffer_duty_mismatch) | `signoff sim signoff/noatak.toml buffer_mismatch --corner C` on the fixed deck; CI at 39e9b62 gave the same fifteen values |
 | buffer input capacitance, a pin (tt, ss_hot, ff_cold) | 20.6, 18.5, 22.3 fF | | buffer bench by hand |
 | buffer 20 to 80 % rise at ss_hot | 199 ps (85 ps with the first-round buffer) | none set | buffer bench by hand |
-| interpolator amplitude with eight buffers, and power of the eight buffers (tt) | 0.185 V, 6.47 mW | 6.4 to 10 mW with the interpolator | interpolator bench by hand |
+| interpolator amplitude with eight buffers, and power of the eight buffers (tt) | 0.170 V, 6.43 mW (0.185 V on the schematic with wire estimates) | 6.4 to 10 mW with the interpolator | interpolator bench by hand, extracted |
 | pump static phase error at vctrl 0.6 V (tt, ss_hot, ff_cold) | 2.3, 6.0, -7.3 ps (-3.9 ps at tt before the fix) | about 10 ps | `benches/static_error.sp` by hand |
 | vctrl_window trips (tt, ss_hot, ff_cold) | low 0.241, 0.229, 0.253 V; high 0.936, 0.892, 0.981 V | 0.2 and 0.78 of vdd within 30 mV | `benches/vctrl_window.sp` by hand |
 
@@ -341,12 +349,15 @@ signoff seeds 1 to 5; ss_hot and ff_cold ran two samples each):
 | ff_cold 2 | 6.32 degree | 50.09 / 50.83 % | 1.17 degree | done |
 | limit | at most 4 (stretch) | 47 / 53 % | at most 2.5 | |
 
-The untrimmed spacing misses its stretch target in every sample because buffers k and k+4
-differ in delay (doc/failures/spacing-untrimmed-buffer-delay.md). The trimmed error on
-transistors runs 0.5 to 1.7 degrees where the linearised plant predicts 0.2 to 1.0, because the
-trims are not linear about mid code (the offset trim's carry from code 16 to 15, and a capacitor
-code's effect on the other pairs). At ss_hot the offset step is 0.05 to 0.11 degree a code and
-some offset codes reach a rail (pending rows buffer_trim_range_low and _high). The eight
+CI ran all fifteen samples with the same figures where they overlap (results table above). The
+untrimmed spacing misses its stretch target in 14 of 15 samples because buffers k and k+4 differ
+in delay (doc/failures/spacing-untrimmed-buffer-delay.md). The trimmed error on transistors runs
+above what the linearised plant predicts (0.2 to 1.0 degree in the hand runs), because the trims
+are not linear about mid code (the offset trim's carry from code 16 to 15, and a capacitor code's
+effect on the other pairs). At ss_hot the offset step is 0.05 to 0.11 degree a code, and in
+sample 3 three offset codes end on their rails, which leaves 2.78 degrees against 2.5
+(doc/failures/spacing-trimmed-ss-hot-trim-range.md, pending rows spacing_trimmed and
+buffer_trim_range_low and _high). The eight
 samplers take one sampler's measured offsets; sampler mismatch belongs to the monitor bench.
 
 ## Jitter estimate

@@ -180,7 +180,7 @@ started from the run's band, preset and first error, as a share of the run's pea
 CPU and wall times of the tt and ff_cold runs are the ngspice process's own when they were
 stopped, from `ps`; the finished ss_hot run printed its own.
 
-This stop's runs, on the cells of commit 8d63b6d, unchanged since (the pump with its 20 kOhm
+The previous stop's runs, on the cells of commit 8d63b6d with the schematic interpolator (the pump with its 20 kOhm
 replica resistor, the second-round buffer loads), `python -m noatak.loop --whole --phase-only
 --stop 2e-6`, one core each, the machine shared with two CI runs for two of their four hours:
 
@@ -190,9 +190,13 @@ replica resistor, the second-round buffer loads), `python -m noatak.loop --whole
 | phase step alone | ss_hot | 11 | 1.52 ns | 2.0 us, finished | lock held 47 cycles at the end (at least 32 asked), 9.3 ps and vctrl 0.667 V at the end | 9.4 % | 182 min | 237 min |
 | phase step alone | ff_cold | 5 | 0.67 ns | 1.630 us, stopped at the session's end | lock asserted, held 23 cycles at the end; -13.9 ps and vctrl 0.568 V at the end | 30.0 % (to 1.63 us) | 213 min | 269 min |
 
+Read again this stop, the tt and ff_cold rawfiles reach 1.729 and 1.646 us, with lock held 26 and
+25 cycles (14.7 and -13.5 ps, vctrl 0.658 and 0.568 V), because those runs went on for a few
+minutes after the reading above; their CPU times are those of the reading.
+
 `make loop` (the reference step at 1 us, then 3 us to settle) runs 4 us; at the 7.6 s of CPU
 per simulated ns that the tt run took, that is about 500 minutes on one core, longer than a
-session, and it was not started this stop. Its first microsecond is the same run as
+session, and it has not been started. Its first microsecond is the same run as
 `make loop-phase`.
 
 The whole loop at ss_hot settles at vctrl 0.667 V, and the substitute's settling run at the same

@@ -180,6 +180,19 @@ started from the run's band, preset and first error, as a share of the run's pea
 CPU and wall times of the tt and ff_cold runs are the ngspice process's own when they were
 stopped, from `ps`; the finished ss_hot run printed its own.
 
+This stop's run holds the extracted interpolator (`make loop-phase CORNER=tt` on the cells of
+commit a66ce2f, `python -m noatak.loop --whole --phase-only --jobs 1`, one core, at the lowest
+priority while CI ran for 67 of its 209 minutes, the machine shared with the design work before that). It runs at 11.6 s of CPU per simulated ns
+against 7.6 s with the schematic interpolator, so it could not reach lock within the session and
+was stopped:
+
+| run | corner | band | start error | reached | result | model over the span | CPU | wall |
+|---|---|---|---|---|---|---|---|---|
+| phase step alone, extracted interpolator | tt | 8 | 0.725 ns | 0.801 us, stopped at the session's end | no lock yet; 112 ps and vctrl 0.660 V at the end, falling by about 8 ps each 50 ns | 22.6 % (to 0.80 us) | 151 min | 209 min |
+
+Over the same span the schematic run's error fell from 1.02 ns to 71 ps by 0.775 us, and this
+run's from 0.725 ns to 91 ps: the slow tail after the first 300 ns is the same in both.
+
 The previous stop's runs, on the cells of commit 8d63b6d with the schematic interpolator (the pump with its 20 kOhm
 replica resistor, the second-round buffer loads), `python -m noatak.loop --whole --phase-only
 --stop 2e-6`, one core each, the machine shared with two CI runs for two of their four hours:

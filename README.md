@@ -269,7 +269,7 @@ The cocotb bench (`make logic`) runs under Icarus and Verilator and closes its l
 Python model: `noatak.model.LoopModel` on the committed fit `tests/cases/fit_tt.json` (generated
 by `python -m noatak.model` from the tt block benches) for band search, lock and loss, and the
 monitor's count generator `noatak.counts` for calibration. Its cases, the Icarus reset test and
-the result of the CI run (74 of 78 cases passed, 0 unknown outputs) are listed below. A case that
+the result of the CI run (76 of 80 cases passed, 0 unknown outputs, at 4b27f93) are listed below. A case that
 fails stays in and is printed as a miss.
 
 | case group | result (CI) |
@@ -281,6 +281,7 @@ fails stays in and is printed as a miss.
 | calibration from untrimmed pair errors and buffer offsets, with count noise and a 6.5 ps sampler bias | pass |
 | calibration that cannot succeed, offset codes at a rail, abort | pass, codes agree pass by pass with the model's copy |
 | calibration interrupted by a loss of lock | pass |
+| the counts recorded from spacing sample 1 at tt, window by window through trim_lms | pass, the model's codes pass by pass |
 | references of 95 and 105 MHz end with out_of_range | miss under both simulators: the bank reaches those references at tt and the loop model locks there, and the logic holds no absolute frequency |
 | a stopped reference clears lock within 2 us (watchdog on the ring clock), enable dropped mid-search and mid-calibration | pass |
 | register reads, writes and reset values; bist_count on short windows against a Python count | pass |

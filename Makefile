@@ -8,7 +8,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 export PDK_ROOT ?= /opt/pdk
 export TMPDIR := /tmp
 
-.PHONY: all venv cosim layout layout-picture loop loop-phase loop-substitute loop-profile blocks bench model logic spacing test pytest signoff clean
+.PHONY: all venv cosim gds layout layout-picture loop loop-phase loop-substitute loop-profile blocks bench model logic spacing test pytest signoff clean
 
 all: cosim venv
 
@@ -24,12 +24,15 @@ venv: $(VENV)/.stamp
 cosim:
 	bash tb/build_cosim.sh
 
-# interpolator layout, its rhigh markers, and the match and extraction
-layout:
+# interpolator layout and its rhigh markers
+gds:
 	mkdir -p build/layout
 	rm -f build/layout/interpolator.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/interpolator.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail build/layout/magic.log; exit 1; }
 	$(PYTHON_EXE) layout/rhigh_marks.py build/layout/interpolator.gds
+
+# the layout, then the match and extraction
+layout: gds
 	signoff extract signoff/interpolator.toml interpolator
 
 # the layout picture in doc/

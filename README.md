@@ -37,7 +37,7 @@ Verilator, and the whole logic is tested in cocotb against the loop model.
 | `make loop-substitute CORNER=tt` | the two runs that CI serves the lock rows with, and the model from the same start |
 | `make loop-profile CORNER=tt` | the CPU time of a 30 ns whole-loop run with each block in turn behavioural |
 | `make test` | `make layout` (the hand-run benches and pytest take the extracted interpolator), the pytest cases, then `signoff run signoff/interpolator.toml` and `signoff run signoff/noatak.toml` |
-| `make layout` | draws the interpolator in Magic (`layout/interpolator.tcl`), marks its rhigh bodies and writes its extracted netlist with `signoff extract` |
+| `make layout` | draws the interpolator in Magic (`layout/interpolator.tcl`) and marks its rhigh bodies (`make gds`, which the layout fault rebuilds with), then writes its extracted netlist with `signoff extract` |
 | `make layout-picture` | renders `doc/interpolator_layout.png` from the layout with KLayout |
 | `make spacing SEED=1 CORNER=tt` | one mismatch sample of DIV2, the extracted interpolator and the eight buffers, calibrated by the model's copy of trim_lms |
 | `make blocks CORNER=tt` | every block bench at one corner, the model's fit, lock time, peaking, bandwidth and spur |

@@ -1,6 +1,7 @@
 cml to cmos buffer into 50 fF
 .options method=trap
-.param freq=1.6g amp=0.098 ramp=1n code=16
+.param freq=1.6g amp=0.098 ramp=1n
+.param tsweep=43.75n hold=3.75n
 
 vsup vdd 0 {vdd}
 vaux vdda 0 {vdd}
@@ -28,28 +29,38 @@ xcwn nn 0 cparasitic c=10f
 vmp np ip 0
 vmn nn in 0
 
-* set the trim code, bit i on dtrim(i)
-vt0 t0 0 {vdd*(floor(code/1)-2*floor(code/2))}
-vt1 t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vt2 t2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vt3 t3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-vt4 t4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+* Hold code 32 until tsweep, then step the code from 0 to 63, one every hold.
+* Each code changes on an input crossing, two cycles ahead of the edges read.
+bcode code 0 v = time < tsweep ? 32 : min(63, floor((time - tsweep)/hold))
+bt0 t0 0 v = vdd*(floor(v(code)/1) - 2*floor(v(code)/2))
+bt1 t1 0 v = vdd*(floor(v(code)/2) - 2*floor(v(code)/4))
+bt2 t2 0 v = vdd*(floor(v(code)/4) - 2*floor(v(code)/8))
+bt3 t3 0 v = vdd*(floor(v(code)/8) - 2*floor(v(code)/16))
+bt4 t4 0 v = vdd*(floor(v(code)/16) - 2*floor(v(code)/32))
+bt5 t5 0 v = vdd*(floor(v(code)/32) - 2*floor(v(code)/64))
 
-xdut ip in o t0 t1 t2 t3 t4 vdd 0 buffer
+xdut ip in o t0 t1 t2 t3 t4 t5 vdd 0 buffer
 xload o 0 cap_cmim w=5.72u l=5.72u
 
 .control
 let period = 625p
 let omega = 2*pi*1.6e9
 
-* run the mid code, five cycles after the start
-echo "progress: mid code"
-tran 2p 7.8n 0 2p
+* The coupled inverter takes its bias from the output's mean through about
+* 260 kOhm into 0.25 pF, a 65 ns coupling time constant that the duty loop
+* shortens to 2 to 8 ns over the corners. The mid code is read from 40 ns,
+* five closed-loop time constants at the slowest corner (ff_cold), and each
+* code on the last three cycles of its 3.75 ns hold, which the loop needs to
+* settle after a code step at ss_hot.
+echo "progress: mid code read from 40 ns, five duty-loop time constants, then the 64 codes"
+tran 2p 284n 0 2p
 let half = 0.5*v(vdd)[0]
+
+* time five cycles at the mid code
 let bad = 0
 let high = 0
 foreach j 0 1 2 3 4
-  let tstart = 4n + $j*period
+  let tstart = 40n + $j*period
   let trise = -1
   let tfall = -1
   meas tran trise when v(o)=$&half rise=1 td=$&tstart > /dev/null
@@ -67,12 +78,24 @@ else
   echo "buffer_duty_pct = $&duty"
 end
 
+* take the output levels half way through the last cycle's high and low times
+let tnext = -1
+meas tran tnext when v(o)=$&half rise=1 td=$&tfall > /dev/null
+let thigh = (trise + tfall)/2
+let tlow = (tfall + tnext)/2
+meas tran vhigh find v(o) at=$&thigh > /dev/null
+meas tran vlow find v(o) at=$&tlow > /dev/null
+let lowpct = 100*abs(vlow)/v(vdd)[0]
+let highpct = 100*vhigh/v(vdd)[0]
+echo "buffer_low_pct_vdd = $&lowpct"
+echo "buffer_high_pct_vdd = $&highpct"
+
 * measure the delay from the input crossing to the rising output
 let tcross = -1
 let tout = -1
-meas tran tcross when v(ip)=v(in) rise=1 td=4n > /dev/null
+meas tran tcross when v(ip)=v(in) rise=1 td=40n > /dev/null
 meas tran tout when v(o)=$&half rise=1 td=$&tcross > /dev/null
-if (tcross < 4n) or (tout < tcross)
+if (tcross < 40n) or (tout < tcross)
   echo "error: no input crossing or output edge for the delay"
   echo "buffer_delay_ps = nan"
 else
@@ -80,40 +103,47 @@ else
   echo "buffer_delay_ps = $&delay"
 end
 
-* measure the rise time, 20 to 80 percent
+* measure the rise and fall times, 20 to 80 percent
 let v20 = 0.2*v(vdd)[0]
 let v80 = 0.8*v(vdd)[0]
 let t20 = -1
 let t80 = -1
-meas tran t20 when v(o)=$&v20 rise=1 td=4n > /dev/null
+let t80f = -1
+let t20f = -1
+meas tran t20 when v(o)=$&v20 rise=1 td=40n > /dev/null
 meas tran t80 when v(o)=$&v80 rise=1 td=$&t20 > /dev/null
-if (t20 < 4n) or (t80 < t20)
-  echo "error: no rising edge for the rise time"
+meas tran t80f when v(o)=$&v80 fall=1 td=40n > /dev/null
+meas tran t20f when v(o)=$&v20 fall=1 td=$&t80f > /dev/null
+if (t20 < 40n) or (t80 < t20) or (t80f < 40n) or (t20f < t80f)
+  echo "error: no edge for the rise and fall times"
   echo "buffer_rise_ps = nan"
+  echo "buffer_fall_ps = nan"
 else
   let rise = 1e12*(t80 - t20)
+  let fall = 1e12*(t20f - t80f)
   echo "buffer_rise_ps = $&rise"
+  echo "buffer_fall_ps = $&fall"
 end
 
 * measure the differential input amplitude
 let vdiff = v(ip) - v(in)
-meas tran swing pp vdiff from=4n to=7.125n > /dev/null
+meas tran swing pp vdiff from=40n to=43.125n > /dev/null
 let amplitude = swing/2
 echo "buffer_input_amp_v = $&amplitude"
 
 * take each pin's capacitance from the fundamental of its current
 foreach pin p n
   let current = i(vm{$pin})
-  meas tran vmean avg v(i{$pin}) from=4n to=7.125n > /dev/null
+  meas tran vmean avg v(i{$pin}) from=40n to=43.125n > /dev/null
   let voltage = v(i{$pin}) - vmean
   let isn = current*sin(omega*time)
   let icn = current*cos(omega*time)
   let vsn = voltage*sin(omega*time)
   let vcn = voltage*cos(omega*time)
-  meas tran ia integ isn from=4n to=7.125n > /dev/null
-  meas tran ib integ icn from=4n to=7.125n > /dev/null
-  meas tran va integ vsn from=4n to=7.125n > /dev/null
-  meas tran vb integ vcn from=4n to=7.125n > /dev/null
+  meas tran ia integ isn from=40n to=43.125n > /dev/null
+  meas tran ib integ icn from=40n to=43.125n > /dev/null
+  meas tran va integ vsn from=40n to=43.125n > /dev/null
+  meas tran vb integ vcn from=40n to=43.125n > /dev/null
   let cin = 1e15*(ib*va - ia*vb)/(va^2 + vb^2)/omega
   let cin{$pin} = cin
 end
@@ -123,21 +153,72 @@ let cin = (cinp + cinn)/2
 echo "buffer_cin_ff = $&cin"
 
 * measure the supply power with the load
-meas tran isup avg i(vsup) from=4n to=7.125n > /dev/null
+meas tran isup avg i(vsup) from=40n to=43.125n > /dev/null
 let power = -1e6*isup*v(vdd)[0]
 echo "buffer_power_uw = $&power"
 
+* Time the last cycles of each code's hold from a known instant, since an
+* absolute edge time keeps only 0.1 ps beyond 100 ns.
+let edges = vector(64)
+let duties = vector(64)
+let trimbad = 0
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
+  let tstart = 43.75n + ($code + 1)*3.75n - 3*period
+  let drise = -1
+  let dfall = -1
+  let dnext = -1
+  meas tran drise trig at=$&tstart targ v(o) val=$&half rise=1 td=$&tstart > /dev/null
+  let tafter = tstart + drise
+  meas tran dfall trig at=$&tstart targ v(o) val=$&half fall=1 td=$&tafter > /dev/null
+  let tafter = tstart + dfall
+  meas tran dnext trig at=$&tstart targ v(o) val=$&half rise=1 td=$&tafter > /dev/null
+  if (drise < 0) or (dfall < drise) or (dnext < dfall)
+    let trimbad = 1
+  end
+  let edges[$code] = drise + $code*3.75n
+  let duties[$code] = 100*(dfall - drise)/(dnext - drise)
+end
+
+* refer each edge to code 32 within one period
+let shift = edges - edges[32]
+let shift = 1e12*(shift - period*floor(shift/period + 0.5))
+let early = shift[32] - shift[0]
+let late = shift[63] - shift[32]
+let steps = shift[1,63] - shift[0,62]
+let stepmax = 360*vecmax(steps)/625
+let stepmin = 360*vecmin(steps)/625
+let monotonic = 0
+if vecmin(steps) > 0
+  let monotonic = 1
+end
+if trimbad
+  echo "error: no output edge in the code sweep"
+  let monotonic = 0
+end
+let dutymove = vecmax(duties) - vecmin(duties)
+let dutylow = duties[0]
+let dutyhigh = duties[63]
+echo "buffer_trim_early_ps = $&early"
+echo "buffer_trim_late_ps = $&late"
+echo "buffer_trim_step_max_deg = $&stepmax"
+echo "buffer_trim_step_min_deg = $&stepmin"
+echo "buffer_trim_monotonic = $&monotonic"
+echo "buffer_trim_duty_move_pct = $&dutymove"
+echo "buffer_duty_code0_pct = $&dutylow"
+echo "buffer_duty_code63_pct = $&dutyhigh"
+destroy all
+
 * repeat the duty with 30 percent less input
-echo "progress: low amplitude"
+echo "progress: low amplitude, read from 40 ns"
 alterparam amp=0.069
 reset
-tran 3p 6n 0 3p
+tran 3p 42.5n 0 3p
 let period = 625p
 let half = 0.5*v(vdd)[0]
 let bad = 0
 let high = 0
 foreach j 0 1 2
-  let tstart = 3.4n + $j*period
+  let tstart = 40n + $j*period
   let trise = -1
   let tfall = -1
   meas tran trise when v(o)=$&half rise=1 td=$&tstart > /dev/null
@@ -154,75 +235,5 @@ if bad
 else
   echo "buffer_duty_low_amp_pct = $&duty"
 end
-alterparam amp=0.098
-destroy all
-
-* sweep the trim, duty over three cycles at each code
-* The coupled stages are still settling at 2 ns, so the cycles are taken from 3.3 ns.
-* vectors die with each new plot, so running results are kept in shell variables
-echo "progress: trim sweep"
-alterparam ramp=0.6n
-set trimbad = 0
-set stepmin = 1000
-set stepmax = -1000
-set previous = none
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-  alterparam code=$code
-  reset
-  tran 3p 5.9n 0 3p
-  let period = 625p
-  let half = 0.5*v(vdd)[0]
-  let high = 0
-  foreach j 0 1 2
-    let tstart = 3.3n + $j*period
-    let trise = -1
-    let tfall = -1
-    meas tran trise when v(o)=$&half rise=1 td=$&tstart > /dev/null
-    meas tran tfall when v(o)=$&half fall=1 td=$&trise > /dev/null
-    if (trise < tstart) or (tfall < trise)
-      set trimbad = 1
-    end
-    let high = high + tfall - trise
-  end
-  let duty = 100*high/(3*period)
-  if $code = 0
-    set dutylow = "$&duty"
-  end
-  if $code = 16
-    set dutymid = "$&duty"
-  end
-  if $code = 31
-    set dutyhigh = "$&duty"
-  end
-  echo "progress: code $code duty $&duty"
-
-  * a higher code must move the rising edge later, so each step is taken as the fall in duty
-  if $code > 0
-    let step = $previous - duty
-    if step < $stepmin
-      set stepmin = "$&step"
-    end
-    if step > $stepmax
-      set stepmax = "$&step"
-    end
-  end
-  set previous = "$&duty"
-  destroy all
-end
-let monotonic = 0
-if $stepmin > 0
-  let monotonic = 1
-end
-if $trimbad = 1
-  echo "error: no output edge in the trim sweep"
-  let monotonic = 0
-end
-let rangelow = $dutylow - $dutymid
-let rangehigh = $dutyhigh - $dutymid
-echo "buffer_trim_step_min_pct = $stepmin"
-echo "buffer_trim_step_max_pct = $stepmax"
-echo "buffer_trim_range_low_pct = $&rangelow"
-echo "buffer_trim_range_high_pct = $&rangehigh"
-echo "buffer_trim_monotonic = $&monotonic"
 .endc
 .end

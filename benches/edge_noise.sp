@@ -48,7 +48,7 @@ xrbn bn cm 0 rhigh w=0.5u l=30u b=0
 rsbp cbp bp 200
 rsbn cbn bn 200
 vbuf bp bn dc 0 ac 1
-xbuf bp bn bo 0 0 0 0 vdd vdd 0 buffer
+xbuf bp bn bo 0 0 0 0 0 vdd vdd 0 buffer
 xbload bo 0 cap_cmim w=5.72u l=5.72u
 
 .endif
@@ -79,7 +79,7 @@ if which = 2
   write div16_noise.raw
 end
 
-* The buffer's coupled stages bias themselves at their crossing.
+* The buffer's output feeds its coupled inverter's bias, which holds every stage at its crossing.
 if which = 3
   noise v(bo) vbuf dec 5 1k 20g 1
   setplot noise1

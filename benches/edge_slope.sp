@@ -38,7 +38,7 @@ xcsp csp np cap_cmim w=8u l=8u
 xcsn csn nn cap_cmim w=8u l=8u
 xrsp np cm 0 rhigh w=0.5u l=30u b=0
 xrsn nn cm 0 rhigh w=0.5u l=30u b=0
-xbufd np nn bod 0 0 0 0 vdd vdd 0 buffer
+xbufd np nn bod 0 0 0 0 0 vdd vdd 0 buffer
 xbloadd bod 0 cap_cmim w=5.72u l=5.72u
 
 * start every CML loop out of its balanced state

@@ -57,14 +57,14 @@ xdut ip in qp qn
 + op0 op1 op2 op3 op4 op5 op6 op7 on0 on1 on2 on3 on4 on5 on6 on7 vdd 0 interpolator
 
 * eight buffers at mid trim code, each into 50 fF
-xbuf0 op0 on0 o0 0 0 0 0 vddb vddb 0 buffer
-xbuf1 op1 on1 o1 0 0 0 0 vddb vddb 0 buffer
-xbuf2 op2 on2 o2 0 0 0 0 vddb vddb 0 buffer
-xbuf3 op3 on3 o3 0 0 0 0 vddb vddb 0 buffer
-xbuf4 op4 on4 o4 0 0 0 0 vddb vddb 0 buffer
-xbuf5 op5 on5 o5 0 0 0 0 vddb vddb 0 buffer
-xbuf6 op6 on6 o6 0 0 0 0 vddb vddb 0 buffer
-xbuf7 op7 on7 o7 0 0 0 0 vddb vddb 0 buffer
+xbuf0 op0 on0 o0 0 0 0 0 0 vddb vddb 0 buffer
+xbuf1 op1 on1 o1 0 0 0 0 0 vddb vddb 0 buffer
+xbuf2 op2 on2 o2 0 0 0 0 0 vddb vddb 0 buffer
+xbuf3 op3 on3 o3 0 0 0 0 0 vddb vddb 0 buffer
+xbuf4 op4 on4 o4 0 0 0 0 0 vddb vddb 0 buffer
+xbuf5 op5 on5 o5 0 0 0 0 0 vddb vddb 0 buffer
+xbuf6 op6 on6 o6 0 0 0 0 0 vddb vddb 0 buffer
+xbuf7 op7 on7 o7 0 0 0 0 0 vddb vddb 0 buffer
 xl0 o0 0 cap_cmim w=5.72u l=5.72u
 xl1 o1 0 cap_cmim w=5.72u l=5.72u
 xl2 o2 0 cap_cmim w=5.72u l=5.72u

@@ -54,23 +54,23 @@ xdut ip in qp qn
 + trim16 trim17 trim18 trim19 trim20 trim21 trim22 trim23 trim24 trim25 trim26 trim27 trim28 trim29 trim30 trim31
 + op0 op1 op2 op3 op4 op5 op6 op7 on0 on1 on2 on3 on4 on5 on6 on7 vdd 0 interpolator
 
-* load every port with one buffer input, about 20 fF (buffer bench)
-xlp0 op0 0 cap_cmim w=3.65u l=3.65u
-xlp1 op1 0 cap_cmim w=3.65u l=3.65u
-xlp2 op2 0 cap_cmim w=3.65u l=3.65u
-xlp3 op3 0 cap_cmim w=3.65u l=3.65u
-xlp4 op4 0 cap_cmim w=3.65u l=3.65u
-xlp5 op5 0 cap_cmim w=3.65u l=3.65u
-xlp6 op6 0 cap_cmim w=3.65u l=3.65u
-xlp7 op7 0 cap_cmim w=3.65u l=3.65u
-xln0 on0 0 cap_cmim w=3.65u l=3.65u
-xln1 on1 0 cap_cmim w=3.65u l=3.65u
-xln2 on2 0 cap_cmim w=3.65u l=3.65u
-xln3 on3 0 cap_cmim w=3.65u l=3.65u
-xln4 on4 0 cap_cmim w=3.65u l=3.65u
-xln5 on5 0 cap_cmim w=3.65u l=3.65u
-xln6 on6 0 cap_cmim w=3.65u l=3.65u
-xln7 on7 0 cap_cmim w=3.65u l=3.65u
+* load every port with one buffer input, about 17 fF (buffer bench at tt)
+xlp0 op0 0 cap_cmim w=3.3u l=3.3u
+xlp1 op1 0 cap_cmim w=3.3u l=3.3u
+xlp2 op2 0 cap_cmim w=3.3u l=3.3u
+xlp3 op3 0 cap_cmim w=3.3u l=3.3u
+xlp4 op4 0 cap_cmim w=3.3u l=3.3u
+xlp5 op5 0 cap_cmim w=3.3u l=3.3u
+xlp6 op6 0 cap_cmim w=3.3u l=3.3u
+xlp7 op7 0 cap_cmim w=3.3u l=3.3u
+xln0 on0 0 cap_cmim w=3.3u l=3.3u
+xln1 on1 0 cap_cmim w=3.3u l=3.3u
+xln2 on2 0 cap_cmim w=3.3u l=3.3u
+xln3 on3 0 cap_cmim w=3.3u l=3.3u
+xln4 on4 0 cap_cmim w=3.3u l=3.3u
+xln5 on5 0 cap_cmim w=3.3u l=3.3u
+xln6 on6 0 cap_cmim w=3.3u l=3.3u
+xln7 on7 0 cap_cmim w=3.3u l=3.3u
 
 .control
 * trim sweeps of cell 1 (45 degrees) and cell 0 (0 degrees), the others at code 8

@@ -1,5 +1,5 @@
 * cml to cmos buffer
-.subckt buffer ip in o dtrim0 dtrim1 dtrim2 dtrim3 dtrim4 vdd vss
+.subckt buffer ip in o dtrim0 dtrim1 dtrim2 dtrim3 dtrim4 dtrim5 vdd vss
 
 * set the reference to an nmos gate voltage over xrref, about 40 uA
 xmr1 ry rx vss vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=2.72p as=2.72p pd=17.36u ps=17.36u
@@ -14,97 +14,103 @@ xmstart ry vss vdd vdd sg13_lv_pmos w=0.3u l=20u ng=1 ad=0.102p as=0.102p pd=1.2
 * bias the tail at eight reference units
 xmtail tail pbias vdd vdd sg13_lv_pmos w=64u l=0.5u ng=32 ad=21.76p as=21.76p pd=149.8u ps=149.8u
 
-* The pair's offset stops at the coupling capacitors below, so the pair is
-* sized for input capacitance (about 20 fF a pin) rather than for matching.
+* The coupling capacitor removes the pair's offset, so the pair is sized for
+* input capacitance (about 17 fF a pin) rather than for matching.
 xm1 d1 ip tail tail sg13_lv_pmos w=7u l=0.2u ng=2 ad=2.38p as=2.38p pd=15.36u ps=15.36u
 xm2 d2 in tail tail sg13_lv_pmos w=7u l=0.2u ng=2 ad=2.38p as=2.38p pd=15.36u ps=15.36u
 
-* load the pair, common mode near 0.6 V
+* load the pair
 xr1 d1 vss vss rppd w=1u l=14u b=0
 xr2 d2 vss vss rppd w=1u l=14u b=0
 
-* steer the binary trim units to c1 (bit high) or c2
-xtrim0 c1 c2 dtrim0 pbias vdd vss buffer_trim_bit units=1
-xtrim1 c1 c2 dtrim1 pbias vdd vss buffer_trim_bit units=2
-xtrim2 c1 c2 dtrim2 pbias vdd vss buffer_trim_bit units=4
-xtrim3 c1 c2 dtrim3 pbias vdd vss buffer_trim_bit units=8 switch=0.6u
-xtrim4 c1 c2 dtrim4 pbias vdd vss buffer_trim_bit units=16 switch=1.2u
+* Only d1 reaches the output. d2 carries a capacitor close to the coupled
+* inverter's load on d1, so that both pins see one capacitance.
+xcd2 d2 vss cap_cmim w=5u l=5u
 
-* One unit always feeds c2, so code 16 leaves ga and gb balanced.
-xmcentre c2 pbias vdd vdd sg13_lv_pmos w=0.36u l=14u ng=1 ad=0.1224p as=0.1224p pd=1.4u ps=1.4u
+* couple d1 into the inverter, 12 um square for swing at ss and -40 C
+xcc d1 x cap_cmim w=12u l=12u
 
-* Sink sixteen units from each trim node, so code 16 leaves no net current
-* through the feedback resistors and the trim moves the two sides apart only.
-xmsnk0 nsink pbias vdd vdd sg13_lv_pmos w=0.36u l=14u ng=1 m=16 ad=0.1224p as=0.1224p pd=1.4u ps=1.4u
-xmsnk1 nsink nsink vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmsnka ga nsink vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmsnkb gb nsink vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* The inverter takes its bias from the output's mean through xrf, five
+* inversions on, so the loop holds the output duty at the inverter's own
+* threshold over vdd. A bias from y alone leaves every later threshold
+* offset, times the chain's dc gain, in the duty (5 % and 25 ps a sample at
+* ss_hot). Half this resistor lets the loop ring at ss_hot with 30 % less input.
+xrf o x vss rhigh w=0.5u l=96u b=0
 
-* The cascodes hold c1 and c2 still while ga and gb swing. Without them the
-* switch nodes follow the signal and the small bits lose most of their weight.
-* Only gb reaches the output, and ga takes the other share of every unit.
-xmc1 ga rx c1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmc2 gb rx c2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* Class A at its own threshold turns threshold mismatch into delay, so the
+* inverter is four separate cells. The wider nmos puts the threshold at vdd/2.
+xc1 x y vdd vss buffer_inverter wn=1.25u wp=2u
+xc2 x y vdd vss buffer_inverter wn=1.25u wp=2u
+xc3 x y vdd vss buffer_inverter wn=1.25u wp=2u
+xc4 x y vdd vss buffer_inverter wn=1.25u wp=2u
 
-* Couple each side into an inverter biased at its own threshold through its
-* feedback resistor, so that no dc offset ahead of it reaches the edges.
-xcca d2 xa cap_cmim w=5.2u l=5.2u
-xccb d1 xb cap_cmim w=5.2u l=5.2u
-xrfa outa xa vss rhigh w=0.5u l=24u b=0
-xrfb outb xb vss rhigh w=0.5u l=24u b=0
-xmpia outa xa vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmnia outa xa vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmpib outb xb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmnib outb xb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* regain full swing, each cell its own devices for the length draw
+xi1_1 y n1 vdd vss buffer_inverter wn=1u wp=2u
+xi1_2 y n1 vdd vss buffer_inverter wn=1u wp=2u
 
-* couple again into the second inverters
-xcga outa ga cap_cmim w=3.65u l=3.65u
-xcgb outb gb cap_cmim w=3.65u l=3.65u
-xrga fa ga vss rhigh w=0.5u l=24u b=0
-xrgb fb gb vss rhigh w=0.5u l=24u b=0
+xi2_1 n1 n2 vdd vss buffer_inverter wn=1u wp=2u
+xi2_2 n1 n2 vdd vss buffer_inverter wn=1u wp=2u
+xi2_3 n1 n2 vdd vss buffer_inverter wn=1u wp=2u
+xi2_4 n1 n2 vdd vss buffer_inverter wn=1u wp=2u
 
-* invert the coupled copies
-xmp3a fa ga vdd vdd sg13_lv_pmos w=2.45u l=0.13u ng=1 ad=0.833p as=0.833p pd=5.58u ps=5.58u
-xmn3a fa ga vss vss sg13_lv_nmos w=1.3u l=0.13u ng=1 ad=0.442p as=0.442p pd=3.28u ps=3.28u
-xmp3b fb gb vdd vdd sg13_lv_pmos w=2.45u l=0.13u ng=1 ad=0.833p as=0.833p pd=5.58u ps=5.58u
-xmn3b fb gb vss vss sg13_lv_nmos w=1.3u l=0.13u ng=1 ad=0.442p as=0.442p pd=3.28u ps=3.28u
+xi3_1 n2 n3 vdd vss buffer_inverter wn=1u wp=2u
+xi3_2 n2 n3 vdd vss buffer_inverter wn=1u wp=2u
+xi3_3 n2 n3 vdd vss buffer_inverter wn=1u wp=2u
+xi3_4 n2 n3 vdd vss buffer_inverter wn=1u wp=2u
+xi3_5 n2 n3 vdd vss buffer_inverter wn=1u wp=2u
+xi3_6 n2 n3 vdd vss buffer_inverter wn=1u wp=2u
+xi3_7 n2 n3 vdd vss buffer_inverter wn=1u wp=2u
+xi3_8 n2 n3 vdd vss buffer_inverter wn=1u wp=2u
 
-* couple the driver and its dummy, each biased at its own threshold
-xch fb h cap_cmim w=5.2u l=5.2u
-xchd fa hd cap_cmim w=5.2u l=5.2u
-xrh o h vss rhigh w=0.5u l=24u b=0
-xrhd dummy hd vss rhigh w=0.5u l=24u b=0
+* drive the load, o follows ip, sized for 50 fF at ss, 1.14 V, -40 C
+xo1 n3 o vdd vss buffer_inverter wn=1.5u wp=3u
+xo2 n3 o vdd vss buffer_inverter wn=1.5u wp=3u
+xo3 n3 o vdd vss buffer_inverter wn=1.5u wp=3u
+xo4 n3 o vdd vss buffer_inverter wn=1.5u wp=3u
+xo5 n3 o vdd vss buffer_inverter wn=1.5u wp=3u
 
-* drive the load, o follows ip
-xmpo o h vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2 ad=1.7p as=1.7p pd=11.36u ps=11.36u
-xmno o h vss vss sg13_lv_nmos w=2.6u l=0.13u ng=2 ad=0.884p as=0.884p pd=6.56u ps=6.56u
-
-* load fa like fb
-xmpd dummy hd vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2 ad=1.7p as=1.7p pd=11.36u ps=11.36u
-xmnd dummy hd vss vss sg13_lv_nmos w=2.6u l=0.13u ng=2 ad=0.884p as=0.884p pd=6.56u ps=6.56u
+* Binary trim on n3, code = sum of dtrim(i) 2^i. Each unit is an nmos and a
+* pmos gate whose channels switch to their own rails, which load the falling
+* and rising edges alike, so both edges of o move together.
+xtrim0 n3 dtrim0 vdd vss buffer_trim_bit units=1
+xtrim1 n3 dtrim1 vdd vss buffer_trim_bit units=2
+xtrim2 n3 dtrim2 vdd vss buffer_trim_bit units=4
+xtrim3 n3 dtrim3 vdd vss buffer_trim_bit units=8
+xtrim4 n3 dtrim4 vdd vss buffer_trim_bit units=16
+xtrim5 n3 dtrim5 vdd vss buffer_trim_bit units=32
 
 * add wire estimates
 xcwt tail vss cparasitic c=2f
 xcwd1 d1 vss cparasitic c=2f
 xcwd2 d2 vss cparasitic c=2f
-xcwxa xa vss cparasitic c=1f
-xcwxb xb vss cparasitic c=1f
-xcwoa outa vss cparasitic c=1f
-xcwob outb vss cparasitic c=1f
-xcwfa fa vss cparasitic c=2f
-xcwfb fb vss cparasitic c=2f
-xcwx dummy vss cparasitic c=1f
+xcwx x vss cparasitic c=2f
+xcwy y vss cparasitic c=3f
+xcwn1 n1 vss cparasitic c=3f
+xcwn2 n2 vss cparasitic c=4f
+xcwn3 n3 vss cparasitic c=6f
 xcwb pbias vss cparasitic c=3f
-xcwc1 c1 vss cparasitic c=1f
-xcwc2 c2 vss cparasitic c=1f
 .ends buffer
 
-* trim bit, a binary group of 0.36/14 um sources and two switches
-.subckt buffer_trim_bit c1 c2 bit pbias vdd vss units=1 switch=0.3u
-xmsrc s pbias vdd vdd sg13_lv_pmos w=0.36u l=14u ng=1 m={units} ad=0.1224p as=0.1224p pd=1.4u ps=1.4u
-xmsw1 c1 bitb s vdd sg13_lv_pmos w={switch} l=0.13u ng=1 ad={switch*0.34u} as={switch*0.34u} pd={2*switch+0.68u} ps={2*switch+0.68u}
-xmsw2 c2 bit s vdd sg13_lv_pmos w={switch} l=0.13u ng=1 ad={switch*0.34u} as={switch*0.34u} pd={2*switch+0.68u} ps={2*switch+0.68u}
-xmpi bitb bit vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xmni bitb bit vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xcws s vss cparasitic c=0.5f
+* one inverter cell
+.subckt buffer_inverter a y vdd vss wn=1u wp=2u
+xmp y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.34u} as={wp*0.34u} pd={2*wp+0.68u} ps={2*wp+0.68u}
+xmn y a vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.34u} as={wn*0.34u} pd={2*wn+0.68u} ps={2*wn+0.68u}
+.ends buffer_inverter
+
+* Trim bit. The switches sit at their rails whatever n does, so both conduct
+* on both edges at every corner. An off unit's channel is held at the far rail,
+* where it never inverts. Left floating it kept the charge of its last state,
+* and the code 31 to 32 step read 0.70 ps in a sweep against 0.37 ps from rest.
+* Units of one bit share an m, which keeps the weights binary.
+.subckt buffer_trim_bit n bit vdd vss units=1 w=0.26u l=0.3u
+xmcn bn n bn vss sg13_lv_nmos w={w} l={l} ng=1 m={units} ad={w*0.34u} as={w*0.34u} pd={2*w+0.68u} ps={2*w+0.68u}
+xmcp bp n bp vdd sg13_lv_pmos w={w} l={l} ng=1 m={units} ad={w*0.34u} as={w*0.34u} pd={2*w+0.68u} ps={2*w+0.68u}
+xmsn bn bit vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m={units} ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmsp bp bitb vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 m={units} ad=0.153p as=0.153p pd=1.58u ps=1.58u
+xmhn bn bit vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m={units} ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xmhp bp bitb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m={units} ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xmib bitb bit vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmin bitb bit vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xcwbn bn vss cparasitic c={0.1f*units}
+xcwbp bp vss cparasitic c={0.1f*units}
 .ends buffer_trim_bit

@@ -6,10 +6,13 @@ cases through it (headroom, range, stability, start-up, the logic's sequences an
 the longest run) and keeping only faults with a failing case. A second reading of the plan and the
 specification added cases R2-1 and R2-2. A second round, held after the first closed loop, ran
 some benches again at corners and seeds that no project run used and read the revised plan; it
-added DR13 to DR29. The table gives each failing
-case, its severity, the fix that the design now carries (or the reason for none), and the test or
-run that covers it. Where that run belongs to a later stage of the project, the table says so, and
-the item stands in ``signoff/pending``.
+added DR13 to DR29. A third round, held once the logic, model, layout, spacing bench and jitter
+estimate were in, read the built design as a whole and ran the phase path on mismatch samples that
+no project run used, the substitute loop at two crossings and the buffer's settled trim, and it
+added DR30 to DR38. A second reader then checked the revised plan against the requirements and
+added DR39 to DR43. The table gives each failing case, its severity, the fix that the design now
+carries (or the reason for none), and the test or run that covers it. Where that run belongs to a
+later stage of the project, the table says so, and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -254,3 +257,145 @@ the item stands in ``signoff/pending``.
      - low
      - vctrl_window is a leaf of the loop, in the deck, the check run and the whole loop.
      - lock_transistors at every corner.
+   * - DR30
+     - The offset trim fed a stage biased at its own threshold through a coupling capacitor, and
+       that stage pulls the output duty back towards 50%. Settled, codes 0, 16 and 31 give 51.98,
+       50.24 and 48.79% at tt and 50.64, 50.42 and 50.24% at ss_hot. The buffer bench read duty
+       at 4 to 7 ns, before the stage had settled, and reported +0.49% and -0.42% at ss_hot.
+     - high
+     - The offset trim is removed (DR31 gives its replacement). The buffer bench reads every trim
+       figure on the settled output.
+     - Rows buffer_trim_early, buffer_trim_late, buffer_trim_step, buffer_trim_monotonic and
+       buffer_trim_duty at three corners.
+   * - DR31
+     - On held-out samples at three corners buffers k and k+4 differ by 3 degrees rms and up to 10
+       degrees a pair, the same picoseconds at every corner, from the threshold mismatch of the
+       1 um and 1.3 um NMOS at class-A bias. With the offset trim the falling-edge spacing stays
+       4.9 to 11.4 degrees off, and at ss_hot 7 of 10 samples end with an offset code on a rail and
+       one trims to 4.71 degrees against 2.5.
+     - high
+     - Each buffer carries a 6-bit delay trim, and its CMOS stages are wider and split into
+       separate devices.
+     - Own row buffer_pair_delay (a swapped pair under mismatch, five samples, three corners, at
+       most 6 ps). spacing_trimmed on the spacing bench (five samples, three corners).
+   * - DR32
+     - At mid code, 1.6 GHz into 50 fF, the output swings 0.17 to 0.97 V with a 199 ps rise at
+       ss_hot, and only 0.41 to 0.74 V with 440 ps of delay at ss, 1.14 V, -40 C.
+     - high
+     - One coupled stage at most, followed by DC-coupled inverters sized for 50 fF at ss, 1.14 V,
+       -40 C.
+     - Own rows buffer_swing_low, buffer_swing_high and buffer_rise. The crossings are run by hand
+       on the buffer bench and recorded in the README.
+   * - DR33
+     - Each sampler took its second input from a minimum inverter on its data (7.2 mV sigma), which
+       moves the decision 0.85 ps at tt and 2.15 ps at ss_hot, or 1.75 degrees a spacing sigma at
+       ss_hot against the monitor's 1.5 degrees. The sampler bench drove 25 ps edges, and the
+       spacing bench gave all eight samplers the offsets of one.
+     - high
+     - Threshold devices sized for about 2 mV. The sampler bench is driven by a transistor
+       buffer, and the spacing bench draws the offsets of each of the eight samplers from its own
+       instance.
+     - Own row sampler_offset (sampler_mismatch bench, five samples, three corners, at most 1.2 ps
+       from the corner's nominal sampler). monitor_error comes with the issue "OpenROAD flow, the
+       monitor bench, planted faults, crossings and the datasheet".
+   * - DR34
+     - bist_count registered the sampler outputs on the ring edge that clocks the samplers, which
+       works only while the clock tree's delay stays below the samplers' clock-to-output time.
+     - medium
+     - bist_count captures on the falling edge of the ring clock.
+     - A cocotb case in ``tb/test_bist_count.py``. The flow's slack rows come with the issue
+       "OpenROAD flow, the monitor bench, planted faults, crossings and the datasheet".
+   * - DR35
+     - On a held-out ss_hot sample calibration reported done after 5 coarse and 18 fine passes with
+       a predicted error of 3.98 degrees, while the transistors at those codes gave 4.71. The
+       bench had linearised the plant once, about mid codes.
+     - high
+     - The spacing bench runs the transistors at the chosen codes, linearises again where they
+       differ from the prediction by more than 0.2 degree and resumes calibration, for a fixed
+       number of rounds. The trimmed figures come from the last transistor run.
+     - spacing_trimmed on the spacing bench, and a cocotb case with a plant that changes between
+       passes.
+   * - DR36
+     - The model was compared on the release from the preset, an acquisition from 1.1 ns of error
+       in which the pump delivers 68 and 66 fC in the first two cycles against 266 and 274 fC from
+       the DC table. The frequency step began before that had settled, and the run's step
+       response ended at -78 ps, 43% of its peak. No single efficiency figure fits both.
+     - high
+     - Not built yet. The model is to take the pump's charge per reference cycle from a table over
+       phase error and vctrl, and the settling run is to start near lock and apply a 200 ps phase
+       step and then the 0.25% frequency step to the settled loop.
+     - The issue "The whole loop started near lock, and a loop model on the pump's charge per
+       cycle" (model_phase_step and model_frequency_step).
+   * - DR37
+     - The tuning points lie 0.15 V apart, and runs of plus or minus 20 mV give a Kvco 4% below to
+       23% above the model's cubic. The oscillator bench loads the tank with 50 fF where the loop
+       has DIV2, which runs 3.7 MHz faster, so at tt and 100 MHz the two pick bands 9 and 8.
+       ``make model`` applies no bias figure and runs 12% fast at ss_hot against the blocks bench,
+       and the logic bench's fit lacks the pump's efficiency.
+     - medium
+     - Not built yet. The local gain is to be measured around the settled vctrl, the oscillator
+       bench is to be loaded by DIV2, and one fit is to serve every consumer.
+     - The issue "The whole loop started near lock, and a loop model on the pump's charge per
+       cycle" (model_phase_step and model_frequency_step).
+   * - DR38
+     - At ss, 1.14 V, -40 C gmin and source stepping fail on the pump bench and every node reads
+       nan, after which the bench ran 60 minutes of CPU without ending (5 minutes at tt). It
+       solves with tt transistors at -40 C or with ss at 27 C.
+     - medium
+     - Not built yet. The cause is to be found in the circuit (a start-up or replica loop with two
+       states), and the bench is then seeded from a sweep carried down from 27 C, as the loop is.
+     - The issue "The whole loop started near lock, and a loop model on the pump's charge per
+       cycle", and ``make crossings`` from the issue "OpenROAD flow, the monitor bench, planted
+       faults, crossings and the datasheet".
+   * - DR39
+     - Plus or minus 8 ps at the fastest corner needs steps of 0.26 ps on average, and holding the
+       step to 0.52 ps at ss_hot then lets it spread only 2 times over the corners, where the
+       offset trim's step spread 4.75 times. A step larger than the 0.4-degree hold makes the fine step
+       cycle.
+     - high
+     - The range is set from need. After the coarse step each buffer corrects half of its pair's
+       difference, so plus or minus 6 ps at the fastest corner is enough. The step is judged at the
+       slowest corner and crossing.
+     - Own rows buffer_trim_early and buffer_trim_late (at least 6 ps each) and buffer_trim_step
+       (at most 0.3 degree).
+   * - DR40
+     - NMOS switches on a rail-to-rail node turn off near vdd - Vt at ss_hot, so the trim moves the
+       rising edge 8 ps and the falling edge about 1 ps. That is 1.1% of duty and 4 degrees on the
+       falling edges, which no row saw because calibration reads rising edges and duty was judged
+       untrimmed only.
+     - high
+     - The trim's switches conduct on both edges.
+     - Own row buffer_trim_duty (at most 0.5% over all 64 codes). duty_trimmed_low and
+       duty_trimmed_high (47 to 53% at the calibrated codes) on the spacing bench.
+   * - DR41
+     - The back-and-forth rule asserted done in the pass that applies the last move, so the final
+       codes were never read. With true errors spread over plus or minus 0.2 degree and 0.05
+       degree of noise, all eight read inside the hold on only about half the windows, and good
+       samples fail.
+     - medium
+     - trim_lms asserts done only after one confirming window at the final codes. The spacing
+       bench's rounds judge the transistor positions against the model's prediction.
+     - Cocotb cases in ``tb/test_trim_lms.py``.
+   * - DR42
+     - The 0.25% frequency step moves vctrl by 57 to 133 mV, and at ss_hot a band settled well
+       above its preset has about 6 MHz of reach left on one side. The dense gain points do not
+       cover that span.
+     - medium
+     - Not built yet. The step is to go towards the band's larger reach, vctrl after it is to be
+       checked inside the pump's range, and the local gain is to be measured over the span that
+       the steps cover.
+     - The issue "The whole loop started near lock, and a loop model on the pump's charge per
+       cycle" (model_frequency_step and the near-lock start of ``make loop``).
+   * - DR43
+     - The transistors ran 9 to 12 MHz off the fit, so a vctrl taken from the model is 0.1 to
+       0.17 V off. The 0.3% error decays over R1 C1 = 0.82 us inside the 1 ns window, and lock asserts
+       after 128 cycles while it still moves. DIV16's unreset CML stage adds 0.5 to 1.9 ns of
+       offset that nobody chose.
+     - high
+     - Not built yet. vctrl is to be preset from the transistor oscillator loaded by DIV2 and held
+       while it starts, DIV16 released so that the first feedback edge lands 200 ps late, and the
+       run ended once the error has stayed within 5 ps of its final value for 32 cycles with lock
+       held. The check run is to start in lock with its first edge 50 ps late.
+     - The issue "The whole loop started near lock, and a loop model on the pump's charge per
+       cycle" (the near-lock start of ``make loop``, model_phase_step and the check run started
+       in lock).

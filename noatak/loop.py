@@ -32,9 +32,8 @@ CHECK_CYCLES = 10
 CHECK_ERROR = 100e-12
 PROFILE_STOP = 30e-9
 TRIM_MID = 8
-DTRIM_MID = 16
-# buffer input, 20.6 fF from the buffer bench at tt, as a cap_cmim of this side
-BUFFER_LOAD_SIDE = "3.65u"
+# buffer input, 16.9 fF from the buffer bench at tt, as a cap_cmim of this side
+BUFFER_LOAD_SIDE = "3.3u"
 CURVE_VCTRL = (0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9)
 SETTLING_STEP = 50e-12
 TRANSISTOR_STEP = 6.25e-12

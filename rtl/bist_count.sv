@@ -96,12 +96,17 @@ module bist_count #(
       diff_next[k] = diff_count[k] + WIDTH'(sample[k] ^ sample[(k + 1) % 8]);
     end
 
+  // take the sampler outputs half a ring period after the edge that fires them
+  // The rising edge fires the samplers, so a flop on that edge races their clock-to-output
+  // time against the clock tree. The flow constrains this half-cycle path instead.
+  always_ff @(negedge ring_clk or negedge ring_rst_n)
+    if (!ring_rst_n) sample <= '0;
+    else             sample <= s;
+
   // count one window and hold the snapshot until the reference takes it
-  // The sampler outputs are taken one ring edge late, after the latches have resolved.
   always_ff @(posedge ring_clk or negedge ring_rst_n)
     if (!ring_rst_n) begin
       ring_state    <= RING_IDLE;
-      sample        <= '0;
       remaining     <= '0;
       high_count    <= '0;
       diff_count    <= '0;
@@ -109,8 +114,6 @@ module bist_count #(
       diff_snapshot <= '0;
       ready         <= 1'b0;
     end else begin
-      sample <= s;
-
       case (ring_state)
         RING_IDLE:
           if (run_sync[1]) begin

@@ -3,7 +3,7 @@
 module noatak_ctrl #(
   parameter int LOG_SHORT       = 18,
   parameter int LOG_LONG        = 22,
-  parameter int PASS_LIMIT      = 24,
+  parameter int PASS_LIMIT      = 40,
   parameter int WATCHDOG_CYCLES = 64
 ) (
   input  logic         ref_clk,
@@ -27,14 +27,14 @@ module noatak_ctrl #(
   output logic         div16_rst,
   output logic         bias_en,
   output logic [31:0]  trim,
-  output logic [39:0]  dtrim,
+  output logic [47:0]  dtrim,
   output logic         ring_en,
   output logic [1:0]   dither,
   output logic         lock
 );
 
-  localparam logic [31:0] CAP_RESET    = 32'h8888_8888;
-  localparam logic [39:0] OFFSET_RESET = 40'h84_2108_4210;
+  localparam logic [31:0] CAP_RESET   = 32'h8888_8888;
+  localparam logic [47:0] DELAY_RESET = 48'h8208_2082_0820;
   localparam int DOG_WIDTH = $clog2(WATCHDOG_CYCLES + 1);
   localparam logic [DOG_WIDTH-1:0] DOG_LAST = DOG_WIDTH'(WATCHDOG_CYCLES - 1);
 
@@ -78,16 +78,16 @@ module noatak_ctrl #(
   logic                 code_override;
   logic                 dither_en;
   logic [31:0]          cap_override;
-  logic [39:0]          offset_override;
+  logic [47:0]          delay_override;
 
   logic                 trim_window_req;
   logic                 trim_window_long;
   logic [31:0]          cap_codes;
-  logic [39:0]          offset_codes;
+  logic [47:0]          delay_codes;
   logic                 cal_busy;
   logic                 cal_done;
   logic                 cal_failed;
-  logic [7:0]           offset_saturated;
+  logic [7:0]           delay_saturated;
   logic [3:0]           pair_saturated;
 
   grant_t               grant;
@@ -222,11 +222,11 @@ module noatak_ctrl #(
     .high_counts      (high_counts),
     .diff_counts      (diff_counts),
     .cap_codes        (cap_codes),
-    .offset_codes     (offset_codes),
+    .delay_codes      (delay_codes),
     .busy             (cal_busy),
     .done             (cal_done),
     .failed           (cal_failed),
-    .offset_saturated (offset_saturated),
+    .delay_saturated  (delay_saturated),
     .pair_saturated   (pair_saturated)
   );
 
@@ -281,10 +281,10 @@ module noatak_ctrl #(
   always_ff @(posedge ref_clk or negedge ref_reset_n)
     if (!ref_reset_n) begin
       trim  <= CAP_RESET;
-      dtrim <= OFFSET_RESET;
+      dtrim <= DELAY_RESET;
     end else begin
       trim  <= code_override ? cap_override : cap_codes;
-      dtrim <= code_override ? offset_override : offset_codes;
+      dtrim <= code_override ? delay_override : delay_codes;
     end
 
   regs registers (
@@ -300,7 +300,7 @@ module noatak_ctrl #(
     .code_override    (code_override),
     .dither_en        (dither_en),
     .cap_override     (cap_override),
-    .offset_override  (offset_override),
+    .delay_override   (delay_override),
     .lock             (locked),
     .cal_busy         (cal_busy),
     .cal_done         (cal_done),
@@ -309,7 +309,7 @@ module noatak_ctrl #(
     .bist_busy        (bist_busy),
     .search_status    (search_status),
     .retries          (retries),
-    .offset_saturated (offset_saturated),
+    .delay_saturated  (delay_saturated),
     .pair_saturated   (pair_saturated),
     .band             (band),
     .icp              (icp),

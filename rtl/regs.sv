@@ -14,7 +14,7 @@ module regs (
   output logic         code_override,
   output logic         dither_en,
   output logic [31:0]  cap_override,
-  output logic [39:0]  offset_override,
+  output logic [47:0]  delay_override,
 
   input  logic         lock,
   input  logic         cal_busy,
@@ -24,13 +24,13 @@ module regs (
   input  logic         bist_busy,
   input  logic [3:0]   search_status,
   input  logic [2:0]   retries,
-  input  logic [7:0]   offset_saturated,
+  input  logic [7:0]   delay_saturated,
   input  logic [3:0]   pair_saturated,
   input  logic [3:0]   band,
   input  logic [1:0]   icp,
   input  logic [11:0]  last_count,
   input  logic [31:0]  trim,
-  input  logic [39:0]  dtrim,
+  input  logic [47:0]  dtrim,
   input  logic [183:0] high_counts,
   input  logic [183:0] diff_counts
 );
@@ -40,28 +40,28 @@ module regs (
   localparam logic [5:0] SATURATION      = 6'h02;
   localparam logic [5:0] BAND            = 6'h03;
   localparam logic [5:0] CAP_OVERRIDE    = 6'h04;
-  localparam logic [5:0] OFFSET_OVERRIDE = 6'h05;
-  localparam logic [5:0] OFFSET_HIGH     = 6'h06;
+  localparam logic [5:0] DELAY_OVERRIDE  = 6'h05;
+  localparam logic [5:0] DELAY_HIGH      = 6'h06;
   localparam logic [5:0] TRIM            = 6'h07;
   localparam logic [5:0] DTRIM           = 6'h08;
   localparam logic [5:0] DTRIM_HIGH      = 6'h09;
 
-  // put every code at its mid value (capacitor 8, offset 16)
-  localparam logic [31:0] CAP_RESET    = 32'h8888_8888;
-  localparam logic [39:0] OFFSET_RESET = 40'h84_2108_4210;
+  // put every code at its mid value (capacitor 8, delay 32)
+  localparam logic [31:0] CAP_RESET   = 32'h8888_8888;
+  localparam logic [47:0] DELAY_RESET = 48'h8208_2082_0820;
 
   logic [31:0] read_value;
 
   // take writes
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      cal_start       <= 1'b0;
-      bist_start      <= 1'b0;
-      bist_long       <= 1'b0;
-      code_override        <= 1'b0;
-      dither_en       <= 1'b1;
-      cap_override    <= CAP_RESET;
-      offset_override <= OFFSET_RESET;
+      cal_start      <= 1'b0;
+      bist_start     <= 1'b0;
+      bist_long      <= 1'b0;
+      code_override  <= 1'b0;
+      dither_en      <= 1'b1;
+      cap_override   <= CAP_RESET;
+      delay_override <= DELAY_RESET;
     end else begin
       cal_start  <= 1'b0;
       bist_start <= 1'b0;
@@ -69,15 +69,15 @@ module regs (
       if (reg_write)
         case (reg_addr)
           CONTROL: begin
-            cal_start  <= reg_wdata[0];
-            bist_start <= reg_wdata[1];
-            bist_long  <= reg_wdata[2];
-            code_override   <= reg_wdata[3];
-            dither_en  <= reg_wdata[4];
+            cal_start     <= reg_wdata[0];
+            bist_start    <= reg_wdata[1];
+            bist_long     <= reg_wdata[2];
+            code_override <= reg_wdata[3];
+            dither_en     <= reg_wdata[4];
           end
-          CAP_OVERRIDE:    cap_override           <= reg_wdata;
-          OFFSET_OVERRIDE: offset_override[31:0]  <= reg_wdata;
-          OFFSET_HIGH:     offset_override[39:32] <= reg_wdata[7:0];
+          CAP_OVERRIDE:   cap_override          <= reg_wdata;
+          DELAY_OVERRIDE: delay_override[23:0]  <= reg_wdata[23:0];
+          DELAY_HIGH:     delay_override[47:24] <= reg_wdata[23:0];
           default: ;
         endcase
     end
@@ -89,14 +89,14 @@ module regs (
       CONTROL:         read_value = {27'b0, dither_en, code_override, bist_long, 2'b0};
       STATUS:          read_value = {17'b0, retries, search_status, 2'b0, bist_busy,
                                      counts_valid, cal_failed, cal_done, cal_busy, lock};
-      SATURATION:      read_value = {20'b0, pair_saturated, offset_saturated};
+      SATURATION:      read_value = {20'b0, pair_saturated, delay_saturated};
       BAND:            read_value = {4'b0, last_count, 10'b0, icp, band};
       CAP_OVERRIDE:    read_value = cap_override;
-      OFFSET_OVERRIDE: read_value = offset_override[31:0];
-      OFFSET_HIGH:     read_value = {24'b0, offset_override[39:32]};
+      DELAY_OVERRIDE:  read_value = {8'b0, delay_override[23:0]};
+      DELAY_HIGH:      read_value = {8'b0, delay_override[47:24]};
       TRIM:            read_value = trim;
-      DTRIM:           read_value = dtrim[31:0];
-      DTRIM_HIGH:      read_value = {24'b0, dtrim[39:32]};
+      DTRIM:           read_value = {8'b0, dtrim[23:0]};
+      DTRIM_HIGH:      read_value = {8'b0, dtrim[47:24]};
       default:
         if (reg_addr[5:4] == 2'b01)
           read_value = reg_addr[3] ? {9'b0, diff_counts[23 * reg_addr[2:0] +: 23]}

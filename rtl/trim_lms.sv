@@ -1,7 +1,7 @@
 // Phase spacing calibration
 
 module trim_lms #(
-  parameter int PASS_LIMIT = 24
+  parameter int PASS_LIMIT = 40
 ) (
   input  logic         clk,
   input  logic         rst_n,
@@ -15,11 +15,11 @@ module trim_lms #(
   input  logic [183:0] high_counts,
   input  logic [183:0] diff_counts,
   output logic [31:0]  cap_codes,
-  output logic [39:0]  offset_codes,
+  output logic [47:0]  delay_codes,
   output logic         busy,
   output logic         done,
   output logic         failed,
-  output logic [7:0]   offset_saturated,
+  output logic [7:0]   delay_saturated,
   output logic [3:0]   pair_saturated
 );
 
@@ -48,6 +48,7 @@ module trim_lms #(
   logic                    reset_n;
   state_t                  state;
   logic                    fine;
+  logic                    confirm;
   logic [PASS_WIDTH-1:0]   pass_count;
   logic [1:0]              quiet;
   logic [3:0]              turn;
@@ -56,15 +57,16 @@ module trim_lms #(
   logic signed [WIDTH-1:0] total;
   logic [2:0]              lane;
   logic [7:0][3:0]         cap;
-  logic [7:0][4:0]         offset;
+  logic [7:0][5:0]         delay;
   logic [7:0]              moves [8];
 
   logic [7:0][3:0]         cap_next;
-  logic [7:0][4:0]         offset_next;
+  logic [7:0][5:0]         delay_next;
   logic [7:0][1:0]         move_next;
   logic [3:0]              turn_next;
   logic [3:0]              pair_stuck;
-  logic [7:0]              offset_stuck;
+  logic [7:0]              delay_stuck;
+  logic                    held;
   logic                    moved;
   logic                    settled;
 
@@ -75,8 +77,8 @@ module trim_lms #(
 
   assign reset_n = reset_sync[1];
 
-  assign cap_codes    = cap;
-  assign offset_codes = offset;
+  assign cap_codes   = cap;
+  assign delay_codes = delay;
   assign window_req  = state == REQUEST;
   assign window_long = fine;
 
@@ -93,10 +95,10 @@ module trim_lms #(
     other        = '0;
     up           = 1'b0;
     cap_next     = cap;
-    offset_next  = offset;
+    delay_next   = delay;
     turn_next    = turn;
     pair_stuck   = '0;
-    offset_stuck = '0;
+    delay_stuck  = '0;
     moved        = 1'b0;
     move_next    = '0;
 
@@ -125,16 +127,23 @@ module trim_lms #(
         error = value[k];
         up    = error < -PHASE_LIMIT;
         if (error > PHASE_LIMIT || up) begin
-          if (up ? offset[k] != 5'd31 : offset[k] != 5'd0) begin
-            offset_next[k] = up ? offset[k] + 5'd1 : offset[k] - 5'd1;
-            move_next[k]   = up ? 2'b01 : 2'b11;
-            moved          = 1'b1;
+          if (up ? delay[k] != 6'd63 : delay[k] != 6'd0) begin
+            delay_next[k] = up ? delay[k] + 6'd1 : delay[k] - 6'd1;
+            move_next[k]  = up ? 2'b01 : 2'b11;
+            moved         = 1'b1;
           end else begin
-            offset_stuck[k] = 1'b1;
+            delay_stuck[k] = 1'b1;
           end
         end
       end
     end
+  end
+
+  // check every position against the fine step's hold
+  always_comb begin
+    held = 1'b1;
+    for (int k = 0; k < 8; k++)
+      if (value[k] > PHASE_LIMIT || value[k] < -PHASE_LIMIT) held = 1'b0;
   end
 
   // find codes that only step back and forth
@@ -159,16 +168,17 @@ module trim_lms #(
     if (!reset_n) begin
       state            <= IDLE;
       fine             <= 1'b0;
+      confirm          <= 1'b0;
       pass_count       <= '0;
       quiet            <= '0;
       turn             <= '0;
       busy             <= 1'b0;
       done             <= 1'b0;
       failed           <= 1'b0;
-      offset_saturated <= '0;
+      delay_saturated  <= '0;
       pair_saturated   <= '0;
       cap              <= {8{4'd8}};
-      offset           <= {8{5'd16}};
+      delay            <= {8{6'd32}};
       running          <= '0;
       total            <= '0;
       lane             <= '0;
@@ -186,13 +196,14 @@ module trim_lms #(
           if (start) begin
             state            <= REQUEST;
             fine             <= 1'b0;
+            confirm          <= 1'b0;
             pass_count       <= '0;
             quiet            <= '0;
             turn             <= '0;
             busy             <= 1'b1;
             done             <= 1'b0;
             failed           <= 1'b0;
-            offset_saturated <= '0;
+            delay_saturated  <= '0;
             pair_saturated   <= '0;
           end
 
@@ -227,35 +238,38 @@ module trim_lms #(
         // apply the pass and close the step
         DECIDE: begin
           cap              <= cap_next;
-          offset           <= offset_next;
+          delay            <= delay_next;
           turn             <= turn_next;
           pair_saturated   <= pair_saturated | pair_stuck;
-          offset_saturated <= offset_saturated | offset_stuck;
+          delay_saturated  <= delay_saturated | delay_stuck;
           for (int k = 0; k < 8; k++)
             moves[k] <= {move_next[k], moves[k][7:2]};
           quiet      <= moved ? 2'd0 : (quiet == 2'd2 ? 2'd2 : quiet + 2'd1);
           pass_count <= pass_count + 1'b1;
+          confirm    <= 1'b0;
           state      <= REQUEST;
 
+          // The fine step's end only asks for a confirming window at the final codes, and
+          // done waits until that window reads every position inside the hold.
           if (pair_stuck != '0) begin
             state  <= IDLE;
             busy   <= 1'b0;
             failed <= 1'b1;
-          end else if ((!moved && quiet != 2'd0) || (fine && settled)) begin
-            if (fine) begin
-              state <= IDLE;
-              busy  <= 1'b0;
-              done  <= 1'b1;
-            end else begin
-              fine       <= 1'b1;
-              pass_count <= '0;
-              quiet      <= '0;
-              for (int k = 0; k < 8; k++) moves[k] <= '0;
-            end
+          end else if (confirm && held) begin
+            state <= IDLE;
+            busy  <= 1'b0;
+            done  <= 1'b1;
+          end else if (!fine && !moved && quiet != 2'd0) begin
+            fine       <= 1'b1;
+            pass_count <= '0;
+            quiet      <= '0;
+            for (int k = 0; k < 8; k++) moves[k] <= '0;
           end else if (pass_count == LAST_PASS) begin
             state  <= IDLE;
             busy   <= 1'b0;
             failed <= 1'b1;
+          end else if (fine && ((!moved && quiet != 2'd0) || settled)) begin
+            confirm <= 1'b1;
           end
         end
 

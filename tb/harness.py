@@ -12,6 +12,7 @@ from plant import LoopModel, RailedLoop
 
 PHASE_WINDOW_S = 1e-9
 RING_HZ = 89.7e6
+SAMPLER_DELAY_PS = 150
 
 # register addresses
 CONTROL = 0x00
@@ -19,8 +20,8 @@ STATUS = 0x01
 SATURATION = 0x02
 BAND = 0x03
 CAP_OVERRIDE = 0x04
-OFFSET_OVERRIDE = 0x05
-OFFSET_HIGH = 0x06
+DELAY_OVERRIDE = 0x05
+DELAY_HIGH = 0x06
 TRIM = 0x07
 DTRIM = 0x08
 DTRIM_HIGH = 0x09
@@ -135,11 +136,13 @@ class Bench:
         dut = self.dut
         half = round(0.5e12 / RING_HZ)
         while True:
+            # the samplers fire on the rising edge and settle a clock-to-output time later
             if str(dut.ring_en.value) == "1":
                 dut.ring_clk.value = 1
-                await Timer(half, unit="ps")
+                await Timer(SAMPLER_DELAY_PS, unit="ps")
                 if self.sampler is not None:
                     dut.s.value = self.sampler()
+                await Timer(half - SAMPLER_DELAY_PS, unit="ps")
                 dut.ring_clk.value = 0
                 await Timer(half, unit="ps")
             else:
@@ -274,7 +277,7 @@ class CountSource:
         trim = int(self.dut.trim.value)
         dtrim = int(self.dut.dtrim.value)
         return ([(trim >> (4 * k)) & 0xF for k in range(8)],
-                [(dtrim >> (5 * k)) & 0x1F for k in range(8)])
+                [(dtrim >> (6 * k)) & 0x3F for k in range(8)])
 
     def spacing_error_deg(self):
         return float(np.max(np.abs(self.plant.spacing_error_deg(*self.codes()))))

@@ -4,7 +4,7 @@
 
 module reset_test;
 
-  localparam int OUTPUT_BITS = 117;
+  localparam int OUTPUT_BITS = 125;
 
   logic         ref_clk = 1'b0;
   logic         ring_clk = 1'b0;
@@ -26,7 +26,7 @@ module reset_test;
   logic         div16_rst;
   logic         bias_en;
   logic [31:0]  trim;
-  logic [39:0]  dtrim;
+  logic [47:0]  dtrim;
   logic         ring_en;
   logic [1:0]   dither;
   logic         lock;

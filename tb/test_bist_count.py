@@ -9,35 +9,57 @@ from cocotb.triggers import FallingEdge, RisingEdge, Timer
 SHORT = 1 << 8
 LONG = 1 << 10
 RING_PERIOD_PS = 11148
+CLOCK_TO_Q_PS = 150
+RACE_PS = 200
 LFSR_LENGTH = 31
 LFSR_TAP = 28
 
 
 class Samplers:
-    """Random sampler outputs, one word a ring cycle, with the word seen at each ring edge."""
+    """Random sampler decisions, one word a ring cycle, in firing order.
 
-    def __init__(self, dut, seed, bias=0.5):
+    Each rising ring edge fires the samplers, and their new word shows a clock-to-output time
+    later. From race_ps before the next rising edge until then, each bit that changes reads old
+    or new at random, as the samplers' own delay races the counters' clock tree, so a counter that
+    takes the word on the firing edge counts words that were never decided.
+    """
+
+    def __init__(self, dut, seed, bias=0.5, race_ps=RACE_PS):
         self.dut = dut
         self.random = random.Random(seed)
         self.bias = bias
+        self.race_ps = race_ps
         self.words = []
         self.dither = []
+        self.next_word = self.draw()
+
+    def draw(self):
+        word = 0
+        for k in range(8):
+            word |= int(self.random.random() < self.bias) << k
+        return word
 
     async def run(self):
         dut = self.dut
         while True:
             await RisingEdge(dut.ring_clk)
-            if not (dut.s.value.is_resolvable and dut.dither.value.is_resolvable):
-                await FallingEdge(dut.ring_clk)
-                dut.s.value = 0
-                continue
-            self.words.append(int(dut.s.value))
-            self.dither.append(int(dut.dither.value))
-            await FallingEdge(dut.ring_clk)
-            word = 0
-            for k in range(8):
-                word |= int(self.random.random() < self.bias) << k
+            if dut.dither.value.is_resolvable:
+                self.dither.append(int(dut.dither.value))
+
+            # new decision a clock-to-output time after the firing edge
+            await Timer(CLOCK_TO_Q_PS, unit="ps")
+            word = self.next_word
+            self.words.append(word)
             dut.s.value = word
+
+            # bits racing the next firing edge
+            await Timer(RING_PERIOD_PS - CLOCK_TO_Q_PS - self.race_ps, unit="ps")
+            self.next_word = self.draw()
+            racing = word
+            for k in range(8):
+                if (word ^ self.next_word) >> k & 1 and self.random.random() < 0.5:
+                    racing ^= 1 << k
+            dut.s.value = racing
 
 
 def count(words):
@@ -55,7 +77,7 @@ def unpack(value, width=23):
     return [(value >> (width * k)) & ((1 << width) - 1) for k in range(8)]
 
 
-async def setup(dut, seed=5):
+async def setup(dut, seed=5, race_ps=RACE_PS):
     dut.ring_rst_n.value = 0
     dut.rst_n.value = 0
     dut.window_req.value = 0
@@ -64,7 +86,7 @@ async def setup(dut, seed=5):
     dut.s.value = 0
     cocotb.start_soon(Clock(dut.ring_clk, RING_PERIOD_PS, unit="ps").start())
     cocotb.start_soon(Clock(dut.clk, 10, unit="ns").start())
-    samplers = Samplers(dut, seed)
+    samplers = Samplers(dut, seed, race_ps=race_ps)
     cocotb.start_soon(samplers.run())
     await Timer(50, unit="ns")
     dut.ring_rst_n.value = 1
@@ -174,3 +196,20 @@ async def windows_back_to_back(dut):
         n = LONG if long_window else SHORT
         assert matches(samplers.words, n, high, diff), "window does not match"
     dut.window_req.value = 0
+
+
+@cocotb.test()
+async def capture_clear_of_firing_edge(dut):
+    """Sampler bits race the firing edge for 2 ns before it.
+
+    The counters must take each word on the falling ring edge, half a period after the samplers
+    fire, so every window counts a run of decided words.
+    """
+    samplers = await setup(dut, seed=11, race_ps=2000)
+    for long_window in (False, True, False):
+        high, diff = await window(dut, long_window)
+        n = LONG if long_window else SHORT
+        found = matches(samplers.words, n, high, diff)
+        dut._log.info("%s window: H %s, matching runs at %s", "long" if long_window else "short",
+                      high, found)
+        assert found, f"no run of {n} decided words gives these counts"

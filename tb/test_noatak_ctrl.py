@@ -3,16 +3,18 @@
 import cocotb
 from cocotb.triggers import RisingEdge, Timer
 
-from harness import (BAND, CAP_OVERRIDE, CONTROL, DIFF_COUNT, DTRIM, DTRIM_HIGH, FAILED,
-                     HIGH_COUNT, IDLE, OFFSET_HIGH, OFFSET_OVERRIDE, OUT_HIGH, OUT_LOW, RETRY,
+from harness import (BAND, CAP_OVERRIDE, CONTROL, DELAY_HIGH, DELAY_OVERRIDE, DIFF_COUNT,
+                     DTRIM, DTRIM_HIGH, FAILED, HIGH_COUNT, IDLE, OUT_HIGH, OUT_LOW, RETRY,
                      SATURATION, SEARCH, STATUS, TRIM, Bench, CountSource, railed)
 from noatak import model
 from plant import RailedLoop, bench_fit, gap_reference, search_margin
+from words import pack, unpack
 
 LOCK_LIMIT = 2500
 RETRY_LIMIT = 4000
 CAP_RESET = 0x8888_8888
-OFFSET_RESET = 0x84_2108_4210
+DELAY_RESET = 0x8208_2082_0820
+DELAY_HALF_RESET = 0x82_0820
 DITHER_ON = 0x10
 CAL_START = 0x01 | DITHER_ON
 
@@ -335,6 +337,10 @@ async def calibration_completes(dut):
     assert status & 0x0E == 0x04, f"status {status:#x}: done must be set alone"
     assert source.spacing_error_deg() < untrimmed, f"untrimmed error was {untrimmed:.2f} degree"
     assert int(dut.lock.value) == 1
+
+    # the calibration's delay codes, as the two DTRIM registers show them
+    low, high = await bench.read(DTRIM), await bench.read(DTRIM_HIGH)
+    assert high << 24 | low == int(dut.dtrim.value), f"DTRIM {high:#x} {low:#x}"
     assert_clean(bench)
 
 
@@ -368,8 +374,8 @@ async def register_reset_values(dut):
     dut.enable.value = 0
     await bench.cycles(4)
     expected = {CONTROL: 0x10, STATUS: 0, SATURATION: 0, BAND: 0x30, CAP_OVERRIDE: CAP_RESET,
-                OFFSET_OVERRIDE: OFFSET_RESET & 0xFFFF_FFFF, OFFSET_HIGH: OFFSET_RESET >> 32,
-                TRIM: CAP_RESET, DTRIM: OFFSET_RESET & 0xFFFF_FFFF, DTRIM_HIGH: OFFSET_RESET >> 32}
+                DELAY_OVERRIDE: DELAY_HALF_RESET, DELAY_HIGH: DELAY_HALF_RESET,
+                TRIM: CAP_RESET, DTRIM: DELAY_HALF_RESET, DTRIM_HIGH: DELAY_HALF_RESET}
     for k in range(8):
         expected[HIGH_COUNT + k] = 0
         expected[DIFF_COUNT + k] = 0
@@ -387,22 +393,26 @@ async def register_reset_values(dut):
 async def register_writes_and_override(dut):
     bench = await started(dut, 100e6)
     dut.enable.value = 0
+    delay = [1, 2, 62, 33, 0, 63, 17, 40]
+    low, high = pack(delay[:4], 6), pack(delay[4:], 6)
     await bench.write(CAP_OVERRIDE, 0x1234_5678)
-    await bench.write(OFFSET_OVERRIDE, 0x8765_4321)
-    await bench.write(OFFSET_HIGH, 0x1A5)
+    await bench.write(DELAY_OVERRIDE, 0xAB00_0000 | low)
+    await bench.write(DELAY_HIGH, 0xCD00_0000 | high)
     assert await bench.read(CAP_OVERRIDE) == 0x1234_5678
-    assert await bench.read(OFFSET_OVERRIDE) == 0x8765_4321
-    assert await bench.read(OFFSET_HIGH) == 0xA5
+    assert await bench.read(DELAY_OVERRIDE) == low, "bits above 23 must read as 0"
+    assert await bench.read(DELAY_HIGH) == high
     assert int(dut.trim.value) == CAP_RESET, "override applied before it was enabled"
+    assert int(dut.dtrim.value) == DELAY_RESET, "override applied before it was enabled"
 
+    # buffer k's code on dtrim bits 6k+5:6k
     await bench.write(CONTROL, 0x08)
     await bench.cycles(2)
     assert await bench.read(CONTROL) == 0x08, "control readback"
     assert int(dut.trim.value) == 0x1234_5678
-    assert int(dut.dtrim.value) == 0xA5_8765_4321
+    assert unpack(int(dut.dtrim.value), 6) == delay
     assert await bench.read(TRIM) == 0x1234_5678
-    assert await bench.read(DTRIM) == 0x8765_4321
-    assert await bench.read(DTRIM_HIGH) == 0xA5
+    assert await bench.read(DTRIM) == low
+    assert await bench.read(DTRIM_HIGH) == high
 
     # read-only registers ignore writes
     await bench.write(STATUS, 0xFFFF_FFFF)
@@ -413,7 +423,7 @@ async def register_writes_and_override(dut):
     await bench.write(CONTROL, 0x00)
     await bench.cycles(2)
     assert int(dut.trim.value) == CAP_RESET
-    assert int(dut.dtrim.value) == OFFSET_RESET
+    assert int(dut.dtrim.value) == DELAY_RESET
 
 
 @cocotb.test()

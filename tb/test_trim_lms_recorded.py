@@ -64,22 +64,22 @@ async def spacing_run_counts(dut):
         await next_request(dut)
 
         cap = unpack(dut.cap_codes.value, 4)
-        offset = unpack(dut.offset_codes.value, 5)
+        delay = unpack(dut.delay_codes.value, 6)
         assert cap == window["cap"] == model.cap, (
             f"window {index}: capacitor codes {cap} in the RTL, {window['cap']} recorded, "
             f"{model.cap} in the model")
-        assert offset == window["offset"] == model.offset, (
-            f"window {index}: offset codes {offset} in the RTL, {window['offset']} recorded, "
-            f"{model.offset} in the model")
-        dut._log.info("window %d (%s): cap %s, offset %s", index,
-                      "fine" if window["long"] else "coarse", cap, offset)
+        assert delay == window["delay"] == model.delay, (
+            f"window {index}: delay codes {delay} in the RTL, {window['delay']} recorded, "
+            f"{model.delay} in the model")
+        dut._log.info("window %d (%s): cap %s, delay %s", index,
+                      "fine" if window["long"] else "coarse", cap, delay)
 
     # End as the recorded run ended
     assert not await next_request(dut), "the RTL asks for more windows than were recorded"
     assert int(dut.done.value) == int(record["done"]) == int(model.done)
     assert int(dut.failed.value) == int(record["failed"]) == int(model.failed)
     assert bits(dut.pair_saturated.value, 4) == record["pair_saturated"]
-    assert bits(dut.offset_saturated.value, 8) == record["offset_saturated"]
+    assert bits(dut.delay_saturated.value, 8) == record["delay_saturated"]
     for _ in range(IDLE_CYCLES):
         await FallingEdge(dut.clk)
         assert not int(dut.window_req.value) and not int(dut.busy.value)

@@ -1,5 +1,7 @@
 """Calibration model: fixed-point positions, step rules and whole runs."""
 
+import dataclasses
+
 import numpy as np
 import pytest
 
@@ -10,6 +12,7 @@ from noatak.counts import CountError, Monitor
 MONITOR = Monitor(ring_hz=90.1234567e6, dither_step=0.031, rise_delay_ps=37.5, fall_delay_ps=44.0)
 UNIT_SHORT = 8 * calibration.SHORT_WINDOW / 45.0
 UNIT_LONG = 8 * calibration.LONG_WINDOW / 45.0
+TRUE_HOLD_DEG = calibration.HOLD_DEG + 0.15
 
 
 def errors(values):
@@ -25,9 +28,9 @@ def fine(errors_deg):
     return errors(np.asarray(errors_deg) * UNIT_LONG)
 
 
-def in_fine_step(cap=None, offset=None):
+def in_fine_step(cap=None, delay=None, pass_limit=calibration.PASS_LIMIT):
     """A calibration that has just finished its coarse step."""
-    trim = TrimLms(cap, offset)
+    trim = TrimLms(cap, delay, pass_limit)
     trim.start()
     trim.apply([0] * 8)
     trim.apply([0] * 8)
@@ -56,21 +59,29 @@ def test_position_units_follow_positions_deg():
 
 
 def test_plant_moves_the_right_edges():
-    plant = Plant(pair_error_deg=np.zeros(4), offset_error_deg=np.zeros(8))
-    base_rise, base_fall = plant.edges([8] * 8, [16] * 8)
+    plant = Plant(pair_error_deg=np.zeros(4), delay_error_deg=np.zeros(8))
+    base_rise, base_fall = plant.edges([8] * 8, [32] * 8)
     assert np.allclose(base_rise, 45.0 * np.arange(8)) and np.allclose(base_fall - base_rise, 180.0)
 
     # Cell 6 one code up moves phases 2 and 6 later together
-    rise, fall = plant.edges([8, 8, 8, 8, 8, 8, 9, 8], [16] * 8)
+    rise, fall = plant.edges([8, 8, 8, 8, 8, 8, 9, 8], [32] * 8)
     assert np.allclose(rise - base_rise, [0, 0, 0.65, 0, 0, 0, 0.65, 0])
     assert np.allclose(fall - base_fall, [0, 0, 0.65, 0, 0, 0, 0.65, 0])
 
-    # Buffer 3 one code up moves its rising edge later and its falling edge earlier
-    rise, fall = plant.edges([8] * 8, [16, 16, 16, 17, 16, 16, 16, 16])
-    assert np.allclose(rise - base_rise, [0, 0, 0, 0.36, 0, 0, 0, 0])
-    assert np.allclose(fall - base_fall, [0, 0, 0, -0.36, 0, 0, 0, 0])
-    spacing = plant.spacing_error_deg([8] * 8, [16, 16, 16, 17, 16, 16, 16, 16])
-    assert np.allclose(spacing, [0, 0, 0.36, -0.36, 0, 0, 0, 0])
+    # Buffer 3 one code up moves both its edges later and keeps its duty
+    delay = [32, 32, 32, 33, 32, 32, 32, 32]
+    rise, fall = plant.edges([8] * 8, delay)
+    assert np.allclose(rise - base_rise, [0, 0, 0, 0.2, 0, 0, 0, 0])
+    assert np.allclose(fall - base_fall, [0, 0, 0, 0.2, 0, 0, 0, 0])
+    assert np.allclose(plant.duty([8] * 8, delay), 0.5)
+    assert np.allclose(plant.spacing_error_deg([8] * 8, delay), [0, 0, 0.2, -0.2, 0, 0, 0, 0])
+    assert np.allclose(plant.positions_deg([8] * 8, delay), [-0.025] * 3 + [0.175] + [-0.025] * 4)
+
+    # A buffer offset moves the edges apart, and no code takes it out of the duty
+    skewed = Plant(pair_error_deg=np.zeros(4), delay_error_deg=np.zeros(8),
+                   offset_error_deg=np.array([0.9, 0, 0, 0, 0, 0, 0, 0]))
+    rise, fall = skewed.edges([8] * 8, [20] + [32] * 7)
+    assert rise[0] == pytest.approx(0.9 - 2.4) and fall[0] - rise[0] == pytest.approx(178.2)
 
 
 def test_late_pair_steps_down_in_turn():
@@ -130,28 +141,67 @@ def test_coarse_done_after_two_quiet_passes_then_fine():
     assert not trim.fine
     trim.apply([0] * 8)
     assert trim.fine and trim.window == calibration.LONG_WINDOW and trim.window_long
-    assert trim.passes == {"coarse": 3, "fine": 0}
+    assert trim.passes == {"coarse": 3, "fine": 0, "confirm": 0}
 
 
 def test_fine_step_signs_and_dead_zone():
     trim = in_fine_step()
     assert trim.apply([PHASE_LIMIT, -PHASE_LIMIT, 0, 0, 0, 0, 0, 0]) == []
     moved = trim.apply([PHASE_LIMIT + 1, -PHASE_LIMIT - 1, 0, 0, 0, 0, 0, 0])
-    assert moved == [("offset", 0, -1), ("offset", 1, 1)]
-    assert trim.offset[:2] == [15, 17]
+    assert moved == [("delay", 0, -1), ("delay", 1, 1)]
+    assert trim.delay[:2] == [31, 33]
     assert trim.cap == [8] * 8
 
 
-def test_fine_done_on_back_and_forth():
-    print("calibration: codes that only step back and forth end the fine step")
+def test_back_and_forth_asks_for_a_confirming_window():
+    print("calibration: codes that only step back and forth end the fine step, then a window confirms")
     trim = in_fine_step()
     late = fine([0.3, 0, 0, 0, 0, 0, 0, 0])
     early = fine([-0.3, 0, 0, 0, 0, 0, 0, 0])
-    for error in (late, early, late):
-        trim.apply(error)
-        assert trim.busy
-    trim.apply(early)
-    assert trim.done and not trim.failed and trim.passes["fine"] == 4
+    for error in (late, early, late, early):
+        assert trim.apply(error)
+        assert trim.busy and not trim.done
+    assert trim.confirming and trim.window_long
+    assert trim.apply([0] * 8) == []
+    assert trim.done and not trim.failed and trim.passes == {"coarse": 2, "fine": 5, "confirm": 1}
+
+
+def test_quiet_passes_ask_for_a_confirming_window():
+    trim = in_fine_step()
+    trim.apply([0] * 8)
+    assert not trim.confirming
+    trim.apply([0] * 8)
+    assert trim.confirming and trim.busy and not trim.done
+    trim.apply(fine([0.15, -0.15, 0, 0, 0, 0, 0.1, -0.1]))
+    assert trim.done and trim.passes["confirm"] == 1
+
+
+def test_confirming_window_outside_hold_goes_on():
+    print("calibration: a confirming window outside the hold continues the fine step")
+    trim = in_fine_step()
+    trim.apply([0] * 8)
+    trim.apply([0] * 8)
+    assert trim.confirming
+    assert trim.apply(fine([0, 0, 0.3, 0, 0, 0, 0, 0])) == [("delay", 2, -1)]
+    assert trim.busy and not trim.done and not trim.confirming
+
+    # The single move and a quiet pass end the step again, and the next window confirms
+    trim.apply([0] * 8)
+    assert trim.confirming
+    trim.apply([0] * 8)
+    assert trim.done and trim.passes == {"coarse": 2, "fine": 5, "confirm": 2}
+
+
+def test_done_never_in_a_pass_that_moves():
+    # Every window confirms after a back-and-forth end, and each one reads outside
+    trim = in_fine_step()
+    late = fine([0.3, 0, 0, 0, 0, 0, 0, 0])
+    early = fine([-0.3, 0, 0, 0, 0, 0, 0, 0])
+    while trim.busy:
+        moved = trim.apply(late if trim.delay[0] == 32 else early)
+        assert moved and not trim.done
+    assert trim.failed and trim.passes["fine"] == calibration.PASS_LIMIT
+    assert trim.passes["confirm"] > 1
 
 
 def test_fine_drift_is_not_done():
@@ -159,19 +209,36 @@ def test_fine_drift_is_not_done():
     late = fine([0.3, 0, 0, 0, 0, 0, 0, 0])
     for _ in range(4):
         trim.apply(late)
-    assert trim.busy and trim.offset[0] == 12
+    assert trim.busy and not trim.confirming and trim.delay[0] == 28
 
 
-def test_offset_rail_holds_and_flags():
-    print("calibration: an offset code at a rail holds")
-    trim = in_fine_step(offset=[16, 1, 16, 16, 16, 16, 16, 30])
+def test_fine_end_on_the_last_pass_fails():
+    trim = in_fine_step(pass_limit=2)
+    trim.apply([0] * 8)
+    trim.apply([0] * 8)
+    assert trim.failed and not trim.done and not trim.confirming
+
+
+def test_delay_rail_holds_flags_and_fails():
+    print("calibration: a delay code at a rail holds, and its phase keeps the run from done")
+    trim = in_fine_step(delay=[32, 1, 32, 32, 32, 32, 32, 62])
     error = fine([0, 1.0, 0, 0, 0, 0, 0, -1.0])
-    assert trim.apply(error) == [("offset", 1, -1), ("offset", 7, 1)]
+    assert trim.apply(error) == [("delay", 1, -1), ("delay", 7, 1)]
     assert trim.apply(error) == []
-    assert trim.offset[1] == 0 and trim.offset[7] == 31
-    assert trim.offset_saturated == [False, True] + [False] * 5 + [True]
-    trim.apply(error)
-    assert trim.done and trim.offset_saturated[1] and trim.offset_saturated[7]
+    assert trim.delay[1] == 0 and trim.delay[7] == 63
+    assert trim.delay_saturated == [False, True] + [False] * 5 + [True]
+    while trim.busy:
+        assert trim.apply(error) == []
+    assert trim.failed and not trim.done
+    assert trim.delay_saturated[1] and trim.delay_saturated[7]
+    assert trim.passes["confirm"] > 0
+
+
+def test_codes_checked():
+    with pytest.raises(ValueError):
+        TrimLms(delay_codes=[64] + [32] * 7)
+    with pytest.raises(ValueError):
+        TrimLms(cap_codes=[8] * 7)
 
 
 def test_pass_limit():
@@ -205,11 +272,70 @@ def test_whole_calibration_on_the_plant(seed):
     assert run.done and not run.failed
     assert run.untrimmed_deg > 2.0
     assert run.trimmed_deg < 0.5
-    assert run.fine_passes > 0
+    assert run.position_deg <= TRUE_HOLD_DEG
+    assert run.fine_passes > 0 and run.confirm_passes > 0
 
 
 def test_whole_calibration_with_a_pair_out_of_reach():
-    plant = Plant(pair_error_deg=np.array([0.5, -0.8, 25.0, 0.3]), offset_error_deg=np.zeros(8))
+    plant = Plant(pair_error_deg=np.array([0.5, -0.8, 25.0, 0.3]), delay_error_deg=np.zeros(8))
     run = calibration.calibrate(plant, 5, MONITOR)
     assert run.failed and not run.done and any(run.pair_saturated)
     assert run.coarse_passes <= calibration.PASS_LIMIT
+
+
+def shift_at_confirm(phase, degrees):
+    """Drift that moves one phase's delay as the first confirming window is drawn."""
+    shifted = []
+
+    def drift(trim, plant):
+        if trim.confirming and not shifted:
+            shifted.append(trim.passes["fine"])
+            delay = np.array(plant.delay_error_deg, dtype=float)
+            delay[phase] += degrees
+            return dataclasses.replace(plant, delay_error_deg=delay)
+        return plant
+
+    return drift, shifted
+
+
+@pytest.mark.parametrize("seed", [3, 12])
+def test_plant_shifts_as_fine_step_ends(seed):
+    print(f"calibration: buffer 3 moves 0.8 degree at the first confirming window, seed {seed}")
+    plant = calibration.random_plant(np.random.default_rng(seed))
+    drift, shifted = shift_at_confirm(3, 0.8)
+    run = calibration.calibrate(plant, seed, MONITOR, drift=drift, log=print)
+    print(f"calibration: moved at fine pass {shifted}, {run.fine_passes} fine passes "
+          f"({run.confirm_passes} confirming), worst true position {run.position_deg:.3f} degree")
+    assert shifted and run.confirm_passes >= 2
+    assert (run.done and run.position_deg <= TRUE_HOLD_DEG) or (run.failed and not run.done)
+
+
+def test_delay_step_coarser_than_hold_fails():
+    print("calibration: a 0.9-degree step that no code brings inside the hold")
+    steps = np.full(8, 0.2)
+    steps[2] = 0.9
+    delays = np.zeros(8)
+    delays[2] = 0.45
+    plant = Plant(pair_error_deg=np.zeros(4), delay_error_deg=delays, delay_step_deg=steps)
+    run = calibration.calibrate(plant, 5, MONITOR)
+    print(f"calibration: {'done' if run.done else 'failed'} after {run.fine_passes} fine passes "
+          f"({run.confirm_passes} confirming), worst true position {run.position_deg:.3f} degree")
+    assert run.failed and not run.done
+    assert run.position_deg > TRUE_HOLD_DEG and run.confirm_passes > 1
+
+
+def test_resumed_calibration_from_given_codes():
+    print("calibration: a resumed calibration from the codes of a finished one")
+    plant = calibration.random_plant(np.random.default_rng(8))
+    first = calibration.calibrate(plant, 71, MONITOR)
+    assert first.done
+
+    moved = np.array([0.5, -0.4, 0.0, 0.3, -0.5, 0.2, 0.45, -0.1])
+    plant = dataclasses.replace(plant, delay_error_deg=plant.delay_error_deg + moved)
+    trim = TrimLms(first.cap_codes, first.delay_codes)
+    run = calibration.calibrate(plant, 72, MONITOR, trim=trim)
+    print(f"calibration: resumed run {run.coarse_passes} coarse and {run.fine_passes} fine passes, "
+          f"worst true position {run.position_deg:.3f} degree")
+    assert run.done and run.coarse_passes == 2
+    assert run.cap_codes == first.cap_codes
+    assert run.position_deg <= TRUE_HOLD_DEG

@@ -13,32 +13,35 @@ the bits of a register that the table does not list.
 | 0x00 | CONTROL | 0 | write 1 | 0 | `cal_start`: starts calibration if the loop is locked, and is ignored otherwise. It reads as 0. |
 | | | 1 | write 1 | 0 | `bist_start`: counts one monitor window for you. It reads as 0. |
 | | | 2 | read/write | 0 | `bist_long`: the window that `bist_start` counts is long (1) or short (0). |
-| | | 3 | read/write | 0 | `code_override`: the trim outputs take CAP_OVERRIDE and OFFSET_OVERRIDE instead of the calibration codes. |
+| | | 3 | read/write | 0 | `code_override`: the trim outputs take CAP_OVERRIDE, DELAY_OVERRIDE and DELAY_HIGH instead of the calibration codes. |
 | | | 4 | read/write | 1 | `dither_en`: the LFSR dithers the ring. With it clear, `dither[1:0]` is held at 0. |
 | 0x01 | STATUS | 0 | read | 0 | `lock`: the loop is locked. |
 | | | 1 | read | 0 | `cal_busy`: calibration is running. |
-| | | 2 | read | 0 | `cal_done`: calibration finished and its codes are in use. |
+| | | 2 | read | 0 | `cal_done`: calibration finished, a confirming window at its final codes read every phase inside the hold, and its codes are in use. |
 | | | 3 | read | 0 | `cal_failed`: calibration ran out of passes or a capacitor pair saturated. |
 | | | 4 | read | 0 | `counts_valid`: the count registers hold a finished window. |
 | | | 5 | read | 0 | `bist_busy`: a monitor window is being counted or handed over. |
 | | | 11:8 | read | 0 | `search_status`: the start-up sequence state (see below). |
 | | | 14:12 | read | 0 | `retries`: band steps since the last full band search. |
-| 0x02 | SATURATION | 7:0 | read | 0 | `offset_saturated`: buffer k's offset code held at a rail. |
+| 0x02 | SATURATION | 7:0 | read | 0 | `delay_saturated`: buffer k's delay code held at a rail. |
 | | | 11:8 | read | 0 | `pair_saturated`: both capacitor codes of pair p (cells p and p+4) at rails. |
 | 0x03 | BAND | 3:0 | read | 0 | `band`: the oscillator band in use. |
 | | | 5:4 | read | 3 | `icp`: the pump scale from the band. |
 | | | 27:16 | read | 0 | `last_count`: tap200 edges in the last counting window of the sequencer. |
 | 0x04 | CAP_OVERRIDE | 31:0 | read/write | 0x88888888 | Capacitor codes for the override, cell k at bits 4k+3:4k. |
-| 0x05 | OFFSET_OVERRIDE | 31:0 | read/write | 0x21084210 | Offset codes for the override, bits 31:0 of the 40-bit field, buffer k at bits 5k+4:5k. |
-| 0x06 | OFFSET_HIGH | 7:0 | read/write | 0x84 | Offset codes for the override, bits 39:32. |
+| 0x05 | DELAY_OVERRIDE | 23:0 | read/write | 0x820820 | Delay codes of buffers 0 to 3 for the override, buffer k at bits 6k+5:6k. |
+| 0x06 | DELAY_HIGH | 23:0 | read/write | 0x820820 | Delay codes of buffers 4 to 7 for the override, buffer k at bits 6(k-4)+5:6(k-4). |
 | 0x07 | TRIM | 31:0 | read | 0x88888888 | Capacitor codes on `trim[31:0]`. |
-| 0x08 | DTRIM | 31:0 | read | 0x21084210 | Offset codes on `dtrim[31:0]`. |
-| 0x09 | DTRIM_HIGH | 7:0 | read | 0x84 | Offset codes on `dtrim[39:32]`. |
+| 0x08 | DTRIM | 23:0 | read | 0x820820 | Delay codes on `dtrim[23:0]` (buffers 0 to 3). |
+| 0x09 | DTRIM_HIGH | 23:0 | read | 0x820820 | Delay codes on `dtrim[47:24]` (buffers 4 to 7). |
 | 0x10 + k | HIGH_COUNT k | 22:0 | read | 0 | H(k): samples of the last window with phase k high. |
 | 0x18 + k | DIFF_COUNT k | 22:0 | read | 0 | D(k): samples of the last window with phases k and k+1 (mod 8) different. |
 
-The reset values of CAP_OVERRIDE and OFFSET_OVERRIDE put every capacitor code at 8 and every
-offset code at 16, the mid codes that calibration starts from.
+Each delay register holds four whole 6-bit codes, so no code is split between two registers.
+On the 48-bit `dtrim` bus buffer k takes bits 6k+5:6k, so DTRIM_HIGH shifted left by 24 and
+ORed with DTRIM gives the whole bus. The reset values of the override registers put every
+capacitor code at 8 and every delay code at 32, the mid codes from which the first calibration
+starts. A higher delay code makes both edges of its phase later.
 
 ## Start-up status
 
@@ -66,9 +69,22 @@ The count registers show the snapshot of the last window, whether calibration or
 requested it. Read them only while `counts_valid` is set, because the next window overwrites the
 snapshot as it ends. The short window is 2^18 ring samples and the long window is 2^22.
 
-Calibration runs only while the loop is locked. A loss of lock or `enable` low stops it at once,
-keeps its codes and clears `cal_busy` and `cal_done`. With `code_override` set, calibration still
-runs and keeps its own codes, and they return to the outputs when you clear the override.
+Calibration runs only while the loop is locked. It places the four capacitor pairs over short
+windows and then each buffer's delay code over long windows. When the delay codes rest (two
+passes with no move, or codes that only step back and forth by one), one more long window is read
+at the final codes. `cal_done` is set only if that window finds all eight phases within 0.2 degree
+of their places. Otherwise the delay codes go on from that window's counts. A calibration that
+reaches 40 passes in either step sets `cal_failed`.
+
+A delay code at a rail holds there and sets its flag in SATURATION. Its phase then keeps the
+confirming window from reading inside the hold, so that calibration ends with `cal_failed` and
+the flag tells you which buffer ran out of range.
+
+A loss of lock or `enable` low stops calibration at once, keeps its codes and clears `cal_busy`
+and `cal_done`. Every `cal_start` begins from the codes that the last calibration left, so a
+second start after a change of temperature or supply resumes from there rather than from the mid
+codes. With `code_override` set, calibration still runs and keeps its own codes, and they return
+to the outputs when you clear the override.
 
 ## Reference watchdog
 

@@ -1,7 +1,6 @@
 cml to cmos buffer into 50 fF
 .options method=trap
 .param freq=1.6g amp=0.098 ramp=1n
-.param tsweep=43.75n hold=3.75n
 
 vsup vdd 0 {vdd}
 vaux vdda 0 {vdd}
@@ -29,9 +28,28 @@ xcwn nn 0 cparasitic c=10f
 vmp np ip 0
 vmn nn in 0
 
-* Hold code 32 until tsweep, then step the code from 0 to 63, one every hold.
-* Each code changes on an input crossing, two cycles ahead of the edges read.
-bcode code 0 v = time < tsweep ? 32 : min(63, floor((time - tsweep)/hold))
+* Hold code 32 until 43.75 ns, then step the code from 0 to 63 on input
+* crossings, each hold a whole number of cycles ending in the three cycles read.
+* A change that switches many trim units kicks the duty loop, which rings for
+* up to 10 ns at ss, 1.14 V, -40 C, so those codes are held longer: 3.75 ns
+* normally, 7.5 ns at codes 8, 24, 40 and 56, 11.25 ns at 16 and 48, and
+* 15 ns at 0 and 32. The hold ends in periods are repeated in the control block.
+vramp ramp 0 pwl(0 0 58.75n 0 58.751n 1 62.5n 1 62.501n 2 66.25n 2 66.251n 3 70n 3 70.001n 4
++ 73.75n 4 73.751n 5 77.5n 5 77.501n 6 81.25n 6 81.251n 7 85n 7 85.001n 8 92.5n 8 92.501n 9
++ 96.25n 9 96.251n 10 100n 10 100.001n 11 103.75n 11 103.751n 12 107.5n 12 107.501n 13 111.25n 13
++ 111.251n 14 115n 14 115.001n 15 118.75n 15 118.751n 16 130n 16 130.001n 17 133.75n 17 133.751n 18
++ 137.5n 18 137.501n 19 141.25n 19 141.251n 20 145n 20 145.001n 21 148.75n 21 148.751n 22 152.5n 22
++ 152.501n 23 156.25n 23 156.251n 24 163.75n 24 163.751n 25 167.5n 25 167.501n 26 171.25n 26
++ 171.251n 27 175n 27 175.001n 28 178.75n 28 178.751n 29 182.5n 29 182.501n 30 186.25n 30
++ 186.251n 31 190n 31 190.001n 32 205n 32 205.001n 33 208.75n 33 208.751n 34 212.5n 34 212.501n 35
++ 216.25n 35 216.251n 36 220n 36 220.001n 37 223.75n 37 223.751n 38 227.5n 38 227.501n 39
++ 231.25n 39 231.251n 40 238.75n 40 238.751n 41 242.5n 41 242.501n 42 246.25n 42 246.251n 43
++ 250n 43 250.001n 44 253.75n 44 253.751n 45 257.5n 45 257.501n 46 261.25n 46 261.251n 47 265n 47
++ 265.001n 48 276.25n 48 276.251n 49 280n 49 280.001n 50 283.75n 50 283.751n 51 287.5n 51
++ 287.501n 52 291.25n 52 291.251n 53 295n 53 295.001n 54 298.75n 54 298.751n 55 302.5n 55
++ 302.501n 56 310n 56 310.001n 57 313.75n 57 313.751n 58 317.5n 58 317.501n 59 321.25n 59
++ 321.251n 60 325n 60 325.001n 61 328.75n 61 328.751n 62 332.5n 62 332.501n 63)
+bcode code 0 v = time < 43.75n ? 32 : floor(v(ramp) + 0.5)
 bt0 t0 0 v = vdd*(floor(v(code)/1) - 2*floor(v(code)/2))
 bt1 t1 0 v = vdd*(floor(v(code)/2) - 2*floor(v(code)/4))
 bt2 t2 0 v = vdd*(floor(v(code)/4) - 2*floor(v(code)/8))
@@ -50,10 +68,9 @@ let omega = 2*pi*1.6e9
 * 260 kOhm into 0.25 pF, a 65 ns coupling time constant that the duty loop
 * shortens to 2 to 8 ns over the corners. The mid code is read from 40 ns,
 * five closed-loop time constants at the slowest corner (ff_cold), and each
-* code on the last three cycles of its 3.75 ns hold, which the loop needs to
-* settle after a code step at ss_hot.
+* code on the last three cycles of its hold.
 echo "progress: mid code read from 40 ns, five duty-loop time constants, then the 64 codes"
-tran 2p 284n 0 2p
+tran 2p 336.25n 0 2p
 let half = 0.5*v(vdd)[0]
 
 * time five cycles at the mid code
@@ -158,12 +175,14 @@ let power = -1e6*isup*v(vdd)[0]
 echo "buffer_power_uw = $&power"
 
 * Time the last cycles of each code's hold from a known instant, since an
-* absolute edge time keeps only 0.1 ps beyond 100 ns.
+* absolute edge time keeps only 0.1 ps beyond 100 ns. Every instant is a whole
+* number of cycles, so the edge's delay from it is its phase.
+compose ends values 94 100 106 112 118 124 130 136 148 154 160 166 172 178 184 190 208 214 220 226 232 238 244 250 262 268 274 280 286 292 298 304 328 334 340 346 352 358 364 370 382 388 394 400 406 412 418 424 442 448 454 460 466 472 478 484 496 502 508 514 520 526 532 538
 let edges = vector(64)
 let duties = vector(64)
 let trimbad = 0
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
-  let tstart = 43.75n + ($code + 1)*3.75n - 3*period
+  let tstart = (ends[$code] - 3)*period
   let drise = -1
   let dfall = -1
   let dnext = -1
@@ -175,7 +194,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   if (drise < 0) or (dfall < drise) or (dnext < dfall)
     let trimbad = 1
   end
-  let edges[$code] = drise + $code*3.75n
+  let edges[$code] = drise
   let duties[$code] = 100*(dfall - drise)/(dnext - drise)
 end
 

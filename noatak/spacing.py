@@ -4,38 +4,54 @@ import argparse
 import json
 import math
 import os
+import re
 import resource
+import signal
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from . import measure, spice
-from .calibration import CAP_RESET, OFFSET_RESET, TrimLms
+from . import measure, sampler, spice
+from .calibration import CAP_MAX, CAP_RESET, DELAY_MAX, DELAY_RESET, TrimLms
 from .corners import CORNERS
 from .counts import PHASES, Monitor, sample_counts
 from .spice import ROOT
 
 CELLS = ["vco", "div2", "div16", "interpolator", "buffer", "ring", "sampler"]
+BENCHES = ROOT / "benches"
 PHASE_HZ = 1.6e9
 TANK_HZ = 2 * PHASE_HZ
 PERIOD = 1 / PHASE_HZ
 
-# Transistor runs: 50 steps a phase cycle, cycles for the buffers' coupled stages to settle, then
-# four cycles measured and one more for the last falling edges. The slow process settles later.
-# A phase that moves more than DRIFT_LIMIT over the measured cycles fails the run.
+# Transistor runs: 50 steps a phase cycle. The buffer's coupled inverter takes its bias from the
+# output's mean, and the edges settle from 2 to 3 degrees with a time constant near 20 cycles at
+# ss_hot and longer at tt, so each run holds its first codes for SETTLE_CYCLES before the four
+# cycles it reads (about 0.1 degree left). A capacitor code changed within a run steps the
+# interpolator's outputs, and the buffers take as long again to settle, so a run changes only
+# delay codes later, which leave the output's mean alone, and reads them GUARD_CYCLES after they
+# change. Each reading covers four cycles, an even number because DIV16's first stage loads I
+# differently on alternate cycles, and one more cycle passes before the next codes so that the
+# last high time read is whole. A rising edge that moves more than DRIFT_LIMIT from the first two
+# cycles read to the last two fails the run.
 STEP = PERIOD / 50
-SETTLE_CYCLES = {"tt": 14, "ss": 20, "ff": 14}
+SETTLE_CYCLES = {"tt": 64, "ss": 64, "ff": 64}
+GUARD_CYCLES = 4
 CYCLES = 4
-DRIFT_LIMIT = 0.3
+DRIFT_LIMIT = 0.1
 
-# Code moves of the two runs that linearise the plant
+# Code moves of the run that linearises the plant about a set of codes
 CAP_MOVE = 2
-OFFSET_MOVE = 4
+DELAY_MOVE = 16
+
+# Calibrations on the transistor plant, and the largest miss of the model's positions that ends them
+ROUNDS = 3
+MISS_LIMIT = 0.2
 
 # The coil's loss as a parallel resistance on each side, (w L)^2 / R of a 0.6 nH, 1.18 Ohm
 # half of models/coil.sp at 3.2 GHz
@@ -50,13 +66,7 @@ RING_START = 100e-9
 RING_WINDOW = 80e-9
 RING_SKIP = 15e-9
 
-# Sampler deck: two clock edges a test, a coarse sweep over every corner and a fine one.
-# Offsets are clock less data at the decision, so a negative one takes data after the clock.
-SAMPLER_CLOCK = 1.6e-9
-SAMPLER_CLOCK_EDGE = 80e-12
-SAMPLER_STEP = 20e-12
-COARSE_SWEEP = np.arange(-120.0, 41.0, 8.0)
-FINE_SWEEP = np.arange(-4.5, 4.55, 0.5)
+PARAMETER = re.compile(r"([A-Za-z_]\w*)\s*=\s*(\{[^}]*\}|\S+)")
 
 
 class SpacingError(RuntimeError):
@@ -69,187 +79,79 @@ def say(text):
 
 # ---------------------------------------------------------------- decks
 
-def tank_deck():
-    """The oscillator at the vco bench's point (band 8, 0.6 V, its divider load)."""
-    bits = [(TANK_BAND >> k) & 1 for k in range(4)]
-    lines = [
-        "oscillator swing and common mode at band 8 and 0.6 V",
-        ".options method=trap",
-        "vsup vdd 0 dc {vdd}",
-        "iref vdd ibias dc 50u",
-        f"vtune vctrl 0 dc {TANK_VCTRL}",
-    ]
-    lines += [f"vb{k} band{k} 0 dc {{{'vdd' if bit else 0}}}" for k, bit in enumerate(bits)]
-    lines += [
-        "xvco outp outn vctrl band0 band1 band2 band3 ibias vdd 0 ct vco",
-        "xcoil outp outn ct coil",
-        "xloadp outp 0 cap_cmim w=5.77u l=5.77u",
-        "xloadn outn 0 cap_cmim w=5.77u l=5.77u",
-        ".ic v(outp)=1.01 v(outn)=0.99",
-        ".control",
-        "tran 6.25p 12n 0 6.25p",
-        "let cm = (v(outp) + v(outn))/2",
-        "meas tran swing pp v(outp) from=6n to=12n > /dev/null",
-        "meas tran level avg cm from=6n to=12n > /dev/null",
-        "let vd = v(outp) - v(outn)",
-        "meas tran tper trig vd val=0 td=6n rise=1 targ vd val=0 td=6n rise=13 > /dev/null",
-        "let f = 12/tper/1e9",
-        'echo "tank_pp_v = $&swing"',
-        'echo "tank_cm_v = $&level"',
-        'echo "tank_ghz = $&f"',
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+def fill(name, params):
+    """Deck benches/NAME.sp without its own defaults for the given parameters.
 
-
-def phase_deck(tank_pp, tank_cm, cap_codes, offset_codes, stop, start, vdd):
-    """DIV2, interpolator and eight buffers into 50 fF, at one set of trim codes."""
-    amplitude = tank_pp / 2
-    core = 0.816 * vdd
-    ramp = "(time < 1n ? 0.5*(1-cos(pi*time/1n)) : 1)"
-    trims = " ".join(f"c{k}b{b}" for k in range(PHASES) for b in range(4))
-    lines = [
-        "div2, interpolator and eight buffers driven from the tank",
-        ".options method=trap",
-        "",
-        "* 1 TOhm from every node to ground lets the operating point converge for every code and",
-        "* sample at ff_cold, and draws 1 pA a volt.",
-        ".options rshunt=1e12",
-        "vsup vdd 0 {vdd}",
-        "vaux vdda 0 {vdd}",
-        "ibias2 vdda ibias2 dc 50u",
-        "ibias16 vdda ibias16 dc 50u",
-        "",
-        f"* tank at {tank_pp:.4f} V peak to peak around {tank_cm:.4f} V, behind its loss resistance",
-        "* The swing ramps in over 1 ns and DIV2 starts balanced, so the quadrature lines keep their",
-        "* mean and the interpolator outputs (14 MHz bias corner) start settled.",
-        f"btp tp 0 v = {tank_cm:.6f} + {amplitude:.6f}*{ramp}*sin(2*pi*{TANK_HZ:g}*time)",
-        f"btn tn 0 v = {tank_cm:.6f} - {amplitude:.6f}*{ramp}*sin(2*pi*{TANK_HZ:g}*time)",
-        f"rtp tp inp {TANK_OHM}",
-        f"rtn tn inn {TANK_OHM}",
-        "xdiv2 inp inn ip in qp qn ibias2 vdd 0 div2",
-        "",
-        "* Hold DIV2's latches balanced for the operating point, which fails for some codes with",
-        "* the latches free or only guessed. Released balanced, DIV2 starts from its mismatch.",
-        f".ic v(xdiv2.coreip)={core:.3f} v(xdiv2.corein)={core:.3f} v(xdiv2.coreqp)={core:.3f} "
-        f"v(xdiv2.coreqn)={core:.3f}",
-        "",
-        "* DIV16 loads I as in the loop, against the Q dummy inside DIV2. Its prescaler's balanced",
-        "* outputs are guessed, without which the operating point fails for some samples at ff_cold.",
-        "xdiv16 ip in 0 fb tap200 ibias16 vdda 0 div16",
-        f".nodeset v(xdiv16.p800)={0.816 * vdd:.3f} v(xdiv16.n800)={0.816 * vdd:.3f}",
-        "cfb fb 0 10f",
-        "ctap tap200 0 10f",
-        "",
-        "xint ip in qp qn " + trims + " " + " ".join(f"op{k}" for k in range(PHASES)) + " "
-        + " ".join(f"on{k}" for k in range(PHASES)) + " vdd 0 interpolator",
-        "",
-        "* capacitor codes, bit b of cell k on c<k>b<b>",
-    ]
-    for k, code in enumerate(cap_codes):
-        lines += [f"vc{k}b{b} c{k}b{b} 0 {{{'vdd' if (code >> b) & 1 else 0}}}" for b in range(4)]
-    lines += ["", "* offset codes and buffers, each into 50 fF"]
-    for k, code in enumerate(offset_codes):
-        lines += [f"vd{k}b{b} d{k}b{b} 0 {{{'vdd' if (code >> b) & 1 else 0}}}" for b in range(5)]
-        lines.append(f"xbuf{k} op{k} on{k} o{k} " + " ".join(f"d{k}b{b}" for b in range(5))
-                     + " vdd 0 buffer")
-        lines.append(f"xload{k} o{k} 0 cap_cmim w=5.72u l=5.72u")
-    lines += [
-        "",
-        ".control",
-        "set filetype=binary",
-        f"tran {STEP:.4g} {stop:.6g} {start:.6g} {STEP:.4g}",
-        "write phases.raw " + " ".join(f"v(o{k})" for k in range(PHASES)) + " v(vdd)",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
-
-
-def ring_deck():
-    """The ring at dither 0, then at dither 3, clk loaded as in the ring bench."""
-    w = RING_WINDOW
-    t = RING_START + w
-    lines = [
-        "ring period at dither 0 and 3",
-        ".options method=trap",
-        "vsup vdd 0 {vdd}",
-        "ven en 0 pwl(0 0 1n 0 1.1n {vdd})",
-        f"vd0 dither0 0 pwl(0 0 {t:g} 0 {t + 0.1e-9:g} {{vdd}})",
-        f"vd1 dither1 0 pwl(0 0 {t:g} 0 {t + 0.1e-9:g} {{vdd}})",
-        "xdut en dither0 dither1 clk vdd 0 ring",
-        "xcclk clk 0 cap_cmim w=9.6u l=9.6u",
-        ".control",
-        "set filetype=binary",
-        f"tran 10p {RING_START + 2 * w:g} 0 50p",
-        "write ring.raw v(clk) v(vdd)",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
-
-
-def sampler_tests(sweep):
-    """Rising and falling tests in turn, one pair for each offset of the sweep (ps)."""
-    sweep = np.asarray(sweep, dtype=float)
-    if sweep.ndim != 1 or sweep.size < 2 or not np.all(np.isfinite(sweep)):
-        raise SpacingError(f"a sampler sweep needs two or more offsets, got {sweep}")
-    return [(edge, float(x)) for x in sweep for edge in (1, 0)]
-
-
-def sampler_deck(tests):
-    """The sampler bench's fixture with a clock edge before each test that reads steady data.
-
-    Test m moves the data x ps ahead of clock edge 2m + 1. Edge 2m, with the data still for a
-    whole clock period, sets q to the old level, so a decision that does not take the new data
-    reads old whatever the test before it read.
+    compose() puts the parameters under the title line, and ngspice takes the last value given,
+    so the deck's defaults for them must go.
     """
-    first = 2e-9
-    ramp = SAMPLER_CLOCK_EDGE
-    clock = ["0 0"]
-    for edge in range(2 * len(tests)):
-        t = first + edge * SAMPLER_CLOCK
-        clock.append(f"{t - ramp / 2:.6e} 0 {t + ramp / 2:.6e} {{vdd}}")
-        clock.append(f"{t + SAMPLER_CLOCK / 2 - ramp / 2:.6e} {{vdd}} "
-                     f"{t + SAMPLER_CLOCK / 2 + ramp / 2:.6e} 0")
-    data = ["0 0"]
-    level = 0
-    for m, (edge, x) in enumerate(tests):
-        if edge == level:
-            raise SpacingError(f"sampler test {m} repeats a level")
-        centre = test_clock(first, m) - x * 1e-12
-        low, high = ("0", "{vdd}") if edge else ("{vdd}", "0")
-        data.append(f"{centre - 12.5e-12:.6e} {low} {centre + 12.5e-12:.6e} {high}")
-        level = edge
-    stop = first + 2 * len(tests) * SAMPLER_CLOCK
-    lines = [
-        "sampler decision offsets",
-        ".options method=trap",
-        "vsup vdd 0 {vdd}",
-        "",
-        "* data with 25 ps edges and the clock with 80 ps edges, each through 100 Ohm",
-        "vdata ds 0 pwl(" + " ".join(data) + ")",
-        "rdata ds d 100",
-        "xcwd d 0 cparasitic c=5f",
-        "vclock cs 0 pwl(" + " ".join(clock) + ")",
-        "rclock cs clk 100",
-        "",
-        "* device under test, q loaded by a flop input and its wire",
-        "xdut d clk q vdd 0 sampler",
-        "xcq q 0 cap_cmim w=3u l=3u",
-        ".control",
-        "set filetype=binary",
-        f"tran 5p {stop:.6e} 0 {SAMPLER_STEP:.3g}",
-        "write sampler.raw v(clk) v(d) v(q) v(vdd)",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n", first
+    path = BENCHES / f"{name}.sp"
+    if not path.is_file():
+        raise SpacingError(f"no deck {path}")
+    unknown = set(params)
+    lines = []
+    for line in path.read_text().splitlines():
+        if not line.lower().startswith(".param "):
+            lines.append(line)
+            continue
+        kept = []
+        for match in PARAMETER.finditer(line[len(".param "):]):
+            if match.group(1) in params:
+                unknown.discard(match.group(1))
+            else:
+                kept.append(match.group(0))
+        if kept:
+            lines.append(".param " + " ".join(kept))
+    if unknown:
+        raise SpacingError(f"{path.name} has no default for {', '.join(sorted(unknown))}")
+    return "\n".join(lines) + "\n"
 
 
-def test_clock(first, test):
-    return first + (2 * test + 1) * SAMPLER_CLOCK
+def number(value):
+    if isinstance(value, (int, np.integer)):
+        return str(int(value))
+    value = float(value)
+    if not math.isfinite(value):
+        raise SpacingError(f"a deck parameter is {value}")
+    return f"{value:.9g}"
+
+
+def check_codes(cap_codes, delay_codes):
+    cap = np.asarray(cap_codes)
+    delay = np.asarray(delay_codes)
+    if cap.shape != (PHASES,) or delay.shape != (PHASES,):
+        raise SpacingError("eight capacitor codes and eight delay codes are needed")
+    if (not np.all(cap == np.round(cap)) or not np.all(delay == np.round(delay))
+            or cap.min() < 0 or cap.max() > CAP_MAX or delay.min() < 0 or delay.max() > DELAY_MAX):
+        raise SpacingError(f"codes out of range: cap {cap.tolist()}, delay {delay.tolist()}")
+    return cap.astype(int), delay.astype(int)
+
+
+def schedule(segments, settle):
+    """Cycles at which each segment's reading starts, its codes take over, and the run stops."""
+    if not 1 <= segments <= 3:
+        raise SpacingError(f"a phase path run holds one to three segments, not {segments}")
+    reads = [settle]
+    switches = []
+    for _ in range(segments - 1):
+        switches.append(reads[-1] + CYCLES + 1)
+        reads.append(switches[-1] + GUARD_CYCLES)
+    return reads, switches, reads[-1] + CYCLES + 1.5
+
+
+def phase_params(tank, segments, settle):
+    """Parameters of benches/phase_path.sp for a list of (capacitor codes, delay codes), one a
+    segment; the run saves from one cycle before the first reading."""
+    reads, switches, stop = schedule(len(segments), settle)
+    params = {"tank_pp": tank["tank_pp_v"], "tank_cm": tank["tank_cm_v"], "tank_ohm": TANK_OHM}
+    for index, (cap_codes, delay_codes) in enumerate(segments):
+        cap, delay = check_codes(cap_codes, delay_codes)
+        suffix = f"_{index + 1}" if index else ""
+        params.update({f"cap{k}{suffix}": int(code) for k, code in enumerate(cap)})
+        params.update({f"delay{k}{suffix}": int(code) for k, code in enumerate(delay)})
+    params.update({f"t{index + 2}": cycle * PERIOD for index, cycle in enumerate(switches)})
+    params.update(tstep=STEP, tstart=(reads[0] - 1) * PERIOD, tstop=stop * PERIOD)
+    return params
 
 
 # ---------------------------------------------------------------- running
@@ -263,26 +165,38 @@ class Setup:
     folder: Path
     header: Path
     netlist: Path
+    running: dict = field(default_factory=dict)
+    stopped: set = field(default_factory=set)
+    lock: threading.Lock = field(default_factory=threading.Lock)
 
 
-def run_text(setup, name, text):
-    """Run one deck in its own folder under the run; return its printed figures and folder."""
+def run_text(setup, name, text, params=None):
+    """Run one deck in its own folder under the run; return its printed figures, folder and CPU."""
     folder = setup.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     spice.write_spiceinit(folder)
     deck = folder / f"{name}.sp"
-    deck.write_text(spice.compose(text, setup.header, setup.netlist))
+    deck.write_text(spice.compose(text, setup.header, setup.netlist,
+                                  {key: number(value) for key, value in (params or {}).items()}))
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(spice.pdk_root().parent))
     log_path = folder / f"{name}.log"
 
     # Wait on the process directly to read its own CPU time
     with log_path.open("w") as log:
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, env=env,
-                                   stdout=log, stderr=subprocess.STDOUT)
+        with setup.lock:
+            if name in setup.stopped:
+                raise SpacingError(f"run {name} was stopped")
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, env=env,
+                                       stdout=log, stderr=subprocess.STDOUT)
+            setup.running[name] = process.pid
         _, status, usage = os.wait4(process.pid, 0)
+        with setup.lock:
+            stopped = setup.running.pop(name, None) is None
         process.returncode = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime
     say(f"{name}: {cpu:.0f} s of CPU")
+    if stopped:
+        raise SpacingError(f"run {name} was stopped")
     text = log_path.read_text()
     if process.returncode != 0:
         raise SpacingError(f"ngspice failed on {name}; see {folder}")
@@ -290,6 +204,20 @@ def run_text(setup, name, text):
     if error:
         raise SpacingError(f"ngspice error in {name}: {error}")
     return spice.parse_figures(text), folder
+
+
+def stop_run(setup, name):
+    """Stop run NAME if its ngspice is still running."""
+    with setup.lock:
+        setup.stopped.add(name)
+        pid = setup.running.pop(name, None)
+        if pid is not None:
+            os.kill(pid, signal.SIGTERM)
+
+
+def run_deck(setup, name, deck, params):
+    """Run deck benches/DECK.sp with the given parameters as run NAME."""
+    return run_text(setup, name, fill(deck, params), params)
 
 
 def read_vectors(path, names):
@@ -325,15 +253,34 @@ class Edges:
         return float(np.max(np.abs(self.spacing - 45.0)))
 
     @property
+    def fall_spacing_error(self):
+        spacing = np.mod(np.roll(self.fall, -1) - self.fall, 360.0)
+        return float(np.max(np.abs(spacing - 45.0)))
+
+    @property
     def duty_pct(self):
         return 100.0 * (self.fall - self.rise) / 360.0
+
+
+def positions(rise):
+    """Rising-edge positions less 45 k, referred to the mean of all eight."""
+    offsets = np.asarray(rise, dtype=float) - 45.0 * np.arange(PHASES)
+    offsets = wrap(offsets - offsets[0])
+    return offsets - offsets.mean()
+
+
+def wrap(degrees):
+    return np.mod(np.asarray(degrees, dtype=float) + 180.0, 360.0) - 180.0
 
 
 def phase_edges(time, waves, level, start, cycles, period=PERIOD):
     """Mean edges of eight phases over whole cycles from start.
 
     Positions are taken from start, then set within 180 degrees of 45 k plus their common
-    offset, so phase k+1 follows phase k. Edge spacing must stay within 5% of the period.
+    offset, so phase k+1 follows phase k. Edge spacing must stay within 5% of the period. The
+    drift is the largest move of a rising edge from the first half of the cycles to the second.
+    DIV16's first stage loads I differently on alternate cycles and moves the edges by about 0.06
+    degree every other cycle at ss_hot, so the halves hold an even number of cycles where they can.
     """
     if len(waves) != PHASES:
         raise SpacingError(f"{PHASES} phase waveforms are needed, got {len(waves)}")
@@ -362,7 +309,8 @@ def phase_edges(time, waves, level, start, cycles, period=PERIOD):
         offsets = rises - start - period * np.arange(cycles)
         rise[k] = 360.0 * np.mean(offsets) / period
         high[k] = 360.0 * np.mean(widths) / period
-        spread[k] = 360.0 * np.ptp(offsets) / period
+        half = cycles // 2
+        spread[k] = 360.0 * abs(np.mean(offsets[half:2 * half]) - np.mean(offsets[:half])) / period
 
     # Order the phases around the circle
     offset = np.degrees(np.angle(np.mean(np.exp(1j * np.radians(rise - 45.0 * np.arange(PHASES))))))
@@ -371,115 +319,149 @@ def phase_edges(time, waves, level, start, cycles, period=PERIOD):
     return Edges(rise=rise, fall=rise + high, drift=float(np.max(spread)))
 
 
-def read_phases(folder, start):
+def read_phases(folder, starts):
+    """Edges of every segment of a phase path run, read from the given starts in seconds."""
     names = [f"v(o{k})" for k in range(PHASES)]
     data = read_vectors(folder / "phases.raw", names + ["v(vdd)"])
     level = supply(data)
     waves = [data[name] for name in names]
-    return phase_edges(data["time"], waves, level / 2, start, CYCLES)
+    return [phase_edges(data["time"], waves, level / 2, start, CYCLES) for start in starts]
 
 
 # ---------------------------------------------------------------- plant
 
+def mid_codes():
+    return [CAP_RESET] * PHASES, [DELAY_RESET] * PHASES
+
+
 @dataclass
 class LinearPlant:
-    """Edges at mid codes plus each code's effect per code, in degrees.
+    """Edges at the base codes plus each code's effect a code, in degrees.
 
-    cap_rise[k, c] moves phase k's rising edge for each capacitor code of cell c above 8, and
-    cap_fall its falling edge. disagreement is the largest difference between the two moved runs'
-    readings of one crossing. offset_rise[k] and offset_fall[k] do the same for buffer k's offset
-    code above 16.
+    cap_rise[k, c] moves phase k's rising edge for each capacitor code of cell c above its base
+    code, and cap_fall its falling edge. delay_rise[k] and delay_fall[k] do the same for buffer
+    k's delay code. disagreement is the largest difference between the two moved runs' readings
+    of one crossing.
     """
 
     rise: np.ndarray
     fall: np.ndarray
     cap_rise: np.ndarray
     cap_fall: np.ndarray
-    offset_rise: np.ndarray
-    offset_fall: np.ndarray
+    delay_rise: np.ndarray
+    delay_fall: np.ndarray
+    cap_codes: np.ndarray = field(default_factory=lambda: np.full(PHASES, CAP_RESET))
+    delay_codes: np.ndarray = field(default_factory=lambda: np.full(PHASES, DELAY_RESET))
     disagreement: float = 0.0
 
-    def edges(self, cap_codes, offset_codes):
-        cap = np.asarray(cap_codes, dtype=float) - CAP_RESET
-        offset = np.asarray(offset_codes, dtype=float) - OFFSET_RESET
-        if cap.shape != (PHASES,) or offset.shape != (PHASES,):
-            raise SpacingError("eight capacitor codes and eight offset codes are needed")
-        rise = self.rise + self.cap_rise @ cap + self.offset_rise * offset
-        fall = self.fall + self.cap_fall @ cap + self.offset_fall * offset
+    def edges(self, cap_codes, delay_codes):
+        cap = np.asarray(cap_codes, dtype=float)
+        delay = np.asarray(delay_codes, dtype=float)
+        if cap.shape != (PHASES,) or delay.shape != (PHASES,):
+            raise SpacingError("eight capacitor codes and eight delay codes are needed")
+        cap = cap - self.cap_codes
+        delay = delay - self.delay_codes
+        rise = self.rise + self.cap_rise @ cap + self.delay_rise * delay
+        fall = self.fall + self.cap_fall @ cap + self.delay_fall * delay
         return rise, fall
 
-    def spacing_error_deg(self, cap_codes, offset_codes):
-        rise, _ = self.edges(cap_codes, offset_codes)
+    def spacing_error_deg(self, cap_codes, delay_codes):
+        rise, _ = self.edges(cap_codes, delay_codes)
         return float(np.max(np.abs(np.mod(np.roll(rise, -1) - rise, 360.0) - 45.0)))
 
 
-def moved_codes(half):
-    """Codes of the run that moves every capacitor code and the offset codes of buffers 4 half
-    to 4 half + 3."""
-    buffers = range(4 * half, 4 * half + 4)
-    cap = [CAP_RESET + CAP_MOVE] * PHASES
-    offset = [OFFSET_RESET + (OFFSET_MOVE if k in buffers else 0) for k in range(PHASES)]
-    return cap, offset
+def code_moves(cap_codes, delay_codes):
+    """Code moves of the linearising run about a set of codes.
 
-
-def pair_crossings(base, run, half):
-    """Shifts of each pair's rising and falling crossing, read on the phase whose offset code the
-    run keeps: buffer k rises on the rising crossing of op[k] - op[k+4] and buffer k+4 falls on it."""
-    rise = wrap(run.rise - base.rise)
-    fall = wrap(run.fall - base.fall)
-    if half == 0:
-        return fall[4:], rise[4:]
-    return rise[:4], fall[:4]
-
-
-def linear_plant(base, low, high, cap_move=CAP_MOVE, offset_move=OFFSET_MOVE):
-    """Linearise the transistor plant from mid codes and the runs of moved_codes(0) and (1).
-
-    Every capacitor code moves in both runs, and each pair's two cells move together, so the
-    quadrature lines stay balanced and a pair's crossings move by the cells' own effect alone.
-    Half of that is taken for each cell. A single code moved on its own also unbalances a
-    quadrature line through DIV2's output resistance and moves the other pairs a little. The
-    coarse step moves a pair's two codes in turn, so that effect stays within one code and is
-    left out. The phases whose offset code a run keeps give the crossings, and the rest of a
-    moved buffer's edges is its offset code's own effect.
+    Both cells of a pair move the same way, toward the side where the pair has more room, by
+    CAP_MOVE or as far as the rail lets each. Each delay code moves DELAY_MOVE toward the middle.
     """
-    for name, run in (("mid-code", base), ("first moved", low), ("second moved", high)):
+    cap, delay = check_codes(cap_codes, delay_codes)
+    cap_move = np.zeros(PHASES, dtype=int)
+    for pair in range(4):
+        cells = (pair, pair + 4)
+        up = sum(CAP_MAX - cap[cell] for cell in cells)
+        down = sum(cap[cell] for cell in cells)
+        sign = 1 if up >= down else -1
+        for cell in cells:
+            room = CAP_MAX - cap[cell] if sign > 0 else cap[cell]
+            cap_move[cell] = sign * min(CAP_MOVE, room)
+    delay_move = np.where(delay <= DELAY_MAX // 2, DELAY_MOVE, -DELAY_MOVE)
+    return cap_move, delay_move
+
+
+def linearising_codes(cap_codes, delay_codes):
+    """The three segments of the linearising run: every capacitor code moved, then the delay codes
+    of buffers 0 to 3 moved as well, then those of buffers 4 to 7 instead."""
+    cap, delay = check_codes(cap_codes, delay_codes)
+    cap_move, delay_move = code_moves(cap, delay)
+    moved = (cap + cap_move).tolist()
+    segments = [(moved, delay.tolist())]
+    for half in (0, 1):
+        buffers = np.arange(PHASES) // 4 == half
+        segments.append((moved, (delay + np.where(buffers, delay_move, 0)).tolist()))
+    return segments
+
+
+def linear_plant(base, moved, cap_codes=None, delay_codes=None):
+    """Linearise the transistor plant from a run at a set of codes (mid codes unless given) and
+    the three segments of the run at linearising_codes() about them.
+
+    Every capacitor code moves, and each pair's two cells move together, so the quadrature lines
+    stay balanced and a pair's crossings move by the cells' own effect alone, shared between the
+    cells by their moves. A single code moved on its own also unbalances a quadrature line through
+    DIV2's output resistance and moves the other pairs a little. The coarse step moves a pair's two
+    codes in turn, so that effect stays within one code and is left out. Each edge keeps its own
+    shift: buffer k rises on the rising crossing of op[k] - op[k+4] and buffer k+4 falls on it,
+    but a code also moves the crossing's amplitude, and the two buffers' offsets turn that into
+    different moves. A delay segment less the first segment gives the moved buffers' own effect,
+    and the buffers it keeps must not move. disagreement is the largest difference between two
+    edges on one crossing or a kept buffer's largest move.
+    """
+    if cap_codes is None or delay_codes is None:
+        cap_codes, delay_codes = mid_codes()
+    cap, delay = check_codes(cap_codes, delay_codes)
+    cap_move, delay_move = code_moves(cap, delay)
+    if not isinstance(moved, (list, tuple)) or len(moved) != 3:
+        raise SpacingError("the linearising run needs its three segments")
+    for name, run in [("base", base)] + [(f"linearising segment {index + 1}", segment)
+                                         for index, segment in enumerate(moved)]:
         if not isinstance(run, Edges):
-            raise SpacingError(f"the {name} run gave no edges")
+            raise SpacingError(f"the {name} gave no edges")
         for values in (run.rise, run.fall):
             if np.shape(values) != (PHASES,) or not np.all(np.isfinite(values)):
-                raise SpacingError(f"the {name} run's edges are garbled: {values}")
-    crossings = [pair_crossings(base, run, half) for half, run in enumerate((low, high))]
-    up = (crossings[0][0] + crossings[1][0]) / 2
-    down = (crossings[0][1] + crossings[1][1]) / 2
+                raise SpacingError(f"the {name}'s edges are garbled: {values}")
+    capped, low, high = moved
 
+    # Compare the two readings of each pair's crossings
+    rise = wrap(capped.rise - base.rise)
+    fall = wrap(capped.fall - base.fall)
+    disagreement = [np.max(np.abs(rise[:4] - fall[4:])), np.max(np.abs(rise[4:] - fall[:4]))]
+
+    # Share each edge's shift between its pair's two cells' codes
     cap_rise = np.zeros((PHASES, PHASES))
     cap_fall = np.zeros((PHASES, PHASES))
     for pair in range(4):
-        for cell in (pair, pair + 4):
-            cap_rise[pair, cell] = cap_fall[pair + 4, cell] = up[pair] / (2 * cap_move)
-            cap_fall[pair, cell] = cap_rise[pair + 4, cell] = down[pair] / (2 * cap_move)
+        total = cap_move[pair] + cap_move[pair + 4]
+        for phase in (pair, pair + 4):
+            for cell in (pair, pair + 4):
+                cap_rise[phase, cell] = rise[phase] / total
+                cap_fall[phase, cell] = fall[phase] / total
 
-    offset_rise = np.zeros(PHASES)
-    offset_fall = np.zeros(PHASES)
+    # Take each delay segment's moved buffers, and check the kept ones
+    delay_rise = np.zeros(PHASES)
+    delay_fall = np.zeros(PHASES)
     for half, run in enumerate((low, high)):
-        rise = wrap(run.rise - base.rise)
-        fall = wrap(run.fall - base.fall)
-        run_up, run_down = crossings[half]
-        for pair in range(4):
-            k = pair + 4 * half
-            on_rise, on_fall = (run_up, run_down) if half == 0 else (run_down, run_up)
-            offset_rise[k] = (rise[k] - on_rise[pair]) / offset_move
-            offset_fall[k] = (fall[k] - on_fall[pair]) / offset_move
-    disagreement = np.concatenate([crossings[0][0] - crossings[1][0],
-                                   crossings[0][1] - crossings[1][1]])
+        rise = wrap(run.rise - capped.rise)
+        fall = wrap(run.fall - capped.fall)
+        buffers = np.arange(PHASES) // 4 == half
+        delay_rise[buffers] = rise[buffers] / delay_move[buffers]
+        delay_fall[buffers] = fall[buffers] / delay_move[buffers]
+        disagreement += [np.max(np.abs(rise[~buffers])), np.max(np.abs(fall[~buffers]))]
     return LinearPlant(rise=base.rise.copy(), fall=base.fall.copy(), cap_rise=cap_rise,
-                       cap_fall=cap_fall, offset_rise=offset_rise, offset_fall=offset_fall,
-                       disagreement=float(np.max(np.abs(disagreement))))
-
-
-def wrap(degrees):
-    return np.mod(np.asarray(degrees, dtype=float) + 180.0, 360.0) - 180.0
+                       cap_fall=cap_fall, delay_rise=delay_rise, delay_fall=delay_fall,
+                       cap_codes=cap.astype(float), delay_codes=delay.astype(float),
+                       disagreement=float(max(disagreement)))
 
 
 # ---------------------------------------------------------------- monitor
@@ -507,87 +489,17 @@ def ring_monitor(time, clock, level, start=RING_START, window=RING_WINDOW, skip=
     return 1.0 / periods[0], step, periods
 
 
-def sampler_offsets(time, clock, data, output, level, tests, first):
-    """Decision offsets (rising, falling) in ps: clock less data where the reads change.
-
-    Each test reads q just before the next clock edge, since the SR latch holds it while the
-    StrongARM resets. Sorted by offset, the reads must start at the old level and end at the new
-    one, and at most two may be unresolved. The decision lies one step per old read above the
-    lowest offset, less half a step, which is the midpoint for clean reads and the mean crossing
-    where reads flip near the decision.
-    """
-    try:
-        edges = measure.crossings(time, clock, level, "rise")
-        data_edges = np.sort(np.concatenate([measure.crossings(time, data, level, "rise"),
-                                             measure.crossings(time, data, level, "fall")]))
-    except measure.MeasureError as error:
-        raise SpacingError(f"sampler: {error}") from None
-    if edges.size < 2 * len(tests) or data_edges.size < len(tests):
-        raise SpacingError(f"sampler: {edges.size} clock and {data_edges.size} data edges for "
-                           f"{len(tests)} tests")
-    found = {}
-    for kind in (1, 0):
-        x, read = [], []
-        unresolved = 0
-        for m, (edge, _) in enumerate(tests):
-            if edge != kind:
-                continue
-            tick = edges[np.argmin(np.abs(edges - test_clock(first, m)))]
-            change = data_edges[np.argmin(np.abs(data_edges - tick))]
-            x.append((tick - change) * 1e12)
-            q = np.interp(tick + 0.9 * SAMPLER_CLOCK, time, output)
-            unresolved += abs(q - level) < 0.8 * level
-            read.append(int(q > level) == edge)
-        name = "rising" if kind else "falling"
-        if unresolved > 2:
-            raise SpacingError(f"sampler: {unresolved} reads on {name} data unresolved at the "
-                               "next clock")
-        order = np.argsort(x)
-        x = np.array(x)[order]
-        read = np.array(read)[order]
-        if read[0] or not read[-1]:
-            raise SpacingError(f"sampler: the sweep of {x[0]:.1f} to {x[-1]:.1f} ps does not "
-                               f"cover its decision on {name} data")
-        step = float(np.median(np.diff(x)))
-        found[kind] = float(x[0] + step * np.count_nonzero(~read) - step / 2)
-    return found[1], found[0]
-
-
-def sampler_run(setup, name, sweep):
-    tests = sampler_tests(sweep)
-    text, first = sampler_deck(tests)
-    _, folder = run_text(setup, name, text)
-    data = read_vectors(folder / "sampler.raw", ["v(clk)", "v(d)", "v(q)", "v(vdd)"])
-    return sampler_offsets(data["time"], data["v(clk)"], data["v(d)"], data["v(q)"],
-                           supply(data) / 2, tests, first)
-
-
-def measure_sampler(setup):
-    """Rising and falling offsets, from a coarse sweep and a fine one about each of them.
-
-    The fine sweep runs the rising and falling tests in one deck, so each polarity's tests are
-    placed about its own coarse offset.
-    """
-    rise, fall = sampler_run(setup, "sampler_coarse", COARSE_SWEEP)
-    tests = [(edge, float(centre + x)) for x in FINE_SWEEP
-             for edge, centre in ((1, rise), (0, fall))]
-    text, first = sampler_deck(tests)
-    _, folder = run_text(setup, "sampler_fine", text)
-    data = read_vectors(folder / "sampler.raw", ["v(clk)", "v(d)", "v(q)", "v(vdd)"])
-    return sampler_offsets(data["time"], data["v(clk)"], data["v(d)"], data["v(q)"],
-                           supply(data) / 2, tests, first)
-
-
 # ---------------------------------------------------------------- calibration
 
-def calibrate(plant, monitor, seed, log=say):
-    """Run trim_lms's model on counts drawn from the plant; return it and every window."""
-    trim = TrimLms()
+def calibrate(plant, monitor, seed, cap_codes=None, delay_codes=None, log=say):
+    """Run trim_lms's model from the given codes (reset codes unless given) on counts drawn from
+    the plant; return it and every window."""
+    trim = TrimLms(cap_codes=cap_codes, delay_codes=delay_codes)
     rng = np.random.default_rng(seed)
     windows = []
     trim.start()
     while trim.busy:
-        rise, fall = plant.edges(trim.cap, trim.offset)
+        rise, fall = plant.edges(trim.cap, trim.delay)
         long = trim.window_long
         drawn = sample_counts(rise, fall, trim.window, int(rng.integers(1 << 62)), monitor)
         moved = trim.update(drawn.high, drawn.diff)
@@ -595,28 +507,83 @@ def calibrate(plant, monitor, seed, log=say):
             "long": bool(long),
             "high": [int(v) for v in drawn.high],
             "diff": [int(v) for v in drawn.diff],
-            "cap": list(trim.cap),
-            "offset": list(trim.offset),
+            "cap": [int(v) for v in trim.cap],
+            "delay": [int(v) for v in trim.delay],
         })
-        log(f"{'fine' if long else 'coarse'} window {len(windows)}: {len(moved)} moves, "
-            f"cap {trim.cap}, offset {trim.offset}, model spacing error "
-            f"{plant.spacing_error_deg(trim.cap, trim.offset):.2f} degree")
+        log(f"{'long' if long else 'short'} window {len(windows)}: {len(moved)} moves, "
+            f"cap {trim.cap}, delay {trim.delay}, model spacing error "
+            f"{plant.spacing_error_deg(trim.cap, trim.delay):.2f} degree")
     return trim, windows
 
 
+def prediction_miss(plant, cap_codes, delay_codes, edges):
+    """Largest difference between the transistors' positions and the plant's, in degrees."""
+    rise, _ = plant.edges(cap_codes, delay_codes)
+    return float(np.max(np.abs(wrap(positions(edges.rise) - positions(rise)))))
+
+
+@dataclass
+class Round:
+    trim: TrimLms
+    plant: LinearPlant
+    edges: Edges
+    miss: float
+
+
+def calibrate_rounds(plant, monitor, seed, transistors, linearise, rounds=ROUNDS,
+                     limit=MISS_LIMIT, log=say):
+    """Calibrate as the silicon loop does, on the transistors at every set of chosen codes.
+
+    After each calibration transistors(name, cap, delay, last) gives the edges at its codes, last
+    being set in the final round. Where a position misses the plant's by more than limit,
+    linearise(name, cap, delay, edges) gives the plant about those codes and the calibration
+    resumes from them, for at most rounds calibrations. A calibration that fails ends the rounds.
+    Returns the rounds and the first calibration's windows, which start from reset.
+    """
+    done = []
+    first_windows = None
+    cap = delay = None
+    for number in range(1, rounds + 1):
+        trim, windows = calibrate(plant, monitor, [seed, number], cap, delay, log)
+        if first_windows is None:
+            first_windows = windows
+        log(f"round {number}: calibration {'done' if trim.done else 'failed'} after "
+            + ", ".join(f"{count} {kind}" for kind, count in trim.passes.items())
+            + f" passes; transistors at cap {trim.cap}, delay {trim.delay}")
+        if done and [trim.cap, trim.delay] == [cap, delay]:
+            log(f"round {number}: the codes did not move, so the last run stands")
+            edges = done[-1].edges
+        else:
+            edges = transistors(f"round{number}", list(trim.cap), list(trim.delay),
+                                number == rounds)
+        miss = prediction_miss(plant, trim.cap, trim.delay, edges)
+        done.append(Round(trim=trim, plant=plant, edges=edges, miss=miss))
+        log(f"round {number}: transistors {edges.spacing_error:.2f} degree, model "
+            f"{plant.spacing_error_deg(trim.cap, trim.delay):.2f} degree, positions miss the "
+            f"model's by up to {miss:.3f} degree")
+        if miss <= limit or not trim.done or number == rounds:
+            break
+        cap, delay = list(trim.cap), list(trim.delay)
+        plant = linearise(f"round{number}", cap, delay, edges)
+    return done, first_windows
+
+
 def write_record(path, corner, seed, trim, windows):
+    path = Path(path).resolve()
+    shown = path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
     record = {
-        "generated": (f"by python -m noatak.spacing --corner {corner} --seed {seed} --record; "
-                      "rerun that command to renew it, do not edit it by hand"),
+        "generated": (f"by python -m noatak.spacing --corner {corner} --seed {seed} --record "
+                      f"{shown} (the first calibration, from reset); rerun that command to renew "
+                      "it, do not edit it by hand"),
         "corner": corner,
         "seed": seed,
         "windows": windows,
         "done": bool(trim.done),
         "failed": bool(trim.failed),
         "pair_saturated": [bool(v) for v in trim.pair_saturated],
-        "offset_saturated": [bool(v) for v in trim.offset_saturated],
+        "delay_saturated": [bool(v) for v in trim.delay_saturated],
     }
-    Path(path).write_text(json.dumps(record, indent=1) + "\n")
+    path.write_text(json.dumps(record, indent=1) + "\n")
 
 
 def read_record(path):
@@ -634,17 +601,23 @@ def read_record(path):
     for index, window in enumerate(windows):
         if not isinstance(window, dict):
             raise SpacingError(f"{path}: window {index} is not a record")
-        for key, length, top in (("high", PHASES, 1 << 23), ("diff", PHASES, 1 << 23),
-                                 ("cap", PHASES, 16), ("offset", PHASES, 32)):
+        for key, top in (("high", 1 << 23), ("diff", 1 << 23), ("cap", CAP_MAX + 1),
+                         ("delay", DELAY_MAX + 1)):
             values = window.get(key)
-            if (not isinstance(values, list) or len(values) != length
+            if (not isinstance(values, list) or len(values) != PHASES
                     or not all(isinstance(v, int) and not isinstance(v, bool) and 0 <= v < top
                                for v in values)):
                 raise SpacingError(f"{path}: window {index} has a garbled {key}: {values!r}")
         if not isinstance(window.get("long"), bool):
             raise SpacingError(f"{path}: window {index} lacks its window length")
-    if not isinstance(record.get("done"), bool):
-        raise SpacingError(f"{path} does not say whether the calibration finished")
+    for key in ("done", "failed"):
+        if not isinstance(record.get(key), bool):
+            raise SpacingError(f"{path} does not say whether the calibration {key}")
+    for key, length in (("pair_saturated", 4), ("delay_saturated", PHASES)):
+        flags = record.get(key)
+        if (not isinstance(flags, list) or len(flags) != length
+                or not all(isinstance(v, bool) for v in flags)):
+            raise SpacingError(f"{path} has a garbled {key}: {flags!r}")
     return record
 
 
@@ -685,7 +658,8 @@ def setup_from(args):
     process = os.environ.get("SIGNOFF_PROCESS") or CORNERS[corner]["process"]
     if process not in SETTLE_CYCLES:
         raise SpacingError(f"no settling time for process {process!r}")
-    return Setup(corner=corner, process=process, vdd=vdd, seed=seed, folder=folder, header=header, netlist=netlist)
+    return Setup(corner=corner, process=process, vdd=vdd, seed=seed, folder=folder, header=header,
+                 netlist=netlist)
 
 
 def run_bench(setup, jobs=2, record=None):
@@ -698,86 +672,144 @@ def run_bench(setup, jobs=2, record=None):
 
 
 def bench_runs(setup, pool, record):
-    start = SETTLE_CYCLES[setup.process] * PERIOD
-    stop = start + (CYCLES + 1.5) * PERIOD
+    settle = SETTLE_CYCLES[setup.process]
+    say(f"phase path runs hold their first codes for {settle} cycles ({settle * PERIOD * 1e9:.2f} "
+        f"ns) while the buffers' coupled stages settle, read {CYCLES} cycles, and give later "
+        f"codes {GUARD_CYCLES + 1} cycles before reading them")
 
-    # Oscillator and ring at the corner
-    say(f"tank and ring decks at {setup.corner}, sample seed {setup.seed}")
-    tank_job = pool.submit(run_text, setup, "tank", tank_deck())
-    ring_job = pool.submit(run_text, setup, "ring", ring_deck())
-    tank, _ = tank_job.result()
+    # Oscillator at the corner, then the ring and the samplers beside the phase path runs
+    say(f"tank, ring and sampler decks at {setup.corner}, sample seed {setup.seed}")
+    tank, _ = run_deck(setup, "tank", "spacing_tank", {"band": TANK_BAND, "vtune": TANK_VCTRL})
     for name in ("tank_pp_v", "tank_cm_v", "tank_ghz"):
         if name not in tank or not math.isfinite(tank[name]):
             raise SpacingError(f"the tank deck printed no {name}")
     say(f"tank {tank['tank_pp_v']:.3f} V peak to peak around {tank['tank_cm_v']:.3f} V at "
         f"{tank['tank_ghz']:.3f} GHz, {TANK_OHM} Ohm a side")
+    ring_job = pool.submit(run_deck, setup, "ring", "spacing_ring",
+                           {"ring_start": RING_START, "ring_window": RING_WINDOW})
+    sampler_job = pool.submit(sampler_delays, setup)
 
-    def phases(name, cap, offset):
-        say(f"transistor run {name}: cap {cap}, offset {offset}")
-        _, folder = run_text(setup, name, phase_deck(tank["tank_pp_v"], tank["tank_cm_v"], cap,
-                                                     offset, stop, start - PERIOD, setup.vdd))
-        edges = read_phases(folder, start)
-        say(f"run {name}: spacing error {edges.spacing_error:.2f} degree, duty "
-            f"{edges.duty_pct.min():.2f} to {edges.duty_pct.max():.2f}%, cycle-to-cycle drift "
-            f"{edges.drift:.3f} degree")
-        if edges.drift > DRIFT_LIMIT:
-            raise SpacingError(f"run {name} has not settled: a phase moves {edges.drift:.2f} "
-                               f"degree over the measured cycles")
-        return edges
+    runs = []
+    linearising = {}
 
-    # Mid codes, the two runs that linearise the plant, and the sampler
-    mid = ([CAP_RESET] * PHASES, [OFFSET_RESET] * PHASES)
-    base_job = pool.submit(phases, "mid", *mid)
-    low_job = pool.submit(phases, "moved_low", *moved_codes(0))
-    sampler_job = pool.submit(measure_sampler, setup)
-    high_job = pool.submit(phases, "moved_high", *moved_codes(1))
+    def phases(name, segments):
+        """Run a list of (capacitor codes, delay codes); return each segment's edges."""
+        say(f"transistor run {name}: cap {list(segments[0][0])}, delay {list(segments[0][1])}"
+            + (", then delay codes of half the buffers moved in turn" if len(segments) > 1 else ""))
+        params = phase_params(tank, segments, settle)
+        reads, _, _ = schedule(len(segments), settle)
+        _, folder = run_deck(setup, name, "phase_path", params)
+        found = read_phases(folder, [cycle * PERIOD for cycle in reads])
+        for index, edges in enumerate(found):
+            say(f"run {name} segment {index + 1}: spacing error {edges.spacing_error:.2f} degree, "
+                f"duty {edges.duty_pct.min():.2f} to {edges.duty_pct.max():.2f}%, drift "
+                f"{edges.drift:.3f} degree")
+            if edges.drift > DRIFT_LIMIT:
+                raise SpacingError(f"run {name} segment {index + 1} has not settled: a phase "
+                                   f"moves {edges.drift:.2f} degree over the cycles read")
+        runs.append(name)
+        return found
+
+    def at_codes(name, cap, delay):
+        return phases(name, [(cap, delay)])[0]
+
+    def transistors(name, cap, delay, last):
+        # Queue the linearising run about these codes behind the run at them, unless no round
+        # follows, and stop it when the model's positions hold
+        job = pool.submit(at_codes, name, cap, delay)
+        if not last:
+            linearising[(tuple(cap), tuple(delay))] = (f"{name}_linear", pool.submit(
+                phases, f"{name}_linear", linearising_codes(cap, delay)))
+        return job.result()
+
+    def linearise(name, cap, delay, base):
+        _, job = linearising.pop((tuple(cap), tuple(delay)))
+        plant = linear_plant(base, job.result(), cap, delay)
+        report_plant(plant)
+        return plant
+
+    # Mid codes and the linearising run there
+    mid = mid_codes()
+    base_job = pool.submit(at_codes, "mid", *mid)
+    linear_job = pool.submit(phases, "mid_linear", linearising_codes(*mid))
     _, ring_folder = ring_job.result()
     ring = read_vectors(ring_folder / "ring.raw", ["v(clk)", "v(vdd)"])
     ring_hz, dither_step, periods = ring_monitor(ring["time"], ring["v(clk)"], supply(ring) / 2)
     say(f"ring {ring_hz / 1e6:.3f} MHz, dither step {100 * dither_step:.3f}% a code "
         f"(periods {periods[0] * 1e9:.4f} and {periods[1] * 1e9:.4f} ns at dither 0 and 3)")
     base = base_job.result()
-    low = low_job.result()
+    plant = linear_plant(base, linear_job.result(), *mid)
+    report_plant(plant)
     rise_delay, fall_delay = sampler_job.result()
-    say(f"sampler decision offsets {rise_delay:.2f} ps on rising and {fall_delay:.2f} ps on "
-        "falling data")
-    high = high_job.result()
 
-    # Linearised plant
-    plant = linear_plant(base, low, high)
-    say("capacitor steps of pairs 0 to 3 on their rising crossing (degree a code of either "
-        "cell): " + ", ".join(f"{plant.cap_rise[p, p]:.3f}" for p in range(4))
-        + f"; the two runs read the crossings within {plant.disagreement:.2f} degree")
-    say("offset steps on the rising edges (degree a code): "
-        + ", ".join(f"{v:.3f}" for v in plant.offset_rise))
-
-    # Calibrate on counts from the monitor's model.
+    # Calibrate on counts from the monitor's model, then on the transistors at the chosen codes.
     # A sampler that takes data up to 40 ps after the clock sees the edge 40 ps early, so the
-    # Monitor's delays are the deck's offsets as they are. The eight samplers share this one's,
-    # and their mismatch is left to the monitor bench.
+    # Monitor's delays are the sampler's offsets as they are.
     monitor = Monitor(ring_hz=ring_hz, dither_step=dither_step, rise_delay_ps=rise_delay,
                       fall_delay_ps=fall_delay)
-    trim, windows = calibrate(plant, monitor, setup.seed)
+    rounds, windows = calibrate_rounds(plant, monitor, setup.seed, transistors, linearise)
+    for name, job in linearising.values():
+        if not job.cancel():
+            stop_run(setup, name)
+            say(f"stopped the linearising run {name}, which no round needs")
     if record:
-        write_record(record, setup.corner, setup.seed, trim, windows)
-        say(f"recorded {len(windows)} windows in {record}")
-    say(f"calibration {'done' if trim.done else 'failed'} after {trim.passes['coarse']} coarse "
-        f"and {trim.passes['fine']} fine passes")
+        write_record(record, setup.corner, setup.seed, rounds[0].trim, windows)
+        say(f"recorded the first calibration's {len(windows)} windows in {record}")
+    last = rounds[-1]
+    trimmed = last.edges
+    passes = {}
+    for each in rounds:
+        for kind, count in each.trim.passes.items():
+            passes[kind] = passes.get(kind, 0) + count
+    say(f"{len(rounds)} calibration rounds, {len(runs)} phase path runs: {', '.join(runs)}")
 
-    # Transistors at the chosen codes
-    trimmed = pool.submit(phases, "trimmed", list(trim.cap), list(trim.offset)).result()
-    return {
+    figures = {
         "untrimmed_error_deg": base.spacing_error,
         "duty_min_pct": float(base.duty_pct.min()),
         "duty_max_pct": float(base.duty_pct.max()),
         "trimmed_error_deg": trimmed.spacing_error,
-        "calibration_done": int(trim.done),
-        "calibration_coarse_passes": trim.passes["coarse"],
-        "calibration_fine_passes": trim.passes["fine"],
-        "model_trimmed_error_deg": plant.spacing_error_deg(trim.cap, trim.offset),
+        "trimmed_fall_error_deg": trimmed.fall_spacing_error,
         "trimmed_duty_min_pct": float(trimmed.duty_pct.min()),
         "trimmed_duty_max_pct": float(trimmed.duty_pct.max()),
+        "model_trimmed_error_deg": last.plant.spacing_error_deg(last.trim.cap, last.trim.delay),
+        "prediction_miss_deg": last.miss,
+        "calibration_rounds": len(rounds),
+        "calibration_done": int(last.trim.done),
     }
+    figures.update({f"calibration_{kind}_passes": count for kind, count in passes.items()})
+    figures["phase_path_runs"] = len(runs)
+    return figures
+
+
+def report_plant(plant):
+    say("capacitor steps on the rising edges of phases 0 to 3 (degree a code of either cell of "
+        "the pair): " + ", ".join(f"{plant.cap_rise[p, p]:.3f}" for p in range(4))
+        + f"; readings that must agree differ by up to {plant.disagreement:.2f} degree")
+    say("delay steps on the rising edges (degree a code): "
+        + ", ".join(f"{v:.3f}" for v in plant.delay_rise))
+    say("delay steps on the falling edges (degree a code): "
+        + ", ".join(f"{v:.3f}" for v in plant.delay_fall))
+    early = [k for k in range(PHASES) if plant.delay_rise[k] <= 0]
+    if early:
+        say(f"buffers {early} move their rising edge earlier for a higher delay code, so the "
+            "calibration will drive their codes to a rail")
+
+
+def sampler_delays(setup):
+    """Decision offsets of the sample's sampler, in ps, given to all eight samplers.
+
+    The eight-sampler deck (noatak.sampler.eight_offsets) gives each sampler its own draw, but
+    its eight buffers cost about 850 s of CPU a sample at tt, which fifteen samples cannot
+    afford inside CI's time. One sampler of the sample is measured on its own buffer instead.
+    """
+    rise, fall, cpu, _ = sampler.measure_decisions(sampler.ONE_DECK, setup.folder / "sampler",
+                                                   setup.header, setup.netlist, "sampler",
+                                                   setup.vdd)
+    if not (np.isfinite(rise[0]) and np.isfinite(fall[0])):
+        raise SpacingError(f"the sampler gave no offsets: {rise}, {fall}")
+    say(f"sampler offsets {rise[0]:.2f} ps on rising and {fall[0]:.2f} ps on falling data, "
+        f"{cpu:.0f} s of CPU, taken for all eight samplers")
+    return np.full(PHASES, float(rise[0])), np.full(PHASES, float(fall[0]))
 
 
 def main(argv=None):
@@ -787,7 +819,7 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, help="mismatch sample of a hand run, as signoff's")
     parser.add_argument("--folder", help="run folder of a hand run")
     parser.add_argument("--jobs", type=int, default=2, help="simulations at once")
-    parser.add_argument("--record", help="write the calibration's windows to this JSON file "
+    parser.add_argument("--record", help="write the first calibration's windows to this JSON file "
                         "(tests/cases/spacing_counts_tt_seed1.json is made this way)")
     args = parser.parse_args(argv)
 

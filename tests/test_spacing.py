@@ -1,13 +1,14 @@
-"""Spacing bench: edges, linearised plant, ring and sampler readings, recorded counts."""
+"""Spacing bench: edges, linearised plant, rounds, decks, ring reading, recorded counts."""
 
 import json
 
 import numpy as np
 import pytest
 
-from noatak import spacing
+from noatak import spacing, spice
 from noatak.calibration import TrimLms
-from noatak.spacing import Edges, LinearPlant, SpacingError
+from noatak.counts import Monitor
+from noatak.spacing import Edges, SpacingError
 
 PERIOD = spacing.PERIOD
 VDD = 1.2
@@ -105,77 +106,179 @@ def test_edges_refuse_missing_or_garbled_waves():
 
 def test_missing_rawfile_fails(tmp_path):
     with pytest.raises(SpacingError, match="no rawfile"):
-        spacing.read_phases(tmp_path, 0.0)
+        spacing.read_phases(tmp_path, [0.0])
     (tmp_path / "phases.raw").write_text("Title: cut short\n")
     with pytest.raises(SpacingError):
-        spacing.read_phases(tmp_path, 0.0)
+        spacing.read_phases(tmp_path, [0.0])
 
 
-def known_plant(seed=4):
-    """A plant with the structure that linear_plant assumes: cells p and p+4 move pair p alike,
-    and phase k's rising edge moves with phase k+4's falling edge."""
-    rng = np.random.default_rng(seed)
-    cap_rise = np.zeros((8, 8))
-    cap_fall = np.zeros((8, 8))
-    for pair in range(4):
-        first, second = rng.uniform(0.5, 0.9, 2)
-        for cell in (pair, pair + 4):
-            cap_rise[pair, cell], cap_fall[pair + 4, cell] = first, first
-            cap_fall[pair, cell], cap_rise[pair + 4, cell] = second, second
-    rise = 45.0 * np.arange(8) + rng.normal(0, 2, 8)
-    return LinearPlant(rise=rise, fall=rise + 180 + rng.normal(0, 2, 8), cap_rise=cap_rise,
-                       cap_fall=cap_fall, offset_rise=rng.uniform(0.2, 0.5, 8),
-                       offset_fall=-rng.uniform(0.2, 0.5, 8))
+class MadePlant:
+    """A phase path with the crossing structure that linear_plant assumes.
 
+    Pair p has a rising crossing that buffer p rises on and buffer p+4 falls on, and a falling
+    crossing half a period later (plus an asymmetry) for the other two edges. Each buffer's delay
+    moves both of its edges, by a step that grows with the code where curve is set.
+    """
 
-def run_of(plant, cap, offset):
-    rise, fall = plant.edges(cap, offset)
-    return Edges(rise=rise, fall=fall, drift=0.0)
+    def __init__(self, seed=4, curve=0.0):
+        rng = np.random.default_rng(seed)
+        self.pair = rng.uniform(-3.0, 3.0, 4)
+        self.asymmetry = rng.uniform(-1.0, 1.0, 4)
+        self.cap_step = rng.uniform(0.55, 0.8, 4)
+        self.buffer = rng.uniform(-2.0, 2.0, 8)
+        self.skew = rng.uniform(-0.5, 0.5, 8)
+        self.delay_step = rng.uniform(0.15, 0.3, 8)
+        self.curve = curve
+
+    def edges(self, cap, delay):
+        cap = np.asarray(cap, dtype=float) - 8
+        delay = np.asarray(delay, dtype=float) - 32
+        up = 45.0 * np.arange(4) + self.pair + self.cap_step * (cap[:4] + cap[4:])
+        down = up + 180.0 + self.asymmetry
+        shift = self.buffer + self.delay_step * delay + self.curve * delay ** 2
+        rise = np.concatenate([up, down]) + shift
+        fall = np.concatenate([down, up + 360.0]) + shift + self.skew
+        return rise, fall
+
+    def run(self, cap, delay):
+        rise, fall = self.edges(cap, delay)
+        return Edges(rise=rise, fall=fall, drift=0.0)
+
+    def linearise(self, cap, delay):
+        moved = [self.run(*codes) for codes in spacing.linearising_codes(cap, delay)]
+        return spacing.linear_plant(self.run(cap, delay), moved, cap, delay)
 
 
 def test_linear_plant_from_known_runs():
     print("spacing: the plant rebuilt from mid codes and the two moved runs")
-    truth = known_plant()
-    base = run_of(truth, [8] * 8, [16] * 8)
-    low = run_of(truth, *spacing.moved_codes(0))
-    high = run_of(truth, *spacing.moved_codes(1))
-    plant = spacing.linear_plant(base, low, high)
-    for name in ("cap_rise", "cap_fall", "offset_rise", "offset_fall"):
-        assert np.allclose(getattr(plant, name), getattr(truth, name), atol=1e-9), name
+    truth = MadePlant()
+    plant = truth.linearise([8] * 8, [32] * 8)
     assert plant.disagreement < 1e-9
+    for k in range(8):
+        assert plant.delay_rise[k] == pytest.approx(truth.delay_step[k], abs=1e-9)
+        assert plant.delay_fall[k] == pytest.approx(truth.delay_step[k], abs=1e-9)
 
     rng = np.random.default_rng(9)
     for _ in range(20):
         cap = rng.integers(0, 16, 8)
-        offset = rng.integers(0, 32, 8)
-        for got, want in zip(plant.edges(cap, offset), truth.edges(cap, offset)):
+        delay = rng.integers(0, 64, 8)
+        for got, want in zip(plant.edges(cap, delay), truth.edges(cap, delay)):
             assert np.allclose(got, want, atol=1e-9)
-        assert plant.spacing_error_deg(cap, offset) == pytest.approx(
-            truth.spacing_error_deg(cap, offset), abs=1e-9)
+
+
+def test_linear_plant_about_codes_near_the_rails():
+    print("spacing: the plant rebuilt about codes on and near the rails")
+    truth = MadePlant(seed=7)
+    cap = [15, 0, 8, 14, 15, 1, 8, 2]
+    delay = [0, 63, 32, 31, 5, 60, 40, 20]
+    plant = truth.linearise(cap, delay)
+    for got, want in zip(plant.edges(cap, delay), truth.edges(cap, delay)):
+        assert np.allclose(got, want, atol=1e-9)
+    moved = np.array(cap) + [-1, 2, -2, -2, 0, 1, -2, 2]
+    for got, want in zip(plant.edges(moved, np.array(delay) + 3), truth.edges(moved, np.array(delay) + 3)):
+        assert np.allclose(got, want, atol=1e-9)
+
+
+def test_code_moves_stay_in_range_and_move_pairs_together():
+    print("spacing: moves of the linearising run over random codes")
+    rng = np.random.default_rng(3)
+    for _ in range(200):
+        cap = rng.integers(0, 16, 8)
+        delay = rng.integers(0, 64, 8)
+        cap_move, delay_move = spacing.code_moves(cap, delay)
+        assert np.all(cap_move[:4] * cap_move[4:] >= 0)
+        assert np.all(np.abs(cap_move[:4] + cap_move[4:]) >= 1)
+        assert np.all(np.abs(delay_move) == spacing.DELAY_MOVE)
+        segments = spacing.linearising_codes(cap, delay)
+        assert len(segments) == 3
+        for index, (moved_cap, moved_delay) in enumerate(segments):
+            assert moved_cap == (cap + cap_move).tolist()
+            assert min(moved_delay) >= 0 and max(moved_delay) <= 63
+            kept = np.arange(8) // 4 != index - 1
+            assert np.array_equal(np.array(moved_delay)[kept], delay[kept])
 
 
 def test_runs_that_disagree_are_reported():
-    print("spacing: a pair whose crossing reads 0.3 degree apart in the two moved runs")
-    truth = known_plant()
-    base = run_of(truth, [8] * 8, [16] * 8)
-    low = run_of(truth, *spacing.moved_codes(0))
-    high = run_of(truth, *spacing.moved_codes(1))
-    high.rise[2] += 0.3
-    plant = spacing.linear_plant(base, low, high)
-    assert plant.disagreement == pytest.approx(0.3, abs=1e-9)
+    print("spacing: a crossing read 0.3 degree apart on its two phases, a kept buffer moving")
+    truth = MadePlant()
+    base = truth.run([8] * 8, [32] * 8)
+    moved = [truth.run(*codes) for codes in spacing.linearising_codes([8] * 8, [32] * 8)]
+    moved[0].rise[2] += 0.3
+    moved[1].rise[2] += 0.3
+    moved[2].rise[2] += 0.3
+    assert spacing.linear_plant(base, moved).disagreement == pytest.approx(0.3, abs=1e-9)
+    moved = [truth.run(*codes) for codes in spacing.linearising_codes([8] * 8, [32] * 8)]
+    moved[1].fall[6] += 0.25
+    assert spacing.linear_plant(base, moved).disagreement == pytest.approx(0.25, abs=1e-9)
 
 
 def test_linear_plant_refuses_missing_or_garbled_runs():
-    truth = known_plant()
-    base = run_of(truth, [8] * 8, [16] * 8)
-    low = run_of(truth, *spacing.moved_codes(0))
-    with pytest.raises(SpacingError, match="second moved"):
-        spacing.linear_plant(base, low, None)
-    garbled = Edges(rise=low.rise[:7], fall=low.fall, drift=0.0)
-    with pytest.raises(SpacingError, match="first moved"):
-        spacing.linear_plant(base, garbled, low)
+    truth = MadePlant()
+    base = truth.run([8] * 8, [32] * 8)
+    moved = [truth.run(*codes) for codes in spacing.linearising_codes([8] * 8, [32] * 8)]
+    with pytest.raises(SpacingError, match="three segments"):
+        spacing.linear_plant(base, moved[:2])
+    with pytest.raises(SpacingError, match="segment 3"):
+        spacing.linear_plant(base, moved[:2] + [None])
+    garbled = Edges(rise=moved[0].rise[:7], fall=moved[0].fall, drift=0.0)
+    with pytest.raises(SpacingError, match="segment 1"):
+        spacing.linear_plant(base, [garbled] + moved[1:])
     with pytest.raises(SpacingError):
-        spacing.linear_plant(base, low, low).edges([8] * 7, [16] * 8)
+        spacing.linear_plant(base, moved).edges([8] * 7, [32] * 8)
+    with pytest.raises(SpacingError, match="out of range"):
+        spacing.linearising_codes([8] * 8, [32] * 7 + [64])
+
+
+def test_positions_refer_to_the_mean_of_eight():
+    rise = 45.0 * np.arange(8) + 300.0 + np.array([0.5, -0.5, 0, 0, 0, 0, 0.3, -0.3])
+    got = spacing.positions(np.mod(rise, 360.0))
+    assert np.allclose(got, [0.5, -0.5, 0, 0, 0, 0, 0.3, -0.3], atol=1e-9)
+
+
+def rounds_on(truth, rounds=3):
+    runs = []
+
+    def transistors(name, cap, delay, last):
+        runs.append(name)
+        assert last == (name == f"round{rounds}")
+        return truth.run(cap, delay)
+
+    def linearise(name, cap, delay, base):
+        return truth.linearise(cap, delay)
+
+    plant = truth.linearise([8] * 8, [32] * 8)
+    done, windows = spacing.calibrate_rounds(plant, Monitor(), 1, transistors, linearise,
+                                             rounds=rounds, log=print)
+    return done, windows, runs
+
+
+def test_rounds_end_at_once_on_a_linear_plant():
+    print("spacing: calibration rounds on a plant that the model matches")
+    done, windows, runs = rounds_on(MadePlant(seed=5))
+    assert len(done) == 1 and runs == ["round1"]
+    assert done[0].trim.done and done[0].miss < 1e-9
+    assert windows and windows[0]["cap"] and not windows[0]["long"]
+    assert done[0].edges.spacing_error < 0.5
+
+
+def test_rounds_follow_a_curved_plant():
+    print("spacing: calibration rounds on a plant whose delay step grows with the code")
+    truth = MadePlant(seed=5, curve=0.002)
+    done, _, runs = rounds_on(truth)
+    misses = [each.miss for each in done]
+    print(f"misses {misses}")
+    assert len(done) >= 2 and misses[0] > spacing.MISS_LIMIT
+    assert runs == [f"round{n}" for n in range(1, len(done) + 1)]
+    assert done[-1].trim.done and (misses[-1] <= spacing.MISS_LIMIT or len(done) == 3)
+    assert done[-1].edges.spacing_error < done[0].edges.spacing_error
+
+    # the trimmed figures are the last transistor run's
+    last = done[-1]
+    assert np.allclose(last.edges.rise, truth.edges(last.trim.cap, last.trim.delay)[0])
+
+    # one round only where asked
+    done, _, runs = rounds_on(truth, rounds=1)
+    assert len(done) == 1 and runs == ["round1"]
 
 
 def clock_wave(periods, start=0.0, step=5e-12):
@@ -208,81 +311,96 @@ def test_ring_frequency_and_dither_step():
         spacing.ring_monitor(time, stopped, VDD / 2)
 
 
-def ideal_sampler(tests, first, decision, step=1e-12):
-    """Clock, data and q of an ideal sampler that takes new data when clock less data exceeds
-    decision = (rising, falling) in ps, and otherwise holds q."""
-    count = 2 * len(tests)
-    time = np.arange(0.0, first + (count + 1) * spacing.SAMPLER_CLOCK, step)
-    clock_edges = []
-    for m in range(count):
-        t = first + m * spacing.SAMPLER_CLOCK
-        clock_edges += [(t, True), (t + spacing.SAMPLER_CLOCK / 2, False)]
-    data_edges, q_edges = [], []
-    q = 0
-    for m, (edge, x) in enumerate(tests):
-        t = spacing.test_clock(first, m)
-        data_edges.append((t - x * 1e-12, bool(edge)))
-        # the priming edge reads the old level, the test edge the new one if early enough
-        if q == edge:
-            q = 1 - edge
-            q_edges.append((t - spacing.SAMPLER_CLOCK + 300e-12, bool(q)))
-        if x > decision[1 - edge]:
-            q = edge
-            q_edges.append((t + 300e-12, bool(edge)))
-    clock = trapezoids(time, clock_edges, 60e-12)
-    data = trapezoids(time, data_edges, 25e-12)
-    output = trapezoids(time, q_edges, 30e-12) if q_edges else np.zeros_like(time)
-    return time, clock, data, output
-
-
-def test_sampler_offsets_from_an_ideal_sampler():
-    print("spacing: decision offsets of an ideal sampler through the coarse and fine sweeps")
-    decision = (-40.3, -46.8)
-    tests = spacing.sampler_tests(spacing.COARSE_SWEEP)
-    time, clock, data, output = ideal_sampler(tests, 2e-9, decision)
-    rise, fall = spacing.sampler_offsets(time, clock, data, output, VDD / 2, tests, 2e-9)
-    assert rise == pytest.approx(decision[0], abs=4.1)
-    assert fall == pytest.approx(decision[1], abs=4.1)
-
-    tests = [(edge, float(centre + x)) for x in spacing.FINE_SWEEP
-             for edge, centre in ((1, rise), (0, fall))]
-    time, clock, data, output = ideal_sampler(tests, 2e-9, decision)
-    got = spacing.sampler_offsets(time, clock, data, output, VDD / 2, tests, 2e-9)
-    assert np.allclose(got, decision, atol=0.26)
-
-
-def test_sampler_sweep_that_misses_the_decision_fails():
-    tests = spacing.sampler_tests(spacing.COARSE_SWEEP)
-    time, clock, data, output = ideal_sampler(tests, 2e-9, (-300.0, -45.0))
-    with pytest.raises(SpacingError, match="rising"):
-        spacing.sampler_offsets(time, clock, data, output, VDD / 2, tests, 2e-9)
-    with pytest.raises(SpacingError):
-        spacing.sampler_tests([1.0])
-    with pytest.raises(SpacingError):
-        spacing.sampler_deck([(1, 0.0), (1, 2.0)])
-
-
 def test_record_round_trip_and_refusals(tmp_path):
     trim = TrimLms()
     trim.start()
     window = {"long": False, "high": [131072] * 8, "diff": [65536] * 8, "cap": [8] * 8,
-              "offset": [16] * 8}
+              "delay": [32] * 8}
     path = tmp_path / "record.json"
     spacing.write_record(path, "tt", 1, trim, [window])
     record = spacing.read_record(path)
     assert record["windows"] == [window] and "generated" in record
+    assert record["delay_saturated"] == [False] * 8 and record["pair_saturated"] == [False] * 4
 
     with pytest.raises(SpacingError, match="no recorded counts"):
         spacing.read_record(tmp_path / "none.json")
     path.write_text(path.read_text()[:40])
     with pytest.raises(SpacingError):
         spacing.read_record(path)
+    whole = {"windows": [window], "done": True, "failed": False, "pair_saturated": [False] * 4,
+             "delay_saturated": [False] * 8}
+    path.write_text(json.dumps(whole))
+    assert spacing.read_record(path)["done"]
     for key, value in (("high", [1] * 7), ("cap", [8] * 7 + [16]), ("diff", [1.5] * 8),
-                       ("long", None)):
+                       ("delay", [32] * 7 + [64]), ("long", None)):
         broken = dict(window, **{key: value})
-        path.write_text(json.dumps({"windows": [broken], "done": True}))
+        path.write_text(json.dumps(dict(whole, windows=[broken])))
         with pytest.raises(SpacingError):
             spacing.read_record(path)
+    for key, value in (("delay_saturated", [False] * 7), ("failed", None)):
+        path.write_text(json.dumps(dict(whole, **{key: value})))
+        with pytest.raises(SpacingError):
+            spacing.read_record(path)
+
+
+def test_deck_filling_takes_out_the_given_defaults():
+    print("spacing: the phase path deck filled for three segments of codes")
+    tank = {"tank_pp_v": 0.57, "tank_cm_v": 1.02}
+    cap = [8, 9, 10, 11, 7, 6, 5, 15]
+    delay = [32, 0, 63, 17, 40, 31, 33, 1]
+    segments = [(cap, delay)] + spacing.linearising_codes(cap, delay)[1:]
+    params = spacing.phase_params(tank, segments, 60)
+    text = spacing.fill("phase_path", params)
+    for line in text.splitlines():
+        if line.startswith(".param"):
+            assert not set(params) & {match.group(1) for match in spacing.PARAMETER.finditer(line)}
+    composed = spice.compose(text, "header.spice", "cells.spice",
+                             {key: spacing.number(value) for key, value in params.items()})
+    lines = composed.splitlines()
+    assert lines[0] == text.splitlines()[0]
+    assert ".param cap3=11" in lines and ".param delay2=63" in lines
+    assert f".param delay1_2={segments[1][1][1]}" in lines and ".param cap7_3=13" in lines
+    assert ".param cap0_2=10" in lines and ".param delay0_3=32" in lines and ".param delay4_3=24" in lines
+    assert ".param tank_pp=0.57" in lines
+
+    # the segments follow the schedule
+    reads, switches, stop = spacing.schedule(3, 60)
+    assert reads == [60, 60 + 5 + spacing.GUARD_CYCLES, 60 + 10 + 2 * spacing.GUARD_CYCLES]
+    assert switches == [reads[0] + 5, reads[1] + 5] and stop == reads[2] + 5.5
+    for name, cycles in (("tstart", 59), ("tstop", stop), ("t2", switches[0]), ("t3", switches[1])):
+        line = next(line for line in lines if line.startswith(f".param {name}="))
+        assert float(line.split("=")[1]) == pytest.approx(cycles * PERIOD)
+    assert "t2" not in spacing.phase_params(tank, segments[:1], 60)
+
+    # the bits come from the codes inside the deck
+    assert any(line.startswith("vd2b5 d2b5 0 pwl(0 {vdd*bit(delay2,5)} {t2}") for line in lines)
+    assert any(line.startswith("vc7b3 c7b3 0 pwl(0 {vdd*bit(cap7,3)}") for line in lines)
+
+    # a default that depends on a given one stays
+    ring = spacing.fill("spacing_ring", {"ring_start": 50e-9})
+    assert "dither_at={ring_start + ring_window}" in ring and "ring_start=100n" not in ring
+
+    with pytest.raises(SpacingError, match="no default for colour"):
+        spacing.fill("spacing_tank", {"colour": 1})
+    with pytest.raises(SpacingError, match="out of range"):
+        spacing.phase_params(tank, [(cap[:7] + [16], delay)], 60)
+    with pytest.raises(SpacingError, match="one to three"):
+        spacing.phase_params(tank, segments * 2, 60)
+
+
+def test_every_deck_holds_its_own_defaults():
+    print("spacing: each deck of the bench runs with its written defaults")
+    codes = [f"{kind}{k}{suffix}" for kind in ("cap", "delay") for k in range(8)
+             for suffix in ("", "_2", "_3")]
+    for name, given in (("phase_path", ["tank_pp", "tank_cm", "tank_ohm", "tstep", "tstart",
+                                        "tstop", "t2", "t3"] + codes),
+                        ("spacing_tank", ["band", "vtune"]),
+                        ("spacing_ring", ["ring_start", "ring_window"])):
+        text = (spice.ROOT / "benches" / f"{name}.sp").read_text()
+        names = {match.group(1) for line in text.splitlines() if line.startswith(".param")
+                 for match in spacing.PARAMETER.finditer(line)}
+        assert set(given) <= names, name
+        assert not text.splitlines()[0].startswith(".")
 
 
 def test_hand_run_needs_a_seed(monkeypatch, tmp_path):

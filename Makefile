@@ -8,7 +8,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 export PDK_ROOT ?= /opt/pdk
 export TMPDIR := /tmp
 
-.PHONY: all venv cosim gds layout layout-picture loop loop-phase loop-substitute loop-profile blocks bench model logic spacing test pytest signoff clean
+.PHONY: all venv cosim gds layout layout-picture loop loop-phase loop-substitute loop-profile blocks bench model logic spacing sampler test pytest signoff clean
 
 all: cosim venv
 
@@ -79,6 +79,10 @@ pytest: venv layout
 SEED ?= 1
 spacing: venv layout
 	$(PY) -m noatak.spacing --corner $(CORNER) --seed $(SEED)
+
+# mismatch sample SEED of one sampler against the nominal one, as make sampler SEED=1
+sampler: venv
+	$(PY) -m noatak.sampler --corner $(CORNER) --seed $(SEED)
 
 signoff: venv cosim layout
 	signoff run signoff/interpolator.toml

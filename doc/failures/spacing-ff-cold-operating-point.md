@@ -1,0 +1,17 @@
+# Spacing bench stops at ff_cold on the phase path's operating point
+
+In CI at 9708f87 three of the five ff_cold samples of the spacing bench gave no figures. In
+sample 1 the linearising run about mid codes (every capacitor code at 6) found no operating
+point: the transient's operating point failed with "timestep too small" on node ibias2, and
+ngspice stopped. In sample 2 the run at mid codes fell back to source stepping, which failed,
+then to the transient operating point, and it was still running after 30 minutes of CPU (3 to 4
+minutes is usual) when the bench's time ran out. In sample 5 the round 1 linearising run read a
+phase moving 0.12 degree over its measured cycles, over the bench's drift limit, so the bench
+refused the run. Samples 3 and 4 finished (trimmed 0.25 degree and less).
+
+The operating point of the phase path at ff_cold depends on the codes and the sample, as DIV2's
+latches have no unique DC point and DIV16's prescaler outputs are only guessed. The deck holds
+the latches balanced with .ic and guesses the prescaler with .nodeset, which did not suffice
+here. The fix is the loop's method: a DC sweep of the temperature from 27 C to the corner whose
+every node seeds the transient, run once a sample and reused by every run of that sample, and a
+settling time for ff_cold long enough for its slower-settling samples.

@@ -65,7 +65,10 @@ signoff/noatak.toml`) on a clean clone at commit 9708f87 with the project's `sha
 it and an empty HOME, started at 15:55 with nothing else on the machine but one spacing sample at
 the lowest priority, with its figures taken from the run folders under `build/signoff/noatak/spec`.
 It passed its 254 pytest cases, and the drawn interpolator ended SIGNOFF PASS (spacing error 0.252,
-0.583 and 0.165 degree at tt, ss_hot and ff_cold). The whole IP ended as the pending list now holds (see its rows). The run took about 110 minutes of wall
+0.583 and 0.165 degree at tt, ss_hot and ff_cold). The whole IP ended SIGNOFF FAIL (exit 2), because the rows duty_low, duty_high,
+duty_trimmed_low and duty_trimmed_high had no figure at ff_cold samples 1, 2 and 5, where the spacing
+bench could not finish, and were not on the pending list; they are listed now, and every other
+failing row was on the list. The run took 6484 s (108 minutes) of wall
 time on 8 cores, over the 60-minute aim: the spacing bench's fifteen samples take 20 to 30 minutes
 of CPU each, most of it in phase path runs that hold their codes 40 ns while the buffers' duty
 loops settle, and the sampler bench's fifteen samples about 4 minutes each. A run with nothing

@@ -4,39 +4,43 @@ ring oscillator frequency, dither steps and disable
 * supply
 vsup vdd 0 {vdd}
 
-* enable at 20 ns, disable at 2420 ns
-ven en 0 pwl(0 0 20n 0 20.1n {vdd} 2420n {vdd} 2420.1n 0)
+* enable at 20 ns, disable at 2100 ns
+ven en 0 pwl(0 0 20n 0 20.1n {vdd} 2100n {vdd} 2100.1n 0)
 
-* dither codes 00, 01, 10, 11 in 600 ns windows
-vd0 dither0 0 pwl(0 0 620n 0 620.1n {vdd} 1220n {vdd} 1220.1n 0 1820n 0 1820.1n {vdd})
-vd1 dither1 0 pwl(0 0 1220n 0 1220.1n {vdd})
+* Dither codes 00, 01, 10, 11 in 520 ns windows, each long enough for the 100 ns settle and 25
+* periods down to 60 MHz.
+vd0 dither0 0 pwl(0 0 540n 0 540.1n {vdd} 1060n {vdd} 1060.1n 0 1580n 0 1580.1n {vdd})
+vd1 dither1 0 pwl(0 0 1060n 0 1060.1n {vdd})
 
-* device under test, clk loaded by eight sampler clocks (8 x 13.7 fF) and 30 fF of wire
+* device under test, clk loaded by eight sampler clocks and 30 fF of wire
+* The clock pin draws 26.9 fF at tt (sampler_cclk_ff 26.88 fF, sampler bench, CI at 9708f87), so
+* the MIM is sized for 8 x 26.9 + 30 = 245 fF. The pin measured 26.1 and 27.8 fF at ss_hot and
+* ff_cold, while the MIM follows the cap corner by 10 % the other way.
 xdut en dither0 dither1 clk vdd 0 ring
-xcclk clk 0 cap_cmim w=9.6u l=9.6u
+xcclk clk 0 cap_cmim w=12.73u l=12.73u
 
 .control
-tran 10p 2.72u 0 20p
+tran 10p 2.4u 0 20p
 let vs = v(vdd)[0]
 let half = vs/2
 
 * measure 25 periods in each window, 100 ns after each code change
 meas tran t00 trig v(clk) val=$&half rise=1 td=120n targ v(clk) val=$&half rise=26 td=120n > /dev/null
-meas tran t01 trig v(clk) val=$&half rise=1 td=720n targ v(clk) val=$&half rise=26 td=720n > /dev/null
-meas tran t10 trig v(clk) val=$&half rise=1 td=1320n targ v(clk) val=$&half rise=26 td=1320n > /dev/null
-meas tran t11 trig v(clk) val=$&half rise=1 td=1920n targ v(clk) val=$&half rise=26 td=1920n > /dev/null
+meas tran t01 trig v(clk) val=$&half rise=1 td=640n targ v(clk) val=$&half rise=26 td=640n > /dev/null
+meas tran t10 trig v(clk) val=$&half rise=1 td=1160n targ v(clk) val=$&half rise=26 td=1160n > /dev/null
+meas tran t11 trig v(clk) val=$&half rise=1 td=1680n targ v(clk) val=$&half rise=26 td=1680n > /dev/null
 
 * measure supply and clk edges with code 00
-meas tran isupply avg i(vsup) from=120n to=620n > /dev/null
+meas tran isupply avg i(vsup) from=120n to=540n > /dev/null
 let low = 0.1*vs
 let high = 0.9*vs
 meas tran trise trig v(clk) val=$&low rise=1 td=120n targ v(clk) val=$&high rise=1 td=120n > /dev/null
 meas tran tfall trig v(clk) val=$&high fall=1 td=120n targ v(clk) val=$&low fall=1 td=120n > /dev/null
 
 * check that clk rests low and the supply is idle after disable
-meas tran clkmax max v(clk) from=2470n to=2720n > /dev/null
-meas tran clkmin min v(clk) from=2470n to=2720n > /dev/null
-meas tran ioff avg i(vsup) from=2470n to=2720n > /dev/null
+meas tran clkmax max v(clk) from=2150n to=2400n > /dev/null
+meas tran clkmin min v(clk) from=2150n to=2400n > /dev/null
+meas tran ioff avg i(vsup) from=2150n to=2400n > /dev/null
 
 * report
 let f00 = 25/t00/1e6

@@ -14,7 +14,7 @@ vd1 dither1 0 pwl(0 0 {dither_at} 0 {dither_at + 0.1n} {vdd})
 
 * ring, clk loaded as in the ring bench
 xdut en dither0 dither1 clk vdd 0 ring
-xcclk clk 0 cap_cmim w=9.6u l=9.6u
+xcclk clk 0 cap_cmim w=12.73u l=12.73u
 
 .control
 set filetype=binary

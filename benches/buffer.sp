@@ -70,7 +70,7 @@ let omega = 2*pi*1.6e9
 * five closed-loop time constants at the slowest corner (ff_cold), and each
 * code on the last three cycles of its hold.
 echo "progress: mid code read from 40 ns, five duty-loop time constants, then the 64 codes"
-tran 2p 336.25n 0 2p
+tran 3.125p 336.25n 0 3.125p
 let half = 0.5*v(vdd)[0]
 
 * time five cycles at the mid code

@@ -57,6 +57,9 @@ let idn = 0
 let idle = 0
 let icp = 0
 let mis = 0
+let iups = vector(8)
+let idns = vector(8)
+let idles = vector(7)
 
 * quiescent power, both sources steered to dump, code 2
 op
@@ -70,8 +73,9 @@ let vpre = v(vc2)
 echo "cp_preset_v = $&vpre"
 
 * up alone, dn alone and idle at vctrl 0.3 to 0.9 V for every code
-* The mismatch is judged up to 0.3 V below the supply, the up source's compliance, so the
-* 0.84 V top at 1.14 V gets its own point that prints no current.
+* Each state is one DC sweep of vctrl, because every fresh operating point here needs gmin
+* stepping. The mismatch is judged up to 0.3 V below the supply, the up source's compliance, so
+* the 0.84 V top at 1.14 V gets its own operating points and prints no current.
 let vtop = vs - 0.3
 if vtop gt 0.9
   let vtop = 0.9
@@ -84,6 +88,62 @@ while code < 4
   alter vicp0 dc = $&b0
   alter vicp1 dc = $&b1
   set cs = "$&code"
+
+  * up alone
+  alter vup dc = $vsup
+  alter vupb dc = 0
+  alter vdn dc = 0
+  alter vdnb dc = $vsup
+  dc vvc 0.3 0.9 0.1
+  let k = 0
+  while k < 7
+    let iups[k] = 1e6*i(vvc)[k]
+    let k = k + 1
+  end
+
+  * dn alone
+  alter vup dc = 0
+  alter vupb dc = $vsup
+  alter vdn dc = $vsup
+  alter vdnb dc = 0
+  dc vvc 0.3 0.9 0.1
+  let k = 0
+  while k < 7
+    let idns[k] = -1e6*i(vvc)[k]
+    let k = k + 1
+  end
+
+  * both on dump, code 2
+  if code = 2
+    alter vdn dc = 0
+    alter vdnb dc = $vsup
+    dc vvc 0.3 0.9 0.1
+    let k = 0
+    while k < 7
+      let idles[k] = 1e9*i(vvc)[k]
+      let k = k + 1
+    end
+  end
+  destroy all
+
+  * the top point below 0.9 V at a low supply
+  if vtop lt 0.899
+    alter vvc dc = $&vtop
+    alter vup dc = $vsup
+    alter vupb dc = 0
+    alter vdn dc = 0
+    alter vdnb dc = $vsup
+    op
+    let iups[7] = 1e6*i(vvc)
+    alter vup dc = 0
+    alter vupb dc = $vsup
+    alter vdn dc = $vsup
+    alter vdnb dc = 0
+    op
+    let idns[7] = -1e6*i(vvc)
+    destroy all
+  end
+
   let k = 0
   while k < 8
     let mv = 300 + 100*k
@@ -99,37 +159,16 @@ while code < 4
       end
     end
     if printed + judged gt 0
-      alter vvc dc = $&vc
       set ms = "$&mv"
-
-      * up alone
-      alter vup dc = $vsup
-      alter vupb dc = 0
-      alter vdn dc = 0
-      alter vdnb dc = $vsup
-      op
-      let iup = 1e6*i(vvc)
+      let iup = iups[k]
+      let idn = idns[k]
       set iup = "$&iup"
-
-      * dn alone
-      alter vup dc = 0
-      alter vupb dc = $vsup
-      alter vdn dc = $vsup
-      alter vdnb dc = 0
-      op
-      let idn = -1e6*i(vvc)
       set idn = "$&idn"
-
       if printed
         echo "cp_iup_ua_c{$cs}_v{$ms} = $iup"
         echo "cp_idn_ua_c{$cs}_v{$ms} = $idn"
-
-        * both on dump, code 2
         if code = 2
-          alter vdn dc = 0
-          alter vdnb dc = $vsup
-          op
-          let idle = 1e9*i(vvc)
+          let idle = idles[k]
           echo "cp_idle_na_v{$ms} = $&idle"
         end
       end
@@ -144,7 +183,6 @@ while code < 4
           set mismax = "$&mis"
         end
       end
-      destroy all
     end
     let k = k + 1
   end
@@ -160,7 +198,7 @@ alter vup dc = 0
 alter vupb dc = $vsup
 alter vdn dc = 0
 alter vdnb dc = $vsup
-tran 5p 40n
+tran 5p 36n
 meas tran qnet integ i(vvc3) from=25n to=35n > /dev/null
 let qfc = 1e15*qnet
 echo "cp_net_charge_fc = $&qfc"

@@ -82,7 +82,9 @@ foreach cell 1 0
   foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     alterparam code{$cell}=$code
     reset
-    tran 6p 4.4n 0 6p
+
+    * run past the last edge read, near 3.3 ns
+    tran 6p 3.75n 0 6p
     let period = 625p
     let sum = 0
     foreach j 0 1

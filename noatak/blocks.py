@@ -4,7 +4,7 @@ import argparse
 import os
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from pathlib import Path
 
 from . import jitter, measure, model, spur
@@ -12,6 +12,12 @@ from .spice import ROOT, run_deck
 
 BENCHES = ["vco", "charge_pump", "interpolator", "interpolator_trim", "static_error", "spur", "ring", "pfd", "div2",
            "sampler", "div16", "bias", "buffer", "loop_filter", "vctrl_window", "lock_detect"]
+
+# The benches whose figures the model fit reads start first, so that the noise decks can run
+# beside the rest; then the longest first, by the CPU of a tt run.
+FIT_SOURCES = ("vco", "charge_pump", "pfd", "loop_filter", "div16", "vctrl_window", "static_error", "bias")
+START_ORDER = ["vco", "div16", "pfd", "static_error", "charge_pump", "vctrl_window", "bias", "loop_filter",
+               "buffer", "ring", "interpolator_trim", "interpolator", "spur", "sampler", "div2", "lock_detect"]
 VMIN = 0.3
 VMAX = 0.84
 LOGIC_MW = 1.0
@@ -58,6 +64,11 @@ def power_mw(figures):
     return sum(parts.values()), parts
 
 
+def start_order():
+    """Every bench once, the known long ones first."""
+    return [b for b in START_ORDER if b in BENCHES] + [b for b in BENCHES if b not in START_ORDER]
+
+
 def printable(name):
     return name.startswith(PREFIXES) and not TUNING.match(name)
 
@@ -82,17 +93,47 @@ def loop_and_spur(figures, corner):
     return summary
 
 
-def run(corner, folder, jobs=2):
-    figures = {}
-
+def run_decks(corner, folder, jobs=2):
+    """Every block deck and the noise decks; the figures, the noise decks' fit and their result."""
     def one(bench):
         print(f"blocks: {bench} at {corner}", flush=True)
         result, _ = run_deck(bench, corner, folder=folder / bench)
         return result
 
+    def noise(sources):
+        print(f"blocks: jitter estimate at {corner}, beside the remaining decks", flush=True)
+        fit = model.fit_from_figures(sources, corner)
+        return fit, jitter.estimate(fit, corner, folder / "jitter")
+
+    # Keep at most jobs runs going, and start the noise decks once the fit's benches are done.
+    waiting = start_order()
+    running = {}
+    estimate = None
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        for result in pool.map(one, BENCHES):
-            figures.update(result)
+        while waiting or estimate is None:
+            busy = [job for job in running.values() if not job.done()]
+            if estimate is not None and not estimate.done():
+                busy.append(estimate)
+            if estimate is None and all(running.get(b) and running[b].done() for b in FIT_SOURCES):
+                sources = {}
+                for bench in BENCHES:
+                    if bench in FIT_SOURCES:
+                        sources.update(running[bench].result())
+                estimate = pool.submit(noise, sources)
+            elif waiting and len(busy) < jobs:
+                bench = waiting.pop(0)
+                running[bench] = pool.submit(one, bench)
+            else:
+                wait(busy, return_when=FIRST_COMPLETED)
+        figures = {}
+        for bench in BENCHES:
+            figures.update(running[bench].result())
+        early_fit, noise_result = estimate.result()
+    return figures, early_fit, noise_result
+
+
+def run(corner, folder, jobs=2):
+    figures, early_fit, noise_result = run_decks(corner, folder, jobs)
 
     curves = tuning_curves(figures)
     bands = measure.band_figures(curves, VMIN, VMAX)
@@ -109,9 +150,14 @@ def run(corner, folder, jobs=2):
     summary.update({f"power_{name}_mw": value for name, value in parts.items()})
     print(f"blocks: model fit, lock sweep and spur at {corner}", flush=True)
     summary.update(loop_and_spur(figures, corner))
-    print(f"blocks: jitter estimate at {corner}", flush=True)
+    # Run the noise decks again in the unlikely case that the whole figure set moves the fit.
     fit = model.fit_from_figures(figures, corner)
-    summary.update(jitter.summary(jitter.estimate(fit, corner, folder / "jitter")))
+    loop = jitter.settled_loop(fit)
+    if loop != noise_result["loop"] or (fit.frequency(loop.band, loop.vctrl_v)
+                                        != early_fit.frequency(loop.band, loop.vctrl_v)):
+        print(f"blocks: the fit moved with the last decks, jitter estimate again at {corner}", flush=True)
+        noise_result = jitter.estimate(fit, corner, folder / "jitter")
+    summary.update(jitter.summary(noise_result))
     return figures, summary
 
 

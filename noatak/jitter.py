@@ -556,7 +556,6 @@ def estimate(fit, corner, folder, offsets=None):
     folder = Path(folder).resolve()
     offsets = np.geomspace(PLOT_LOW_HZ, PLOT_HIGH_HZ, GRID_POINTS) if offsets is None else offsets
     loop = settled_loop(fit)
-    start = _cpu()
 
     print(f"jitter: impulse sensitivity at band {loop.band}, vctrl {loop.vctrl_v:.3f} V",
           flush=True)
@@ -570,12 +569,10 @@ def estimate(fit, corner, folder, offsets=None):
     pump, resistor = loop_noise(pump_run, filter_run, duty, offsets)
     print("jitter: divider and buffer noise at their crossings", flush=True)
     edges = run_edge_noise(corner, folder / "edges", offsets)
-    cpu = _cpu() - start
-    print(f"jitter: the noise decks took {cpu:.0f} s of CPU", flush=True)
 
     shaped = time_noise(loop, offsets, oscillator, pump, resistor, edges)
     return {"loop": loop, "isf": isf, "offsets": offsets, "oscillator": oscillator,
-            "shaped": shaped, "cpu_s": cpu}
+            "shaped": shaped}
 
 
 def summary(result):
@@ -644,7 +641,10 @@ def main(argv=None):
     else:
         print(f"jitter: running the fit's benches at {args.corner}", flush=True)
         fit = model.fit_from_benches(args.corner, folder / "benches")
+    # The blocks bench runs the estimate beside other decks, so its CPU is taken here, alone.
+    start = _cpu()
     result = estimate(fit, args.corner, folder / "noise")
+    print(f"jitter: the noise decks took {_cpu() - start:.0f} s of CPU", flush=True)
     if args.plot:
         arguments = sys.argv[1:] if argv is None else argv
         command = " ".join(["python -m noatak.jitter"] + list(arguments))

@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from noatak import loop
-from noatak.blocks import power_mw, printable, tuning_curves
+from noatak import blocks
+from noatak.blocks import BENCHES, power_mw, printable, start_order, tuning_curves
 from noatak.measure import MeasureError
 
 VDD = 1.2
@@ -145,6 +146,51 @@ def test_power_sums_blocks_with_their_units():
 def test_only_prefixed_figures_are_printed():
     assert printable("vco_power_mw") and printable("window_low_trip_v")
     assert not printable("tfb1") and not printable("t20") and not printable("f_b3_v300")
+
+
+def test_start_order_runs_every_bench_once():
+    print("blocks: the start order holds every bench exactly once, the fit's benches first")
+    order = start_order()
+    assert sorted(order) == sorted(BENCHES)
+    assert set(order[:len(blocks.FIT_SOURCES)]) == set(blocks.FIT_SOURCES)
+
+
+def test_noise_decks_start_after_the_fit_benches_within_the_job_limit(monkeypatch, tmp_path):
+    print("blocks: decks and noise decks share three jobs, the noise decks after the fit's benches")
+    import threading
+    import time
+    lock = threading.Lock()
+    state = {"active": 0, "most": 0, "ran": [], "done": set()}
+
+    def enter(name, seconds):
+        with lock:
+            state["active"] += 1
+            state["most"] = max(state["most"], state["active"])
+            state["ran"].append(name)
+        time.sleep(seconds)
+        with lock:
+            state["active"] -= 1
+            state["done"].add(name)
+
+    def fake_deck(bench, corner, folder):
+        enter(bench, 0.05 if bench in blocks.FIT_SOURCES else 0.2)
+        return {f"{bench}_figure": 1.0, "shared": BENCHES.index(bench)}, folder
+
+    def fake_estimate(fit, corner, folder):
+        assert set(blocks.FIT_SOURCES) <= state["done"]
+        enter("noise", 0.1)
+        return {"loop": fit}
+
+    monkeypatch.setattr(blocks, "run_deck", fake_deck)
+    monkeypatch.setattr(blocks.model, "fit_from_figures", lambda figures, corner: dict(figures))
+    monkeypatch.setattr(blocks.jitter, "estimate", fake_estimate)
+    figures, fit, result = blocks.run_decks("tt", tmp_path, jobs=3)
+    assert state["most"] <= 3
+    assert sorted(state["ran"]) == sorted(BENCHES + ["noise"])
+    assert state["ran"].index("noise") < len(state["ran"]) - 1
+    assert figures["shared"] == len(BENCHES) - 1
+    assert fit["shared"] == max(BENCHES.index(b) for b in blocks.FIT_SOURCES)
+    assert result["loop"] is fit
 
 
 def test_power_without_a_block_fails():

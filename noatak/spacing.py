@@ -6,10 +6,8 @@ import math
 import os
 import re
 import resource
-import signal
 import subprocess
 import sys
-import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -31,18 +29,22 @@ PERIOD = 1 / PHASE_HZ
 
 # Transistor runs: 50 steps a phase cycle. The buffer's coupled inverter takes its bias from the
 # output's mean, and the edges settle from 2 to 3 degrees with a time constant near 20 cycles at
-# ss_hot and longer at tt, so each run holds its first codes for SETTLE_CYCLES before the four
-# cycles it reads (about 0.1 degree left). A capacitor code changed within a run steps the
-# interpolator's outputs, and the buffers take as long again to settle, so a run changes only
-# delay codes later, which leave the output's mean alone, and reads them GUARD_CYCLES after they
-# change. Each reading covers four cycles, an even number because DIV16's first stage loads I
-# differently on alternate cycles, and one more cycle passes before the next codes so that the
-# last high time read is whole. A rising edge that moves more than DRIFT_LIMIT from the first two
-# cycles read to the last two fails the run.
+# ss_hot and longer at tt, so a run from the operating point holds its first codes for
+# SETTLE_CYCLES before the four cycles it reads. A capacitor code changed within a run steps the
+# interpolator's outputs, and the buffers take as long again to settle, so capacitor codes change
+# only between runs from the operating point. Delay codes leave the output's mean alone: a run
+# changes them within itself, read GUARD_CYCLES after they change, and a run whose capacitor codes
+# are those of the run before resumes from its last point and reads RESUME_CYCLES after. Each
+# reading covers four cycles, an even number because DIV16's first stage loads I differently on
+# alternate cycles, and one more cycle passes before the next codes so that the last high time
+# read is whole. A rising edge that moves more than DRIFT_LIMIT from the first two cycles read to
+# the last two fails the run.
 STEP = PERIOD / 50
 SETTLE_CYCLES = {"tt": 64, "ss": 64, "ff": 64}
+RESUME_CYCLES = 12
 GUARD_CYCLES = 4
 CYCLES = 4
+SEGMENTS = 4
 DRIFT_LIMIT = 0.1
 
 # Code moves of the run that linearises the plant about a set of codes
@@ -127,23 +129,36 @@ def check_codes(cap_codes, delay_codes):
     return cap.astype(int), delay.astype(int)
 
 
-def schedule(segments, settle):
-    """Cycles at which each segment's reading starts, its codes take over, and the run stops."""
-    if not 1 <= segments <= 3:
-        raise SpacingError(f"a phase path run holds one to three segments, not {segments}")
-    reads = [settle]
+def schedule(settles):
+    """Cycles at which each segment's reading starts, its codes take over, and the run stops,
+    for the cycles each segment waits before its reading."""
+    if not 1 <= len(settles) <= SEGMENTS:
+        raise SpacingError(f"a phase path run holds one to {SEGMENTS} segments, not {len(settles)}")
+    reads = [settles[0]]
     switches = []
-    for _ in range(segments - 1):
+    for settle in settles[1:]:
         switches.append(reads[-1] + CYCLES + 1)
-        reads.append(switches[-1] + GUARD_CYCLES)
+        reads.append(switches[-1] + settle)
     return reads, switches, reads[-1] + CYCLES + 1.5
 
 
-def phase_params(tank, segments, settle):
+def settles_for(segments, first):
+    """Cycles each segment waits: first for the first, GUARD_CYCLES for the later ones, whose
+    capacitor codes must be the first's."""
+    for cap, _ in segments[1:]:
+        if list(cap) != list(segments[0][0]):
+            raise SpacingError("capacitor codes change only between runs")
+    return [first] + [GUARD_CYCLES] * (len(segments) - 1)
+
+
+def phase_params(tank, segments, settles, resume_at=0.0):
     """Parameters of benches/phase_path.sp for a list of (capacitor codes, delay codes), one a
     segment; the run saves from one cycle before the first reading."""
-    reads, switches, stop = schedule(len(segments), settle)
-    params = {"tank_pp": tank["tank_pp_v"], "tank_cm": tank["tank_cm_v"], "tank_ohm": TANK_OHM}
+    if len(settles) != len(segments):
+        raise SpacingError("each segment needs its settling cycles")
+    reads, switches, stop = schedule(settles)
+    params = {"tank_pp": tank["tank_pp_v"], "tank_cm": tank["tank_cm_v"], "tank_ohm": TANK_OHM,
+              "toff": resume_at}
     for index, (cap_codes, delay_codes) in enumerate(segments):
         cap, delay = check_codes(cap_codes, delay_codes)
         suffix = f"_{index + 1}" if index else ""
@@ -165,9 +180,6 @@ class Setup:
     folder: Path
     header: Path
     netlist: Path
-    running: dict = field(default_factory=dict)
-    stopped: set = field(default_factory=set)
-    lock: threading.Lock = field(default_factory=threading.Lock)
 
 
 def run_text(setup, name, text, params=None):
@@ -183,20 +195,12 @@ def run_text(setup, name, text, params=None):
 
     # Wait on the process directly to read its own CPU time
     with log_path.open("w") as log:
-        with setup.lock:
-            if name in setup.stopped:
-                raise SpacingError(f"run {name} was stopped")
-            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, env=env,
-                                       stdout=log, stderr=subprocess.STDOUT)
-            setup.running[name] = process.pid
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, env=env,
+                                   stdout=log, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
-        with setup.lock:
-            stopped = setup.running.pop(name, None) is None
         process.returncode = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime
     say(f"{name}: {cpu:.0f} s of CPU")
-    if stopped:
-        raise SpacingError(f"run {name} was stopped")
     text = log_path.read_text()
     if process.returncode != 0:
         raise SpacingError(f"ngspice failed on {name}; see {folder}")
@@ -206,18 +210,82 @@ def run_text(setup, name, text, params=None):
     return spice.parse_figures(text), folder
 
 
-def stop_run(setup, name):
-    """Stop run NAME if its ngspice is still running."""
-    with setup.lock:
-        setup.stopped.add(name)
-        pid = setup.running.pop(name, None)
-        if pid is not None:
-            os.kill(pid, signal.SIGTERM)
+def run_deck(setup, name, deck, params, state=None, seeds=None):
+    """Run deck benches/DECK.sp with the given parameters as run NAME, from the saved state of
+    an earlier run's last point or with .nodeset seeds where one is given."""
+    text = fill(deck, params)
+    if state is not None:
+        text = resumed(text, state)
+    elif seeds is not None:
+        text = with_lines(text, seeds)
+    return run_text(setup, name, text, params)
 
 
-def run_deck(setup, name, deck, params):
-    """Run deck benches/DECK.sp with the given parameters as run NAME."""
-    return run_text(setup, name, fill(deck, params), params)
+# Nodes a resumed run takes from its sources, not from the saved state
+DRIVEN = re.compile(r"^v\((vdd|vdda|tp|tn|c\db\d|d\db\d)\)$")
+
+
+def saved_state(folder):
+    """Every node of a phase path run at its last point, as .ic lines, kept in state.ic in place
+    of the run's state.raw."""
+    folder = Path(folder)
+    try:
+        point = measure.last_point(folder / "state.raw")
+    except measure.MeasureError as error:
+        raise SpacingError(str(error)) from None
+    nodes = [f"{name}={value:.6g}" for name, value in point.items()
+             if name.startswith("v(") and "#" not in name and not DRIVEN.match(name)]
+    if len(nodes) < 100:
+        raise SpacingError(f"the saved state of {folder} holds only {len(nodes)} nodes")
+    text = "\n".join(".ic " + " ".join(nodes[k:k + 8]) for k in range(0, len(nodes), 8))
+    (folder / "state.ic").write_text(text + "\n")
+    (folder / "state.raw").unlink()
+    return text
+
+
+def corner_seeds(setup, params):
+    """Every node of the phase path at the corner, from a DC sweep of temperature from 27 C, as
+    .nodeset lines.
+
+    At ff_cold no stepping method finds the operating point of some samples, and the transient
+    operating point that ngspice falls back on ran past 30 minutes, so the deck is solved at 27 C
+    and carried to the corner's temperature, as the loop bench does.
+    """
+    temp = CORNERS[setup.corner]["temp"]
+    text = fill("phase_path", params)
+    lines = text.splitlines()
+    start = next(k for k, line in enumerate(lines) if line.lower().startswith(".control"))
+    end = next(k for k, line in enumerate(lines) if line.lower().startswith(".endc"))
+    step = (temp - 27) / 10
+    control = [".control", "set filetype=binary", f"dc temp 27 {temp} {step:.4g}",
+               "write dc.raw all"]
+    _, folder = run_text(setup, "seeds", "\n".join(lines[:start] + control + lines[end:]) + "\n",
+                         params)
+    try:
+        point = measure.last_point(folder / "dc.raw")
+    except measure.MeasureError as error:
+        raise SpacingError(str(error)) from None
+    if abs(point.get("temp-sweep", 27) - temp) > 1e-6:
+        raise SpacingError(f"the temperature sweep stopped short of {temp} C")
+    nodes = [f"{name}={value:.5f}" for name, value in point.items()
+             if name.startswith("v(") and "#" not in name and not DRIVEN.match(name)]
+    return "\n".join(".nodeset " + " ".join(nodes[k:k + 8]) for k in range(0, len(nodes), 8))
+
+
+def resumed(text, state):
+    """A deck that starts from a saved state: its own start-up guesses go, the state's nodes are
+    held for the operating point."""
+    lines = [line for line in text.splitlines()
+             if not line.lower().startswith((".ic ", ".nodeset "))]
+    return with_lines(lines, state)
+
+
+def with_lines(lines, extra):
+    """Deck lines with more lines put ahead of the control section."""
+    if isinstance(lines, str):
+        lines = lines.splitlines()
+    end = next(k for k, line in enumerate(lines) if line.lower().startswith(".control"))
+    return "\n".join(lines[:end] + [extra] + lines[end:]) + "\n"
 
 
 def read_vectors(path, names):
@@ -340,8 +408,7 @@ class LinearPlant:
 
     cap_rise[k, c] moves phase k's rising edge for each capacitor code of cell c above its base
     code, and cap_fall its falling edge. delay_rise[k] and delay_fall[k] do the same for buffer
-    k's delay code. disagreement is the largest difference between the two moved runs' readings
-    of one crossing.
+    k's delay code. disagreement is the largest difference between two readings of one crossing.
     """
 
     rise: np.ndarray
@@ -364,6 +431,17 @@ class LinearPlant:
         rise = self.rise + self.cap_rise @ cap + self.delay_rise * delay
         fall = self.fall + self.cap_fall @ cap + self.delay_fall * delay
         return rise, fall
+
+    def rebased(self, cap_codes, delay_codes, edges):
+        """The plant about other codes, taking the transistors' edges there and keeping these
+        steps."""
+        cap, delay = check_codes(cap_codes, delay_codes)
+        return LinearPlant(rise=np.asarray(edges.rise, dtype=float).copy(),
+                           fall=np.asarray(edges.fall, dtype=float).copy(),
+                           cap_rise=self.cap_rise, cap_fall=self.cap_fall,
+                           delay_rise=self.delay_rise, delay_fall=self.delay_fall,
+                           cap_codes=cap.astype(float), delay_codes=delay.astype(float),
+                           disagreement=self.disagreement)
 
     def spacing_error_deg(self, cap_codes, delay_codes):
         rise, _ = self.edges(cap_codes, delay_codes)
@@ -391,21 +469,19 @@ def code_moves(cap_codes, delay_codes):
 
 
 def linearising_codes(cap_codes, delay_codes):
-    """The three segments of the linearising run: every capacitor code moved, then the delay codes
-    of buffers 0 to 3 moved as well, then those of buffers 4 to 7 instead."""
+    """The codes that linearise the plant about a set of codes: every capacitor code moved (a run
+    of its own, held as long as the run at the codes), and every delay code moved (a segment after
+    the reading at the codes). A buffer's delay code moves only its own edges, so every delay code
+    moves at once."""
     cap, delay = check_codes(cap_codes, delay_codes)
     cap_move, delay_move = code_moves(cap, delay)
-    moved = (cap + cap_move).tolist()
-    segments = [(moved, delay.tolist())]
-    for half in (0, 1):
-        buffers = np.arange(PHASES) // 4 == half
-        segments.append((moved, (delay + np.where(buffers, delay_move, 0)).tolist()))
-    return segments
+    return [((cap + cap_move).tolist(), delay.tolist()),
+            (cap.tolist(), (delay + delay_move).tolist())]
 
 
 def linear_plant(base, moved, cap_codes=None, delay_codes=None):
-    """Linearise the transistor plant from a run at a set of codes (mid codes unless given) and
-    the three segments of the run at linearising_codes() about them.
+    """Linearise the transistor plant from a reading at a set of codes (mid codes unless given)
+    and the readings at the two code sets of linearising_codes() about them.
 
     Every capacitor code moves, and each pair's two cells move together, so the quadrature lines
     stay balanced and a pair's crossings move by the cells' own effect alone, shared between the
@@ -414,24 +490,22 @@ def linear_plant(base, moved, cap_codes=None, delay_codes=None):
     codes in turn, so that effect stays within one code and is left out. Each edge keeps its own
     shift: buffer k rises on the rising crossing of op[k] - op[k+4] and buffer k+4 falls on it,
     but a code also moves the crossing's amplitude, and the two buffers' offsets turn that into
-    different moves. A delay segment less the first segment gives the moved buffers' own effect,
-    and the buffers it keeps must not move. disagreement is the largest difference between two
-    edges on one crossing or a kept buffer's largest move.
+    different moves. disagreement is the largest difference between two edges on one crossing.
     """
     if cap_codes is None or delay_codes is None:
         cap_codes, delay_codes = mid_codes()
     cap, delay = check_codes(cap_codes, delay_codes)
     cap_move, delay_move = code_moves(cap, delay)
-    if not isinstance(moved, (list, tuple)) or len(moved) != 3:
-        raise SpacingError("the linearising run needs its three segments")
-    for name, run in [("base", base)] + [(f"linearising segment {index + 1}", segment)
-                                         for index, segment in enumerate(moved)]:
+    if not isinstance(moved, (list, tuple)) or len(moved) != 2:
+        raise SpacingError("the plant needs the readings at both moved code sets")
+    for name, run in (("reading at the codes", base), ("capacitor run", moved[0]),
+                      ("delay segment", moved[1])):
         if not isinstance(run, Edges):
             raise SpacingError(f"the {name} gave no edges")
         for values in (run.rise, run.fall):
             if np.shape(values) != (PHASES,) or not np.all(np.isfinite(values)):
                 raise SpacingError(f"the {name}'s edges are garbled: {values}")
-    capped, low, high = moved
+    capped, delayed = moved
 
     # Compare the two readings of each pair's crossings
     rise = wrap(capped.rise - base.rise)
@@ -448,16 +522,9 @@ def linear_plant(base, moved, cap_codes=None, delay_codes=None):
                 cap_rise[phase, cell] = rise[phase] / total
                 cap_fall[phase, cell] = fall[phase] / total
 
-    # Take each delay segment's moved buffers, and check the kept ones
-    delay_rise = np.zeros(PHASES)
-    delay_fall = np.zeros(PHASES)
-    for half, run in enumerate((low, high)):
-        rise = wrap(run.rise - capped.rise)
-        fall = wrap(run.fall - capped.fall)
-        buffers = np.arange(PHASES) // 4 == half
-        delay_rise[buffers] = rise[buffers] / delay_move[buffers]
-        delay_fall[buffers] = fall[buffers] / delay_move[buffers]
-        disagreement += [np.max(np.abs(rise[~buffers])), np.max(np.abs(fall[~buffers]))]
+    # Each buffer's own delay step
+    delay_rise = wrap(delayed.rise - base.rise) / delay_move
+    delay_fall = wrap(delayed.fall - base.fall) / delay_move
     return LinearPlant(rise=base.rise.copy(), fall=base.fall.copy(), cap_rise=cap_rise,
                        cap_fall=cap_fall, delay_rise=delay_rise, delay_fall=delay_fall,
                        cap_codes=cap.astype(float), delay_codes=delay.astype(float),
@@ -673,9 +740,11 @@ def run_bench(setup, jobs=2, record=None):
 
 def bench_runs(setup, pool, record):
     settle = SETTLE_CYCLES[setup.process]
-    say(f"phase path runs hold their first codes for {settle} cycles ({settle * PERIOD * 1e9:.2f} "
-        f"ns) while the buffers' coupled stages settle, read {CYCLES} cycles, and give later "
-        f"codes {GUARD_CYCLES + 1} cycles before reading them")
+    say(f"phase path runs from the operating point hold their first codes for {settle} cycles "
+        f"({settle * PERIOD * 1e9:.2f} ns) while the buffers' coupled stages settle, a run at the "
+        f"capacitor codes of the run before resumes from its last point and reads after "
+        f"{RESUME_CYCLES} cycles, and delay codes changed within a run are read {GUARD_CYCLES} "
+        f"cycles after, {CYCLES} cycles a reading")
 
     # Oscillator at the corner, then the ring and the samplers beside the phase path runs
     say(f"tank, ring and sampler decks at {setup.corner}, sample seed {setup.seed}")
@@ -689,17 +758,30 @@ def bench_runs(setup, pool, record):
                            {"ring_start": RING_START, "ring_window": RING_WINDOW})
     sampler_job = pool.submit(sampler_delays, setup)
 
-    runs = []
-    linearising = {}
+    # Below 27 C the operating point needs every node guessed; one guess serves every run
+    seeds = None
+    if CORNERS[setup.corner]["temp"] < 27:
+        mid = mid_codes()
+        seeds = corner_seeds(setup, phase_params(tank, [mid], [settle]))
 
-    def phases(name, segments):
-        """Run a list of (capacitor codes, delay codes); return each segment's edges."""
-        say(f"transistor run {name}: cap {list(segments[0][0])}, delay {list(segments[0][1])}"
-            + (", then delay codes of half the buffers moved in turn" if len(segments) > 1 else ""))
-        params = phase_params(tank, segments, settle)
-        reads, _, _ = schedule(len(segments), settle)
-        _, folder = run_deck(setup, name, "phase_path", params)
+    runs = []
+    last = {}
+
+    def phases(name, segments, resume=False):
+        """Run a list of (capacitor codes, delay codes), from the operating point or on from the
+        last run's end; return each segment's edges and the run's end state."""
+        first = RESUME_CYCLES if resume else settle
+        say(f"transistor run {name}" + (" (resumed)" if resume else "") + ": "
+            + "; ".join(f"cap {list(cap)}, delay {list(delay)}" for cap, delay in segments))
+        settles = settles_for(segments, first)
+        at = last["at"] if resume else 0.0
+        params = phase_params(tank, segments, settles, at)
+        reads, _, stop = schedule(settles)
+        _, folder = run_deck(setup, name, "phase_path", params,
+                             last["state"] if resume else None, None if resume else seeds)
         found = read_phases(folder, [cycle * PERIOD for cycle in reads])
+        end = {"state": saved_state(folder), "at": at + stop * PERIOD,
+               "cap": list(segments[-1][0])}
         for index, edges in enumerate(found):
             say(f"run {name} segment {index + 1}: spacing error {edges.spacing_error:.2f} degree, "
                 f"duty {edges.duty_pct.min():.2f} to {edges.duty_pct.max():.2f}%, drift "
@@ -708,37 +790,32 @@ def bench_runs(setup, pool, record):
                 raise SpacingError(f"run {name} segment {index + 1} has not settled: a phase "
                                    f"moves {edges.drift:.2f} degree over the cycles read")
         runs.append(name)
-        return found
+        return found, end
 
-    def at_codes(name, cap, delay):
-        return phases(name, [(cap, delay)])[0]
+    def transistors(name, cap, delay, last_round):
+        resume = last.get("cap") == list(cap)
+        (edges,), end = phases(name, [(cap, delay)], resume)
+        last.update(end)
+        return edges
 
-    def transistors(name, cap, delay, last):
-        # Queue the linearising run about these codes behind the run at them, unless no round
-        # follows, and stop it when the model's positions hold
-        job = pool.submit(at_codes, name, cap, delay)
-        if not last:
-            linearising[(tuple(cap), tuple(delay))] = (f"{name}_linear", pool.submit(
-                phases, f"{name}_linear", linearising_codes(cap, delay)))
-        return job.result()
+    def linearise(name, cap, delay, edges):
+        say(f"{name}: the plant about these codes takes the transistors' edges there and keeps "
+            "the steps read about mid codes")
+        return plant.rebased(cap, delay, edges)
 
-    def linearise(name, cap, delay, base):
-        _, job = linearising.pop((tuple(cap), tuple(delay)))
-        plant = linear_plant(base, job.result(), cap, delay)
-        report_plant(plant)
-        return plant
-
-    # Mid codes and the linearising run there
+    # Mid codes with every delay code moved after, and every capacitor code moved in a run beside
     mid = mid_codes()
-    base_job = pool.submit(at_codes, "mid", *mid)
-    linear_job = pool.submit(phases, "mid_linear", linearising_codes(*mid))
+    capped_codes, delayed_codes = linearising_codes(*mid)
+    capped_job = pool.submit(phases, "mid_capacitors", [capped_codes])
+    (base, delayed), end = phases("mid", [mid, delayed_codes])
+    last.update(end)
+    (capped,), _ = capped_job.result()
     _, ring_folder = ring_job.result()
     ring = read_vectors(ring_folder / "ring.raw", ["v(clk)", "v(vdd)"])
     ring_hz, dither_step, periods = ring_monitor(ring["time"], ring["v(clk)"], supply(ring) / 2)
     say(f"ring {ring_hz / 1e6:.3f} MHz, dither step {100 * dither_step:.3f}% a code "
         f"(periods {periods[0] * 1e9:.4f} and {periods[1] * 1e9:.4f} ns at dither 0 and 3)")
-    base = base_job.result()
-    plant = linear_plant(base, linear_job.result(), *mid)
+    plant = linear_plant(base, [capped, delayed], *mid)
     report_plant(plant)
     rise_delay, fall_delay = sampler_job.result()
 
@@ -748,10 +825,6 @@ def bench_runs(setup, pool, record):
     monitor = Monitor(ring_hz=ring_hz, dither_step=dither_step, rise_delay_ps=rise_delay,
                       fall_delay_ps=fall_delay)
     rounds, windows = calibrate_rounds(plant, monitor, setup.seed, transistors, linearise)
-    for name, job in linearising.values():
-        if not job.cancel():
-            stop_run(setup, name)
-            say(f"stopped the linearising run {name}, which no round needs")
     if record:
         write_record(record, setup.corner, setup.seed, rounds[0].trim, windows)
         say(f"recorded the first calibration's {len(windows)} windows in {record}")

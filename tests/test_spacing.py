@@ -120,7 +120,7 @@ class MadePlant:
     moves both of its edges, by a step that grows with the code where curve is set.
     """
 
-    def __init__(self, seed=4, curve=0.0):
+    def __init__(self, seed=4, curve=0.0, carry=0.0):
         rng = np.random.default_rng(seed)
         self.pair = rng.uniform(-3.0, 3.0, 4)
         self.asymmetry = rng.uniform(-1.0, 1.0, 4)
@@ -129,9 +129,12 @@ class MadePlant:
         self.skew = rng.uniform(-0.5, 0.5, 8)
         self.delay_step = rng.uniform(0.15, 0.3, 8)
         self.curve = curve
+        self.carry = carry
 
     def edges(self, cap, delay):
+        # a capacitor array's carry from code 7 to 8 steps by carry more than the others
         cap = np.asarray(cap, dtype=float) - 8
+        cap = cap + self.carry * (cap >= 0)
         delay = np.asarray(delay, dtype=float) - 32
         up = 45.0 * np.arange(4) + self.pair + self.cap_step * (cap[:4] + cap[4:])
         down = up + 180.0 + self.asymmetry
@@ -190,25 +193,20 @@ def test_code_moves_stay_in_range_and_move_pairs_together():
         assert np.all(np.abs(cap_move[:4] + cap_move[4:]) >= 1)
         assert np.all(np.abs(delay_move) == spacing.DELAY_MOVE)
         segments = spacing.linearising_codes(cap, delay)
-        assert len(segments) == 3
-        for index, (moved_cap, moved_delay) in enumerate(segments):
-            assert moved_cap == (cap + cap_move).tolist()
-            assert min(moved_delay) >= 0 and max(moved_delay) <= 63
-            kept = np.arange(8) // 4 != index - 1
-            assert np.array_equal(np.array(moved_delay)[kept], delay[kept])
+        assert segments[0] == ((cap + cap_move).tolist(), delay.tolist())
+        assert segments[1] == (cap.tolist(), (delay + delay_move).tolist())
+        assert min(segments[1][1]) >= 0 and max(segments[1][1]) <= 63
 
 
 def test_runs_that_disagree_are_reported():
-    print("spacing: a crossing read 0.3 degree apart on its two phases, a kept buffer moving")
+    print("spacing: a crossing read 0.3 degree apart on its two phases")
     truth = MadePlant()
     base = truth.run([8] * 8, [32] * 8)
     moved = [truth.run(*codes) for codes in spacing.linearising_codes([8] * 8, [32] * 8)]
     moved[0].rise[2] += 0.3
-    moved[1].rise[2] += 0.3
-    moved[2].rise[2] += 0.3
     assert spacing.linear_plant(base, moved).disagreement == pytest.approx(0.3, abs=1e-9)
     moved = [truth.run(*codes) for codes in spacing.linearising_codes([8] * 8, [32] * 8)]
-    moved[1].fall[6] += 0.25
+    moved[0].fall[6] += 0.25
     assert spacing.linear_plant(base, moved).disagreement == pytest.approx(0.25, abs=1e-9)
 
 
@@ -216,12 +214,14 @@ def test_linear_plant_refuses_missing_or_garbled_runs():
     truth = MadePlant()
     base = truth.run([8] * 8, [32] * 8)
     moved = [truth.run(*codes) for codes in spacing.linearising_codes([8] * 8, [32] * 8)]
-    with pytest.raises(SpacingError, match="three segments"):
-        spacing.linear_plant(base, moved[:2])
-    with pytest.raises(SpacingError, match="segment 3"):
-        spacing.linear_plant(base, moved[:2] + [None])
+    with pytest.raises(SpacingError, match="both moved"):
+        spacing.linear_plant(base, moved[:1])
+    with pytest.raises(SpacingError, match="delay segment"):
+        spacing.linear_plant(base, moved[:1] + [None])
+    with pytest.raises(SpacingError, match="reading at the codes"):
+        spacing.linear_plant(None, moved)
     garbled = Edges(rise=moved[0].rise[:7], fall=moved[0].fall, drift=0.0)
-    with pytest.raises(SpacingError, match="segment 1"):
+    with pytest.raises(SpacingError, match="capacitor run"):
         spacing.linear_plant(base, [garbled] + moved[1:])
     with pytest.raises(SpacingError):
         spacing.linear_plant(base, moved).edges([8] * 7, [32] * 8)
@@ -279,6 +279,34 @@ def test_rounds_follow_a_curved_plant():
     # one round only where asked
     done, _, runs = rounds_on(truth, rounds=1)
     assert len(done) == 1 and runs == ["round1"]
+
+
+def test_rounds_rebased_on_a_plant_with_a_carry_step():
+    print("spacing: rounds that take the transistors' edges with the steps read about mid codes")
+    truth = MadePlant(seed=7, carry=1.0)
+    plant = truth.linearise([8] * 8, [32] * 8)
+    runs = []
+
+    def transistors(name, cap, delay, last):
+        runs.append(name)
+        return truth.run(cap, delay)
+
+    def linearise(name, cap, delay, edges):
+        return plant.rebased(cap, delay, edges)
+
+    done, _ = spacing.calibrate_rounds(plant, Monitor(), 1, transistors, linearise, log=print)
+    misses = [each.miss for each in done]
+    print(f"misses {misses}, errors {[each.edges.spacing_error for each in done]}")
+    assert len(done) >= 2 and misses[0] > spacing.MISS_LIMIT
+    assert done[-1].trim.done and done[-1].edges.spacing_error < 0.5
+    assert done[-1].edges.spacing_error < done[0].edges.spacing_error
+
+    # a rebased plant reads the transistors' edges at its codes and keeps the steps
+    cap, delay = [9, 7, 8, 8, 10, 6, 8, 8], [30, 32, 40, 32, 32, 20, 32, 33]
+    rebased = plant.rebased(cap, delay, truth.run(cap, delay))
+    assert np.allclose(rebased.edges(cap, delay)[0], truth.edges(cap, delay)[0])
+    assert np.array_equal(rebased.cap_rise, plant.cap_rise)
+    assert np.array_equal(rebased.delay_fall, plant.delay_fall)
 
 
 def clock_wave(periods, start=0.0, step=5e-12):
@@ -344,12 +372,14 @@ def test_record_round_trip_and_refusals(tmp_path):
 
 
 def test_deck_filling_takes_out_the_given_defaults():
-    print("spacing: the phase path deck filled for three segments of codes")
+    print("spacing: the phase path deck filled for four segments of codes")
     tank = {"tank_pp_v": 0.57, "tank_cm_v": 1.02}
     cap = [8, 9, 10, 11, 7, 6, 5, 15]
     delay = [32, 0, 63, 17, 40, 31, 33, 1]
-    segments = [(cap, delay)] + spacing.linearising_codes(cap, delay)[1:]
-    params = spacing.phase_params(tank, segments, 60)
+    segments = [(cap, delay)] + [(cap, (np.array(delay) // k).tolist()) for k in (2, 3, 4)]
+    settles = spacing.settles_for(segments, 60)
+    assert settles == [60] + [spacing.GUARD_CYCLES] * 3
+    params = spacing.phase_params(tank, segments, settles, resume_at=2.5e-9)
     text = spacing.fill("phase_path", params)
     for line in text.splitlines():
         if line.startswith(".param"):
@@ -359,18 +389,26 @@ def test_deck_filling_takes_out_the_given_defaults():
     lines = composed.splitlines()
     assert lines[0] == text.splitlines()[0]
     assert ".param cap3=11" in lines and ".param delay2=63" in lines
-    assert f".param delay1_2={segments[1][1][1]}" in lines and ".param cap7_3=13" in lines
-    assert ".param cap0_2=10" in lines and ".param delay0_3=32" in lines and ".param delay4_3=24" in lines
-    assert ".param tank_pp=0.57" in lines
+    assert ".param delay2_2=31" in lines and ".param delay2_3=21" in lines and ".param cap7_4=15" in lines
+    assert ".param delay2_4=15" in lines and ".param tank_pp=0.57" in lines and ".param toff=2.5e-09" in lines
 
     # the segments follow the schedule
-    reads, switches, stop = spacing.schedule(3, 60)
-    assert reads == [60, 60 + 5 + spacing.GUARD_CYCLES, 60 + 10 + 2 * spacing.GUARD_CYCLES]
-    assert switches == [reads[0] + 5, reads[1] + 5] and stop == reads[2] + 5.5
-    for name, cycles in (("tstart", 59), ("tstop", stop), ("t2", switches[0]), ("t3", switches[1])):
+    reads, switches, stop = spacing.schedule(settles)
+    guard = spacing.GUARD_CYCLES
+    assert reads == [60, 65 + guard, 70 + 2 * guard, 75 + 3 * guard]
+    assert switches == [reads[0] + 5, reads[1] + 5, reads[2] + 5] and stop == reads[3] + 5.5
+    for name, cycles in (("tstart", 59), ("tstop", stop), ("t2", switches[0]), ("t3", switches[1]),
+                         ("t4", switches[2])):
         line = next(line for line in lines if line.startswith(f".param {name}="))
         assert float(line.split("=")[1]) == pytest.approx(cycles * PERIOD)
-    assert "t2" not in spacing.phase_params(tank, segments[:1], 60)
+    assert "t2" not in spacing.phase_params(tank, segments[:1], [60])
+
+    # capacitor codes change only between runs
+    with pytest.raises(SpacingError, match="between runs"):
+        spacing.settles_for([(cap, delay), spacing.linearising_codes(cap, delay)[0]], 60)
+
+    # a run resumes on a whole number of tank periods
+    assert (stop * PERIOD * spacing.TANK_HZ) == pytest.approx(round(stop * PERIOD * spacing.TANK_HZ))
 
     # the bits come from the codes inside the deck
     assert any(line.startswith("vd2b5 d2b5 0 pwl(0 {vdd*bit(delay2,5)} {t2}") for line in lines)
@@ -383,17 +421,19 @@ def test_deck_filling_takes_out_the_given_defaults():
     with pytest.raises(SpacingError, match="no default for colour"):
         spacing.fill("spacing_tank", {"colour": 1})
     with pytest.raises(SpacingError, match="out of range"):
-        spacing.phase_params(tank, [(cap[:7] + [16], delay)], 60)
-    with pytest.raises(SpacingError, match="one to three"):
-        spacing.phase_params(tank, segments * 2, 60)
+        spacing.phase_params(tank, [(cap[:7] + [16], delay)], [60])
+    with pytest.raises(SpacingError, match="one to 4"):
+        spacing.phase_params(tank, segments * 2, spacing.settles_for(segments * 2, 60))
+    with pytest.raises(SpacingError, match="settling"):
+        spacing.phase_params(tank, segments, [60])
 
 
 def test_every_deck_holds_its_own_defaults():
     print("spacing: each deck of the bench runs with its written defaults")
     codes = [f"{kind}{k}{suffix}" for kind in ("cap", "delay") for k in range(8)
-             for suffix in ("", "_2", "_3")]
+             for suffix in ("", "_2", "_3", "_4")]
     for name, given in (("phase_path", ["tank_pp", "tank_cm", "tank_ohm", "tstep", "tstart",
-                                        "tstop", "t2", "t3"] + codes),
+                                        "tstop", "t2", "t3", "t4", "toff"] + codes),
                         ("spacing_tank", ["band", "vtune"]),
                         ("spacing_ring", ["ring_start", "ring_window"])):
         text = (spice.ROOT / "benches" / f"{name}.sp").read_text()

@@ -429,23 +429,33 @@ DIV2, DIV16 on the I outputs, the extracted interpolator and eight buffers, each
 transistors under mismatch (`benches/phase_path.sp`). DIV2 is driven at 3.2 GHz with the swing and
 common mode of `benches/spacing_tank.sp` at the corner, through 123 Ohm a side, the coil's loss as
 a parallel resistance. The decks are plain ngspice decks whose `.param` lines carry the codes and
-the tank figures; `noatak/spacing.py` fills them and runs them. Every phase path run holds its
-first codes for 64 cycles (40 ns) while the buffers' duty loops settle, then reads four cycles;
-later delay codes in the same run get five cycles before they are read, and capacitor codes never
-change inside a run, because a capacitor step disturbs the outputs for ten cycles or more
-(doc/failures/spacing-coupled-stage-settling.md).
+the tank figures; `noatak/spacing.py` fills them and runs them. A run from the operating point
+holds its first codes for 64 cycles (40 ns) while the buffers' duty loops settle, then reads four
+cycles. Delay codes changed within a run are read five cycles later. Capacitor codes change only
+between runs, because a capacitor step disturbs the outputs for ten cycles or more and for longer
+at ss_hot (doc/failures/spacing-coupled-stage-settling.md). A run whose capacitor codes are those
+of the run before starts from that run's last point instead (every node voltage held for the
+operating point, the tank's sources resumed at the same phase) and reads after twelve cycles, as the
+plant runs on in silicon while only delay codes move. At tt sample 3 a resumed run read the eight
+positions within 0.1 degree of a run that went on without a stop (hand run, schematic buffers).
+Below 27 C the operating point is found from a DC sweep of temperature from 27 C, as the loop
+bench does, because at ff_cold no stepping method found it for some samples
+(doc/failures/spacing-ff-cold-operating-point.md).
 
 A first run at mid codes (capacitor codes 8, delay codes 32) gives the untrimmed spacings and
-duties, and a second moves every capacitor code by 2 and then the delay codes of half the buffers
-by 16 in turn, so the plant that the calibration acts on is the transistor plant, linearised
+duties and then moves every delay code by 16; a second run beside it moves every capacitor code
+by 2. From these the plant that the calibration acts on is the transistor plant, linearised
 about mid codes, each edge with its own steps. The model's copy of `trim_lms` then calibrates on
 counts that `noatak.counts` makes from these edges, with the ring's frequency and dither step from
-`benches/spacing_ring.sp` and the sampler's decision instants from `benches/sampler_timing.sp` at
-the same corner and sample. As the silicon loop does, the bench runs the transistors at the
-chosen codes; where any position, referred to the mean of all eight, differs from the model's
-prediction by more than 0.2 degree, the plant is linearised again about those codes and the
-calibration resumes from them, for three rounds at the most. The trimmed figures come from the
-last transistor run, and the bench fails unless calibration reports done.
+`benches/spacing_ring.sp` and the samplers' decision instants at the same corner and sample. As the
+silicon loop does, the bench runs the transistors at the chosen codes; where any position,
+referred to the mean of all eight, differs from the model's prediction by more than 0.2 degree,
+the plant is linearised again about those codes and the calibration resumes from them, for three
+rounds at the most. The plant about the chosen codes takes the transistors' edges there and keeps
+the steps read about mid codes, because steps read again about codes far from mid crossed the
+capacitor array's carries and misled the coarse step (doc/failures/spacing-trimmed-ss-hot-rounds.md).
+The trimmed figures come from the last transistor run, and the bench fails unless calibration
+reports done.
 
 The eight samplers take one measured sampler's instants. `noatak.sampler.eight_offsets` measures
 eight samplers of one sample, each on its own buffer, but costs about 850 s of CPU a sample at tt,

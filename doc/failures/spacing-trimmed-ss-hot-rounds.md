@@ -23,3 +23,15 @@ in opposite directions on the two quadrature lines), to hold the coarse step of 
 within the span of its linearisation, and to keep the best transistor run where a later round
 reads worse. This is the second recorded attempt on the row. The first, at ss_hot sample 3 of the
 previous bench, is in spacing-trimmed-ss-hot-trim-range.md.
+
+## Fix
+
+The bench now keeps the steps read about mid codes for every later round. The plant about the
+codes a round chose takes the transistors' edges there as its base, so the model is exact at those
+codes and only the steps for the next moves can be off. Capacitor codes move only between runs
+from the operating point, each held 64 cycles, and a round whose capacitor codes are those of the
+run before resumes from that run's last point, so the later rounds cost about a quarter of a run.
+By hand at ss_hot sample 1 (`python -m noatak.spacing --corner ss_hot --seed 1`, schematic
+buffers, extracted interpolator, one sampler's instants for all eight): round 1 gave 1.32 degrees
+with a miss of 1.01 degree, round 2 0.51 degree (miss 0.44), and round 3 0.25 degree (miss 0.18),
+in 944 s of CPU. Which figure CI reads is in the README's spacing table.

@@ -3,11 +3,9 @@ eight sampler decision instants, each on its own buffer's edges
 .param freq=1.6g amp=0.098 ramp=1n
 .param load=3.9u
 
-* The runner sets rise0_k and fall0_k (first rising and falling test's clock of sampler k),
-* step, tests, periods and high (the clock's high time). A rising and a falling test take that many data periods, and the
-* clock period of each polarity is that less the step, so each clock slides one step a test
-* across its own data edge.
-.param pair={periods/freq} stop={max(rise0_0, max(rise0_1, max(rise0_2, max(rise0_3, max(rise0_4, max(rise0_5, max(rise0_6, rise0_7))))))) + tests*pair + 0.2n}
+* The runner sets stop and writes the clock sources (vcrk, vcfk of sampler k) and the last run's
+* operating point as a nodeset into tests.spice beside the deck, rising data tests on vcrk and
+* falling data tests on vcfk in series with it.
 
 vsup vdd 0 {vdd}
 vaux vdda 0 {vdd}
@@ -110,31 +108,15 @@ xcwn7 in7 0 cparasitic c=10f
 xbuf7 ip7 in7 d7 0 0 0 0 0 t5 vdd 0 buffer
 xload7 d7 0 cap_cmim w={load} l={load}
 
-* clocks with the ring's edges through 100 Ohm, rising tests from one source and falling
-* tests from the other in series with it
-vcr0 cs0 cm0x pulse(0 {vdd} {rise0_0 - 40p} 80p 80p {high} {pair - step})
-vcf0 cm0x 0 pulse(0 {vdd} {fall0_0 - 40p} 80p 80p {high} {pair - step})
+* clocks with the ring's edges through 100 Ohm
+.include tests.spice
 rclock0 cs0 clk0 100
-vcr1 cs1 cm1x pulse(0 {vdd} {rise0_1 - 40p} 80p 80p {high} {pair - step})
-vcf1 cm1x 0 pulse(0 {vdd} {fall0_1 - 40p} 80p 80p {high} {pair - step})
 rclock1 cs1 clk1 100
-vcr2 cs2 cm2x pulse(0 {vdd} {rise0_2 - 40p} 80p 80p {high} {pair - step})
-vcf2 cm2x 0 pulse(0 {vdd} {fall0_2 - 40p} 80p 80p {high} {pair - step})
 rclock2 cs2 clk2 100
-vcr3 cs3 cm3x pulse(0 {vdd} {rise0_3 - 40p} 80p 80p {high} {pair - step})
-vcf3 cm3x 0 pulse(0 {vdd} {fall0_3 - 40p} 80p 80p {high} {pair - step})
 rclock3 cs3 clk3 100
-vcr4 cs4 cm4x pulse(0 {vdd} {rise0_4 - 40p} 80p 80p {high} {pair - step})
-vcf4 cm4x 0 pulse(0 {vdd} {fall0_4 - 40p} 80p 80p {high} {pair - step})
 rclock4 cs4 clk4 100
-vcr5 cs5 cm5x pulse(0 {vdd} {rise0_5 - 40p} 80p 80p {high} {pair - step})
-vcf5 cm5x 0 pulse(0 {vdd} {fall0_5 - 40p} 80p 80p {high} {pair - step})
 rclock5 cs5 clk5 100
-vcr6 cs6 cm6x pulse(0 {vdd} {rise0_6 - 40p} 80p 80p {high} {pair - step})
-vcf6 cm6x 0 pulse(0 {vdd} {fall0_6 - 40p} 80p 80p {high} {pair - step})
 rclock6 cs6 clk6 100
-vcr7 cs7 cm7x pulse(0 {vdd} {rise0_7 - 40p} 80p 80p {high} {pair - step})
-vcf7 cm7x 0 pulse(0 {vdd} {fall0_7 - 40p} 80p 80p {high} {pair - step})
 rclock7 cs7 clk7 100
 
 * samplers, each q loaded by a flop input and its wire; set and reset nodes (sd, sr) are saved

@@ -3,10 +3,9 @@ sampler decision instants on a transistor buffer's edges
 .param freq=1.6g amp=0.098 ramp=1n
 .param load=3.9u
 
-* The runner sets rise0 and fall0 (first rising and falling test's clock), step, tests,
-* periods and high (the clock's high time). A rising and a falling test take that many data periods, and the clock period of each
-* polarity is that less the step, so the clock slides one step a test across its data edge.
-.param pair={periods/freq} stop={rise0 + tests*pair + 0.2n}
+* The runner sets stop and writes the clock sources (vcr, vcf) and the last run's operating point
+* as a nodeset into tests.spice beside the deck. Each test puts the clock at a planned offset from
+* its own data edge, rising data tests on vcr and falling data tests on vcf in series with it.
 
 vsup vdd 0 {vdd}
 vaux vdda 0 {vdd}
@@ -32,10 +31,8 @@ vt5 t5 0 {vdd}
 xbuf ip in d 0 0 0 0 0 t5 vdd 0 buffer
 xload d 0 cap_cmim w={load} l={load}
 
-* clock with the ring's edges through 100 Ohm, rising tests from one source and falling tests
-* from the other in series with it
-vcr cs cm2 pulse(0 {vdd} {rise0 - 40p} 80p 80p {high} {pair - step})
-vcf cm2 0 pulse(0 {vdd} {fall0 - 40p} 80p 80p {high} {pair - step})
+* clock with the ring's edges through 100 Ohm
+.include tests.spice
 rclock cs clk 100
 
 * device under test, q loaded by a flop input and its wire. Its set and reset nodes (sd, sr)

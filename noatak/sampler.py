@@ -18,29 +18,36 @@ from .spice import ROOT
 
 PHASES = 8
 DATA_HZ = 1.6e9
+
+# A rising and a falling data test share five data periods, 1.56 ns a test with the clock high
+# 1 ns. Three periods are too few at ss_hot, where q settles up to 0.94 ns after a clock edge near
+# the decision and the latch needs about 0.45 ns of precharge: its reads there turned garbled.
 PERIODS = 5
-HIGH = 1e-9
 PAIR = PERIODS / DATA_HZ
+HIGH = 1e-9
+EDGE = 80e-12
 CELLS = ["buffer", "sampler"]
 ONE_DECK = ROOT / "benches" / "sampler_timing.sp"
 EIGHT_DECK = ROOT / "benches" / "sampler_eight.sp"
 
-# A pilot run finds the data edges after the buffers' input ramp (1 ns), then a coarse
-# sweep and a fine one about each decision. The buffer's output keeps moving for about 20 ns
-# while its coupled stage settles (4.5 ps over the first 10 ns, 1.4 ps after 13 ns), which moved
-# early decisions, so the sweeps' tests start at 20 ns. Offsets are clock less data in ps, so a
-# negative one takes data after the clock. Each sweep runs from its top offset down, and the
-# coarse one covers 0 to -104 ps (decisions lie near -73 ps at tt and -90 ps at ss_hot).
-PILOT = 3e-9
-FIRST = 20e-9
+# Every run puts test j on the same data edges, the first rising one after FIRST plus j test
+# pairs, and the falling one half a pair later. The buffer's duty loop still moves those edges
+# by about 1 ps a test early on, so each run places its clocks on the edges that the previous
+# run of the same deck measured. A sample's first run takes the nominal sampler's edges, moved
+# by each buffer's own delay from a pilot run that stops after the first test's edges.
+# Offsets are clock less data in ps, so a negative one takes data after the clock.
+FIRST = 2e-9
 COARSE_TOP = 0.0
 COARSE_STEP = 8.0
 COARSE_TESTS = 14
-FINE_HALF = 5.0
-FINE_STEP = 0.5
-GUIDED_STEP = 0.25
-GUIDED_HALF = 2.0
-GUIDED_RUNS = 3
+REFINE_TESTS = 7
+GUIDED_SPAN = 2.5
+GUIDED_TESTS = 6
+GUIDED_REFINE_TESTS = 4
+RESOLUTION = 0.25
+TARGET = 0.21
+GUIDE_RESOLUTION = 1.1
+RUNS = 6
 
 # q is read 90% of the way to the next clock edge, and a read more than 10% of the supply away
 # from a rail, or a test that neither set nor reset the output latch, is unresolved
@@ -54,9 +61,9 @@ class SamplerError(RuntimeError):
 
 
 class MissedDecision(SamplerError):
-    """A sweep whose reads do not change from old to new data. below is True where every read
-    took new data, so the decision lies below the sweep, False where none did, and None where
-    the reads are garbled."""
+    """Reads that do not change from old to new data. below is True where every read took new
+    data, so the decision lies below them, False where none did, and None where the reads are
+    garbled."""
 
     def __init__(self, message, below=None):
         super().__init__(message)
@@ -64,14 +71,63 @@ class MissedDecision(SamplerError):
 
 
 @dataclass
+class Track:
+    """Data edges (s) of every test slot, shape (samplers, 2, slots), rising data edges in row 0
+    and falling ones in row 1, and the clock pin's lag (s) behind its source through 100 Ohm,
+    shape (samplers, 2)."""
+
+    edges: np.ndarray
+    lag: np.ndarray = None
+
+    def __post_init__(self):
+        self.edges = np.array(self.edges, dtype=float)
+        if self.edges.ndim != 3 or self.edges.shape[1] != 2:
+            raise SamplerError(f"a track needs edges of shape (samplers, 2, slots), got "
+                               f"{self.edges.shape}")
+        if self.lag is None:
+            self.lag = np.zeros(self.edges.shape[:2])
+        self.lag = np.array(self.lag, dtype=float).reshape(self.edges.shape[:2])
+
+    def clocks(self, plan):
+        """Clock sources' mid-rise times (s) that put each sampler's clock pin at the planned
+        offsets (ps, shape (samplers, 2, tests)) from its data edges. A lone sampler's edges
+        serve all, and slots past the measured ones continue one test pair apart."""
+        plan = np.asarray(plan, dtype=float)
+        samplers, _, tests = plan.shape
+        edges, lag = self.edges, self.lag
+        if edges.shape[0] == 1 and samplers > 1:
+            edges = np.repeat(edges, samplers, axis=0)
+            lag = np.repeat(lag, samplers, axis=0)
+        if edges.shape[0] != samplers:
+            raise SamplerError(f"edges of {edges.shape[0]} samplers for {samplers}")
+        slots = edges.shape[2]
+        if tests > slots:
+            extra = edges[:, :, -1:] + PAIR * np.arange(1, tests - slots + 1)
+            edges = np.concatenate([edges, extra], axis=2)
+        return edges[:, :, :tests] + plan * 1e-12 - lag[:, :, None]
+
+    def merge(self, measured, lag):
+        """This track with its first slots and its lag replaced by a later run's."""
+        edges = self.edges
+        measured = np.asarray(measured, dtype=float)
+        if edges.shape[0] == 1 and measured.shape[0] > 1:
+            edges = np.repeat(edges, measured.shape[0], axis=0)
+        count = measured.shape[2]
+        if count >= edges.shape[2]:
+            return Track(measured, lag)
+        edges = edges.copy()
+        edges[:, :, :count] = measured
+        return Track(edges, lag)
+
+
+@dataclass
 class Guide:
-    """A nominal sampler's decisions (ps) and where its sweep placed the data edges near them,
-    as the shift (s) from the pilot run's early edges (after PILOT, whole test pairs on)."""
+    """A nominal sampler's decisions (ps) and the data edges of its last run, which place a
+    sample's first run."""
 
     rise: float
     fall: float
-    rise_shift: float
-    fall_shift: float
+    track: Track
 
 
 def say(text):
@@ -80,30 +136,75 @@ def say(text):
 
 # ---------------------------------------------------------------- decks
 
-def sweep_params(rise_clocks, fall_clocks, step_ps, tests):
-    """The .param values of a sweep deck: each sampler's first rising and falling test clock (s),
-    the step (ps) and the number of tests of each polarity."""
-    rise = np.atleast_1d(np.asarray(rise_clocks, dtype=float))
-    fall = np.atleast_1d(np.asarray(fall_clocks, dtype=float))
-    if rise.ndim != 1 or rise.shape != fall.shape or rise.size not in (1, PHASES):
-        raise SamplerError(f"one or {PHASES} clock starts of each polarity are needed, got "
-                           f"{rise.size} and {fall.size}")
-    if not (np.all(np.isfinite(rise)) and np.all(np.isfinite(fall))
-            and np.all(rise > 0) and np.all(fall > 0)):
-        raise SamplerError(f"clock starts must be positive times: {rise}, {fall}")
-    if not np.isfinite(step_ps) or not 0 < step_ps < 100:
-        raise SamplerError(f"a sweep step of {step_ps} ps is out of range")
-    if int(tests) != tests or tests < 1:
-        raise SamplerError(f"a sweep needs a whole number of tests, got {tests}")
-    params = {"step": f"{step_ps * 1e-12:.6e}", "tests": str(int(tests)), "periods": str(PERIODS),
-              "high": f"{HIGH:.6e}"}
-    if rise.size == 1:
-        params.update(rise0=f"{rise[0]:.6e}", fall0=f"{fall[0]:.6e}")
-    else:
-        for k in range(PHASES):
-            params[f"rise0_{k}"] = f"{rise[k]:.6e}"
-            params[f"fall0_{k}"] = f"{fall[k]:.6e}"
-    return params
+def clock_sources(clocks, high=HIGH):
+    """Each sampler's rising and falling data tests' clock sources, as deck lines.
+
+    clocks has shape (samplers, 2, tests), the clock's mid-rise (s) of each test, row 0 on rising
+    data and row 1 on falling data; with no tests the clock stays low.
+    """
+    clocks = np.asarray(clocks, dtype=float)
+    if clocks.ndim != 3 or clocks.shape[0] not in (1, PHASES) or clocks.shape[1] != 2:
+        raise SamplerError(f"clock times of one or {PHASES} samplers are needed, got "
+                           f"shape {clocks.shape}")
+    if not np.all(np.isfinite(clocks)) or (clocks.size and clocks.min() <= EDGE):
+        raise SamplerError("clock edges must be finite times after the first clock ramp")
+    lines = []
+    for k, own in enumerate(clocks):
+        names = (("vcr", "cs", "cm2"), ("vcf", "cm2", "0")) if clocks.shape[0] == 1 else \
+            ((f"vcr{k}", f"cs{k}", f"cm{k}x"), (f"vcf{k}", f"cm{k}x", "0"))
+        for (name, plus, minus), times in zip(names, own):
+            if times.size == 0:
+                lines.append(f"{name} {plus} {minus} 0")
+                continue
+            times = np.sort(times)
+            if np.any(np.diff(times) < high + 3 * EDGE):
+                raise SamplerError(f"{name}: clock pulses overlap")
+            points = ["0 0"]
+            for t in times:
+                points += [f"{t - EDGE / 2:.6e} 0", f"{t + EDGE / 2:.6e} {{vdd}}",
+                           f"{t + EDGE / 2 + high:.6e} {{vdd}}",
+                           f"{t + 1.5 * EDGE + high:.6e} 0"]
+            lines.append(f"{name} {plus} {minus} pwl(")
+            lines += [f"+ {point}" for point in points]
+            lines.append("+ )")
+    return "\n".join(lines) + "\n"
+
+
+def nodeset_lines(point):
+    """A nodeset of an operating point (node name to volts). It spares the next run of the same
+    deck and header its gmin stepping, about 16 s on the eight samplers' deck."""
+    return "".join(f".nodeset v({node})={volts:.9g}\n" for node, volts in point.items())
+
+
+def operating_point(log):
+    """Node voltages of the operating point that ngspice prints before a transient."""
+    point = {}
+    inside = False
+    for line in log.splitlines():
+        if re.match(r"\s*Node\s+Voltage\s*$", line):
+            inside = True
+            continue
+        if not inside:
+            continue
+        if "#branch" in line or re.match(r"\s*Source\s", line):
+            break
+        fields = line.split()
+        if len(fields) != 2 or fields[0].startswith("-"):
+            continue
+        try:
+            point[fields[0]] = float(fields[1])
+        except ValueError:
+            continue
+    return point
+
+
+def stop_time(clocks):
+    """End of a run: the last test's read and a margin, or one test pair after the start of the
+    first slot for a run without tests."""
+    clocks = np.asarray(clocks, dtype=float)
+    if clocks.size == 0:
+        return FIRST + 1.25 * PAIR
+    return float(clocks.max() + READ * PAIR / 2 + 0.1e-9)
 
 
 def nominal_header(text):
@@ -125,12 +226,12 @@ def nominal_header(text):
 
 # ---------------------------------------------------------------- reading
 
-def decision(x, taken, name="data"):
-    """Offset (ps) at which the reads change from old to new data.
+def bracket(x, taken, name="data"):
+    """Offsets (ps) of the two reads either side of the decision.
 
     Sorted by offset, the reads must start old and end new. The decision lies between the read
-    that closes the count of old reads and the next one, which is the midpoint for clean reads and
-    the mean crossing where reads flip near the decision.
+    that closes the count of old reads and the next one, so a read flipped near the decision
+    moves the pair to the mean crossing.
     """
     x = np.asarray(x, dtype=float)
     taken = np.asarray(taken, dtype=bool)
@@ -140,10 +241,17 @@ def decision(x, taken, name="data"):
     x, taken = x[order], taken[order]
     if taken[0] or not taken[-1]:
         below = True if taken.all() else False if not taken.any() else None
-        raise MissedDecision(f"{name}: the sweep of {x[0]:.2f} to {x[-1]:.2f} ps does not "
+        raise MissedDecision(f"{name}: the reads of {x[0]:.2f} to {x[-1]:.2f} ps do not "
                              "cover the decision", below)
     old = int(np.count_nonzero(~taken))
-    return float((x[old - 1] + x[old]) / 2)
+    return float(x[old - 1]), float(x[old])
+
+
+def decision(x, taken, name="data"):
+    """Offset (ps) at which the reads change from old to new data, mid-way between the reads
+    either side of it."""
+    low, high = bracket(x, taken, name)
+    return (low + high) / 2
 
 
 def read_tests(time_s, clock, data, output, level, count, latch=None):
@@ -187,44 +295,35 @@ def read_tests(time_s, clock, data, output, level, count, latch=None):
     return tests
 
 
-def polarity_result(tests, polarity, count, name):
-    """Decision (ps) on one polarity of one sampler's sweep from read_tests (1 rising data), with
-    the index and offset of the test nearest it. count is the number of tests of each
-    polarity."""
+def polarity_reads(tests, polarity, count, name):
+    """Offsets (ps), reads, resolution, data edges (s) and clock edges (s) of one polarity's
+    tests in time order, resolved or not, from read_tests (polarity 1 for rising data). name
+    labels the sampler and polarity in errors."""
     own = [t for t in tests if t[0] == polarity]
-    label = f"{name}, {'rising' if polarity else 'falling'} data"
     if len(own) != count:
-        raise SamplerError(f"{label}: {len(own)} tests where {count} were run")
+        raise SamplerError(f"{name}: {len(own)} tests where {count} were run")
     unresolved = sum(not t[5] for t in own)
     if unresolved > UNRESOLVED_LIMIT:
-        raise SamplerError(f"{label}: {unresolved} tests unresolved at the next clock")
-
-    # Leave out unresolved tests, which lie at the decision and read the last test's level
-    own = [t for t in own if t[5]]
-    x = np.array([t[1] for t in own])
-    found = decision(x, [t[4] for t in own], label)
-    nearest = int(np.argmin(np.abs(x - found)))
-    return found, nearest, float(x[nearest])
-
-
-def sweep_result(tests, count, name):
-    """Decisions (rising, falling, ps) of one sampler's sweep from read_tests, each followed by
-    the index and offset of the test nearest it."""
-    rise, rise_index, rise_x = polarity_result(tests, 1, count, name)
-    fall, fall_index, fall_x = polarity_result(tests, 0, count, name)
-    return rise, fall, (rise_index, rise_x), (fall_index, fall_x)
+        raise SamplerError(f"{name}: {unresolved} tests unresolved at the next clock")
+    return (np.array([t[1] for t in own]), np.array([t[4] for t in own]),
+            np.array([t[5] for t in own]), np.array([t[2] for t in own]),
+            np.array([t[3] for t in own]))
 
 
 # ---------------------------------------------------------------- running
 
-def run(deck, folder, header, netlist, params):
-    """Run one sweep deck in folder; return its rawfile's vectors and its CPU time."""
+def run(deck, folder, header, netlist, clocks, stop=None, nodeset=None):
+    """Run one deck in folder with a sampler's clock pulses at each row of clocks (s), to stop
+    or past the last test's read, from a nodeset of an earlier run's operating point; return
+    its rawfile's vectors, its CPU time and its own operating point."""
     folder = Path(folder).resolve()
     header = Path(header).resolve()
     netlist = Path(netlist).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     spice.write_spiceinit(folder)
+    (folder / "tests.spice").write_text(clock_sources(clocks) + nodeset_lines(nodeset or {}))
     path = folder / Path(deck).name
+    params = {"stop": f"{stop or stop_time(clocks):.6e}"}
     path.write_text(spice.compose(Path(deck).read_text(), header, netlist, params))
     (folder / "sampler.raw").unlink(missing_ok=True)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(spice.pdk_root().parent))
@@ -242,7 +341,7 @@ def run(deck, folder, header, netlist, params):
     error = spice.first_error(text)
     if error:
         raise SamplerError(f"ngspice error in {log_path}: {error}")
-    count = 1 if "rise0" in params else PHASES
+    count = np.asarray(clocks).shape[0]
     names = (["v(clk)", "v(d)", "v(q)", "v(xdut.sd)", "v(xdut.sr)"] if count == 1
              else [f"v({kind}{k})" for k in range(PHASES) for kind in ("clk", "d", "q")]
              + [f"v(xsampler{k}.{node})" for k in range(PHASES) for node in ("sd", "sr")])
@@ -250,7 +349,7 @@ def run(deck, folder, header, netlist, params):
         waves = measure.read_raw(folder / "sampler.raw", names + ["v(vdd)"])
     except measure.MeasureError as error:
         raise SamplerError(str(error)) from None
-    return waves, cpu
+    return waves, cpu, operating_point(text)
 
 
 def split(waves):
@@ -269,8 +368,10 @@ def supply_level(waves, vdd=None):
     return level / 2
 
 
-def first_edges(time_s, data, level, after=PILOT):
-    """The first rising data edge after a time and the falling one half a test pair later."""
+def first_edges(time_s, data, level, after=None):
+    """The first rising data edge after a time (FIRST unless given) and the falling one half a
+    test pair later."""
+    after = FIRST if after is None else after
     try:
         rises = measure.crossings(time_s, data, level, "rise")
         falls = measure.crossings(time_s, data, level, "fall")
@@ -285,140 +386,204 @@ def first_edges(time_s, data, level, after=PILOT):
     return float(rises[0]), float(fall)
 
 
-def sweep(deck, folder, header, netlist, edges, tops, step, tests, label, vdd=None, log=say,
-          misses=False):
-    """One sweep run: every sampler's decisions (rising and falling rows, ps), the data edges
-    that place a later sweep's tests about them (s), and the CPU time. edges and tops are
-    (rising, falling) pairs of arrays: the first test's data edge and offset.
-
-    With misses set, a decision the sweep does not cover is NaN, and a fourth result marks it -1
-    where it lies below the sweep, +1 above and 0 where the reads are garbled.
-    """
-    clocks = (edges[0] + tops[0] * 1e-12, edges[1] + tops[1] * 1e-12)
-    params = sweep_params(clocks[0], clocks[1], step, tests)
-    waves, seconds = run(deck, folder, header, netlist, params)
+def pilot(deck, folder, header, netlist, label, vdd=None, log=say):
+    """A run without tests: the first test slot's data edges of every sampler as a Track of one
+    slot, and the CPU time."""
+    count = 1 if Path(deck) == ONE_DECK else PHASES
+    waves, cpu, point = run(deck, folder, header, netlist, np.zeros((count, 2, 0)))
     level = supply_level(waves, vdd)
-    samplers = split(waves)
-    decisions = np.full((2, len(samplers)), np.nan)
-    placed = np.full((2, len(samplers)), np.nan)
-    missed = np.zeros((2, len(samplers)), dtype=int)
-    for k, (clock, data, output, set_node, reset_node) in enumerate(samplers):
-        name = f"{label} sampler {k}" if len(samplers) > 1 else label
-        reads = read_tests(waves["time"], clock, data, output, level, tests,
-                           (set_node, reset_node))
-        for row, polarity in ((0, 1), (1, 0)):
+    edges = np.array([first_edges(waves["time"], data, level) for _, data, *_ in split(waves)])
+    log(f"{label}: pilot run, first test's data edges at {edges[0, 0] * 1e9:.4f} and "
+        f"{edges[0, 1] * 1e9:.4f} ns, {cpu:.0f} s of CPU")
+    return Track(edges[:, :, None]), cpu, point
+
+
+def moved(guide, deck, folder, header, netlist, label, vdd=None, log=say):
+    """The guide's edges moved by each buffer's own delay, from a pilot run that stops after the
+    first test's data edges, the CPU time and the run's operating point."""
+    count = 1 if Path(deck) == ONE_DECK else PHASES
+    track = guide.track
+    first = track.edges[:, :, 0]
+    stop = float(first.max()) + 0.1e-9
+    waves, cpu, point = run(deck, folder, header, netlist, np.zeros((count, 2, 0)), stop)
+    level = supply_level(waves, vdd)
+    shift = np.zeros((count, 2))
+    for k, (_, data, *_) in enumerate(split(waves)):
+        for row, edge in ((0, "rise"), (1, "fall")):
             try:
-                found, index, x = polarity_result(reads, polarity, tests, name)
-            except MissedDecision as error:
-                if not misses or error.below is None:
-                    raise
-                missed[row, k] = -1 if error.below else 1
-                continue
-            decisions[row, k] = found
-
-            # Place from the source's clock edge, since the pin's edge lags it through 100 Ohm
-            source = clocks[row][k] + index * (PAIR - step * 1e-12)
-            placed[row, k] = source - x * 1e-12 - index * PAIR
-    log(f"{label}: {Path(folder).name} sweep, {tests} tests of {step:g} ps on each edge, rising "
-        + ", ".join(f"{v:.2f}" for v in decisions[0]) + " ps, falling "
-        + ", ".join(f"{v:.2f}" for v in decisions[1]) + f" ps, {seconds:.0f} s of CPU")
-    if misses:
-        return decisions, placed, seconds, missed
-    return decisions, placed, seconds
+                found = measure.crossings(waves["time"], data, level, edge)
+            except measure.MeasureError as error:
+                raise SamplerError(str(error)) from None
+            target = first[0, row]
+            if found.size == 0 or np.min(np.abs(found - target)) > 0.25 / DATA_HZ:
+                raise SamplerError(f"{label}: no {edge} data edge near {target:.4e} s")
+            shift[k, row] = found[np.argmin(np.abs(found - target))] - target
+    log(f"{label}: pilot run, buffers' edges " + ", ".join(
+        f"{r * 1e12:+.2f}/{f * 1e12:+.2f}" for r, f in shift) + f" ps from the guide's, "
+        f"{cpu:.0f} s of CPU")
+    edges = np.repeat(track.edges, count, axis=0) if track.edges.shape[0] == 1 else track.edges
+    lag = np.repeat(track.lag, count, axis=0) if track.lag.shape[0] == 1 else track.lag
+    return Track(edges + shift[:, :, None], lag), cpu, point
 
 
-def measure_decisions(deck, folder, header, netlist, label, vdd=None, guide=None, log=say):
-    """Rising and falling decision offsets (ps) of every sampler in a sweep deck, the CPU time,
-    and a Guide from the first sampler.
+class Search:
+    """Every test so far of each sampler on one deck and header, rising data in row 0 and falling
+    data in row 1, and the data edges the last run measured."""
 
-    A pilot run finds the data edges. With a guide, a short sweep of the finest step about the
-    guide's decisions follows, moved by its own width for a sampler whose decision it misses, up
-    to GUIDED_RUNS runs. Without a guide, or where those runs leave a decision unfound, a coarse
-    sweep and a fine one about each decision follow, and then the short sweep about those.
+    def __init__(self, count, track, label, point=None):
+        self.count = count
+        self.track = track
+        self.label = label
+        self.point = point
+        self.reads = [[([], []) for _ in range(2)] for _ in range(count)]
+        self.runs = 0
+        self.cpu = 0.0
+
+    def name(self, k, row):
+        own = f"{self.label} sampler {k}" if self.count > 1 else self.label
+        return f"{own}, {'rising' if row == 0 else 'falling'} data"
+
+    def state(self, k, row):
+        """(low, high) about the decision, or a MissedDecision."""
+        x, taken = self.reads[k][row]
+        try:
+            return bracket(x, taken, self.name(k, row))
+        except MissedDecision as error:
+            return error
+
+    def widths(self):
+        """Bracket widths (ps), shape (samplers, 2), NaN where a decision lies outside."""
+        widths = np.full((self.count, 2), np.nan)
+        for k in range(self.count):
+            for row in range(2):
+                found = self.state(k, row)
+                if not isinstance(found, SamplerError):
+                    widths[k, row] = found[1] - found[0]
+        return widths
+
+    def done(self, resolution=RESOLUTION):
+        widths = self.widths()
+        return not np.isnan(widths).any() and widths.max() <= resolution
+
+    def tests_needed(self, most):
+        """Fewest tests a run that bring every bracket within TARGET, at most most."""
+        widths = self.widths()
+        if np.isnan(widths).any():
+            return most
+        return int(np.clip(np.ceil(widths.max() / TARGET) - 1, 1, most))
+
+    def decisions(self):
+        result = np.full((2, self.count), np.nan)
+        for k in range(self.count):
+            for row in range(2):
+                found = self.state(k, row)
+                if isinstance(found, SamplerError):
+                    raise found
+                result[row, k] = (found[0] + found[1]) / 2
+        return result
+
+    def refine(self, tests, reach):
+        """Offsets (ps) of a next run's tests, shape (samplers, 2, tests), top first: evenly
+        inside each decision's bracket, or on from the reads at steps of reach where they all
+        lie on one side of it."""
+        plan = np.zeros((self.count, 2, tests))
+        for k in range(self.count):
+            for row in range(2):
+                found = self.state(k, row)
+                x = self.reads[k][row][0]
+                if not isinstance(found, SamplerError):
+                    low, high = found
+                    plan[k, row] = low + (high - low) * np.arange(tests, 0, -1) / (tests + 1)
+                elif found.below is True:
+                    plan[k, row] = min(x) - reach * np.arange(1, tests + 1)
+                elif found.below is False:
+                    plan[k, row] = max(x) + reach * np.arange(tests, 0, -1)
+                else:
+                    raise found
+        return plan
+
+    def sweep(self, deck, folder, header, netlist, plan, vdd=None, log=say):
+        """One run of the planned offsets (ps) on the track's edges; its reads join the earlier
+        ones and its measured edges replace the track's."""
+        plan = np.asarray(plan, dtype=float)
+        tests = plan.shape[2]
+        clocks = self.track.clocks(plan)
+        waves, cpu, self.point = run(deck, folder, header, netlist, clocks,
+                                     nodeset=self.point)
+        self.runs += 1
+        self.cpu += cpu
+        level = supply_level(waves, vdd)
+        measured = np.zeros((self.count, 2, tests))
+        lag = np.zeros((self.count, 2))
+        for k, (clock, data, output, set_node, reset_node) in enumerate(split(waves)):
+            tests_read = read_tests(waves["time"], clock, data, output, level, tests,
+                                    (set_node, reset_node))
+            for row, polarity in ((0, 1), (1, 0)):
+                x, taken, resolved, crossing, pin = polarity_reads(tests_read, polarity, tests,
+                                                                   self.name(k, row))
+                self.reads[k][row][0].extend(x[resolved])
+                self.reads[k][row][1].extend(taken[resolved])
+                measured[k, row] = crossing
+                lag[k, row] = np.median(pin - clocks[k, row])
+        self.track = self.track.merge(measured, lag)
+        steps = np.abs(np.diff(plan, axis=2))
+        step = float(np.median(steps)) if steps.size > 0 else 0.0
+        widths = self.widths()
+        widest = float(np.nanmax(widths)) if not np.isnan(widths).all() else np.nan
+        log(f"{self.label}: {Path(folder).name} run, {tests} tests of about {step:.3g} ps on "
+            f"each edge, brackets {widest:.3g} ps wide at most, "
+            f"{int(np.isnan(widths).sum())} decisions outside, {cpu:.0f} s of CPU")
+
+
+def measure_decisions(deck, folder, header, netlist, label, vdd=None, guide=None, log=say,
+                      resolution=RESOLUTION):
+    """Rising and falling decision offsets (ps) of every sampler in a deck, the CPU time, and a
+    Guide from the first sampler.
+
+    Without a guide a pilot run finds the first test's data edges, a coarse run covers 0 to
+    -104 ps, and runs of up to REFINE_TESTS narrow each bracket. With a guide a pilot run moves
+    the guide's edges to each buffer's own, a first run puts GUIDED_TESTS tests within
+    GUIDED_SPAN of the guide's decisions, and runs of up to GUIDED_REFINE_TESTS narrow each
+    bracket or reach past a decision outside. Runs stop once every bracket is resolution wide
+    or less, RUNS runs in all after the pilot.
     """
     folder = Path(folder)
-
-    # Find the data edges, then take them whole test pairs on, from FIRST. A guide carries the
-    # buffer's drift from early edges, and without one the pilot runs until the edges settle,
-    # since at ss_hot they move by about 20 ps between 3 and 20 ns.
     count = 1 if Path(deck) == ONE_DECK else PHASES
-    after = PILOT if guide is not None else FIRST - PAIR
-    starts = np.full(count, after)
-    params = sweep_params(starts, starts + PAIR / 2, COARSE_STEP, 1)
-    waves, cpu = run(deck, folder / "pilot", header, netlist, params)
-    level = supply_level(waves, vdd)
-
-    def edges_from(start):
-        found = np.array([first_edges(waves["time"], data, level, start)
-                          for _, data, *_ in split(waves)]).T
-        return found + np.ceil((FIRST - found[0].min()) / PAIR) * PAIR
-
-    early = edges_from(PILOT)
-    pilot = edges_from(after)
-    period = 1 / DATA_HZ
-    drift = (pilot[0].min() - early[0].min() + period / 2) % period - period / 2
-    log(f"{label}: pilot run, settled data edges {drift * 1e12:+.2f} ps from the early ones, "
-        f"{cpu:.0f} s of CPU")
-
-    # Sweep about the guide's decisions
-    if guide is not None:
-        decisions, seconds = guided(deck, folder, header, netlist, label, vdd, guide, early, log)
-        cpu += seconds
-        if not np.isnan(decisions).any():
-            return decisions[0], decisions[1], cpu, None
-        log(f"{label}: {int(np.isnan(decisions).sum())} decisions outside {GUIDED_RUNS} guided "
-            "sweeps; sweeping coarse and fine")
-
-    # Sweep coarse, then fine about each decision, placed from the coarse test nearest it
-    decisions, placed, seconds = sweep(deck, folder / "coarse", header, netlist, pilot,
-                                       (np.full(count, COARSE_TOP), np.full(count, COARSE_TOP)),
-                                       COARSE_STEP, COARSE_TESTS, label, vdd, log)
-    cpu += seconds
-    tests = int(round(2 * FINE_HALF / FINE_STEP)) + 1
-    decisions, placed, seconds = sweep(deck, folder / "fine", header, netlist, placed,
-                                       decisions + FINE_HALF, FINE_STEP, tests, label, vdd, log)
-    cpu += seconds
-
-    # Refine with the finest step, guided by the first sampler's fine sweep
-    shift = placed[:, 0] - early[:, 0]
-    own = Guide(decisions[0, 0], decisions[1, 0], *shift)
-    refined, seconds = guided(deck, folder, header, netlist, label, vdd, own, early, log)
-    cpu += seconds
-    if np.isnan(refined).any():
-        raise MissedDecision(f"{label}: the finest sweeps do not cover every decision")
-    return refined[0], refined[1], cpu, Guide(refined[0, 0], refined[1, 0], *shift)
-
-
-def guided(deck, folder, header, netlist, label, vdd, guide, pilot, log=say):
-    """Decisions (rising and falling rows, ps, NaN where not found) from sweeps of the finest
-    step about a guide's decisions, each moved by its own width where it misses, and their CPU
-    time."""
-    count = pilot.shape[1]
-    edges = (pilot[0] + guide.rise_shift, pilot[1] + guide.fall_shift)
-    tops = np.array([np.full(count, guide.rise + GUIDED_HALF),
-                     np.full(count, guide.fall + GUIDED_HALF)])
-    tests = int(round(2 * GUIDED_HALF / GUIDED_STEP)) + 1
-    decisions = np.full((2, count), np.nan)
-    cpu = 0.0
-    for attempt in range(GUIDED_RUNS):
-        found, _, seconds, missed = sweep(deck, Path(folder) / f"guided{attempt}", header,
-                                          netlist, edges, tops, GUIDED_STEP, tests, label, vdd,
-                                          log, misses=True)
-        cpu += seconds
-        fresh = np.isnan(decisions)
-        decisions[fresh] = found[fresh]
-        if not np.isnan(decisions).any():
-            break
-        tops = tops + missed * (tests * GUIDED_STEP)
-    return decisions, cpu
+    if guide is None:
+        track, cpu, point = pilot(deck, folder / "pilot", header, netlist, label, vdd, log)
+        search = Search(count, track, label, point)
+        plan = np.full((count, 2, COARSE_TESTS),
+                       COARSE_TOP - COARSE_STEP * np.arange(COARSE_TESTS))
+        search.sweep(deck, folder / "coarse", header, netlist, plan, vdd, log)
+        most, reach = REFINE_TESTS, COARSE_STEP
+    else:
+        track, cpu, point = moved(guide, deck, folder / "pilot", header, netlist, label, vdd,
+                                  log)
+        search = Search(count, track, label, point)
+        spread = np.linspace(GUIDED_SPAN, -GUIDED_SPAN, GUIDED_TESTS)
+        plan = np.zeros((count, 2, GUIDED_TESTS))
+        plan[:, 0] = guide.rise + spread
+        plan[:, 1] = guide.fall + spread
+        search.sweep(deck, folder / "guided", header, netlist, plan, vdd, log)
+        most, reach = GUIDED_REFINE_TESTS, 2 * GUIDED_SPAN / (GUIDED_TESTS - 1)
+    search.cpu += cpu
+    while not search.done(resolution):
+        if search.runs >= RUNS:
+            raise SamplerError(f"{label}: decisions not within {resolution} ps after "
+                               f"{RUNS} runs")
+        search.sweep(deck, folder / f"refine{search.runs}", header, netlist,
+                     search.refine(search.tests_needed(most), reach), vdd, log)
+    found = search.decisions()
+    track = Track(search.track.edges[:1], search.track.lag[:1])
+    return found[0], found[1], search.cpu, Guide(found[0, 0], found[1, 0], track)
 
 
 def eight_offsets(header, netlist, folder, vdd):
     """Rising and falling decision offsets (ps) of eight samplers, each with its own draw under a
     mismatch header, each on its own buffer at mid code.
 
-    The corner's nominal sampler is measured first on its own, and its decisions guide the eight
-    samplers' sweep.
+    The corner's nominal sampler is measured first on its own, and its decisions and data edges
+    guide the eight samplers' runs.
     """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -429,7 +594,8 @@ def eight_offsets(header, netlist, folder, vdd):
     except SamplerError:
         nominal.write_text(text)
     _, _, cpu, guide = measure_decisions(ONE_DECK, folder / "nominal", nominal, netlist,
-                                         "nominal sampler", vdd)
+                                         "nominal sampler", vdd,
+                                         resolution=GUIDE_RESOLUTION)
     rise, fall, seconds, _ = measure_decisions(EIGHT_DECK, folder / "eight", header, netlist,
                                                "eight samplers", vdd, guide)
     say(f"eight samplers: {cpu + seconds:.0f} s of CPU in ngspice, {cpu:.0f} s of it on the "

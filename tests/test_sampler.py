@@ -53,10 +53,21 @@ def ideal_run(decision, top=(40.0, 40.0), step=8.0, tests=20, first=3e-9, kick=0
     return time, clock, data, output
 
 
+def read_decisions(reads, count):
+    """Rising and falling decisions (ps) of one sampler's reads from read_tests, as a run's
+    search takes them: resolved tests only."""
+    found = []
+    for polarity, label in ((1, "ideal, rising data"), (0, "ideal, falling data")):
+        x, taken, resolved, _, _ = sampler.polarity_reads(reads, polarity, count, label)
+        found.append(sampler.decision(x[resolved], taken[resolved], label))
+    return found
+
+
 def test_decision_on_clean_and_flipped_reads():
     print("sampler: decision finder on made-up reads")
     x = np.array([-20.0, -12.0, -4.0, 4.0, 12.0])
     assert sampler.decision(x, [0, 0, 1, 1, 1]) == pytest.approx(-8.0)
+    assert sampler.bracket(x, [0, 0, 1, 1, 1]) == (-12.0, -4.0)
 
     # order of the reads does not matter
     assert sampler.decision(x[::-1], [1, 1, 1, 0, 0]) == pytest.approx(-8.0)
@@ -66,17 +77,17 @@ def test_decision_on_clean_and_flipped_reads():
     assert sampler.decision(x, [0, 0, 0, 1, 1]) == pytest.approx(0.0)
 
 
-def test_decision_refuses_a_sweep_that_misses():
+def test_decision_refuses_reads_that_miss():
     x = [-3.0, -2.0, -1.0, 0.0]
 
-    # the side of the sweep where the decision lies moves a guided sweep
-    with pytest.raises(sampler.MissedDecision, match="does not cover") as missed:
+    # the side of the reads where the decision lies sends the next run there
+    with pytest.raises(sampler.MissedDecision, match="do not cover") as missed:
         sampler.decision(x, [1, 1, 1, 1])
     assert missed.value.below is True
-    with pytest.raises(sampler.MissedDecision, match="does not cover") as missed:
+    with pytest.raises(sampler.MissedDecision, match="do not cover") as missed:
         sampler.decision(x, [0, 0, 0, 0])
     assert missed.value.below is False
-    with pytest.raises(sampler.MissedDecision, match="does not cover") as missed:
+    with pytest.raises(sampler.MissedDecision, match="do not cover") as missed:
         sampler.decision(x, [1, 0, 1, 0])
     assert missed.value.below is None
     with pytest.raises(SamplerError):
@@ -85,34 +96,32 @@ def test_decision_refuses_a_sweep_that_misses():
         sampler.decision([0.0, np.nan], [0, 1])
 
 
-def test_sweep_reads_of_an_ideal_sampler():
+def test_reads_of_an_ideal_sampler():
     print("sampler: coarse and fine reads of an ideal sampler, decisions -12.3 and -47.9 ps")
     decision = (-12.3, -47.9)
     time, clock, data, output = ideal_run(decision)
     reads = sampler.read_tests(time, clock, data, output, VDD / 2, 20)
-    rise, fall, (rise_index, rise_x), (fall_index, fall_x) = \
-        sampler.sweep_result(reads, 20, "ideal")
+    rise, fall = read_decisions(reads, 20)
     assert rise == pytest.approx(decision[0], abs=4.01)
     assert fall == pytest.approx(decision[1], abs=4.01)
-    assert rise_x == pytest.approx(40.0 - 8.0 * rise_index, abs=0.01)
-    assert abs(rise_x - rise) <= 4.01 and abs(fall_x - fall) <= 4.01
+    x, _, resolved, crossing, edge = sampler.polarity_reads(reads, 1, 20, "ideal")
+    assert resolved.all()
+    assert np.allclose(x, 40.0 - 8.0 * np.arange(20), atol=0.01)
+    assert np.allclose((edge - crossing) * 1e12, x)
 
-    # a fine sweep about each, with the tests placed as measure_decisions places them
-    top = (rise + sampler.FINE_HALF, fall + sampler.FINE_HALF)
-    tests = int(round(2 * sampler.FINE_HALF / sampler.FINE_STEP)) + 1
-    time, clock, data, output = ideal_run(decision, top=top, step=sampler.FINE_STEP, tests=tests,
-                                          kick=0.05)
-    reads = sampler.read_tests(time, clock, data, output, VDD / 2, tests)
-    found = sampler.sweep_result(reads, tests, "ideal")[:2]
-    assert np.allclose(found, decision, atol=sampler.FINE_STEP / 2 + 0.06)
+    # a fine run about each, its data edges drifting as the buffer's do
+    top = (rise + 5.0, fall + 5.0)
+    time, clock, data, output = ideal_run(decision, top=top, step=0.5, tests=21, kick=0.05)
+    reads = sampler.read_tests(time, clock, data, output, VDD / 2, 21)
+    assert np.allclose(read_decisions(reads, 21), decision, atol=0.25 + 0.06)
 
 
-def test_sweep_reads_swap_and_count():
+def test_reads_swap_and_count():
     print("sampler: unequal decisions in both orders, and a short run")
     for decision in ((-30.0, -10.0), (-10.0, -30.0)):
         time, clock, data, output = ideal_run(decision)
         reads = sampler.read_tests(time, clock, data, output, VDD / 2, 20)
-        rise, fall, _, _ = sampler.sweep_result(reads, 20, "ideal")
+        rise, fall = read_decisions(reads, 20)
         assert rise == pytest.approx(decision[0], abs=4.01)
         assert fall == pytest.approx(decision[1], abs=4.01)
         assert (rise < fall) == (decision[0] < decision[1])
@@ -122,57 +131,141 @@ def test_sweep_reads_swap_and_count():
         sampler.read_tests(time, clock, data, output, VDD / 2, 25)
 
 
-def test_sweep_that_misses_the_decision_fails():
+def test_reads_that_miss_the_decision_fail():
     time, clock, data, output = ideal_run((-300.0, -45.0))
     reads = sampler.read_tests(time, clock, data, output, VDD / 2, 20)
-    with pytest.raises(SamplerError, match="rising data"):
-        sampler.sweep_result(reads, 20, "ideal")
+    with pytest.raises(sampler.MissedDecision, match="rising data") as missed:
+        read_decisions(reads, 20)
+    assert missed.value.below is True
 
 
 def test_unresolved_reads_fail():
     time, clock, data, output = ideal_run((-12.0, -48.0))
-    stuck = np.where(time > 20e-9, VDD / 2, output)
+    stuck = np.where(time > 3e-9 + 10 * sampler.PAIR, VDD / 2, output)
     reads = sampler.read_tests(time, clock, data, stuck, VDD / 2, 20)
     with pytest.raises(SamplerError, match="unresolved"):
-        sampler.sweep_result(reads, 20, "ideal")
+        read_decisions(reads, 20)
 
 
-def test_parameters_of_one_and_eight_samplers():
-    params = sampler.sweep_params([3.4e-9], [4.9e-9], 0.5, 21)
-    assert params["rise0"] == "3.400000e-09"
-    assert params["fall0"] == "4.900000e-09"
-    assert float(params["step"]) == pytest.approx(0.5e-12)
-    assert params["tests"] == "21"
-    assert int(params["periods"]) == sampler.PERIODS
+def test_late_decisions_are_left_out():
+    print("sampler: tests that leave q alone near the decision are left out, and too many fail")
+    decision = (-12.3, -47.9)
+    top = (decision[0] + 2.0, decision[1] + 2.0)
 
-    starts = 3e-9 + 1e-12 * np.arange(8)
-    params = sampler.sweep_params(starts, starts + 1e-9, 8.0, 20)
-    assert float(params["rise0_7"]) == pytest.approx(3.007e-9)
-    assert float(params["fall0_0"]) == pytest.approx(4e-9)
-    assert "rise0" not in params
+    # rising tests 3 and 4 (6 and 8 in time) lie either side of -12.3 ps and decide late
+    time, clock, data, output, latch = ideal_run(decision, top=top, step=0.5, tests=9,
+                                                 silent=(6, 8), latch=True)
+    reads = sampler.read_tests(time, clock, data, output, VDD / 2, 9, latch)
+    assert [t[5] for t in reads].count(False) == 2
+    rise, fall = read_decisions(reads, 9)
+    assert rise == pytest.approx(decision[0], abs=0.51)
+    assert fall == pytest.approx(decision[1], abs=0.26)
 
-    for bad in (([3e-9, 3e-9], [4e-9, 4e-9], 8.0, 20), ([3e-9], [4e-9, 5e-9], 8.0, 20),
-                ([3e-9], [4e-9], 0.0, 20), ([3e-9], [4e-9], 8.0, 0), ([-1e-9], [4e-9], 8.0, 20),
-                ([3e-9], [4e-9], 8.0, 2.5)):
+    # without the latch nodes the same reads keep the last level and look resolved
+    reads = sampler.read_tests(time, clock, data, output, VDD / 2, 9)
+    assert all(t[5] for t in reads)
+
+    # more unresolved tests than the limit stop the measurement
+    silent = tuple(range(0, 2 * (sampler.UNRESOLVED_LIMIT + 1), 2))
+    time, clock, data, output, latch = ideal_run(decision, top=top, step=0.5, tests=9,
+                                                 silent=silent, latch=True)
+    reads = sampler.read_tests(time, clock, data, output, VDD / 2, 9, latch)
+    with pytest.raises(SamplerError, match="unresolved"):
+        read_decisions(reads, 9)
+
+
+def test_clock_sources_of_one_and_eight_samplers():
+    print("sampler: clock pulses written for one and for eight samplers")
+    clocks = np.array([[[3e-9, 3e-9 + sampler.PAIR], [4e-9, 4e-9 + sampler.PAIR]]])
+    text = sampler.clock_sources(clocks)
+    assert text.startswith("vcr cs cm2 pwl(")
+    assert "vcf cm2 0 pwl(" in text
+    assert "+ 2.960000e-09 0" in text and "+ 3.040000e-09 {vdd}" in text
+    high = 3e-9 + sampler.EDGE / 2 + sampler.HIGH
+    assert f"+ {high:.6e} {{vdd}}" in text
+    assert f"+ {high + sampler.EDGE:.6e} 0" in text
+
+    eight = sampler.clock_sources(np.repeat(clocks, sampler.PHASES, axis=0))
+    assert "vcr7 cs7 cm7x pwl(" in eight and "vcf0 cm0x 0 pwl(" in eight
+
+    # a pilot run keeps the clock low
+    idle = sampler.clock_sources(np.zeros((8, 2, 0)))
+    assert "vcr3 cs3 cm3x 0" in idle
+
+    for bad in (np.zeros((2, 2, 1)) + 3e-9, np.zeros((1, 3, 1)) + 3e-9,
+                np.array([[[3e-9, 3.5e-9], [4e-9, 5e-9]]]), np.array([[[1e-11], [4e-9]]])):
         with pytest.raises(SamplerError):
-            sampler.sweep_params(*bad)
+            sampler.clock_sources(bad)
 
 
-def test_parameters_reach_the_deck():
-    print("sampler: sweep parameters filled into both decks under the title line")
-    for deck, params in ((sampler.ONE_DECK, sampler.sweep_params([3e-9], [4.5e-9], 8.0, 20)),
-                         (sampler.EIGHT_DECK, sampler.sweep_params(np.full(8, 3e-9),
-                                                                   np.full(8, 4.5e-9), 8.0, 20))):
-        text = sampler.spice.compose(deck.read_text(), "header.spice", "cells.spice", params)
-        lines = text.splitlines()
-        head = len(params) + 4
-        assert not lines[0].startswith(".")
-        for name, value in params.items():
-            assert f".param {name}={value}" in lines[:head]
+def test_stop_time_and_operating_point():
+    clocks = np.array([[[3e-9], [4e-9]]])
+    assert sampler.stop_time(clocks) == pytest.approx(4e-9 + sampler.READ * sampler.PAIR / 2
+                                                      + 0.1e-9)
+    assert sampler.stop_time(np.zeros((1, 2, 0))) > sampler.FIRST
 
-            # the deck must not set a swept parameter again, which would override it
-            assert not any(line.startswith(".param") and f" {name}=" in f" {line[7:]}"
-                           for line in lines[head:])
+    log = "\n".join([
+        "Initial Transient Solution", "--------------------------", "",
+        "Node                                   Voltage",
+        "----                                   -------",
+        "vdd                                        1.2",
+        "xbuf3.x                               0.605846",
+        "vsup#branch                        -0.00112445",
+        "q                                          0.7",
+    ])
+    point = sampler.operating_point(log)
+    assert point == {"vdd": 1.2, "xbuf3.x": 0.605846}
+    assert sampler.nodeset_lines(point) == ".nodeset v(vdd)=1.2\n.nodeset v(xbuf3.x)=0.605846\n"
+
+
+def test_track_places_clocks_on_measured_edges():
+    print("sampler: clocks from measured edges, the pin's lag and a lone sampler's edges")
+    edges = np.array([[[2e-9, 2e-9 + sampler.PAIR], [3e-9, 3e-9 + sampler.PAIR]]])
+    track = sampler.Track(edges, [[2e-12, 3e-12]])
+    plan = np.full((1, 2, 3), -70.0)
+    clocks = track.clocks(plan)
+    assert clocks[0, 0, 0] == pytest.approx(2e-9 - 70e-12 - 2e-12)
+    assert clocks[0, 1, 1] == pytest.approx(3e-9 + sampler.PAIR - 73e-12)
+
+    # a third slot continues one test pair on
+    assert clocks[0, 0, 2] - clocks[0, 0, 1] == pytest.approx(sampler.PAIR)
+
+    # the nominal sampler's edges serve all eight, and a run's edges replace the first slots
+    assert track.clocks(np.zeros((8, 2, 2))).shape == (8, 2, 2)
+    measured = edges[:, :, :1] + 1e-12 * np.arange(8)[:, None, None]
+    merged = track.merge(np.broadcast_to(measured, (8, 2, 1)), np.zeros((8, 2)))
+    assert merged.edges.shape == (8, 2, 2)
+    assert merged.edges[5, 0, 0] == pytest.approx(2e-9 + 5e-12)
+    assert merged.edges[5, 0, 1] == pytest.approx(2e-9 + sampler.PAIR)
+    with pytest.raises(SamplerError):
+        sampler.Track(np.zeros((2, 2, 1))).clocks(np.zeros((8, 2, 1)))
+
+
+def test_search_narrows_and_reaches():
+    print("sampler: the next run's tests inside each bracket, or past reads that all miss")
+    search = sampler.Search(2, sampler.Track(np.zeros((2, 2, 1))), "made-up")
+    search.reads[0][0] = ([-70.0, -71.0, -72.0], [True, True, False])
+    search.reads[0][1] = ([-54.0, -55.0], [True, False])
+    search.reads[1][0] = ([-70.0, -71.0], [True, True])
+    search.reads[1][1] = ([-54.0, -55.0], [False, False])
+    assert not search.done()
+    assert search.tests_needed(4) == 4
+    plan = search.refine(3, 1.0)
+    assert np.allclose(plan[0, 0], [-71.25, -71.5, -71.75])
+    assert np.allclose(plan[0, 1], [-54.25, -54.5, -54.75])
+    assert np.allclose(plan[1, 0], [-72.0, -73.0, -74.0])
+    assert np.allclose(plan[1, 1], [-51.0, -52.0, -53.0])
+
+    # brackets within the resolution end the search
+    search.reads[1][0] = ([-70.0, -70.2], [True, False])
+    search.reads[1][1] = ([-54.0, -54.1], [True, False])
+    search.reads[0][0] = ([-71.0, -71.2], [True, False])
+    search.reads[0][1] = ([-54.0, -54.9], [True, False])
+    assert search.tests_needed(7) == int(np.ceil(0.9 / sampler.TARGET)) - 1
+    assert not search.done()
+    search.reads[0][1] = ([-54.0, -54.2], [True, False])
+    assert search.done()
+    assert np.allclose(search.decisions(), [[-71.1, -70.1], [-54.1, -54.05]])
 
 
 def test_nominal_header_from_a_sample():
@@ -194,28 +287,18 @@ def test_nominal_header_from_a_sample():
         sampler.nominal_header(nominal)
 
 
-def test_late_decisions_are_left_out():
-    print("sampler: tests that leave q alone near the decision are left out, and too many fail")
-    decision = (-12.3, -47.9)
-    top = (decision[0] + 2.0, decision[1] + 2.0)
+def test_decks_take_the_stop_and_the_tests_file():
+    print("sampler: both decks take stop under the title line and their clocks from tests.spice")
+    for deck, count in ((sampler.ONE_DECK, 1), (sampler.EIGHT_DECK, sampler.PHASES)):
+        text = sampler.spice.compose(deck.read_text(), "header.spice", "cells.spice",
+                                     {"stop": "1.0e-08"})
+        lines = text.splitlines()
+        assert not lines[0].startswith(".")
+        assert ".param stop=1.0e-08" in lines[:5]
+        assert ".include tests.spice" in lines
+        assert not any(line.startswith(".param") and " stop=" in f" {line[7:]}"
+                       for line in lines[5:])
 
-    # rising tests 3 and 4 (6 and 8 in time) lie either side of -12.3 ps and decide late
-    time, clock, data, output, latch = ideal_run(decision, top=top, step=0.5, tests=9,
-                                                 silent=(6, 8), latch=True)
-    reads = sampler.read_tests(time, clock, data, output, VDD / 2, 9, latch)
-    assert [t[5] for t in reads].count(False) == 2
-    rise, fall, _, _ = sampler.sweep_result(reads, 9, "ideal")
-    assert rise == pytest.approx(decision[0], abs=0.51)
-    assert fall == pytest.approx(decision[1], abs=0.26)
-
-    # without the latch nodes the same reads keep the last level and look resolved
-    reads = sampler.read_tests(time, clock, data, output, VDD / 2, 9)
-    assert all(t[5] for t in reads)
-
-    # more unresolved tests than the limit stop the measurement
-    silent = tuple(range(0, 2 * (sampler.UNRESOLVED_LIMIT + 1), 2))
-    time, clock, data, output, latch = ideal_run(decision, top=top, step=0.5, tests=9,
-                                                 silent=silent, latch=True)
-    reads = sampler.read_tests(time, clock, data, output, VDD / 2, 9, latch)
-    with pytest.raises(SamplerError, match="unresolved"):
-        sampler.sweep_result(reads, 9, "ideal")
+        # the runner writes every clock source, and the deck only its series resistors
+        assert not any(line.lower().startswith("vc") for line in lines)
+        assert sum(line.startswith("rclock") for line in lines) == count

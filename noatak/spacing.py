@@ -29,16 +29,16 @@ PERIOD = 1 / PHASE_HZ
 
 # Transistor runs: 50 steps a phase cycle. The buffer's coupled inverter takes its bias from the
 # output's mean, and the edges settle from 2 to 3 degrees with a time constant near 20 cycles at
-# ss_hot and longer at tt, so a run from the operating point holds its first codes for
-# SETTLE_CYCLES before the four cycles it reads. A capacitor code changed within a run steps the
-# interpolator's outputs, and the buffers take as long again to settle, so capacitor codes change
-# only between runs from the operating point. Delay codes leave the output's mean alone: a run
-# changes them within itself, read GUARD_CYCLES after they change, and a run whose capacitor codes
-# are those of the run before resumes from its last point and reads RESUME_CYCLES after. Each
-# reading covers four cycles, an even number because DIV16's first stage loads I differently on
-# alternate cycles, and one more cycle passes before the next codes so that the last high time
-# read is whole. A rising edge that moves more than DRIFT_LIMIT from the first two cycles read to
-# the last two fails the run.
+# ss_hot and longer at tt, so a run holds its first codes for SETTLE_CYCLES before the four cycles
+# it reads. A capacitor code changed within a run steps the interpolator's outputs, and the
+# buffers take as long again to settle, so capacitor codes change only at the start of a run.
+# Delay codes leave the output's mean alone: a run changes them within itself and reads them
+# GUARD_CYCLES after they change. The calibration rounds run on from the last point of the run
+# before, as the plant runs on in silicon, and read after SETTLE_CYCLES where a capacitor code
+# moved and after RESUME_CYCLES where only delay codes did. Each reading covers four cycles, an
+# even number because DIV16's first stage loads I differently on alternate cycles, and one more
+# cycle passes before the next codes so that the last high time read is whole. A rising edge that
+# moves more than DRIFT_LIMIT from the first two cycles read to the last two fails the run.
 STEP = PERIOD / 50
 SETTLE_CYCLES = {"tt": 64, "ss": 64, "ff": 64}
 RESUME_CYCLES = 12
@@ -244,31 +244,38 @@ def saved_state(folder):
 
 
 def corner_seeds(setup, params):
-    """Every node of the phase path at the corner, from a DC sweep of temperature from 27 C, as
-    .nodeset lines.
+    """Every node of the phase path at the corner, as .nodeset lines for its runs from the
+    operating point.
 
-    At ff_cold no stepping method finds the operating point of some samples, and the transient
-    operating point that ngspice falls back on ran past 30 minutes, so the deck is solved at 27 C
-    and carried to the corner's temperature, as the loop bench does.
+    The operating point at some capacitor codes failed with no guess (tt sample 1 at the codes of
+    its first round, ff_cold sample 1 with every capacitor code at 6), so every run from the
+    operating point starts from the nodes found at mid codes. Below 27 C no stepping method finds
+    even that point for some samples, and the transient operating point that ngspice falls back on
+    ran past 30 minutes, so there the deck is solved at 27 C and carried to the corner's
+    temperature by a DC sweep, as the loop bench does.
     """
     temp = CORNERS[setup.corner]["temp"]
     text = fill("phase_path", params)
     lines = text.splitlines()
     start = next(k for k, line in enumerate(lines) if line.lower().startswith(".control"))
     end = next(k for k, line in enumerate(lines) if line.lower().startswith(".endc"))
-    step = (temp - 27) / 10
-    control = [".control", "set filetype=binary", f"dc temp 27 {temp} {step:.4g}",
-               "write dc.raw all"]
+    if temp < 27:
+        analysis = f"dc temp 27 {temp} {(temp - 27) / 10:.4g}"
+    else:
+        analysis = "op"
+    control = [".control", "set filetype=binary", analysis, "write dc.raw all"]
     _, folder = run_text(setup, "seeds", "\n".join(lines[:start] + control + lines[end:]) + "\n",
                          params)
     try:
         point = measure.last_point(folder / "dc.raw")
     except measure.MeasureError as error:
         raise SpacingError(str(error)) from None
-    if abs(point.get("temp-sweep", 27) - temp) > 1e-6:
+    if temp < 27 and abs(point.get("temp-sweep", 27) - temp) > 1e-6:
         raise SpacingError(f"the temperature sweep stopped short of {temp} C")
     nodes = [f"{name}={value:.5f}" for name, value in point.items()
              if name.startswith("v(") and "#" not in name and not DRIVEN.match(name)]
+    if len(nodes) < 100:
+        raise SpacingError(f"the operating point of {folder} holds only {len(nodes)} nodes")
     return "\n".join(".nodeset " + " ".join(nodes[k:k + 8]) for k in range(0, len(nodes), 8))
 
 
@@ -740,11 +747,10 @@ def run_bench(setup, jobs=2, record=None):
 
 def bench_runs(setup, pool, record):
     settle = SETTLE_CYCLES[setup.process]
-    say(f"phase path runs from the operating point hold their first codes for {settle} cycles "
-        f"({settle * PERIOD * 1e9:.2f} ns) while the buffers' coupled stages settle, a run at the "
-        f"capacitor codes of the run before resumes from its last point and reads after "
-        f"{RESUME_CYCLES} cycles, and delay codes changed within a run are read {GUARD_CYCLES} "
-        f"cycles after, {CYCLES} cycles a reading")
+    say(f"phase path runs hold their first codes for {settle} cycles ({settle * PERIOD * 1e9:.2f} "
+        f"ns) while the buffers' coupled stages settle, or {RESUME_CYCLES} cycles in a round that "
+        f"runs on from the run before with its capacitor codes kept; delay codes changed within a "
+        f"run are read {GUARD_CYCLES} cycles after, {CYCLES} cycles a reading")
 
     # Oscillator at the corner, then the ring and the samplers beside the phase path runs
     say(f"tank, ring and sampler decks at {setup.corner}, sample seed {setup.seed}")
@@ -758,19 +764,16 @@ def bench_runs(setup, pool, record):
                            {"ring_start": RING_START, "ring_window": RING_WINDOW})
     sampler_job = pool.submit(sampler_delays, setup)
 
-    # Below 27 C the operating point needs every node guessed; one guess serves every run
-    seeds = None
-    if CORNERS[setup.corner]["temp"] < 27:
-        mid = mid_codes()
-        seeds = corner_seeds(setup, phase_params(tank, [mid], [settle]))
+    # Every node at mid codes, the guess for each run from the operating point
+    seeds = corner_seeds(setup, phase_params(tank, [mid_codes()], [settle]))
 
     runs = []
     last = {}
 
-    def phases(name, segments, resume=False):
+    def phases(name, segments, resume=False, first=None):
         """Run a list of (capacitor codes, delay codes), from the operating point or on from the
         last run's end; return each segment's edges and the run's end state."""
-        first = RESUME_CYCLES if resume else settle
+        first = first or (RESUME_CYCLES if resume else settle)
         say(f"transistor run {name}" + (" (resumed)" if resume else "") + ": "
             + "; ".join(f"cap {list(cap)}, delay {list(delay)}" for cap, delay in segments))
         settles = settles_for(segments, first)
@@ -793,8 +796,9 @@ def bench_runs(setup, pool, record):
         return found, end
 
     def transistors(name, cap, delay, last_round):
-        resume = last.get("cap") == list(cap)
-        (edges,), end = phases(name, [(cap, delay)], resume)
+        # A capacitor code moved on the running plant needs the whole settling time again
+        first = RESUME_CYCLES if last["cap"] == list(cap) else settle
+        (edges,), end = phases(name, [(cap, delay)], True, first)
         last.update(end)
         return edges
 
@@ -869,20 +873,17 @@ def report_plant(plant):
 
 
 def sampler_delays(setup):
-    """Decision offsets of the sample's sampler, in ps, given to all eight samplers.
-
-    The eight-sampler deck (noatak.sampler.eight_offsets) gives each sampler its own draw, but
-    its eight buffers cost about 850 s of CPU a sample at tt, which fifteen samples cannot
-    afford inside CI's time. One sampler of the sample is measured on its own buffer instead.
-    """
-    rise, fall, cpu, _ = sampler.measure_decisions(sampler.ONE_DECK, setup.folder / "sampler",
-                                                   setup.header, setup.netlist, "sampler",
-                                                   setup.vdd)
-    if not (np.isfinite(rise[0]) and np.isfinite(fall[0])):
-        raise SpacingError(f"the sampler gave no offsets: {rise}, {fall}")
-    say(f"sampler offsets {rise[0]:.2f} ps on rising and {fall[0]:.2f} ps on falling data, "
-        f"{cpu:.0f} s of CPU, taken for all eight samplers")
-    return np.full(PHASES, float(rise[0])), np.full(PHASES, float(fall[0]))
+    """Decision offsets of the sample's eight samplers, in ps, each sampler its own draw on its
+    own buffer."""
+    rise, fall = sampler.eight_offsets(setup.header, setup.netlist, setup.folder / "samplers",
+                                       setup.vdd)
+    rise, fall = np.asarray(rise, dtype=float), np.asarray(fall, dtype=float)
+    if rise.shape != (PHASES,) or fall.shape != (PHASES,) or not (
+            np.all(np.isfinite(rise)) and np.all(np.isfinite(fall))):
+        raise SpacingError(f"the samplers gave no offsets: {rise}, {fall}")
+    say("sampler offsets on rising data " + ", ".join(f"{v:.2f}" for v in rise)
+        + " ps, on falling data " + ", ".join(f"{v:.2f}" for v in fall) + " ps")
+    return rise, fall
 
 
 def main(argv=None):

@@ -19,11 +19,13 @@ settling time for ff_cold long enough for its slower-settling samples.
 ## Fix
 
 Below 27 C the bench now sweeps the temperature from 27 C to the corner once a sample, in DC at
-mid codes, and gives every run from the operating point all of that sweep's node voltages as
-.nodeset lines. The linearising runs no longer move capacitor and delay codes in one run, and the
-rounds that keep the capacitor codes resume from the run before without a new operating point. By
-hand at ff_cold sample 1 the sweep took 75 s of CPU, both runs about mid codes found their
-operating point, and the bench trimmed to 0.27 degree in two rounds (807 s of CPU); at sample 2 it
-trimmed to 0.14 degree in three rounds (667 s of CPU, an earlier version of the bench with the same
-sweep). A resumed round at sample 1 read a drift of 0.098 degree against the 0.1 degree limit after
-eight cycles, so resumed runs now read after twelve.
+mid codes, and gives the runs from the operating point all of that sweep's node voltages as
+.nodeset lines. At the other corners a DC operating point at mid codes serves the same purpose,
+after tt sample 1 failed the same way ("timestep too small", node ibias2) at the capacitor codes
+of its first round. The calibration rounds no longer start from an operating point: each runs on
+from the last point of the run before. By hand at ff_cold sample 1 the sweep took 75 s of CPU,
+both runs about mid codes found their operating point, and the bench trimmed to 0.27 degree in
+two rounds (807 s of CPU). Sample 2 trimmed to 0.14 degree and sample 5 to 0.26 degree (earlier
+versions of the bench with the same sweep). A round resumed with its capacitor codes kept read a
+drift of 0.098 degree against the 0.1 degree limit after eight cycles at sample 1, so such rounds
+now read after twelve.

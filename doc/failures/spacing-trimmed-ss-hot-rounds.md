@@ -28,10 +28,9 @@ previous bench, is in spacing-trimmed-ss-hot-trim-range.md.
 
 The bench now keeps the steps read about mid codes for every later round. The plant about the
 codes a round chose takes the transistors' edges there as its base, so the model is exact at those
-codes and only the steps for the next moves can be off. Capacitor codes move only between runs
-from the operating point, each held 64 cycles, and a round whose capacitor codes are those of the
-run before resumes from that run's last point, so the later rounds cost about a quarter of a run.
-By hand at ss_hot sample 1 (`python -m noatak.spacing --corner ss_hot --seed 1`, schematic
+codes and only the steps for the next moves can be off. Capacitor codes move only at the start of
+a run, held 64 cycles after, and a round that keeps the capacitor codes of the run before reads
+after twelve cycles, so such a round costs about a quarter of a run. By hand at ss_hot sample 1 (`python -m noatak.spacing --corner ss_hot --seed 1`, schematic
 buffers, extracted interpolator, one sampler's instants for all eight): round 1 gave 1.32 degrees
 with a miss of 1.01 degree, round 2 0.51 degree (miss 0.44), and round 3 0.25 degree (miss 0.18),
 in 944 s of CPU. Which figure CI reads is in the README's spacing table.

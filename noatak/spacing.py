@@ -29,18 +29,21 @@ PERIOD = 1 / PHASE_HZ
 
 # Transistor runs: 50 steps a phase cycle. The buffer's coupled inverter takes its bias from the
 # output's mean, and the edges settle from 2 to 3 degrees with a time constant near 20 cycles at
-# ss_hot and longer at tt, so a run holds its first codes for SETTLE_CYCLES before the four cycles
+# ss_hot and longer at tt, so a run holds its first codes for SETTLE_CYCLES before the cycles
 # it reads. A capacitor code changed within a run steps the interpolator's outputs, and the
 # buffers take as long again to settle, so capacitor codes change only at the start of a run.
 # Delay codes leave the output's mean alone: a run changes them within itself and reads them
 # GUARD_CYCLES after they change. The calibration rounds run on from the last point of the run
 # before, as the plant runs on in silicon, and read after SETTLE_CYCLES where a capacitor code
-# moved and after RESUME_CYCLES where only delay codes did. Each reading covers four cycles, an
+# moved and after RESUME_CYCLES where only delay codes did. Each reading covers READ_CYCLES, an
 # even number because DIV16's first stage loads I differently on alternate cycles, and one more
 # cycle passes before the next codes so that the last high time read is whole. A rising edge that
-# moves more than DRIFT_LIMIT from the first two cycles read to the last two fails the run.
+# moves more than DRIFT_LIMIT from the first half of the cycles read to the second fails the run.
+# At ff_cold single cycles scatter by 0.1 to 0.2 degree and some samples settle more slowly, so
+# ff runs read eight cycles after a longer hold.
 STEP = PERIOD / 50
-SETTLE_CYCLES = {"tt": 64, "ss": 64, "ff": 64}
+SETTLE_CYCLES = {"tt": 64, "ss": 64, "ff": 80}
+READ_CYCLES = {"tt": 4, "ss": 4, "ff": 8}
 RESUME_CYCLES = 12
 GUARD_CYCLES = 4
 CYCLES = 4
@@ -129,17 +132,17 @@ def check_codes(cap_codes, delay_codes):
     return cap.astype(int), delay.astype(int)
 
 
-def schedule(settles):
+def schedule(settles, cycles=CYCLES):
     """Cycles at which each segment's reading starts, its codes take over, and the run stops,
-    for the cycles each segment waits before its reading."""
+    for the cycles each segment waits before its reading and the cycles each reading covers."""
     if not 1 <= len(settles) <= SEGMENTS:
         raise SpacingError(f"a phase path run holds one to {SEGMENTS} segments, not {len(settles)}")
     reads = [settles[0]]
     switches = []
     for settle in settles[1:]:
-        switches.append(reads[-1] + CYCLES + 1)
+        switches.append(reads[-1] + cycles + 1)
         reads.append(switches[-1] + settle)
-    return reads, switches, reads[-1] + CYCLES + 1.5
+    return reads, switches, reads[-1] + cycles + 1.5
 
 
 def settles_for(segments, first):
@@ -151,12 +154,12 @@ def settles_for(segments, first):
     return [first] + [GUARD_CYCLES] * (len(segments) - 1)
 
 
-def phase_params(tank, segments, settles, resume_at=0.0):
+def phase_params(tank, segments, settles, resume_at=0.0, cycles=CYCLES):
     """Parameters of benches/phase_path.sp for a list of (capacitor codes, delay codes), one a
     segment; the run saves from one cycle before the first reading."""
     if len(settles) != len(segments):
         raise SpacingError("each segment needs its settling cycles")
-    reads, switches, stop = schedule(settles)
+    reads, switches, stop = schedule(settles, cycles)
     params = {"tank_pp": tank["tank_pp_v"], "tank_cm": tank["tank_cm_v"], "tank_ohm": TANK_OHM,
               "toff": resume_at}
     for index, (cap_codes, delay_codes) in enumerate(segments):
@@ -394,13 +397,13 @@ def phase_edges(time, waves, level, start, cycles, period=PERIOD):
     return Edges(rise=rise, fall=rise + high, drift=float(np.max(spread)))
 
 
-def read_phases(folder, starts):
+def read_phases(folder, starts, cycles=CYCLES):
     """Edges of every segment of a phase path run, read from the given starts in seconds."""
     names = [f"v(o{k})" for k in range(PHASES)]
     data = read_vectors(folder / "phases.raw", names + ["v(vdd)"])
     level = supply(data)
     waves = [data[name] for name in names]
-    return [phase_edges(data["time"], waves, level / 2, start, CYCLES) for start in starts]
+    return [phase_edges(data["time"], waves, level / 2, start, cycles) for start in starts]
 
 
 # ---------------------------------------------------------------- plant
@@ -747,10 +750,11 @@ def run_bench(setup, jobs=2, record=None):
 
 def bench_runs(setup, pool, record):
     settle = SETTLE_CYCLES[setup.process]
+    cycles = READ_CYCLES[setup.process]
     say(f"phase path runs hold their first codes for {settle} cycles ({settle * PERIOD * 1e9:.2f} "
         f"ns) while the buffers' coupled stages settle, or {RESUME_CYCLES} cycles in a round that "
         f"runs on from the run before with its capacitor codes kept; delay codes changed within a "
-        f"run are read {GUARD_CYCLES} cycles after, {CYCLES} cycles a reading")
+        f"run are read {GUARD_CYCLES} cycles after, {cycles} cycles a reading")
 
     # Oscillator at the corner, then the ring and the samplers beside the phase path runs
     say(f"tank, ring and sampler decks at {setup.corner}, sample seed {setup.seed}")
@@ -765,7 +769,7 @@ def bench_runs(setup, pool, record):
     sampler_job = pool.submit(sampler_delays, setup)
 
     # Every node at mid codes, the guess for each run from the operating point
-    seeds = corner_seeds(setup, phase_params(tank, [mid_codes()], [settle]))
+    seeds = corner_seeds(setup, phase_params(tank, [mid_codes()], [settle], cycles=cycles))
 
     runs = []
     last = {}
@@ -778,11 +782,11 @@ def bench_runs(setup, pool, record):
             + "; ".join(f"cap {list(cap)}, delay {list(delay)}" for cap, delay in segments))
         settles = settles_for(segments, first)
         at = last["at"] if resume else 0.0
-        params = phase_params(tank, segments, settles, at)
-        reads, _, stop = schedule(settles)
+        params = phase_params(tank, segments, settles, at, cycles)
+        reads, _, stop = schedule(settles, cycles)
         _, folder = run_deck(setup, name, "phase_path", params,
                              last["state"] if resume else None, None if resume else seeds)
-        found = read_phases(folder, [cycle * PERIOD for cycle in reads])
+        found = read_phases(folder, [cycle * PERIOD for cycle in reads], cycles)
         end = {"state": saved_state(folder), "at": at + stop * PERIOD,
                "cap": list(segments[-1][0])}
         for index, edges in enumerate(found):

@@ -39,7 +39,7 @@ Verilator, and the whole logic is tested in cocotb against the loop model.
 | `make test` | `make layout` (the hand-run benches and pytest take the extracted interpolator), the pytest cases, then `signoff run signoff/interpolator.toml` and `signoff run signoff/noatak.toml` |
 | `make layout` | draws the interpolator in Magic (`layout/interpolator.tcl`) and marks its rhigh bodies (`make gds`, which the layout fault rebuilds with), then writes its extracted netlist with `signoff extract` |
 | `make layout-picture` | renders `doc/interpolator_layout.png` from the layout with KLayout |
-| `make spacing SEED=1 CORNER=tt` | one mismatch sample of DIV2, the extracted interpolator and the eight buffers, calibrated by the model's copy of trim_lms in rounds on the transistors (20 to 30 minutes of CPU) |
+| `make spacing SEED=1 CORNER=tt` | one mismatch sample of DIV2, the extracted interpolator and the eight buffers, calibrated by the model's copy of trim_lms in rounds on the transistors (10 to 18 minutes of CPU) |
 | `make sampler SEED=1 CORNER=tt` | one mismatch sample of the sampler on a transistor buffer's edges, against the corner's nominal sampler (about 5 minutes of CPU) |
 | `make blocks CORNER=tt` | every block bench at one corner, the model's fit, lock time, peaking, bandwidth and spur |
 | `make bench B=vco CORNER=tt` | one block bench |
@@ -400,13 +400,20 @@ decision while the data moves on. Its outputs reach the set-reset latch through 
 last decision cannot bias the next. The data pin is 26.6 fF and the clock pin 26.9 fF at tt, and
 a sampler draws 148 uW at 1.6 GHz data.
 
-A sampler's decision instant is measured on a transistor buffer's edges (`benches/sampler_timing.sp`):
-a clock whose period is five data periods less one step slides across the data edges, and a pilot
-run, a coarse sweep of 8 ps, a fine one of 0.5 ps and a last one of 0.25 ps find where the reads
-change. The instant is given as clock less data at the d pin's vdd/2 crossing, so a negative
-figure takes data after the clock. The command bench `sampler_mismatch` (`python -m noatak.sampler`)
-measures the sample's sampler and the corner's nominal one and prints the larger move of its
-rising and falling instants:
+A sampler's decision instant is measured on a transistor buffer's edges (`benches/sampler_timing.sp`,
+and `benches/sampler_eight.sp` for eight samplers, each on its own buffer). Each test places the
+ring-like clock (80 ps edges through 100 Ohm) at a planned offset from its own data edge, one
+rising and one falling data edge a test, five data periods apart. The runner writes the clock
+sources into `tests.spice` beside the deck, with the last run's operating point as a nodeset. A
+pilot run finds the data edges; the nominal sampler is then found by a coarse run of 8 ps steps
+and narrowing runs, and a sample starts from the nominal decision with a few tests within 2.5 ps
+and narrows each bracket run by run to 0.25 ps or less. The instant is given as clock less data
+at the d pin's vdd/2 crossing, so a negative figure takes data after the clock. The command bench
+`sampler_mismatch` (`python -m noatak.sampler`) measures the sample's sampler and the corner's
+nominal one and prints the larger move of its rising and falling instants (72 s of CPU at tt seed
+1, against 257 s with the earlier sweeps). The decision is defined to about plus or minus 0.4 ps by
+the measurement itself: the earlier sweeps moved by 0.35 ps between their 0.5 ps and 0.25 ps steps,
+and by 0.75 ps with the clock source written as a PWL instead of a pulse.
 
 | figure | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|
@@ -415,12 +422,16 @@ rising and falling instants:
 | clock to q, rising / falling q | 327 / 466 ps | 465 / 718 ps | 238 / 335 ps | |
 
 The nominal instants and clock to q are from hand runs (`signoff sim signoff/noatak.toml
-sampler_mismatch` and the sampler bench, schematic). The move under mismatch misses its row: its
-sigma is 0.8 to 1.4 ps against the plan's 0.4 ps. The rising and falling instants of a sample
-mostly move together, which points at the latch, tail, precharge and output devices rather than
-the threshold inverters, because the latch stays undecided near mid-supply for about 200 ps while
-the data moves on (doc/failures/sampler-timing-offset.md). A preamplifier, or inputs cut off once
-the latch regenerates, is the next step.
+sampler_mismatch` and the sampler bench, schematic) with the earlier sweeps. The move under
+mismatch misses its row after four recorded attempts: its sigma is 0.8 to 1.4 ps against the
+plan's 0.4 ps. The rising and falling instants of a sample mostly move together, which points at
+the latch, tail, precharge and output devices rather than the threshold inverters, because the
+latch stays undecided near mid-supply for about 200 ps while the data moves on
+(doc/failures/sampler-timing-offset.md). A track-and-hold front end, whose switch fixes the
+instant and whose latch then resolves the held level, did worse on the same fifteen samples (up to
+2.21, 2.79 and 1.54 ps at tt, ss_hot and ff_cold, ten samples over 1.2 ps), with the data inverter
+and switch taking the largest share (doc/failures/sampler-track-and-hold.md); the cell was left as
+it was.
 
 ## Phase spacing
 
@@ -429,18 +440,21 @@ DIV2, DIV16 on the I outputs, the extracted interpolator and eight buffers, each
 transistors under mismatch (`benches/phase_path.sp`). DIV2 is driven at 3.2 GHz with the swing and
 common mode of `benches/spacing_tank.sp` at the corner, through 123 Ohm a side, the coil's loss as
 a parallel resistance. The decks are plain ngspice decks whose `.param` lines carry the codes and
-the tank figures; `noatak/spacing.py` fills them and runs them. A run from the operating point
-holds its first codes for 64 cycles (40 ns) while the buffers' duty loops settle, then reads four
-cycles. Delay codes changed within a run are read five cycles later. Capacitor codes change only
-between runs, because a capacitor step disturbs the outputs for ten cycles or more and for longer
-at ss_hot (doc/failures/spacing-coupled-stage-settling.md). A run whose capacitor codes are those
-of the run before starts from that run's last point instead (every node voltage held for the
-operating point, the tank's sources resumed at the same phase) and reads after twelve cycles, as the
-plant runs on in silicon while only delay codes move. At tt sample 3 a resumed run read the eight
-positions within 0.1 degree of a run that went on without a stop (hand run, schematic buffers).
-Below 27 C the operating point is found from a DC sweep of temperature from 27 C, as the loop
-bench does, because at ff_cold no stepping method found it for some samples
-(doc/failures/spacing-ff-cold-operating-point.md).
+the tank figures; `noatak/spacing.py` fills them and runs them. A run holds its first codes for
+64 cycles (40 ns) while the buffers' duty loops settle, then reads four cycles; at ff_cold it holds
+80 cycles and reads eight, because single cycles scatter there (doc/failures/spacing-ff-cold-drift.md).
+Delay codes changed
+within a run are read five cycles later. Capacitor codes change only at the start of a run,
+because a capacitor step disturbs the outputs for ten cycles or more and for longer at ss_hot
+(doc/failures/spacing-coupled-stage-settling.md). The first runs start from the operating point,
+with every node guessed from the operating point at mid codes (below 27 C from a DC sweep of
+temperature from 27 C, as the loop bench does), because at some codes and samples no stepping
+method found it (doc/failures/spacing-ff-cold-operating-point.md). The calibration rounds run on
+from the last point of the run before (every node voltage held for the operating point, the
+tank's sources resumed at the same phase), as the plant runs on in silicon while the calibration
+moves its codes. A round reads after 64 cycles where a capacitor code moved and after twelve where
+only delay codes did. At tt sample 3 a run resumed at the same codes read the eight positions
+within 0.1 degree of a run that went on without a stop (hand run, schematic buffers).
 
 A first run at mid codes (capacitor codes 8, delay codes 32) gives the untrimmed spacings and
 duties and then moves every delay code by 16; a second run beside it moves every capacitor code
@@ -457,15 +471,11 @@ capacitor array's carries and misled the coarse step (doc/failures/spacing-trimm
 The trimmed figures come from the last transistor run, and the bench fails unless calibration
 reports done.
 
-The eight samplers take one measured sampler's instants. `noatak.sampler.eight_offsets` measures
-eight samplers of one sample, each on its own buffer, but costs about 850 s of CPU a sample at tt,
-which fifteen samples cannot afford within CI's time, so it is not yet used there (pending list).
-The cocotb case `test_trim_lms_recorded` runs the counts recorded from tt sample 1
+Each of the eight samplers has its own instants, from `noatak.sampler.eight_offsets` on the same
+sample (about 300 s of CPU at tt, beside the phase path runs). The cocotb case
+`test_trim_lms_recorded` runs the counts recorded from tt sample 1
 (`tests/cases/spacing_counts_tt_seed1.json`, generated by `python -m noatak.spacing --corner tt
---seed 1 --record ...`) through `rtl/trim_lms.sv` and gets the model's codes pass by pass. The
-committed file was written by that command while the bench still gave each sampler its own
-offsets through `eight_offsets`; run now, the command writes the counts of one sampler's offsets
-taken for all eight, so renewing the file changes it. The case replays whatever the file holds.
+--seed 1 --record ...`) through `rtl/trim_lms.sv` and gets the model's codes pass by pass.
 
 | corner (CI, five samples) | untrimmed error | duty untrimmed | trimmed rising-edge error | trimmed falling-edge error | duty trimmed | rounds |
 |---|---|---|---|---|---|---|

@@ -498,6 +498,13 @@ class Search:
                     plan[k, row] = min(x) - reach * np.arange(1, tests + 1)
                 elif found.below is False:
                     plan[k, row] = max(x) + reach * np.arange(tests, 0, -1)
+                elif len(x) >= 2:
+                    # Reads that take new data below old data, or too few resolved reads,
+                    # widen the span on both sides
+                    half = (tests + 1) // 2
+                    above = max(x) + reach * np.arange(tests - half, 0, -1)
+                    below = min(x) - reach * np.arange(1, half + 1)
+                    plan[k, row] = np.concatenate([above, below])
                 else:
                     raise found
         return plan

@@ -39,11 +39,11 @@ PERIOD = 1 / PHASE_HZ
 # even number because DIV16's first stage loads I differently on alternate cycles, and one more
 # cycle passes before the next codes so that the last high time read is whole. A rising edge that
 # moves more than DRIFT_LIMIT from the first half of the cycles read to the second fails the run.
-# At ff_cold single cycles scatter by 0.1 to 0.2 degree and some samples settle more slowly, so
-# ff runs read eight cycles after a longer hold.
+# At ff_cold an 80-cycle hold with eight cycles read stopped more samples on that check than 64
+# and four, so every corner holds and reads alike.
 STEP = PERIOD / 50
-SETTLE_CYCLES = {"tt": 64, "ss": 64, "ff": 80}
-READ_CYCLES = {"tt": 4, "ss": 4, "ff": 8}
+SETTLE_CYCLES = {"tt": 64, "ss": 64, "ff": 64}
+READ_CYCLES = {"tt": 4, "ss": 4, "ff": 4}
 RESUME_CYCLES = 12
 GUARD_CYCLES = 4
 CYCLES = 4

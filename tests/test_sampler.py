@@ -256,6 +256,13 @@ def test_search_narrows_and_reaches():
     assert np.allclose(plan[1, 0], [-72.0, -73.0, -74.0])
     assert np.allclose(plan[1, 1], [-51.0, -52.0, -53.0])
 
+    # reads that took new data below old data widen the span both ways
+    search.reads[1][0] = ([-70.0, -71.0, -72.0], [False, True, True])
+    assert np.allclose(search.refine(3, 1.0)[1, 0], [-69.0, -73.0, -74.0])
+    search.reads[1][0] = ([-70.0], [False])
+    with pytest.raises(SamplerError):
+        search.refine(3, 1.0)
+
     # brackets within the resolution end the search
     search.reads[1][0] = ([-70.0, -70.2], [True, False])
     search.reads[1][1] = ([-54.0, -54.1], [True, False])

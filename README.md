@@ -61,19 +61,17 @@ means the hand-written netlists with junction areas and estimated wire loads. "E
 that the interpolator in the run is its layout's capacitance extraction; every bench that holds
 the interpolator simulates it, so those figures say so. "CI" is the run of `.ci/run` (`make
 test`: `make layout`, pytest, `signoff run signoff/interpolator.toml`, then `signoff run
-signoff/noatak.toml`) on a clean clone at commit 9708f87 with the project's `shared` folder beside
-it and an empty HOME, started at 15:55 with nothing else on the machine but one spacing sample at
-the lowest priority, with its figures taken from the run folders under `build/signoff/noatak/spec`.
-It passed its 254 pytest cases, and the drawn interpolator ended SIGNOFF PASS (spacing error 0.252,
-0.583 and 0.165 degree at tt, ss_hot and ff_cold). The whole IP ended SIGNOFF FAIL (exit 2), because the rows duty_low, duty_high,
-duty_trimmed_low and duty_trimmed_high had no figure at ff_cold samples 1, 2 and 5, where the spacing
-bench could not finish, and were not on the pending list; they are listed now, and every other
-failing row was on the list. The run took 6484 s (108 minutes) of wall
-time on 8 cores, over the 60-minute aim: the spacing bench's fifteen samples take 20 to 30 minutes
-of CPU each, most of it in phase path runs that hold their codes 40 ns while the buffers' duty
-loops settle, and the sampler bench's fifteen samples about 4 minutes each. A run with nothing
-beside the clone was not made this stop. The commits after 9708f87 change the README, the pending
-list, the Makefile's `sampler` target and the recorded counts' note only.
+signoff/noatak.toml`) on a clean clone at commit 2ec55f3 with the project's `shared` folder beside
+it and an empty HOME, started at 21:44 with nothing else on the machine but one hand run of the
+eight-sampler measurement (one core at lower priority for about 30 minutes), with its figures taken
+from the run folders under `build/signoff/noatak/spec`. It passed its 260 pytest cases, and the
+drawn interpolator ended SIGNOFF PASS (worst spacing error 0.583 degree). The whole IP ended
+SIGNOFF OPEN (exit 0): every failing row is on the pending list. The run took 3106 s (52 minutes)
+of wall time on 8 cores, but five of the fifteen spacing samples stopped early (tt sample 2 and
+ff_cold samples 2 to 5, see Phase spacing), so a run in which every sample finishes has not been
+timed. A run with nothing beside the clone was not made this stop. The commit after 2ec55f3
+changes the README and the pending list's reasons only. The figures below are this run's; rows
+from benches this stop did not change read as in the CI run at 9708f87.
 
 | figure | tt | ss_hot | ff_cold | limit or target | source |
 |---|---|---|---|---|---|
@@ -97,23 +95,23 @@ list, the Makefile's `sampler` target and the recorded counts' note only.
 | DIV16 release to first fb edge, worst over the release phase | 1.64 ns | 1.87 ns | 1.57 ns | at most 2 ns | schematic, DIV16 bench |
 | buffer duty / input capacitance / power at mid code | 50.28 % / 16.9 fF / 1.37 mW | 50.14 % / 15.2 fF / 1.12 mW | 50.50 % / 18.6 fF / 1.66 mW | 50 plus or minus 1.5 %, at most 1.5 mW at tt | schematic, buffer bench |
 | buffer output levels and 20 to 80 % rise into 50 fF | 0.02 / 99.98 % of vdd, 30.3 ps | 0.11 / 99.86 %, 44.7 ps | 0.01 / 99.99 %, 21.3 ps | within 10 % of each rail, at most 60 ps | schematic, buffer bench |
-| buffer delay trim: early / late of code 32, largest / smallest step, duty move over 64 codes | 10.10 / 9.43 ps, 0.187 / 0.169 degree, 0.019 % | 12.88 / 11.87 ps, 0.247 / 0.206 degree, 0.037 % | 7.82 / 7.29 ps, 0.146 / 0.133 degree, 0.018 % | at least 6 / 6 ps, at most 0.3 degree and monotonic, at most 0.5 % | schematic, buffer bench, every code read settled |
+| buffer delay trim: early / late of code 32, largest / smallest step, duty move over 64 codes | 10.08 / 9.43 ps, 0.187 / 0.172 degree, 0.018 % | 12.86 / 11.85 ps, 0.246 / 0.205 degree, 0.033 % | 7.81 / 7.28 ps, 0.145 / 0.129 degree, 0.018 % | at least 6 / 6 ps, at most 0.3 degree and monotonic, at most 0.5 % | schematic, buffer bench, every code read settled |
 | buffer pair under mismatch: duty of buffer A / largest delay difference, five samples | 50.02 to 50.57 % / 2.92 ps | 49.77 to 50.43 % / 3.01 ps | 50.30 to 50.81 % / 1.97 ps | 48.5 to 51.5 % / at most 6 ps | schematic, buffer_mismatch bench |
-| sampler decision move under mismatch, largest of rising and falling, five samples | 1.46 ps | 1.92 ps | 1.38 ps | at most 1.2 ps | schematic, sampler_mismatch bench; unmet, on the pending list |
+| sampler decision move under mismatch, largest of rising and falling, five samples | 1.81 ps | 1.71 ps | 1.27 ps | at most 1.2 ps | schematic, sampler_mismatch bench; unmet, on the pending list |
 | interpolator spacing error at mid codes, with eight buffers | 0.285 degree | 0.594 degree | 0.114 degree | | extracted, interpolator bench |
 | interpolator amplitude at the buffers / load on each input line | 0.180 V / 395 fF | 0.186 V / 405 fF | 0.172 V / 385 fF | | extracted, interpolator bench |
 | interpolator trim step, cells 0 and 1 over all codes | 0.55 to 0.79 degree | 0.53 to 0.78 degree | 0.56 to 0.79 degree | 0.65 to 0.7 degree | extracted, interpolator_trim bench; on the pending list |
-| trimmed spacing error (rising edges), five samples | 0.12 to 0.25 degree | 0.09 to 6.66 degree | 0.19 to 0.25 degree (samples 3 and 4; 1, 2 and 5 gave none) | at most 2.5 degree | extracted interpolator, spacing bench (one measured sampler taken for all eight) |
-| trimmed falling-edge spacing error, five samples | 1.28 to 3.56 degree | 1.35 to 5.88 degree | 1.73 to 2.03 degree (samples 3 and 4; 1, 2 and 5 gave none) | | as above |
-| duty of the eight phases at the calibrated codes, five samples | 49.78 to 51.19 % | 50.35 to 51.74 % | 49.94 to 50.83 % (samples 3 and 4; 1, 2 and 5 gave none) | 47 to 53 % | as above |
-| untrimmed spacing error, five samples (stretch) | 0.85 to 3.40 degree | 3.61 to 5.32 degree | 1.28 to 2.61 degree (samples 3 and 4; 1, 2 and 5 gave none) | at most 4 degree | as above |
-| duty of the eight phases, untrimmed, five samples | 49.78 to 51.19 % | 50.35 to 51.73 % | 49.93 to 50.85 % (samples 3 and 4; 1, 2 and 5 gave none) | 47 to 53 % | as above |
+| trimmed spacing error (rising edges), five samples | 0.75 to 2.08 degree (samples 1, 3, 4, 5) | 1.15 to 2.52 degree | 0.79 degree (sample 1) | at most 2.5 degree | extracted interpolator, spacing bench, each sampler its own offsets; unmet, on the pending list |
+| trimmed falling-edge spacing error, five samples | 1.87 to 2.23 degree | 1.65 to 2.78 degree | 1.49 degree | | as above |
+| duty of the eight phases at the calibrated codes, five samples | 49.56 to 50.74 % | 49.54 to 50.79 % | 49.89 to 50.56 % | 47 to 53 % | as above; no figure at tt sample 2 and ff_cold samples 2 to 5 |
+| untrimmed spacing error, five samples (stretch) | 0.85 to 2.82 degree | 3.61 to 5.32 degree | 3.24 degree | at most 4 degree | as above |
+| duty of the eight phases, untrimmed, five samples | 49.78 to 51.19 % | 50.35 to 51.73 % | 49.95 to 50.68 % | 47 to 53 % | as above |
 | jitter, 10 kHz to 40 MHz at 1.6 GHz (oscillator / pump / R1 / dividers and buffer) | 0.71 ps (0.59 / 0.37 / 0.085 / 0.11) | 0.87 ps (0.70 / 0.48 / 0.12 / 0.15) | 0.48 ps (0.35 / 0.31 / 0.069 / 0.095) | at most 1.5 ps | estimate in the model from schematic noise and sensitivity, blocks bench |
 | free-running oscillator phase noise at 1 MHz (3.2 GHz) | -99.0 dBc/Hz | -99.3 dBc/Hz | -101.7 dBc/Hz | | estimate, blocks bench |
 | DIV2 quadrature error / swing / power | -0.31 degree / 0.48 V / 9.5 mW | -0.21 degree / 0.40 V / 8.3 mW | -0.30 degree / 0.52 V / 10.6 mW | below 1 degree / about 0.5 V / 10 mW | schematic, DIV2 bench |
 | power of the whole IP (eight buffers / eight samplers) | 29.5 mW (10.9 / 1.19) | 25.4 mW (8.9 / 1.06) | 33.9 mW (13.3 / 1.33) | at most 45 mW at tt | schematic block benches plus 1.0 mW budgeted for the logic, blocks bench |
 | logic bench | 88 of 92 cases pass, 0 unknown outputs after reset | | | no failure | cocotb under Icarus and Verilator, logic bench; the four misses are on the pending list |
-| loop bench CPU time | 39.8 min | 36.0 min | 44.1 min | | the loop bench with the settling and check runs side by side (the check run holds the extracted interpolator) |
+| loop bench CPU time | 25.7 min | 23.1 min | 27.9 min | | the loop bench with the settling and check runs side by side (the check run holds the extracted interpolator) |
 
 Figures from hand runs of single benches (`make bench B=... CORNER=...`, schematic unless marked):
 
@@ -273,7 +271,7 @@ The cocotb bench (`make logic`) runs under Icarus and Verilator and closes its l
 Python model: `noatak.model.LoopModel` on the committed fit `tests/cases/fit_tt.json` (generated
 by `python -m noatak.model` from the tt block benches) for band search, lock and loss, and the
 monitor's count generator `noatak.counts` for calibration. Its cases, the Icarus reset test and
-the result of the CI run (88 of 92 cases pass, 0 unknown outputs after reset, at 9708f87) are listed below. A case that
+the result of the CI run (88 of 92 cases pass, 0 unknown outputs after reset, at 2ec55f3) are listed below. A case that
 fails stays in and is printed as a miss.
 
 | case group | result (CI) |
@@ -368,13 +366,13 @@ each code is read on the last three cycles of its hold.
 | 20 to 80 % rise | 30.3 ps | 44.7 ps | 21.3 ps | 38.9 ps | 29.1 ps | at most 60 ps |
 | delay, input crossing to output | 409 ps | 536 ps | 320 ps | 583 ps | 370 ps | |
 | duty | 50.28 % | 50.14 % | 50.50 % | 50.17 % | 50.56 % | 50 plus or minus 1.5 % |
-| trim range early / late of code 32 | 10.10 / 9.43 ps | 12.88 / 11.87 ps | 7.82 / 7.29 ps | 11.43 / 9.83 ps | 10.38 / 9.28 ps | at least 6 / 6 ps |
-| largest / smallest trim step | 0.187 / 0.169 degree | 0.247 / 0.206 degree | 0.145 / 0.132 degree | 0.227 / 0.171 degree | 0.256 / 0.159 degree | at most 0.3 degree, monotonic |
-| duty move over all 64 codes | 0.019 % | 0.037 % | 0.018 % | 0.029 % | 0.084 % | at most 0.5 % |
+| trim range early / late of code 32 | 10.08 / 9.43 ps | 12.86 / 11.85 ps | 7.81 / 7.28 ps | 11.43 / 9.83 ps | 10.38 / 9.28 ps | at least 6 / 6 ps |
+| largest / smallest trim step | 0.187 / 0.172 degree | 0.246 / 0.205 degree | 0.145 / 0.129 degree | 0.227 / 0.171 degree | 0.256 / 0.159 degree | at most 0.3 degree, monotonic |
+| duty move over all 64 codes | 0.018 % | 0.033 % | 0.018 % | 0.029 % | 0.084 % | at most 0.5 % |
 | power with the load | 1.37 mW | 1.12 mW | 1.66 mW | 1.06 mW | 1.33 mW | at most 1.5 mW at tt |
 | input capacitance a pin | 16.9 fF | 15.2 fF | 18.6 fF | 16.5 fF | 16.7 fF | |
 
-The three corners are from the CI run (blocks bench, schematic). The two crossings were run by hand
+The three corners are from the CI run (blocks bench, schematic), whose buffer bench now takes steps of 3.125 ps (200 a cycle) where it took 2 ps. The two crossings were run by hand
 on the buffer bench with headers of their own, schematic: their levels, rise, delay, duty, power and
 input capacitance on the bench before the longer holds, and their trim figures on the bench as it
 stands (the ff, 1.14 V, 125 C trim figures are from the earlier bench, 3.75 ns holds). At ss, 1.14 V,
@@ -417,12 +415,13 @@ and by 0.75 ps with the clock source written as a PWL instead of a pulse.
 
 | figure | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|
-| nominal decision, rising / falling data | -72.52 / -54.94 ps | -94.80 / -69.15 ps | -57.94 / -45.76 ps | |
-| largest move under mismatch, five samples (CI) | 1.46, 1.22, 0.48, 0.61, 0.17 ps | 1.92, 1.36, 1.55, 0.91, 0.49 ps | 0.82, 1.01, 1.38, 0.30, 0.03 ps | at most 1.2 ps |
+| nominal decision, rising / falling data (CI) | -72.98 / -54.90 ps | -94.91 / -69.21 ps | -57.93 / -45.57 ps | |
+| largest move under mismatch, five samples (CI) | 0.91, 1.69, 1.81, 0.85, 0.15 ps | 1.59, 1.53, 1.71, 0.97, 0.34 ps | 0.83, 1.27, 1.24, 0.51, 0.27 ps | at most 1.2 ps |
 | clock to q, rising / falling q | 327 / 466 ps | 465 / 718 ps | 238 / 335 ps | |
 
-The nominal instants and clock to q are from hand runs (`signoff sim signoff/noatak.toml
-sampler_mismatch` and the sampler bench, schematic) with the earlier sweeps. The move under
+Clock to q is from hand runs of the sampler bench (schematic). Seven of the fifteen samples move
+by more than 1.2 ps; the earlier sweeps read six at 9708f87, with the samples' figures differing
+by up to 0.6 ps between the two measurements, about what the measurement itself resolves. The move under
 mismatch misses its row after four recorded attempts: its sigma is 0.8 to 1.4 ps against the
 plan's 0.4 ps. The rising and falling instants of a sample mostly move together, which points at
 the latch, tail, precharge and output devices rather than the threshold inverters, because the
@@ -441,9 +440,7 @@ transistors under mismatch (`benches/phase_path.sp`). DIV2 is driven at 3.2 GHz 
 common mode of `benches/spacing_tank.sp` at the corner, through 123 Ohm a side, the coil's loss as
 a parallel resistance. The decks are plain ngspice decks whose `.param` lines carry the codes and
 the tank figures; `noatak/spacing.py` fills them and runs them. A run holds its first codes for
-64 cycles (40 ns) while the buffers' duty loops settle, then reads four cycles; at ff_cold it holds
-80 cycles and reads eight, because single cycles scatter there (doc/failures/spacing-ff-cold-drift.md).
-Delay codes changed
+64 cycles (40 ns) while the buffers' duty loops settle, then reads four cycles. Delay codes changed
 within a run are read five cycles later. Capacitor codes change only at the start of a run,
 because a capacitor step disturbs the outputs for ten cycles or more and for longer at ss_hot
 (doc/failures/spacing-coupled-stage-settling.md). The first runs start from the operating point,
@@ -479,12 +476,29 @@ sample (about 300 s of CPU at tt, beside the phase path runs). The cocotb case
 
 | corner (CI, five samples) | untrimmed error | duty untrimmed | trimmed rising-edge error | trimmed falling-edge error | duty trimmed | rounds |
 |---|---|---|---|---|---|---|
-| tt | 0.85 to 3.40 degree | 49.78 to 51.19 % | 0.12 to 0.25 degree | 1.28 to 3.56 degree | 49.78 to 51.19 % | 3, 2, 2, 2, 2 |
-| ss_hot | 3.61 to 5.32 degree | 50.35 to 51.73 % | 0.09 to 6.66 degree | 1.35 to 5.88 degree | 50.35 to 51.74 % | 3, 3, 2, 2, 3 |
-| ff_cold | 1.28 to 2.61 degree | 49.93 to 50.85 % | 0.19 to 0.25 degree | 1.73 to 2.03 degree | 49.94 to 50.83 % | 2, 2 |
+| tt (samples 1, 3, 4, 5) | 0.85 to 2.82 degree | 49.78 to 51.19 % | 0.75, 2.08, 1.80, 0.86 degree | 1.87 to 2.23 degree | 49.56 to 50.74 % | 3, 2, 3, 2 |
+| ss_hot | 3.61 to 5.32 degree | 50.35 to 51.73 % | 1.15, 2.52, 2.42, 2.16, 1.32 degree | 1.65 to 2.78 degree | 49.54 to 50.79 % | 3, 3, 2, 3, 2 |
+| ff_cold (sample 1) | 3.24 degree | 49.95 to 50.68 % | 0.79 degree | 1.49 degree | 49.89 to 50.56 % | 2 |
 | limit | at most 4 degree (stretch) | 47 to 53 % | at most 2.5 degree | | 47 to 53 % | at most 3 |
 
-The trimmed rising-edge error meets its row in eleven of the twelve samples that gave figures, 0.09 to 0.25 degree, with the samplers sharing one measured sampler's instants, so the calibration sees no sampler mismatch (with eight measured samplers at tt seed 1 the same bench read 2.65 degrees, doc/failures/spacing-trimmed-sampler-skew.md). ss_hot sample 1 misses with 6.66 degrees: round 1 reached 0.94 degree on transistors, and the later rounds, linearised about its codes, led the coarse step far from them (doc/failures/spacing-trimmed-ss-hot-rounds.md). ff_cold samples 1, 2 and 5 gave no figures, because the phase path found no operating point or did not settle there (doc/failures/spacing-ff-cold-operating-point.md). The falling-edge error stays near 1.3 to 3.6 degrees after the trim, since the delay trim moves both edges and the eight duties differ by up to 1 %.
+Every sample that finished reported calibration done, and the model's spacing error at the final
+codes is within a few tenths of a degree of the transistors'. The trimmed error is now set by the
+samplers: calibration places the positions that the monitor reads, so a sampler that decides
+early or late moves its phase the other way, and adjacent samplers differ by up to 4 ps (2.3
+degrees) at ss_hot. ss_hot sample 2 misses the row by 0.02 degree, and four more samples lie
+between 2.0 and 2.5 degrees, so the issue's aim of 2.0 degrees at the worst sample is not met
+(doc/failures/spacing-trimmed-sampler-skew.md). The rounds themselves now converge: ss_hot sample 1,
+which ended at 6.66 degrees in the CI run at 9708f87 with one sampler's instants for all eight,
+took three rounds to 1.15 degrees.
+
+In the CI run at 2ec55f3 five samples gave no figures. At tt sample 2 the eight-sampler measurement
+stopped when one sampler's reads, few of them resolved, did not bracket its decision; the search
+now widens its span on both sides in that case, which by hand resolved sampler 3 at -70.65 ps on
+rising data (449 s of CPU). At ff_cold samples 2 to 5 the phase path stopped on the bench's 0.1
+degree drift check (0.10 to 0.12 degree) with ff runs held 80 cycles and read over eight; with 64
+and four, signoff sim at 7fb2065 finished three of the five, so the bench went back to those
+(doc/failures/spacing-ff-cold-drift.md). The falling-edge error stays near 1.5 to 2.8 degrees after
+the trim, since the delay trim moves both edges and the eight duties differ by up to 1.2 %.
 
 ## Jitter estimate
 

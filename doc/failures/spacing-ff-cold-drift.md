@@ -9,9 +9,11 @@ operating points without the guessed nodes, so the state the runs start from dec
 sample reads settled.
 
 At ff_cold single cycles scatter by 0.1 to 0.2 degree (spacing-coupled-stage-settling.md), so the
-bench now holds ff runs 80 cycles and reads eight. By hand at this bench, sample 4 then read
-0.049 and 0.072 degree about mid codes, but sample 3's run with every capacitor code at 6 read
-0.125 degree, against 0.040 with the shorter hold and reading. A drift that grows with a longer hold
-points at a slow swing of the buffers' duty loops at ff_cold rather than at noise, which the
-buffer's loop would have to damp. The limit is left as it is, so sample 3 gives no figure and its
-rows stay on the pending list.
+bench was tried with ff runs held 80 cycles and read over eight. By hand, sample 4 then read 0.049
+and 0.072 degree about mid codes, but sample 3's run with every capacitor code at 6 read 0.125
+degree, against 0.040 with the shorter hold and reading, and in CI at 2ec55f3 samples 2 to 5 all
+stopped on the check (0.10 to 0.12 degree), against two of five with 64 and four. A drift that
+grows with a longer hold and reading points at a slow swing of the buffers' duty loops at ff_cold
+rather than at noise, which the buffer's loop would have to damp. The bench went back to 64 cycles
+and four read at every corner. The limit is left as it is, so the samples that stop give no
+figure and their rows stay on the pending list.

@@ -61,17 +61,16 @@ means the hand-written netlists with junction areas and estimated wire loads. "E
 that the interpolator in the run is its layout's capacitance extraction; every bench that holds
 the interpolator simulates it, so those figures say so. "CI" is the run of `.ci/run` (`make
 test`: `make layout`, pytest, `signoff run signoff/interpolator.toml`, then `signoff run
-signoff/noatak.toml`) on a clean clone at commit 2ec55f3 with the project's `shared` folder beside
-it and an empty HOME, started at 21:44 with nothing else on the machine but one hand run of the
-eight-sampler measurement (one core at lower priority for about 30 minutes), with its figures taken
+signoff/noatak.toml`) on a clean clone at commit a9b5bee with the project's `shared` folder beside
+it and an empty HOME, started at 22:45 with nothing else on the machine, with its figures taken
 from the run folders under `build/signoff/noatak/spec`. It passed its 260 pytest cases, and the
 drawn interpolator ended SIGNOFF PASS (worst spacing error 0.583 degree). The whole IP ended
-SIGNOFF OPEN (exit 0): every failing row is on the pending list. The run took 3106 s (52 minutes)
-of wall time on 8 cores, but five of the fifteen spacing samples stopped early (tt sample 2 and
-ff_cold samples 2 to 5, see Phase spacing), so a run in which every sample finishes has not been
-timed. A run with nothing beside the clone was not made this stop. The commit after 2ec55f3
-changes the README and the pending list's reasons only. The figures below are this run's; rows
-from benches this stop did not change read as in the CI run at 9708f87.
+SIGNOFF OPEN (exit 0): every failing row is on the pending list. The run took 2899 s (48 minutes)
+of wall time on 8 cores, within the 60-minute aim, with thirteen of the fifteen spacing samples finishing (ff_cold samples 3
+and 4 stopped early, see Phase spacing). An earlier run at 2ec55f3, in which five spacing samples
+stopped early, took 3106 s. A run with nothing beside the clone was not made this stop. The commit
+after a9b5bee changes the README and the pending list's reasons only. The figures below are this
+run's; rows from benches this stop did not change read as in the CI run at 9708f87.
 
 | figure | tt | ss_hot | ff_cold | limit or target | source |
 |---|---|---|---|---|---|
@@ -101,17 +100,17 @@ from benches this stop did not change read as in the CI run at 9708f87.
 | interpolator spacing error at mid codes, with eight buffers | 0.285 degree | 0.594 degree | 0.114 degree | | extracted, interpolator bench |
 | interpolator amplitude at the buffers / load on each input line | 0.180 V / 395 fF | 0.186 V / 405 fF | 0.172 V / 385 fF | | extracted, interpolator bench |
 | interpolator trim step, cells 0 and 1 over all codes | 0.55 to 0.79 degree | 0.53 to 0.78 degree | 0.56 to 0.79 degree | 0.65 to 0.7 degree | extracted, interpolator_trim bench; on the pending list |
-| trimmed spacing error (rising edges), five samples | 0.75 to 2.08 degree (samples 1, 3, 4, 5) | 1.15 to 2.52 degree | 0.79 degree (sample 1) | at most 2.5 degree | extracted interpolator, spacing bench, each sampler its own offsets; unmet, on the pending list |
-| trimmed falling-edge spacing error, five samples | 1.87 to 2.23 degree | 1.65 to 2.78 degree | 1.49 degree | | as above |
-| duty of the eight phases at the calibrated codes, five samples | 49.56 to 50.74 % | 49.54 to 50.79 % | 49.89 to 50.56 % | 47 to 53 % | as above; no figure at tt sample 2 and ff_cold samples 2 to 5 |
-| untrimmed spacing error, five samples (stretch) | 0.85 to 2.82 degree | 3.61 to 5.32 degree | 3.24 degree | at most 4 degree | as above |
-| duty of the eight phases, untrimmed, five samples | 49.78 to 51.19 % | 50.35 to 51.73 % | 49.95 to 50.68 % | 47 to 53 % | as above |
+| trimmed spacing error (rising edges), five samples | 0.75 to 2.08 degree | 1.15 to 2.52 degree | 0.69 to 1.44 degree (samples 1, 2, 5) | at most 2.5 degree | extracted interpolator, spacing bench, each sampler its own offsets; unmet, on the pending list |
+| trimmed falling-edge spacing error, five samples | 1.45 to 2.23 degree | 1.65 to 2.78 degree | 1.50 to 2.56 degree | | as above |
+| duty of the eight phases at the calibrated codes, five samples | 49.56 to 50.81 % | 49.54 to 50.79 % | 49.88 to 50.88 % | 47 to 53 % | as above; no figure at ff_cold samples 3 and 4 |
+| untrimmed spacing error, five samples (stretch) | 0.85 to 3.40 degree | 3.61 to 5.32 degree | 3.08 to 4.29 degree | at most 4 degree | as above |
+| duty of the eight phases, untrimmed, five samples | 49.78 to 51.19 % | 50.35 to 51.73 % | 49.88 to 50.99 % | 47 to 53 % | as above |
 | jitter, 10 kHz to 40 MHz at 1.6 GHz (oscillator / pump / R1 / dividers and buffer) | 0.71 ps (0.59 / 0.37 / 0.085 / 0.11) | 0.87 ps (0.70 / 0.48 / 0.12 / 0.15) | 0.48 ps (0.35 / 0.31 / 0.069 / 0.095) | at most 1.5 ps | estimate in the model from schematic noise and sensitivity, blocks bench |
 | free-running oscillator phase noise at 1 MHz (3.2 GHz) | -99.0 dBc/Hz | -99.3 dBc/Hz | -101.7 dBc/Hz | | estimate, blocks bench |
 | DIV2 quadrature error / swing / power | -0.31 degree / 0.48 V / 9.5 mW | -0.21 degree / 0.40 V / 8.3 mW | -0.30 degree / 0.52 V / 10.6 mW | below 1 degree / about 0.5 V / 10 mW | schematic, DIV2 bench |
 | power of the whole IP (eight buffers / eight samplers) | 29.5 mW (10.9 / 1.19) | 25.4 mW (8.9 / 1.06) | 33.9 mW (13.3 / 1.33) | at most 45 mW at tt | schematic block benches plus 1.0 mW budgeted for the logic, blocks bench |
 | logic bench | 88 of 92 cases pass, 0 unknown outputs after reset | | | no failure | cocotb under Icarus and Verilator, logic bench; the four misses are on the pending list |
-| loop bench CPU time | 25.7 min | 23.1 min | 27.9 min | | the loop bench with the settling and check runs side by side (the check run holds the extracted interpolator) |
+| loop bench CPU time | 25.3 min | 22.2 min | 27.3 min | | the loop bench with the settling and check runs side by side (the check run holds the extracted interpolator) |
 
 Figures from hand runs of single benches (`make bench B=... CORNER=...`, schematic unless marked):
 
@@ -271,7 +270,7 @@ The cocotb bench (`make logic`) runs under Icarus and Verilator and closes its l
 Python model: `noatak.model.LoopModel` on the committed fit `tests/cases/fit_tt.json` (generated
 by `python -m noatak.model` from the tt block benches) for band search, lock and loss, and the
 monitor's count generator `noatak.counts` for calibration. Its cases, the Icarus reset test and
-the result of the CI run (88 of 92 cases pass, 0 unknown outputs after reset, at 2ec55f3) are listed below. A case that
+the result of the CI run (88 of 92 cases pass, 0 unknown outputs after reset, at a9b5bee) are listed below. A case that
 fails stays in and is printed as a miss.
 
 | case group | result (CI) |
@@ -476,9 +475,9 @@ sample (about 300 s of CPU at tt, beside the phase path runs). The cocotb case
 
 | corner (CI, five samples) | untrimmed error | duty untrimmed | trimmed rising-edge error | trimmed falling-edge error | duty trimmed | rounds |
 |---|---|---|---|---|---|---|
-| tt (samples 1, 3, 4, 5) | 0.85 to 2.82 degree | 49.78 to 51.19 % | 0.75, 2.08, 1.80, 0.86 degree | 1.87 to 2.23 degree | 49.56 to 50.74 % | 3, 2, 3, 2 |
+| tt | 0.85 to 3.40 degree | 49.78 to 51.19 % | 0.75, 1.62, 2.08, 1.80, 0.86 degree | 1.45 to 2.23 degree | 49.56 to 50.81 % | 3, 2, 2, 3, 2 |
 | ss_hot | 3.61 to 5.32 degree | 50.35 to 51.73 % | 1.15, 2.52, 2.42, 2.16, 1.32 degree | 1.65 to 2.78 degree | 49.54 to 50.79 % | 3, 3, 2, 3, 2 |
-| ff_cold (sample 1) | 3.24 degree | 49.95 to 50.68 % | 0.79 degree | 1.49 degree | 49.89 to 50.56 % | 2 |
+| ff_cold (samples 1, 2, 5) | 3.08 to 4.29 degree | 49.88 to 50.99 % | 0.76, 1.44, 0.69 degree | 1.50 to 2.56 degree | 49.88 to 50.88 % | 3, 2, 2 |
 | limit | at most 4 degree (stretch) | 47 to 53 % | at most 2.5 degree | | 47 to 53 % | at most 3 |
 
 Every sample that finished reported calibration done, and the model's spacing error at the final
@@ -489,16 +488,15 @@ degrees) at ss_hot. ss_hot sample 2 misses the row by 0.02 degree, and four more
 between 2.0 and 2.5 degrees, so the issue's aim of 2.0 degrees at the worst sample is not met
 (doc/failures/spacing-trimmed-sampler-skew.md). The rounds themselves now converge: ss_hot sample 1,
 which ended at 6.66 degrees in the CI run at 9708f87 with one sampler's instants for all eight,
-took three rounds to 1.15 degrees.
+took three rounds to 1.15 degrees. A whole sample takes 740 to 1010 s of CPU.
 
-In the CI run at 2ec55f3 five samples gave no figures. At tt sample 2 the eight-sampler measurement
-stopped when one sampler's reads, few of them resolved, did not bracket its decision; the search
-now widens its span on both sides in that case, which by hand resolved sampler 3 at -70.65 ps on
-rising data (449 s of CPU). At ff_cold samples 2 to 5 the phase path stopped on the bench's 0.1
-degree drift check (0.10 to 0.12 degree) with ff runs held 80 cycles and read over eight; with 64
-and four, signoff sim at 7fb2065 finished three of the five, so the bench went back to those
-(doc/failures/spacing-ff-cold-drift.md). The falling-edge error stays near 1.5 to 2.8 degrees after
-the trim, since the delay trim moves both edges and the eight duties differ by up to 1.2 %.
+ff_cold samples 3 and 4 gave no figures: their runs about mid codes stopped on the bench's 0.1
+degree drift check (0.11 and 0.15 degree). A longer hold with eight cycles read stopped more
+samples in the CI run at 2ec55f3, which points at a slow swing of the buffers' duty loops at
+ff_cold (doc/failures/spacing-ff-cold-drift.md). In that run tt sample 2 stopped too, when one
+sampler's reads did not bracket its decision; the search now widens its span on both sides there.
+The falling-edge error stays near 1.5 to 2.8 degrees after the trim, since the delay trim moves
+both edges and the eight duties differ by up to 1.3 %.
 
 ## Jitter estimate
 

@@ -68,7 +68,7 @@ drawn interpolator ended SIGNOFF PASS (worst spacing error 0.583 degree). The wh
 SIGNOFF OPEN (exit 0): every failing row is on the pending list. The run took 2899 s (48 minutes)
 of wall time on 8 cores, within the 60-minute aim, with thirteen of the fifteen spacing samples finishing (ff_cold samples 3
 and 4 stopped early, see Phase spacing). An earlier run at 2ec55f3, in which five spacing samples
-stopped early, took 3106 s. A run with nothing beside the clone was not made this stop. The commit
+stopped early, took 3106 s. With nothing beside a clean clone of f7088fd, `make venv layout`, pytest (260 passed), `signoff run signoff/interpolator.toml` (SIGNOFF PASS, its lock check not applicable) and the lock group of `signoff/noatak.toml` (not applicable: there is no ../shared/lock) were run by hand; the whole `.ci/run` was not. The commit
 after a9b5bee changes the README and the pending list's reasons only. The figures below are this
 run's; rows from benches this stop did not change read as in the CI run at 9708f87.
 

@@ -271,9 +271,7 @@ def corner_seeds(folder, corner, band, preset_v, seeds, swapped=(), curve=None):
     point = measure.last_point(folder / "dc.raw")
     if abs(point.get("temp-sweep", 27) - temp) > 1e-6:
         raise RuntimeError(f"the temperature sweep stopped short of {temp} C")
-    nodes = [f"{name}={value:.5f}" for name, value in point.items()
-             if name.startswith("v(") and "#" not in name]
-    return "\n".join(".nodeset " + " ".join(nodes[k:k + 8]) for k in range(0, len(nodes), 8))
+    return measure.node_lines(".nodeset", point)
 
 
 def simulate(folder, corner, band, preset_v, seeds, stop, step_time=STEP_TIME, swapped=(),

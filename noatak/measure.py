@@ -290,6 +290,14 @@ def _raw_table(path):
     return path, blob, marker
 
 
+def node_lines(keyword, point, fmt=".5f", skip=None):
+    """.nodeset or .ic lines, eight nodes a line, for the node voltages of a point; device-internal
+    nodes (with a #) and the nodes that skip matches are left out."""
+    nodes = [f"{name}={value:{fmt}}" for name, value in point.items()
+             if name.startswith("v(") and "#" not in name and not (skip and skip.match(name))]
+    return "\n".join(f"{keyword} " + " ".join(nodes[k:k + 8]) for k in range(0, len(nodes), 8))
+
+
 def last_point(path):
     """Every vector of a finished binary rawfile at its last point (a DC sweep's end, say)."""
     path, blob, marker = _raw_table(path)

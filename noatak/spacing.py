@@ -35,7 +35,7 @@ PERIOD = 1 / PHASE_HZ
 # Delay codes leave the output's mean alone: a run changes them within itself and reads them
 # GUARD_CYCLES after they change. The calibration rounds run on from the last point of the run
 # before, as the plant runs on in silicon, and read after SETTLE_CYCLES where a capacitor code
-# moved and after RESUME_CYCLES where only delay codes did. Each reading covers READ_CYCLES, an
+# moved and after RESUME_CYCLES where only delay codes did. Each reading covers CYCLES, an
 # even number because DIV16's first stage loads I differently on alternate cycles, and one more
 # cycle passes before the next codes so that the last high time read is whole. A rising edge that
 # moves more than DRIFT_LIMIT from the first half of the cycles read to the second fails the run.
@@ -43,7 +43,6 @@ PERIOD = 1 / PHASE_HZ
 # and four, so every corner holds and reads alike.
 STEP = PERIOD / 50
 SETTLE_CYCLES = {"tt": 64, "ss": 64, "ff": 64}
-READ_CYCLES = {"tt": 4, "ss": 4, "ff": 4}
 RESUME_CYCLES = 12
 GUARD_CYCLES = 4
 CYCLES = 4
@@ -236,11 +235,9 @@ def saved_state(folder):
         point = measure.last_point(folder / "state.raw")
     except measure.MeasureError as error:
         raise SpacingError(str(error)) from None
-    nodes = [f"{name}={value:.6g}" for name, value in point.items()
-             if name.startswith("v(") and "#" not in name and not DRIVEN.match(name)]
-    if len(nodes) < 100:
-        raise SpacingError(f"the saved state of {folder} holds only {len(nodes)} nodes")
-    text = "\n".join(".ic " + " ".join(nodes[k:k + 8]) for k in range(0, len(nodes), 8))
+    text = measure.node_lines(".ic", point, ".6g", DRIVEN)
+    if text.count("=") < 100:
+        raise SpacingError(f"the saved state of {folder} holds only {text.count('=')} nodes")
     (folder / "state.ic").write_text(text + "\n")
     (folder / "state.raw").unlink()
     return text
@@ -275,11 +272,10 @@ def corner_seeds(setup, params):
         raise SpacingError(str(error)) from None
     if temp < 27 and abs(point.get("temp-sweep", 27) - temp) > 1e-6:
         raise SpacingError(f"the temperature sweep stopped short of {temp} C")
-    nodes = [f"{name}={value:.5f}" for name, value in point.items()
-             if name.startswith("v(") and "#" not in name and not DRIVEN.match(name)]
-    if len(nodes) < 100:
-        raise SpacingError(f"the operating point of {folder} holds only {len(nodes)} nodes")
-    return "\n".join(".nodeset " + " ".join(nodes[k:k + 8]) for k in range(0, len(nodes), 8))
+    text = measure.node_lines(".nodeset", point, ".5f", DRIVEN)
+    if text.count("=") < 100:
+        raise SpacingError(f"the operating point of {folder} holds only {text.count('=')} nodes")
+    return text
 
 
 def resumed(text, state):
@@ -750,7 +746,7 @@ def run_bench(setup, jobs=2, record=None):
 
 def bench_runs(setup, pool, record):
     settle = SETTLE_CYCLES[setup.process]
-    cycles = READ_CYCLES[setup.process]
+    cycles = CYCLES
     say(f"phase path runs hold their first codes for {settle} cycles ({settle * PERIOD * 1e9:.2f} "
         f"ns) while the buffers' coupled stages settle, or {RESUME_CYCLES} cycles in a round that "
         f"runs on from the run before with its capacitor codes kept; delay codes changed within a "

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from noatak.measure import (
+    node_lines,
     MeasureError,
     band_figures,
     crossings,
@@ -392,3 +393,15 @@ def test_worst_abs_deviation_at_either_end(values, expected):
 def test_worst_abs_deviation_rejects_bad_values(values):
     with pytest.raises(MeasureError):
         worst_abs_deviation(np.array(values), 45.0)
+
+
+def test_node_lines_leave_out_internal_and_skipped_nodes():
+    print("measure: .nodeset lines of eight nodes, internal and skipped nodes left out")
+    import re
+    point = {"time": 1.0, "i(vsup)": 0.1, "v(n.x1.m1#si)": 0.3, "v(vdd)": 1.2}
+    point.update({f"v(n{k})": k / 10 for k in range(9)})
+    text = node_lines(".nodeset", point, ".2f", re.compile(r"^v\(vdd\)$"))
+    lines = text.splitlines()
+    assert len(lines) == 2 and lines[0].startswith(".nodeset v(n0)=0.00 ")
+    assert lines[1] == ".nodeset v(n8)=0.80"
+    assert "#" not in text and "vdd" not in text and "vsup" not in text

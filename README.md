@@ -68,8 +68,11 @@ drawn interpolator ended SIGNOFF PASS (worst spacing error 0.583 degree). The wh
 SIGNOFF OPEN (exit 0): every failing row is on the pending list. The run took 2899 s (48 minutes)
 of wall time on 8 cores, within the 60-minute aim, with thirteen of the fifteen spacing samples finishing (ff_cold samples 3
 and 4 stopped early, see Phase spacing). An earlier run at 2ec55f3, in which five spacing samples
-stopped early, took 3106 s. With nothing beside a clean clone of f7088fd, `make venv layout`, pytest (260 passed), `signoff run signoff/interpolator.toml` (SIGNOFF PASS, its lock check not applicable) and the lock group of `signoff/noatak.toml` (not applicable: there is no ../shared/lock) were run by hand; the whole `.ci/run` was not. The commit
-after a9b5bee changes the README and the pending list's reasons only. The figures below are this
+stopped early, took 3106 s. With nothing beside a clean clone of f7088fd (README and pending reasons after a9b5bee), `make venv layout`, pytest (260 passed), `signoff run signoff/interpolator.toml` (SIGNOFF PASS, its lock check not applicable) and the lock group of `signoff/noatak.toml` (not applicable: there is no ../shared/lock) were run by hand; the whole `.ci/run` was not. The commits
+after a9b5bee change the README and the pending list's reasons, and move the writing of .nodeset
+and .ic lines into one function (noatak.measure.node_lines); after that change pytest passed and a
+hand run of the spacing bench at tt sample 5 gave CI's figures exactly (trimmed 0.86008 degree),
+but CI was not run again. The figures below are this
 run's; rows from benches this stop did not change read as in the CI run at 9708f87.
 
 | figure | tt | ss_hot | ff_cold | limit or target | source |

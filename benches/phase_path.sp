@@ -1,19 +1,15 @@
-div2, interpolator and eight buffers, in up to four segments of trim codes
+div2, interpolator and eight buffers, in one or two segments of trim codes
 .options method=trap
 
-* tank figures, the trim codes of each segment and the run span; the defaults are the tt tank
-* at mid codes in one segment. Codes change at t2, t3 and t4, once the buffers' coupled stages
-* have settled. The delay codes load only the stages after those.
+* tank figures, the trim codes and the run span; the defaults are the tt tank at mid codes in
+* one segment. Capacitor codes hold for the whole run, since a step of the interpolator's outputs
+* unsettles the buffers' coupled stages. Delay codes, which load only the stages after those, may
+* change once, at t2, to the second segment's.
 .param tank_pp=0.5603 tank_cm=1.028 tank_ohm=123
 .param cap0=8 cap1=8 cap2=8 cap3=8 cap4=8 cap5=8 cap6=8 cap7=8
 .param delay0=32 delay1=32 delay2=32 delay3=32 delay4=32 delay5=32 delay6=32 delay7=32
-.param cap0_2=8 cap1_2=8 cap2_2=8 cap3_2=8 cap4_2=8 cap5_2=8 cap6_2=8 cap7_2=8
 .param delay0_2=32 delay1_2=32 delay2_2=32 delay3_2=32 delay4_2=32 delay5_2=32 delay6_2=32 delay7_2=32
-.param cap0_3=8 cap1_3=8 cap2_3=8 cap3_3=8 cap4_3=8 cap5_3=8 cap6_3=8 cap7_3=8
-.param delay0_3=32 delay1_3=32 delay2_3=32 delay3_3=32 delay4_3=32 delay5_3=32 delay6_3=32 delay7_3=32
-.param cap0_4=8 cap1_4=8 cap2_4=8 cap3_4=8 cap4_4=8 cap5_4=8 cap6_4=8 cap7_4=8
-.param delay0_4=32 delay1_4=32 delay2_4=32 delay3_4=32 delay4_4=32 delay5_4=32 delay6_4=32 delay7_4=32
-.param t2=1 t3=2 t4=3
+.param t2=1
 * A run resumed from an earlier run's last point (state.raw) starts its sources at toff, a
 * whole number of tank periods.
 .param toff=0
@@ -56,88 +52,88 @@ xint ip in qp qn
 + op0 op1 op2 op3 op4 op5 op6 op7 on0 on1 on2 on3 on4 on5 on6 on7 vdd 0 interpolator
 
 * capacitor codes, bit b of cell k on c<k>b<b>
-vc0b0 c0b0 0 pwl(0 {vdd*bit(cap0,0)} {t2} {vdd*bit(cap0,0)} {t2+50p} {vdd*bit(cap0_2,0)} {t3} {vdd*bit(cap0_2,0)} {t3+50p} {vdd*bit(cap0_3,0)} {t4} {vdd*bit(cap0_3,0)} {t4+50p} {vdd*bit(cap0_4,0)})
-vc0b1 c0b1 0 pwl(0 {vdd*bit(cap0,1)} {t2} {vdd*bit(cap0,1)} {t2+50p} {vdd*bit(cap0_2,1)} {t3} {vdd*bit(cap0_2,1)} {t3+50p} {vdd*bit(cap0_3,1)} {t4} {vdd*bit(cap0_3,1)} {t4+50p} {vdd*bit(cap0_4,1)})
-vc0b2 c0b2 0 pwl(0 {vdd*bit(cap0,2)} {t2} {vdd*bit(cap0,2)} {t2+50p} {vdd*bit(cap0_2,2)} {t3} {vdd*bit(cap0_2,2)} {t3+50p} {vdd*bit(cap0_3,2)} {t4} {vdd*bit(cap0_3,2)} {t4+50p} {vdd*bit(cap0_4,2)})
-vc0b3 c0b3 0 pwl(0 {vdd*bit(cap0,3)} {t2} {vdd*bit(cap0,3)} {t2+50p} {vdd*bit(cap0_2,3)} {t3} {vdd*bit(cap0_2,3)} {t3+50p} {vdd*bit(cap0_3,3)} {t4} {vdd*bit(cap0_3,3)} {t4+50p} {vdd*bit(cap0_4,3)})
-vc1b0 c1b0 0 pwl(0 {vdd*bit(cap1,0)} {t2} {vdd*bit(cap1,0)} {t2+50p} {vdd*bit(cap1_2,0)} {t3} {vdd*bit(cap1_2,0)} {t3+50p} {vdd*bit(cap1_3,0)} {t4} {vdd*bit(cap1_3,0)} {t4+50p} {vdd*bit(cap1_4,0)})
-vc1b1 c1b1 0 pwl(0 {vdd*bit(cap1,1)} {t2} {vdd*bit(cap1,1)} {t2+50p} {vdd*bit(cap1_2,1)} {t3} {vdd*bit(cap1_2,1)} {t3+50p} {vdd*bit(cap1_3,1)} {t4} {vdd*bit(cap1_3,1)} {t4+50p} {vdd*bit(cap1_4,1)})
-vc1b2 c1b2 0 pwl(0 {vdd*bit(cap1,2)} {t2} {vdd*bit(cap1,2)} {t2+50p} {vdd*bit(cap1_2,2)} {t3} {vdd*bit(cap1_2,2)} {t3+50p} {vdd*bit(cap1_3,2)} {t4} {vdd*bit(cap1_3,2)} {t4+50p} {vdd*bit(cap1_4,2)})
-vc1b3 c1b3 0 pwl(0 {vdd*bit(cap1,3)} {t2} {vdd*bit(cap1,3)} {t2+50p} {vdd*bit(cap1_2,3)} {t3} {vdd*bit(cap1_2,3)} {t3+50p} {vdd*bit(cap1_3,3)} {t4} {vdd*bit(cap1_3,3)} {t4+50p} {vdd*bit(cap1_4,3)})
-vc2b0 c2b0 0 pwl(0 {vdd*bit(cap2,0)} {t2} {vdd*bit(cap2,0)} {t2+50p} {vdd*bit(cap2_2,0)} {t3} {vdd*bit(cap2_2,0)} {t3+50p} {vdd*bit(cap2_3,0)} {t4} {vdd*bit(cap2_3,0)} {t4+50p} {vdd*bit(cap2_4,0)})
-vc2b1 c2b1 0 pwl(0 {vdd*bit(cap2,1)} {t2} {vdd*bit(cap2,1)} {t2+50p} {vdd*bit(cap2_2,1)} {t3} {vdd*bit(cap2_2,1)} {t3+50p} {vdd*bit(cap2_3,1)} {t4} {vdd*bit(cap2_3,1)} {t4+50p} {vdd*bit(cap2_4,1)})
-vc2b2 c2b2 0 pwl(0 {vdd*bit(cap2,2)} {t2} {vdd*bit(cap2,2)} {t2+50p} {vdd*bit(cap2_2,2)} {t3} {vdd*bit(cap2_2,2)} {t3+50p} {vdd*bit(cap2_3,2)} {t4} {vdd*bit(cap2_3,2)} {t4+50p} {vdd*bit(cap2_4,2)})
-vc2b3 c2b3 0 pwl(0 {vdd*bit(cap2,3)} {t2} {vdd*bit(cap2,3)} {t2+50p} {vdd*bit(cap2_2,3)} {t3} {vdd*bit(cap2_2,3)} {t3+50p} {vdd*bit(cap2_3,3)} {t4} {vdd*bit(cap2_3,3)} {t4+50p} {vdd*bit(cap2_4,3)})
-vc3b0 c3b0 0 pwl(0 {vdd*bit(cap3,0)} {t2} {vdd*bit(cap3,0)} {t2+50p} {vdd*bit(cap3_2,0)} {t3} {vdd*bit(cap3_2,0)} {t3+50p} {vdd*bit(cap3_3,0)} {t4} {vdd*bit(cap3_3,0)} {t4+50p} {vdd*bit(cap3_4,0)})
-vc3b1 c3b1 0 pwl(0 {vdd*bit(cap3,1)} {t2} {vdd*bit(cap3,1)} {t2+50p} {vdd*bit(cap3_2,1)} {t3} {vdd*bit(cap3_2,1)} {t3+50p} {vdd*bit(cap3_3,1)} {t4} {vdd*bit(cap3_3,1)} {t4+50p} {vdd*bit(cap3_4,1)})
-vc3b2 c3b2 0 pwl(0 {vdd*bit(cap3,2)} {t2} {vdd*bit(cap3,2)} {t2+50p} {vdd*bit(cap3_2,2)} {t3} {vdd*bit(cap3_2,2)} {t3+50p} {vdd*bit(cap3_3,2)} {t4} {vdd*bit(cap3_3,2)} {t4+50p} {vdd*bit(cap3_4,2)})
-vc3b3 c3b3 0 pwl(0 {vdd*bit(cap3,3)} {t2} {vdd*bit(cap3,3)} {t2+50p} {vdd*bit(cap3_2,3)} {t3} {vdd*bit(cap3_2,3)} {t3+50p} {vdd*bit(cap3_3,3)} {t4} {vdd*bit(cap3_3,3)} {t4+50p} {vdd*bit(cap3_4,3)})
-vc4b0 c4b0 0 pwl(0 {vdd*bit(cap4,0)} {t2} {vdd*bit(cap4,0)} {t2+50p} {vdd*bit(cap4_2,0)} {t3} {vdd*bit(cap4_2,0)} {t3+50p} {vdd*bit(cap4_3,0)} {t4} {vdd*bit(cap4_3,0)} {t4+50p} {vdd*bit(cap4_4,0)})
-vc4b1 c4b1 0 pwl(0 {vdd*bit(cap4,1)} {t2} {vdd*bit(cap4,1)} {t2+50p} {vdd*bit(cap4_2,1)} {t3} {vdd*bit(cap4_2,1)} {t3+50p} {vdd*bit(cap4_3,1)} {t4} {vdd*bit(cap4_3,1)} {t4+50p} {vdd*bit(cap4_4,1)})
-vc4b2 c4b2 0 pwl(0 {vdd*bit(cap4,2)} {t2} {vdd*bit(cap4,2)} {t2+50p} {vdd*bit(cap4_2,2)} {t3} {vdd*bit(cap4_2,2)} {t3+50p} {vdd*bit(cap4_3,2)} {t4} {vdd*bit(cap4_3,2)} {t4+50p} {vdd*bit(cap4_4,2)})
-vc4b3 c4b3 0 pwl(0 {vdd*bit(cap4,3)} {t2} {vdd*bit(cap4,3)} {t2+50p} {vdd*bit(cap4_2,3)} {t3} {vdd*bit(cap4_2,3)} {t3+50p} {vdd*bit(cap4_3,3)} {t4} {vdd*bit(cap4_3,3)} {t4+50p} {vdd*bit(cap4_4,3)})
-vc5b0 c5b0 0 pwl(0 {vdd*bit(cap5,0)} {t2} {vdd*bit(cap5,0)} {t2+50p} {vdd*bit(cap5_2,0)} {t3} {vdd*bit(cap5_2,0)} {t3+50p} {vdd*bit(cap5_3,0)} {t4} {vdd*bit(cap5_3,0)} {t4+50p} {vdd*bit(cap5_4,0)})
-vc5b1 c5b1 0 pwl(0 {vdd*bit(cap5,1)} {t2} {vdd*bit(cap5,1)} {t2+50p} {vdd*bit(cap5_2,1)} {t3} {vdd*bit(cap5_2,1)} {t3+50p} {vdd*bit(cap5_3,1)} {t4} {vdd*bit(cap5_3,1)} {t4+50p} {vdd*bit(cap5_4,1)})
-vc5b2 c5b2 0 pwl(0 {vdd*bit(cap5,2)} {t2} {vdd*bit(cap5,2)} {t2+50p} {vdd*bit(cap5_2,2)} {t3} {vdd*bit(cap5_2,2)} {t3+50p} {vdd*bit(cap5_3,2)} {t4} {vdd*bit(cap5_3,2)} {t4+50p} {vdd*bit(cap5_4,2)})
-vc5b3 c5b3 0 pwl(0 {vdd*bit(cap5,3)} {t2} {vdd*bit(cap5,3)} {t2+50p} {vdd*bit(cap5_2,3)} {t3} {vdd*bit(cap5_2,3)} {t3+50p} {vdd*bit(cap5_3,3)} {t4} {vdd*bit(cap5_3,3)} {t4+50p} {vdd*bit(cap5_4,3)})
-vc6b0 c6b0 0 pwl(0 {vdd*bit(cap6,0)} {t2} {vdd*bit(cap6,0)} {t2+50p} {vdd*bit(cap6_2,0)} {t3} {vdd*bit(cap6_2,0)} {t3+50p} {vdd*bit(cap6_3,0)} {t4} {vdd*bit(cap6_3,0)} {t4+50p} {vdd*bit(cap6_4,0)})
-vc6b1 c6b1 0 pwl(0 {vdd*bit(cap6,1)} {t2} {vdd*bit(cap6,1)} {t2+50p} {vdd*bit(cap6_2,1)} {t3} {vdd*bit(cap6_2,1)} {t3+50p} {vdd*bit(cap6_3,1)} {t4} {vdd*bit(cap6_3,1)} {t4+50p} {vdd*bit(cap6_4,1)})
-vc6b2 c6b2 0 pwl(0 {vdd*bit(cap6,2)} {t2} {vdd*bit(cap6,2)} {t2+50p} {vdd*bit(cap6_2,2)} {t3} {vdd*bit(cap6_2,2)} {t3+50p} {vdd*bit(cap6_3,2)} {t4} {vdd*bit(cap6_3,2)} {t4+50p} {vdd*bit(cap6_4,2)})
-vc6b3 c6b3 0 pwl(0 {vdd*bit(cap6,3)} {t2} {vdd*bit(cap6,3)} {t2+50p} {vdd*bit(cap6_2,3)} {t3} {vdd*bit(cap6_2,3)} {t3+50p} {vdd*bit(cap6_3,3)} {t4} {vdd*bit(cap6_3,3)} {t4+50p} {vdd*bit(cap6_4,3)})
-vc7b0 c7b0 0 pwl(0 {vdd*bit(cap7,0)} {t2} {vdd*bit(cap7,0)} {t2+50p} {vdd*bit(cap7_2,0)} {t3} {vdd*bit(cap7_2,0)} {t3+50p} {vdd*bit(cap7_3,0)} {t4} {vdd*bit(cap7_3,0)} {t4+50p} {vdd*bit(cap7_4,0)})
-vc7b1 c7b1 0 pwl(0 {vdd*bit(cap7,1)} {t2} {vdd*bit(cap7,1)} {t2+50p} {vdd*bit(cap7_2,1)} {t3} {vdd*bit(cap7_2,1)} {t3+50p} {vdd*bit(cap7_3,1)} {t4} {vdd*bit(cap7_3,1)} {t4+50p} {vdd*bit(cap7_4,1)})
-vc7b2 c7b2 0 pwl(0 {vdd*bit(cap7,2)} {t2} {vdd*bit(cap7,2)} {t2+50p} {vdd*bit(cap7_2,2)} {t3} {vdd*bit(cap7_2,2)} {t3+50p} {vdd*bit(cap7_3,2)} {t4} {vdd*bit(cap7_3,2)} {t4+50p} {vdd*bit(cap7_4,2)})
-vc7b3 c7b3 0 pwl(0 {vdd*bit(cap7,3)} {t2} {vdd*bit(cap7,3)} {t2+50p} {vdd*bit(cap7_2,3)} {t3} {vdd*bit(cap7_2,3)} {t3+50p} {vdd*bit(cap7_3,3)} {t4} {vdd*bit(cap7_3,3)} {t4+50p} {vdd*bit(cap7_4,3)})
+vc0b0 c0b0 0 dc {vdd*bit(cap0,0)}
+vc0b1 c0b1 0 dc {vdd*bit(cap0,1)}
+vc0b2 c0b2 0 dc {vdd*bit(cap0,2)}
+vc0b3 c0b3 0 dc {vdd*bit(cap0,3)}
+vc1b0 c1b0 0 dc {vdd*bit(cap1,0)}
+vc1b1 c1b1 0 dc {vdd*bit(cap1,1)}
+vc1b2 c1b2 0 dc {vdd*bit(cap1,2)}
+vc1b3 c1b3 0 dc {vdd*bit(cap1,3)}
+vc2b0 c2b0 0 dc {vdd*bit(cap2,0)}
+vc2b1 c2b1 0 dc {vdd*bit(cap2,1)}
+vc2b2 c2b2 0 dc {vdd*bit(cap2,2)}
+vc2b3 c2b3 0 dc {vdd*bit(cap2,3)}
+vc3b0 c3b0 0 dc {vdd*bit(cap3,0)}
+vc3b1 c3b1 0 dc {vdd*bit(cap3,1)}
+vc3b2 c3b2 0 dc {vdd*bit(cap3,2)}
+vc3b3 c3b3 0 dc {vdd*bit(cap3,3)}
+vc4b0 c4b0 0 dc {vdd*bit(cap4,0)}
+vc4b1 c4b1 0 dc {vdd*bit(cap4,1)}
+vc4b2 c4b2 0 dc {vdd*bit(cap4,2)}
+vc4b3 c4b3 0 dc {vdd*bit(cap4,3)}
+vc5b0 c5b0 0 dc {vdd*bit(cap5,0)}
+vc5b1 c5b1 0 dc {vdd*bit(cap5,1)}
+vc5b2 c5b2 0 dc {vdd*bit(cap5,2)}
+vc5b3 c5b3 0 dc {vdd*bit(cap5,3)}
+vc6b0 c6b0 0 dc {vdd*bit(cap6,0)}
+vc6b1 c6b1 0 dc {vdd*bit(cap6,1)}
+vc6b2 c6b2 0 dc {vdd*bit(cap6,2)}
+vc6b3 c6b3 0 dc {vdd*bit(cap6,3)}
+vc7b0 c7b0 0 dc {vdd*bit(cap7,0)}
+vc7b1 c7b1 0 dc {vdd*bit(cap7,1)}
+vc7b2 c7b2 0 dc {vdd*bit(cap7,2)}
+vc7b3 c7b3 0 dc {vdd*bit(cap7,3)}
 
 * delay codes, bit b of buffer k on d<k>b<b>
-vd0b0 d0b0 0 pwl(0 {vdd*bit(delay0,0)} {t2} {vdd*bit(delay0,0)} {t2+50p} {vdd*bit(delay0_2,0)} {t3} {vdd*bit(delay0_2,0)} {t3+50p} {vdd*bit(delay0_3,0)} {t4} {vdd*bit(delay0_3,0)} {t4+50p} {vdd*bit(delay0_4,0)})
-vd0b1 d0b1 0 pwl(0 {vdd*bit(delay0,1)} {t2} {vdd*bit(delay0,1)} {t2+50p} {vdd*bit(delay0_2,1)} {t3} {vdd*bit(delay0_2,1)} {t3+50p} {vdd*bit(delay0_3,1)} {t4} {vdd*bit(delay0_3,1)} {t4+50p} {vdd*bit(delay0_4,1)})
-vd0b2 d0b2 0 pwl(0 {vdd*bit(delay0,2)} {t2} {vdd*bit(delay0,2)} {t2+50p} {vdd*bit(delay0_2,2)} {t3} {vdd*bit(delay0_2,2)} {t3+50p} {vdd*bit(delay0_3,2)} {t4} {vdd*bit(delay0_3,2)} {t4+50p} {vdd*bit(delay0_4,2)})
-vd0b3 d0b3 0 pwl(0 {vdd*bit(delay0,3)} {t2} {vdd*bit(delay0,3)} {t2+50p} {vdd*bit(delay0_2,3)} {t3} {vdd*bit(delay0_2,3)} {t3+50p} {vdd*bit(delay0_3,3)} {t4} {vdd*bit(delay0_3,3)} {t4+50p} {vdd*bit(delay0_4,3)})
-vd0b4 d0b4 0 pwl(0 {vdd*bit(delay0,4)} {t2} {vdd*bit(delay0,4)} {t2+50p} {vdd*bit(delay0_2,4)} {t3} {vdd*bit(delay0_2,4)} {t3+50p} {vdd*bit(delay0_3,4)} {t4} {vdd*bit(delay0_3,4)} {t4+50p} {vdd*bit(delay0_4,4)})
-vd0b5 d0b5 0 pwl(0 {vdd*bit(delay0,5)} {t2} {vdd*bit(delay0,5)} {t2+50p} {vdd*bit(delay0_2,5)} {t3} {vdd*bit(delay0_2,5)} {t3+50p} {vdd*bit(delay0_3,5)} {t4} {vdd*bit(delay0_3,5)} {t4+50p} {vdd*bit(delay0_4,5)})
-vd1b0 d1b0 0 pwl(0 {vdd*bit(delay1,0)} {t2} {vdd*bit(delay1,0)} {t2+50p} {vdd*bit(delay1_2,0)} {t3} {vdd*bit(delay1_2,0)} {t3+50p} {vdd*bit(delay1_3,0)} {t4} {vdd*bit(delay1_3,0)} {t4+50p} {vdd*bit(delay1_4,0)})
-vd1b1 d1b1 0 pwl(0 {vdd*bit(delay1,1)} {t2} {vdd*bit(delay1,1)} {t2+50p} {vdd*bit(delay1_2,1)} {t3} {vdd*bit(delay1_2,1)} {t3+50p} {vdd*bit(delay1_3,1)} {t4} {vdd*bit(delay1_3,1)} {t4+50p} {vdd*bit(delay1_4,1)})
-vd1b2 d1b2 0 pwl(0 {vdd*bit(delay1,2)} {t2} {vdd*bit(delay1,2)} {t2+50p} {vdd*bit(delay1_2,2)} {t3} {vdd*bit(delay1_2,2)} {t3+50p} {vdd*bit(delay1_3,2)} {t4} {vdd*bit(delay1_3,2)} {t4+50p} {vdd*bit(delay1_4,2)})
-vd1b3 d1b3 0 pwl(0 {vdd*bit(delay1,3)} {t2} {vdd*bit(delay1,3)} {t2+50p} {vdd*bit(delay1_2,3)} {t3} {vdd*bit(delay1_2,3)} {t3+50p} {vdd*bit(delay1_3,3)} {t4} {vdd*bit(delay1_3,3)} {t4+50p} {vdd*bit(delay1_4,3)})
-vd1b4 d1b4 0 pwl(0 {vdd*bit(delay1,4)} {t2} {vdd*bit(delay1,4)} {t2+50p} {vdd*bit(delay1_2,4)} {t3} {vdd*bit(delay1_2,4)} {t3+50p} {vdd*bit(delay1_3,4)} {t4} {vdd*bit(delay1_3,4)} {t4+50p} {vdd*bit(delay1_4,4)})
-vd1b5 d1b5 0 pwl(0 {vdd*bit(delay1,5)} {t2} {vdd*bit(delay1,5)} {t2+50p} {vdd*bit(delay1_2,5)} {t3} {vdd*bit(delay1_2,5)} {t3+50p} {vdd*bit(delay1_3,5)} {t4} {vdd*bit(delay1_3,5)} {t4+50p} {vdd*bit(delay1_4,5)})
-vd2b0 d2b0 0 pwl(0 {vdd*bit(delay2,0)} {t2} {vdd*bit(delay2,0)} {t2+50p} {vdd*bit(delay2_2,0)} {t3} {vdd*bit(delay2_2,0)} {t3+50p} {vdd*bit(delay2_3,0)} {t4} {vdd*bit(delay2_3,0)} {t4+50p} {vdd*bit(delay2_4,0)})
-vd2b1 d2b1 0 pwl(0 {vdd*bit(delay2,1)} {t2} {vdd*bit(delay2,1)} {t2+50p} {vdd*bit(delay2_2,1)} {t3} {vdd*bit(delay2_2,1)} {t3+50p} {vdd*bit(delay2_3,1)} {t4} {vdd*bit(delay2_3,1)} {t4+50p} {vdd*bit(delay2_4,1)})
-vd2b2 d2b2 0 pwl(0 {vdd*bit(delay2,2)} {t2} {vdd*bit(delay2,2)} {t2+50p} {vdd*bit(delay2_2,2)} {t3} {vdd*bit(delay2_2,2)} {t3+50p} {vdd*bit(delay2_3,2)} {t4} {vdd*bit(delay2_3,2)} {t4+50p} {vdd*bit(delay2_4,2)})
-vd2b3 d2b3 0 pwl(0 {vdd*bit(delay2,3)} {t2} {vdd*bit(delay2,3)} {t2+50p} {vdd*bit(delay2_2,3)} {t3} {vdd*bit(delay2_2,3)} {t3+50p} {vdd*bit(delay2_3,3)} {t4} {vdd*bit(delay2_3,3)} {t4+50p} {vdd*bit(delay2_4,3)})
-vd2b4 d2b4 0 pwl(0 {vdd*bit(delay2,4)} {t2} {vdd*bit(delay2,4)} {t2+50p} {vdd*bit(delay2_2,4)} {t3} {vdd*bit(delay2_2,4)} {t3+50p} {vdd*bit(delay2_3,4)} {t4} {vdd*bit(delay2_3,4)} {t4+50p} {vdd*bit(delay2_4,4)})
-vd2b5 d2b5 0 pwl(0 {vdd*bit(delay2,5)} {t2} {vdd*bit(delay2,5)} {t2+50p} {vdd*bit(delay2_2,5)} {t3} {vdd*bit(delay2_2,5)} {t3+50p} {vdd*bit(delay2_3,5)} {t4} {vdd*bit(delay2_3,5)} {t4+50p} {vdd*bit(delay2_4,5)})
-vd3b0 d3b0 0 pwl(0 {vdd*bit(delay3,0)} {t2} {vdd*bit(delay3,0)} {t2+50p} {vdd*bit(delay3_2,0)} {t3} {vdd*bit(delay3_2,0)} {t3+50p} {vdd*bit(delay3_3,0)} {t4} {vdd*bit(delay3_3,0)} {t4+50p} {vdd*bit(delay3_4,0)})
-vd3b1 d3b1 0 pwl(0 {vdd*bit(delay3,1)} {t2} {vdd*bit(delay3,1)} {t2+50p} {vdd*bit(delay3_2,1)} {t3} {vdd*bit(delay3_2,1)} {t3+50p} {vdd*bit(delay3_3,1)} {t4} {vdd*bit(delay3_3,1)} {t4+50p} {vdd*bit(delay3_4,1)})
-vd3b2 d3b2 0 pwl(0 {vdd*bit(delay3,2)} {t2} {vdd*bit(delay3,2)} {t2+50p} {vdd*bit(delay3_2,2)} {t3} {vdd*bit(delay3_2,2)} {t3+50p} {vdd*bit(delay3_3,2)} {t4} {vdd*bit(delay3_3,2)} {t4+50p} {vdd*bit(delay3_4,2)})
-vd3b3 d3b3 0 pwl(0 {vdd*bit(delay3,3)} {t2} {vdd*bit(delay3,3)} {t2+50p} {vdd*bit(delay3_2,3)} {t3} {vdd*bit(delay3_2,3)} {t3+50p} {vdd*bit(delay3_3,3)} {t4} {vdd*bit(delay3_3,3)} {t4+50p} {vdd*bit(delay3_4,3)})
-vd3b4 d3b4 0 pwl(0 {vdd*bit(delay3,4)} {t2} {vdd*bit(delay3,4)} {t2+50p} {vdd*bit(delay3_2,4)} {t3} {vdd*bit(delay3_2,4)} {t3+50p} {vdd*bit(delay3_3,4)} {t4} {vdd*bit(delay3_3,4)} {t4+50p} {vdd*bit(delay3_4,4)})
-vd3b5 d3b5 0 pwl(0 {vdd*bit(delay3,5)} {t2} {vdd*bit(delay3,5)} {t2+50p} {vdd*bit(delay3_2,5)} {t3} {vdd*bit(delay3_2,5)} {t3+50p} {vdd*bit(delay3_3,5)} {t4} {vdd*bit(delay3_3,5)} {t4+50p} {vdd*bit(delay3_4,5)})
-vd4b0 d4b0 0 pwl(0 {vdd*bit(delay4,0)} {t2} {vdd*bit(delay4,0)} {t2+50p} {vdd*bit(delay4_2,0)} {t3} {vdd*bit(delay4_2,0)} {t3+50p} {vdd*bit(delay4_3,0)} {t4} {vdd*bit(delay4_3,0)} {t4+50p} {vdd*bit(delay4_4,0)})
-vd4b1 d4b1 0 pwl(0 {vdd*bit(delay4,1)} {t2} {vdd*bit(delay4,1)} {t2+50p} {vdd*bit(delay4_2,1)} {t3} {vdd*bit(delay4_2,1)} {t3+50p} {vdd*bit(delay4_3,1)} {t4} {vdd*bit(delay4_3,1)} {t4+50p} {vdd*bit(delay4_4,1)})
-vd4b2 d4b2 0 pwl(0 {vdd*bit(delay4,2)} {t2} {vdd*bit(delay4,2)} {t2+50p} {vdd*bit(delay4_2,2)} {t3} {vdd*bit(delay4_2,2)} {t3+50p} {vdd*bit(delay4_3,2)} {t4} {vdd*bit(delay4_3,2)} {t4+50p} {vdd*bit(delay4_4,2)})
-vd4b3 d4b3 0 pwl(0 {vdd*bit(delay4,3)} {t2} {vdd*bit(delay4,3)} {t2+50p} {vdd*bit(delay4_2,3)} {t3} {vdd*bit(delay4_2,3)} {t3+50p} {vdd*bit(delay4_3,3)} {t4} {vdd*bit(delay4_3,3)} {t4+50p} {vdd*bit(delay4_4,3)})
-vd4b4 d4b4 0 pwl(0 {vdd*bit(delay4,4)} {t2} {vdd*bit(delay4,4)} {t2+50p} {vdd*bit(delay4_2,4)} {t3} {vdd*bit(delay4_2,4)} {t3+50p} {vdd*bit(delay4_3,4)} {t4} {vdd*bit(delay4_3,4)} {t4+50p} {vdd*bit(delay4_4,4)})
-vd4b5 d4b5 0 pwl(0 {vdd*bit(delay4,5)} {t2} {vdd*bit(delay4,5)} {t2+50p} {vdd*bit(delay4_2,5)} {t3} {vdd*bit(delay4_2,5)} {t3+50p} {vdd*bit(delay4_3,5)} {t4} {vdd*bit(delay4_3,5)} {t4+50p} {vdd*bit(delay4_4,5)})
-vd5b0 d5b0 0 pwl(0 {vdd*bit(delay5,0)} {t2} {vdd*bit(delay5,0)} {t2+50p} {vdd*bit(delay5_2,0)} {t3} {vdd*bit(delay5_2,0)} {t3+50p} {vdd*bit(delay5_3,0)} {t4} {vdd*bit(delay5_3,0)} {t4+50p} {vdd*bit(delay5_4,0)})
-vd5b1 d5b1 0 pwl(0 {vdd*bit(delay5,1)} {t2} {vdd*bit(delay5,1)} {t2+50p} {vdd*bit(delay5_2,1)} {t3} {vdd*bit(delay5_2,1)} {t3+50p} {vdd*bit(delay5_3,1)} {t4} {vdd*bit(delay5_3,1)} {t4+50p} {vdd*bit(delay5_4,1)})
-vd5b2 d5b2 0 pwl(0 {vdd*bit(delay5,2)} {t2} {vdd*bit(delay5,2)} {t2+50p} {vdd*bit(delay5_2,2)} {t3} {vdd*bit(delay5_2,2)} {t3+50p} {vdd*bit(delay5_3,2)} {t4} {vdd*bit(delay5_3,2)} {t4+50p} {vdd*bit(delay5_4,2)})
-vd5b3 d5b3 0 pwl(0 {vdd*bit(delay5,3)} {t2} {vdd*bit(delay5,3)} {t2+50p} {vdd*bit(delay5_2,3)} {t3} {vdd*bit(delay5_2,3)} {t3+50p} {vdd*bit(delay5_3,3)} {t4} {vdd*bit(delay5_3,3)} {t4+50p} {vdd*bit(delay5_4,3)})
-vd5b4 d5b4 0 pwl(0 {vdd*bit(delay5,4)} {t2} {vdd*bit(delay5,4)} {t2+50p} {vdd*bit(delay5_2,4)} {t3} {vdd*bit(delay5_2,4)} {t3+50p} {vdd*bit(delay5_3,4)} {t4} {vdd*bit(delay5_3,4)} {t4+50p} {vdd*bit(delay5_4,4)})
-vd5b5 d5b5 0 pwl(0 {vdd*bit(delay5,5)} {t2} {vdd*bit(delay5,5)} {t2+50p} {vdd*bit(delay5_2,5)} {t3} {vdd*bit(delay5_2,5)} {t3+50p} {vdd*bit(delay5_3,5)} {t4} {vdd*bit(delay5_3,5)} {t4+50p} {vdd*bit(delay5_4,5)})
-vd6b0 d6b0 0 pwl(0 {vdd*bit(delay6,0)} {t2} {vdd*bit(delay6,0)} {t2+50p} {vdd*bit(delay6_2,0)} {t3} {vdd*bit(delay6_2,0)} {t3+50p} {vdd*bit(delay6_3,0)} {t4} {vdd*bit(delay6_3,0)} {t4+50p} {vdd*bit(delay6_4,0)})
-vd6b1 d6b1 0 pwl(0 {vdd*bit(delay6,1)} {t2} {vdd*bit(delay6,1)} {t2+50p} {vdd*bit(delay6_2,1)} {t3} {vdd*bit(delay6_2,1)} {t3+50p} {vdd*bit(delay6_3,1)} {t4} {vdd*bit(delay6_3,1)} {t4+50p} {vdd*bit(delay6_4,1)})
-vd6b2 d6b2 0 pwl(0 {vdd*bit(delay6,2)} {t2} {vdd*bit(delay6,2)} {t2+50p} {vdd*bit(delay6_2,2)} {t3} {vdd*bit(delay6_2,2)} {t3+50p} {vdd*bit(delay6_3,2)} {t4} {vdd*bit(delay6_3,2)} {t4+50p} {vdd*bit(delay6_4,2)})
-vd6b3 d6b3 0 pwl(0 {vdd*bit(delay6,3)} {t2} {vdd*bit(delay6,3)} {t2+50p} {vdd*bit(delay6_2,3)} {t3} {vdd*bit(delay6_2,3)} {t3+50p} {vdd*bit(delay6_3,3)} {t4} {vdd*bit(delay6_3,3)} {t4+50p} {vdd*bit(delay6_4,3)})
-vd6b4 d6b4 0 pwl(0 {vdd*bit(delay6,4)} {t2} {vdd*bit(delay6,4)} {t2+50p} {vdd*bit(delay6_2,4)} {t3} {vdd*bit(delay6_2,4)} {t3+50p} {vdd*bit(delay6_3,4)} {t4} {vdd*bit(delay6_3,4)} {t4+50p} {vdd*bit(delay6_4,4)})
-vd6b5 d6b5 0 pwl(0 {vdd*bit(delay6,5)} {t2} {vdd*bit(delay6,5)} {t2+50p} {vdd*bit(delay6_2,5)} {t3} {vdd*bit(delay6_2,5)} {t3+50p} {vdd*bit(delay6_3,5)} {t4} {vdd*bit(delay6_3,5)} {t4+50p} {vdd*bit(delay6_4,5)})
-vd7b0 d7b0 0 pwl(0 {vdd*bit(delay7,0)} {t2} {vdd*bit(delay7,0)} {t2+50p} {vdd*bit(delay7_2,0)} {t3} {vdd*bit(delay7_2,0)} {t3+50p} {vdd*bit(delay7_3,0)} {t4} {vdd*bit(delay7_3,0)} {t4+50p} {vdd*bit(delay7_4,0)})
-vd7b1 d7b1 0 pwl(0 {vdd*bit(delay7,1)} {t2} {vdd*bit(delay7,1)} {t2+50p} {vdd*bit(delay7_2,1)} {t3} {vdd*bit(delay7_2,1)} {t3+50p} {vdd*bit(delay7_3,1)} {t4} {vdd*bit(delay7_3,1)} {t4+50p} {vdd*bit(delay7_4,1)})
-vd7b2 d7b2 0 pwl(0 {vdd*bit(delay7,2)} {t2} {vdd*bit(delay7,2)} {t2+50p} {vdd*bit(delay7_2,2)} {t3} {vdd*bit(delay7_2,2)} {t3+50p} {vdd*bit(delay7_3,2)} {t4} {vdd*bit(delay7_3,2)} {t4+50p} {vdd*bit(delay7_4,2)})
-vd7b3 d7b3 0 pwl(0 {vdd*bit(delay7,3)} {t2} {vdd*bit(delay7,3)} {t2+50p} {vdd*bit(delay7_2,3)} {t3} {vdd*bit(delay7_2,3)} {t3+50p} {vdd*bit(delay7_3,3)} {t4} {vdd*bit(delay7_3,3)} {t4+50p} {vdd*bit(delay7_4,3)})
-vd7b4 d7b4 0 pwl(0 {vdd*bit(delay7,4)} {t2} {vdd*bit(delay7,4)} {t2+50p} {vdd*bit(delay7_2,4)} {t3} {vdd*bit(delay7_2,4)} {t3+50p} {vdd*bit(delay7_3,4)} {t4} {vdd*bit(delay7_3,4)} {t4+50p} {vdd*bit(delay7_4,4)})
-vd7b5 d7b5 0 pwl(0 {vdd*bit(delay7,5)} {t2} {vdd*bit(delay7,5)} {t2+50p} {vdd*bit(delay7_2,5)} {t3} {vdd*bit(delay7_2,5)} {t3+50p} {vdd*bit(delay7_3,5)} {t4} {vdd*bit(delay7_3,5)} {t4+50p} {vdd*bit(delay7_4,5)})
+vd0b0 d0b0 0 pwl(0 {vdd*bit(delay0,0)} {t2} {vdd*bit(delay0,0)} {t2+50p} {vdd*bit(delay0_2,0)})
+vd0b1 d0b1 0 pwl(0 {vdd*bit(delay0,1)} {t2} {vdd*bit(delay0,1)} {t2+50p} {vdd*bit(delay0_2,1)})
+vd0b2 d0b2 0 pwl(0 {vdd*bit(delay0,2)} {t2} {vdd*bit(delay0,2)} {t2+50p} {vdd*bit(delay0_2,2)})
+vd0b3 d0b3 0 pwl(0 {vdd*bit(delay0,3)} {t2} {vdd*bit(delay0,3)} {t2+50p} {vdd*bit(delay0_2,3)})
+vd0b4 d0b4 0 pwl(0 {vdd*bit(delay0,4)} {t2} {vdd*bit(delay0,4)} {t2+50p} {vdd*bit(delay0_2,4)})
+vd0b5 d0b5 0 pwl(0 {vdd*bit(delay0,5)} {t2} {vdd*bit(delay0,5)} {t2+50p} {vdd*bit(delay0_2,5)})
+vd1b0 d1b0 0 pwl(0 {vdd*bit(delay1,0)} {t2} {vdd*bit(delay1,0)} {t2+50p} {vdd*bit(delay1_2,0)})
+vd1b1 d1b1 0 pwl(0 {vdd*bit(delay1,1)} {t2} {vdd*bit(delay1,1)} {t2+50p} {vdd*bit(delay1_2,1)})
+vd1b2 d1b2 0 pwl(0 {vdd*bit(delay1,2)} {t2} {vdd*bit(delay1,2)} {t2+50p} {vdd*bit(delay1_2,2)})
+vd1b3 d1b3 0 pwl(0 {vdd*bit(delay1,3)} {t2} {vdd*bit(delay1,3)} {t2+50p} {vdd*bit(delay1_2,3)})
+vd1b4 d1b4 0 pwl(0 {vdd*bit(delay1,4)} {t2} {vdd*bit(delay1,4)} {t2+50p} {vdd*bit(delay1_2,4)})
+vd1b5 d1b5 0 pwl(0 {vdd*bit(delay1,5)} {t2} {vdd*bit(delay1,5)} {t2+50p} {vdd*bit(delay1_2,5)})
+vd2b0 d2b0 0 pwl(0 {vdd*bit(delay2,0)} {t2} {vdd*bit(delay2,0)} {t2+50p} {vdd*bit(delay2_2,0)})
+vd2b1 d2b1 0 pwl(0 {vdd*bit(delay2,1)} {t2} {vdd*bit(delay2,1)} {t2+50p} {vdd*bit(delay2_2,1)})
+vd2b2 d2b2 0 pwl(0 {vdd*bit(delay2,2)} {t2} {vdd*bit(delay2,2)} {t2+50p} {vdd*bit(delay2_2,2)})
+vd2b3 d2b3 0 pwl(0 {vdd*bit(delay2,3)} {t2} {vdd*bit(delay2,3)} {t2+50p} {vdd*bit(delay2_2,3)})
+vd2b4 d2b4 0 pwl(0 {vdd*bit(delay2,4)} {t2} {vdd*bit(delay2,4)} {t2+50p} {vdd*bit(delay2_2,4)})
+vd2b5 d2b5 0 pwl(0 {vdd*bit(delay2,5)} {t2} {vdd*bit(delay2,5)} {t2+50p} {vdd*bit(delay2_2,5)})
+vd3b0 d3b0 0 pwl(0 {vdd*bit(delay3,0)} {t2} {vdd*bit(delay3,0)} {t2+50p} {vdd*bit(delay3_2,0)})
+vd3b1 d3b1 0 pwl(0 {vdd*bit(delay3,1)} {t2} {vdd*bit(delay3,1)} {t2+50p} {vdd*bit(delay3_2,1)})
+vd3b2 d3b2 0 pwl(0 {vdd*bit(delay3,2)} {t2} {vdd*bit(delay3,2)} {t2+50p} {vdd*bit(delay3_2,2)})
+vd3b3 d3b3 0 pwl(0 {vdd*bit(delay3,3)} {t2} {vdd*bit(delay3,3)} {t2+50p} {vdd*bit(delay3_2,3)})
+vd3b4 d3b4 0 pwl(0 {vdd*bit(delay3,4)} {t2} {vdd*bit(delay3,4)} {t2+50p} {vdd*bit(delay3_2,4)})
+vd3b5 d3b5 0 pwl(0 {vdd*bit(delay3,5)} {t2} {vdd*bit(delay3,5)} {t2+50p} {vdd*bit(delay3_2,5)})
+vd4b0 d4b0 0 pwl(0 {vdd*bit(delay4,0)} {t2} {vdd*bit(delay4,0)} {t2+50p} {vdd*bit(delay4_2,0)})
+vd4b1 d4b1 0 pwl(0 {vdd*bit(delay4,1)} {t2} {vdd*bit(delay4,1)} {t2+50p} {vdd*bit(delay4_2,1)})
+vd4b2 d4b2 0 pwl(0 {vdd*bit(delay4,2)} {t2} {vdd*bit(delay4,2)} {t2+50p} {vdd*bit(delay4_2,2)})
+vd4b3 d4b3 0 pwl(0 {vdd*bit(delay4,3)} {t2} {vdd*bit(delay4,3)} {t2+50p} {vdd*bit(delay4_2,3)})
+vd4b4 d4b4 0 pwl(0 {vdd*bit(delay4,4)} {t2} {vdd*bit(delay4,4)} {t2+50p} {vdd*bit(delay4_2,4)})
+vd4b5 d4b5 0 pwl(0 {vdd*bit(delay4,5)} {t2} {vdd*bit(delay4,5)} {t2+50p} {vdd*bit(delay4_2,5)})
+vd5b0 d5b0 0 pwl(0 {vdd*bit(delay5,0)} {t2} {vdd*bit(delay5,0)} {t2+50p} {vdd*bit(delay5_2,0)})
+vd5b1 d5b1 0 pwl(0 {vdd*bit(delay5,1)} {t2} {vdd*bit(delay5,1)} {t2+50p} {vdd*bit(delay5_2,1)})
+vd5b2 d5b2 0 pwl(0 {vdd*bit(delay5,2)} {t2} {vdd*bit(delay5,2)} {t2+50p} {vdd*bit(delay5_2,2)})
+vd5b3 d5b3 0 pwl(0 {vdd*bit(delay5,3)} {t2} {vdd*bit(delay5,3)} {t2+50p} {vdd*bit(delay5_2,3)})
+vd5b4 d5b4 0 pwl(0 {vdd*bit(delay5,4)} {t2} {vdd*bit(delay5,4)} {t2+50p} {vdd*bit(delay5_2,4)})
+vd5b5 d5b5 0 pwl(0 {vdd*bit(delay5,5)} {t2} {vdd*bit(delay5,5)} {t2+50p} {vdd*bit(delay5_2,5)})
+vd6b0 d6b0 0 pwl(0 {vdd*bit(delay6,0)} {t2} {vdd*bit(delay6,0)} {t2+50p} {vdd*bit(delay6_2,0)})
+vd6b1 d6b1 0 pwl(0 {vdd*bit(delay6,1)} {t2} {vdd*bit(delay6,1)} {t2+50p} {vdd*bit(delay6_2,1)})
+vd6b2 d6b2 0 pwl(0 {vdd*bit(delay6,2)} {t2} {vdd*bit(delay6,2)} {t2+50p} {vdd*bit(delay6_2,2)})
+vd6b3 d6b3 0 pwl(0 {vdd*bit(delay6,3)} {t2} {vdd*bit(delay6,3)} {t2+50p} {vdd*bit(delay6_2,3)})
+vd6b4 d6b4 0 pwl(0 {vdd*bit(delay6,4)} {t2} {vdd*bit(delay6,4)} {t2+50p} {vdd*bit(delay6_2,4)})
+vd6b5 d6b5 0 pwl(0 {vdd*bit(delay6,5)} {t2} {vdd*bit(delay6,5)} {t2+50p} {vdd*bit(delay6_2,5)})
+vd7b0 d7b0 0 pwl(0 {vdd*bit(delay7,0)} {t2} {vdd*bit(delay7,0)} {t2+50p} {vdd*bit(delay7_2,0)})
+vd7b1 d7b1 0 pwl(0 {vdd*bit(delay7,1)} {t2} {vdd*bit(delay7,1)} {t2+50p} {vdd*bit(delay7_2,1)})
+vd7b2 d7b2 0 pwl(0 {vdd*bit(delay7,2)} {t2} {vdd*bit(delay7,2)} {t2+50p} {vdd*bit(delay7_2,2)})
+vd7b3 d7b3 0 pwl(0 {vdd*bit(delay7,3)} {t2} {vdd*bit(delay7,3)} {t2+50p} {vdd*bit(delay7_2,3)})
+vd7b4 d7b4 0 pwl(0 {vdd*bit(delay7,4)} {t2} {vdd*bit(delay7,4)} {t2+50p} {vdd*bit(delay7_2,4)})
+vd7b5 d7b5 0 pwl(0 {vdd*bit(delay7,5)} {t2} {vdd*bit(delay7,5)} {t2+50p} {vdd*bit(delay7_2,5)})
 
 * buffers, each into 50 fF
 xbuf0 op0 on0 o0 d0b0 d0b1 d0b2 d0b3 d0b4 d0b5 vdd 0 buffer

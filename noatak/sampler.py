@@ -171,9 +171,12 @@ def clock_sources(clocks, high=HIGH):
 
 
 def nodeset_lines(point):
-    """A nodeset of an operating point (node name to volts). It spares the next run of the same
-    deck and header its gmin stepping, about 16 s on the eight samplers' deck."""
-    return "".join(f".nodeset v({node})={volts:.9g}\n" for node, volts in point.items())
+    """A nodeset of an operating point (node name to volts), through measure.node_lines, the one
+    writer of .nodeset lines. It spares the next run of the same deck and header its gmin
+    stepping, about 16 s on the eight samplers' deck."""
+    text = measure.node_lines(".nodeset", {f"v({node})": volts for node, volts in point.items()},
+                              ".9g")
+    return text + "\n" if text else ""
 
 
 def operating_point(log):

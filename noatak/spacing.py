@@ -39,14 +39,16 @@ PERIOD = 1 / PHASE_HZ
 # even number because DIV16's first stage loads I differently on alternate cycles, and one more
 # cycle passes before the next codes so that the last high time read is whole. A rising edge that
 # moves more than DRIFT_LIMIT from the first half of the cycles read to the second fails the run.
-# At ff_cold an 80-cycle hold with eight cycles read stopped more samples on that check than 64
-# and four, so every corner holds and reads alike.
-STEP = PERIOD / 50
+# Steps are 50 a phase cycle at tt and ss. At ff the buffers' 21 ps edges span fewer than two
+# such steps, and single edges jumped by 0.1 to 0.14 degree from one cycle to the next, which
+# stopped runs on the drift check; at 100 steps a cycle the same run moves smoothly, by under
+# 0.01 degree a cycle (doc/failures/spacing-ff-cold-drift.md).
+STEPS = {"tt": PERIOD / 50, "ss": PERIOD / 50, "ff": PERIOD / 100}
 SETTLE_CYCLES = {"tt": 64, "ss": 64, "ff": 64}
 RESUME_CYCLES = 12
 GUARD_CYCLES = 4
 CYCLES = 4
-SEGMENTS = 4
+SEGMENTS = 2
 DRIFT_LIMIT = 0.1
 
 # Code moves of the run that linearises the plant about a set of codes
@@ -153,9 +155,9 @@ def settles_for(segments, first):
     return [first] + [GUARD_CYCLES] * (len(segments) - 1)
 
 
-def phase_params(tank, segments, settles, resume_at=0.0, cycles=CYCLES):
+def phase_params(tank, segments, settles, resume_at=0.0, cycles=CYCLES, step=STEPS["tt"]):
     """Parameters of benches/phase_path.sp for a list of (capacitor codes, delay codes), one a
-    segment; the run saves from one cycle before the first reading."""
+    segment, at a largest time step; the run saves from one cycle before the first reading."""
     if len(settles) != len(segments):
         raise SpacingError("each segment needs its settling cycles")
     reads, switches, stop = schedule(settles, cycles)
@@ -164,10 +166,13 @@ def phase_params(tank, segments, settles, resume_at=0.0, cycles=CYCLES):
     for index, (cap_codes, delay_codes) in enumerate(segments):
         cap, delay = check_codes(cap_codes, delay_codes)
         suffix = f"_{index + 1}" if index else ""
-        params.update({f"cap{k}{suffix}": int(code) for k, code in enumerate(cap)})
+        if index and list(cap) != list(segments[0][0]):
+            raise SpacingError("capacitor codes change only between runs")
+        if not index:
+            params.update({f"cap{k}": int(code) for k, code in enumerate(cap)})
         params.update({f"delay{k}{suffix}": int(code) for k, code in enumerate(delay)})
     params.update({f"t{index + 2}": cycle * PERIOD for index, cycle in enumerate(switches)})
-    params.update(tstep=STEP, tstart=(reads[0] - 1) * PERIOD, tstop=stop * PERIOD)
+    params.update(tstep=step, tstart=(reads[0] - 1) * PERIOD, tstop=stop * PERIOD)
     return params
 
 
@@ -746,11 +751,13 @@ def run_bench(setup, jobs=2, record=None):
 
 def bench_runs(setup, pool, record):
     settle = SETTLE_CYCLES[setup.process]
+    step = STEPS[setup.process]
     cycles = CYCLES
     say(f"phase path runs hold their first codes for {settle} cycles ({settle * PERIOD * 1e9:.2f} "
         f"ns) while the buffers' coupled stages settle, or {RESUME_CYCLES} cycles in a round that "
         f"runs on from the run before with its capacitor codes kept; delay codes changed within a "
-        f"run are read {GUARD_CYCLES} cycles after, {cycles} cycles a reading")
+        f"run are read {GUARD_CYCLES} cycles after, {cycles} cycles a reading, "
+        f"{PERIOD / step:.0f} steps a cycle")
 
     # Oscillator at the corner, then the ring and the samplers beside the phase path runs
     say(f"tank, ring and sampler decks at {setup.corner}, sample seed {setup.seed}")
@@ -778,7 +785,7 @@ def bench_runs(setup, pool, record):
             + "; ".join(f"cap {list(cap)}, delay {list(delay)}" for cap, delay in segments))
         settles = settles_for(segments, first)
         at = last["at"] if resume else 0.0
-        params = phase_params(tank, segments, settles, at, cycles)
+        params = phase_params(tank, segments, settles, at, cycles, step)
         reads, _, stop = schedule(settles, cycles)
         _, folder = run_deck(setup, name, "phase_path", params,
                              last["state"] if resume else None, None if resume else seeds)

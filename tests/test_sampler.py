@@ -215,7 +215,8 @@ def test_stop_time_and_operating_point():
     ])
     point = sampler.operating_point(log)
     assert point == {"vdd": 1.2, "xbuf3.x": 0.605846}
-    assert sampler.nodeset_lines(point) == ".nodeset v(vdd)=1.2\n.nodeset v(xbuf3.x)=0.605846\n"
+    assert sampler.nodeset_lines(point) == ".nodeset v(vdd)=1.2 v(xbuf3.x)=0.605846\n"
+    assert sampler.nodeset_lines({}) == ""
 
 
 def test_track_places_clocks_on_measured_edges():

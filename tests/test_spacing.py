@@ -372,14 +372,14 @@ def test_record_round_trip_and_refusals(tmp_path):
 
 
 def test_deck_filling_takes_out_the_given_defaults():
-    print("spacing: the phase path deck filled for four segments of codes")
+    print("spacing: the phase path deck filled for two segments of codes")
     tank = {"tank_pp_v": 0.57, "tank_cm_v": 1.02}
     cap = [8, 9, 10, 11, 7, 6, 5, 15]
     delay = [32, 0, 63, 17, 40, 31, 33, 1]
-    segments = [(cap, delay)] + [(cap, (np.array(delay) // k).tolist()) for k in (2, 3, 4)]
+    segments = [(cap, delay), (cap, (np.array(delay) // 2).tolist())]
     settles = spacing.settles_for(segments, 60)
-    assert settles == [60] + [spacing.GUARD_CYCLES] * 3
-    params = spacing.phase_params(tank, segments, settles, resume_at=2.5e-9)
+    assert settles == [60, spacing.GUARD_CYCLES]
+    params = spacing.phase_params(tank, segments, settles, resume_at=2.5e-9, step=PERIOD / 100)
     text = spacing.fill("phase_path", params)
     for line in text.splitlines():
         if line.startswith(".param"):
@@ -388,31 +388,35 @@ def test_deck_filling_takes_out_the_given_defaults():
                              {key: spacing.number(value) for key, value in params.items()})
     lines = composed.splitlines()
     assert lines[0] == text.splitlines()[0]
-    assert ".param cap3=11" in lines and ".param delay2=63" in lines
-    assert ".param delay2_2=31" in lines and ".param delay2_3=21" in lines and ".param cap7_4=15" in lines
-    assert ".param delay2_4=15" in lines and ".param tank_pp=0.57" in lines and ".param toff=2.5e-09" in lines
+    assert ".param cap3=11" in lines and ".param delay2=63" in lines and ".param cap7=15" in lines
+    assert ".param delay2_2=31" in lines and ".param delay1_2=0" in lines
+    assert ".param tank_pp=0.57" in lines and ".param toff=2.5e-09" in lines
+    assert not any(line.startswith(".param cap3_2") for line in lines)
 
-    # the segments follow the schedule
+    # the segments follow the schedule, at the step asked for
     reads, switches, stop = spacing.schedule(settles)
     guard = spacing.GUARD_CYCLES
-    assert reads == [60, 65 + guard, 70 + 2 * guard, 75 + 3 * guard]
-    assert switches == [reads[0] + 5, reads[1] + 5, reads[2] + 5] and stop == reads[3] + 5.5
-    for name, cycles in (("tstart", 59), ("tstop", stop), ("t2", switches[0]), ("t3", switches[1]),
-                         ("t4", switches[2])):
+    assert reads == [60, 65 + guard] and switches == [reads[0] + 5] and stop == reads[1] + 5.5
+    for name, cycles in (("tstart", 59), ("tstop", stop), ("t2", switches[0]),
+                         ("tstep", 0.01)):
         line = next(line for line in lines if line.startswith(f".param {name}="))
         assert float(line.split("=")[1]) == pytest.approx(cycles * PERIOD)
     assert "t2" not in spacing.phase_params(tank, segments[:1], [60])
+    assert spacing.phase_params(tank, segments[:1], [60])["tstep"] == spacing.STEPS["tt"]
 
     # capacitor codes change only between runs
     with pytest.raises(SpacingError, match="between runs"):
         spacing.settles_for([(cap, delay), spacing.linearising_codes(cap, delay)[0]], 60)
+    with pytest.raises(SpacingError, match="between runs"):
+        spacing.phase_params(tank, [(cap, delay), spacing.linearising_codes(cap, delay)[0]],
+                             [60, spacing.GUARD_CYCLES])
 
     # a run resumes on a whole number of tank periods
     assert (stop * PERIOD * spacing.TANK_HZ) == pytest.approx(round(stop * PERIOD * spacing.TANK_HZ))
 
-    # the bits come from the codes inside the deck
+    # the bits come from the codes inside the deck; capacitor codes hold for the run
     assert any(line.startswith("vd2b5 d2b5 0 pwl(0 {vdd*bit(delay2,5)} {t2}") for line in lines)
-    assert any(line.startswith("vc7b3 c7b3 0 pwl(0 {vdd*bit(cap7,3)}") for line in lines)
+    assert "vc7b3 c7b3 0 dc {vdd*bit(cap7,3)}" in lines
 
     # a default that depends on a given one stays
     ring = spacing.fill("spacing_ring", {"ring_start": 50e-9})
@@ -422,7 +426,7 @@ def test_deck_filling_takes_out_the_given_defaults():
         spacing.fill("spacing_tank", {"colour": 1})
     with pytest.raises(SpacingError, match="out of range"):
         spacing.phase_params(tank, [(cap[:7] + [16], delay)], [60])
-    with pytest.raises(SpacingError, match="one to 4"):
+    with pytest.raises(SpacingError, match="one to 2"):
         spacing.phase_params(tank, segments * 2, spacing.settles_for(segments * 2, 60))
     with pytest.raises(SpacingError, match="settling"):
         spacing.phase_params(tank, segments, [60])
@@ -430,10 +434,10 @@ def test_deck_filling_takes_out_the_given_defaults():
 
 def test_every_deck_holds_its_own_defaults():
     print("spacing: each deck of the bench runs with its written defaults")
-    codes = [f"{kind}{k}{suffix}" for kind in ("cap", "delay") for k in range(8)
-             for suffix in ("", "_2", "_3", "_4")]
+    codes = ([f"cap{k}" for k in range(8)]
+             + [f"delay{k}{suffix}" for k in range(8) for suffix in ("", "_2")])
     for name, given in (("phase_path", ["tank_pp", "tank_cm", "tank_ohm", "tstep", "tstart",
-                                        "tstop", "t2", "t3", "t4", "toff"] + codes),
+                                        "tstop", "t2", "toff"] + codes),
                         ("spacing_tank", ["band", "vtune"]),
                         ("spacing_ring", ["ring_start", "ring_window"])):
         text = (spice.ROOT / "benches" / f"{name}.sp").read_text()

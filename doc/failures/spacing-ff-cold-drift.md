@@ -1,5 +1,6 @@
 # Spacing bench stops on its drift check at ff_cold
 
+## What failed
 At ff_cold the phase path's positions keep moving by more than the bench's 0.1 degree drift limit
 on some samples. In `signoff sim signoff/noatak.toml spacing --corner ff_cold --samples 5` at
 7fb2065 (64 cycles held, four read) sample 3 stopped at its run about mid codes with the delay
@@ -12,8 +13,27 @@ At ff_cold single cycles scatter by 0.1 to 0.2 degree (spacing-coupled-stage-set
 bench was tried with ff runs held 80 cycles and read over eight. By hand, sample 4 then read 0.049
 and 0.072 degree about mid codes, but sample 3's run with every capacitor code at 6 read 0.125
 degree, against 0.040 with the shorter hold and reading, and in CI at 2ec55f3 samples 2 to 5 all
-stopped on the check (0.10 to 0.12 degree), against two of five with 64 and four. A drift that
-grows with a longer hold and reading points at a slow swing of the buffers' duty loops at ff_cold
-rather than at noise, which the buffer's loop would have to damp. The bench went back to 64 cycles
-and four read at every corner. The limit is left as it is, so the samples that stop give no
-figure and their rows stay on the pending list.
+stopped on the check (0.10 to 0.12 degree), against two of five with 64 and four. That run was read then
+as a slow swing of the buffers' duty loops, and the bench went back to 64 cycles and four read at
+every corner.
+
+## Cause
+The edges of single cycles showed the cause to be the time step. At ff_cold the buffers' output
+edges take about 21 ps from 20 to 80 %, fewer than two of the bench's 12.5 ps steps (50 a phase
+cycle). Sample 3's run with every capacitor code at 6 was run again from the same deck at 6.25
+and 3.125 ps. At 12.5 ps single edges jumped by 0.10 to 0.14 degree from one cycle to the next
+and then held, as the solver's step grid slid against the edges. At 6.25 ps every edge moved
+smoothly, under 0.01 degree a cycle (the duty loops still settling, and DIV16's alternate-cycle
+load). Read as that run was read, eight cycles, the drift came to 0.025 degree at 6.25 ps and
+0.024 at 3.125 ps, against the 0.125 that stopped it at 12.5 ps. The positions at 6.25 ps lie
+within 0.02 degree of those at 3.125 ps and within 0.07 degree of those at 12.5 ps, and the
+spacing error reads 0.978, 0.991 and 0.979 degree at 6.25, 3.125 and 12.5 ps.
+
+## Fix
+The ff runs take 100 steps a phase cycle (6.25 ps); tt and ss, whose edges are 30 and 45 ps,
+keep 50. The hold stays 64 cycles and the reading four at every corner, and the drift limit stays
+0.1 degree. The 6.25 ps run took 301 s of CPU against 180 s at 12.5 ps.
+
+## Run
+`build/lead/sp_ff3b/mid_capacitors/mid_capacitors.sp` run by hand with `tstep` at 6.25 and
+3.125 ps; single-cycle edges from its `phases.raw`.

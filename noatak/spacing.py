@@ -41,9 +41,9 @@ PERIOD = 1 / PHASE_HZ
 # moves more than DRIFT_LIMIT from the first half of the cycles read to the second fails the run.
 # Steps are 50 a phase cycle at tt and ss. At ff the buffers' 21 ps edges span fewer than two
 # such steps, and single edges jumped by 0.1 to 0.14 degree from one cycle to the next, which
-# stopped runs on the drift check; at 100 steps a cycle the same run moves smoothly, by under
+# stopped runs on the drift check; at 75 steps a cycle the same run moves smoothly, by under
 # 0.01 degree a cycle (doc/failures/spacing-ff-cold-drift.md).
-STEPS = {"tt": PERIOD / 50, "ss": PERIOD / 50, "ff": PERIOD / 100}
+STEPS = {"tt": PERIOD / 50, "ss": PERIOD / 50, "ff": PERIOD / 75}
 SETTLE_CYCLES = {"tt": 64, "ss": 64, "ff": 64}
 RESUME_CYCLES = 12
 GUARD_CYCLES = 4

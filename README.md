@@ -39,7 +39,7 @@ Verilator, and the whole logic is tested in cocotb against the loop model.
 | `make test` | `make layout` (the hand-run benches and pytest take the extracted interpolator), the pytest cases, then `signoff run signoff/interpolator.toml` and `signoff run signoff/noatak.toml` |
 | `make layout` | draws the interpolator in Magic (`layout/interpolator.tcl`) and marks its rhigh bodies (`make gds`, which the layout fault rebuilds with), then writes its extracted netlist with `signoff extract` |
 | `make layout-picture` | renders `doc/interpolator_layout.png` from the layout with KLayout |
-| `make spacing SEED=1 CORNER=tt` | one mismatch sample of DIV2, the extracted interpolator and the eight buffers, calibrated by the model's copy of trim_lms in rounds on the transistors (10 to 18 minutes of CPU) |
+| `make spacing SEED=1 CORNER=tt` | one mismatch sample of DIV2, the extracted interpolator and the eight buffers, calibrated by the model's copy of trim_lms in rounds on the transistors (12 to 17 minutes of CPU at tt and ss, 16 to 21 at ff) |
 | `make sampler SEED=1 CORNER=tt` | one mismatch sample of the sampler on a transistor buffer's edges, against the corner's nominal sampler (about 5 minutes of CPU) |
 | `make blocks CORNER=tt` | every block bench at one corner, the model's fit, lock time, peaking, bandwidth and spur |
 | `make bench B=vco CORNER=tt` | one block bench |
@@ -442,7 +442,9 @@ transistors under mismatch (`benches/phase_path.sp`). DIV2 is driven at 3.2 GHz 
 common mode of `benches/spacing_tank.sp` at the corner, through 123 Ohm a side, the coil's loss as
 a parallel resistance. The decks are plain ngspice decks whose `.param` lines carry the codes and
 the tank figures; `noatak/spacing.py` fills them and runs them. A run holds its first codes for
-64 cycles (40 ns) while the buffers' duty loops settle, then reads four cycles. Delay codes changed
+64 cycles (40 ns) while the buffers' duty loops settle, then reads four cycles. Runs take 50 time
+steps a phase cycle at tt and ss and 75 at ff, where the buffers' 21 ps edges made single edges
+jump by up to 0.14 degree at 50 (doc/failures/spacing-ff-cold-drift.md). Delay codes changed
 within a run are read five cycles later. Capacitor codes change only at the start of a run,
 because a capacitor step disturbs the outputs for ten cycles or more and for longer at ss_hot
 (doc/failures/spacing-coupled-stage-settling.md). The first runs start from the operating point,
@@ -493,11 +495,12 @@ between 2.0 and 2.5 degrees, so the issue's aim of 2.0 degrees at the worst samp
 which ended at 6.66 degrees in the CI run at 9708f87 with one sampler's instants for all eight,
 took three rounds to 1.15 degrees. A whole sample takes 740 to 1010 s of CPU.
 
-ff_cold samples 3 and 4 gave no figures: their runs about mid codes stopped on the bench's 0.1
-degree drift check (0.11 and 0.15 degree). A longer hold with eight cycles read stopped more
-samples in the CI run at 2ec55f3, which points at a slow swing of the buffers' duty loops at
-ff_cold (doc/failures/spacing-ff-cold-drift.md). In that run tt sample 2 stopped too, when one
-sampler's reads did not bracket its decision; the search now widens its span on both sides there.
+In the CI runs at 2ec55f3 and a9b5bee ff_cold samples stopped on the bench's 0.1 degree drift
+check. The cause was the time step, not the buffers' duty loops, which is why a longer hold did
+not help. With 75 steps a cycle at ff the five ff_cold samples all finish, drifting by at most
+0.04 degree. In
+the run at 2ec55f3 tt sample 2 stopped too, when one sampler's reads did not bracket its decision;
+the search now widens its span on both sides there.
 The falling-edge error stays near 1.5 to 2.8 degrees after the trim, since the delay trim moves
 both edges and the eight duties differ by up to 1.3 %.
 

@@ -20,20 +20,24 @@ every corner.
 ## Cause
 The edges of single cycles showed the cause to be the time step. At ff_cold the buffers' output
 edges take about 21 ps from 20 to 80 %, fewer than two of the bench's 12.5 ps steps (50 a phase
-cycle). Sample 3's run with every capacitor code at 6 was run again from the same deck at 6.25
-and 3.125 ps. At 12.5 ps single edges jumped by 0.10 to 0.14 degree from one cycle to the next
-and then held, as the solver's step grid slid against the edges. At 6.25 ps every edge moved
-smoothly, under 0.01 degree a cycle (the duty loops still settling, and DIV16's alternate-cycle
-load). Read as that run was read, eight cycles, the drift came to 0.025 degree at 6.25 ps and
-0.024 at 3.125 ps, against the 0.125 that stopped it at 12.5 ps. The positions at 6.25 ps lie
-within 0.02 degree of those at 3.125 ps and within 0.07 degree of those at 12.5 ps, and the
-spacing error reads 0.978, 0.991 and 0.979 degree at 6.25, 3.125 and 12.5 ps.
+cycle). Sample 3's run with every capacitor code at 6 was run again from the same deck at 8.33,
+6.25 and 3.125 ps. At 12.5 ps single edges jumped by 0.10 to 0.14 degree from one cycle to the
+next and then held, as the solver's step grid slid against the edges. At 8.33 ps and below every
+edge moved smoothly, under 0.01 degree a cycle (the duty loops still settling, and DIV16's
+alternate-cycle load). Read as that run was read, eight cycles, the drift came to 0.025 degree at
+8.33 and 6.25 ps and 0.024 at 3.125 ps, against the 0.125 that stopped it at 12.5 ps. The
+positions at 8.33 ps lie within 0.04 degree of those at 3.125 ps, and at 12.5 ps within 0.07
+degree. A tighter truncation tolerance (trtol 1) or reltol of 1e-4 at 12.5 ps cost more CPU than
+6.25 ps and was stopped.
 
 ## Fix
-The ff runs take 100 steps a phase cycle (6.25 ps); tt and ss, whose edges are 30 and 45 ps,
+The ff runs take 75 steps a phase cycle (8.33 ps), and tt and ss, whose edges are 30 and 45 ps,
 keep 50. The hold stays 64 cycles and the reading four at every corner, and the drift limit stays
-0.1 degree. The 6.25 ps run took 301 s of CPU against 180 s at 12.5 ps.
+0.1 degree. The run above took 180 s of CPU at 12.5 ps, 254 s at 8.33 ps (beside a CI run) and
+301 s at 6.25 ps. At 6.25 ps the five ff_cold samples all finished in CI at 13bd794 (trimmed 0.67
+to 1.24 degree, drift at most 0.04 degree), but the ff samples' extra CPU took that run to 61.5
+minutes, over the 60-minute aim.
 
 ## Run
-`build/lead/sp_ff3b/mid_capacitors/mid_capacitors.sp` run by hand with `tstep` at 6.25 and
-3.125 ps; single-cycle edges from its `phases.raw`.
+`build/lead/sp_ff3b/mid_capacitors/mid_capacitors.sp` run by hand with `tstep` at 8.33, 6.25
+and 3.125 ps and with the two tolerances; single-cycle edges from its `phases.raw`.

@@ -39,7 +39,7 @@ Verilator, and the whole logic is tested in cocotb against the loop model.
 | `make test` | `make layout` (the hand-run benches and pytest take the extracted interpolator), the pytest cases, then `signoff run signoff/interpolator.toml` and `signoff run signoff/noatak.toml` |
 | `make layout` | draws the interpolator in Magic (`layout/interpolator.tcl`) and marks its rhigh bodies (`make gds`, which the layout fault rebuilds with), then writes its extracted netlist with `signoff extract` |
 | `make layout-picture` | renders `doc/interpolator_layout.png` from the layout with KLayout |
-| `make spacing SEED=1 CORNER=tt` | one mismatch sample of DIV2, the extracted interpolator and the eight buffers, calibrated by the model's copy of trim_lms in rounds on the transistors (12 to 17 minutes of CPU at tt and ss, 16 to 21 at ff) |
+| `make spacing SEED=1 CORNER=tt` | one mismatch sample of DIV2, the extracted interpolator and the eight buffers, calibrated by the model's copy of trim_lms in rounds on the transistors (15 to 21 minutes of CPU) |
 | `make sampler SEED=1 CORNER=tt` | one mismatch sample of the sampler on a transistor buffer's edges, against the corner's nominal sampler (about 5 minutes of CPU) |
 | `make blocks CORNER=tt` | every block bench at one corner, the model's fit, lock time, peaking, bandwidth and spur |
 | `make bench B=vco CORNER=tt` | one block bench |
@@ -61,19 +61,17 @@ means the hand-written netlists with junction areas and estimated wire loads. "E
 that the interpolator in the run is its layout's capacitance extraction; every bench that holds
 the interpolator simulates it, so those figures say so. "CI" is the run of `.ci/run` (`make
 test`: `make layout`, pytest, `signoff run signoff/interpolator.toml`, then `signoff run
-signoff/noatak.toml`) on a clean clone at commit a9b5bee with the project's `shared` folder beside
-it and an empty HOME, started at 22:45 with nothing else on the machine, with its figures taken
-from the run folders under `build/signoff/noatak/spec`. It passed its 260 pytest cases, and the
+signoff/noatak.toml`) on a clean clone at commit 10f3e7f with the project's `shared` folder beside
+it and an empty HOME, started at 02:43 with nothing else on the machine, with its figures taken
+from the run folders under `build/signoff/noatak/spec`. It passed its 261 pytest cases, and the
 drawn interpolator ended SIGNOFF PASS (worst spacing error 0.583 degree). The whole IP ended
-SIGNOFF OPEN (exit 0): every failing row is on the pending list. The run took 2899 s (48 minutes)
-of wall time on 8 cores, within the 60-minute aim, with thirteen of the fifteen spacing samples finishing (ff_cold samples 3
-and 4 stopped early, see Phase spacing). An earlier run at 2ec55f3, in which five spacing samples
-stopped early, took 3106 s. With nothing beside a clean clone of f7088fd (README and pending reasons after a9b5bee), `make venv layout`, pytest (260 passed), `signoff run signoff/interpolator.toml` (SIGNOFF PASS, its lock check not applicable) and the lock group of `signoff/noatak.toml` (not applicable: there is no ../shared/lock) were run by hand; the whole `.ci/run` was not. The commits
-after a9b5bee change the README and the pending list's reasons, and move the writing of .nodeset
-and .ic lines into one function (noatak.measure.node_lines); after that change pytest passed and a
-hand run of the spacing bench at tt sample 5 gave CI's figures exactly (trimmed 0.86008 degree),
-but CI was not run again. The figures below are this
-run's; rows from benches this stop did not change read as in the CI run at 9708f87.
+SIGNOFF OPEN (exit 0): every failing row is on the pending list. All fifteen spacing samples
+finished. The run took 3647 s (60.8 minutes) of wall time on 8 cores, 47 s over the 60-minute aim.
+The run before it, at 13bd794 with ff phase path runs at 100 steps a cycle, took 3694 s, and the
+run at a9b5bee, where two ff_cold samples stopped early, took 2899 s. The same commit on a clean clone with nothing beside it, started at 03:47, ended
+the same way (the lock checks not applicable, there being no ../shared/lock) with every figure
+equal to the first run's, in 3689 s. The
+figures below are that run's.
 
 | figure | tt | ss_hot | ff_cold | limit or target | source |
 |---|---|---|---|---|---|
@@ -83,7 +81,7 @@ run's; rows from benches this stop did not change read as in the CI run at 9708f
 | lock held at the end of the settling run (`lock_held_cycles`) | 186 cycles | 132 cycles | 254 cycles | at least 32 | schematic with the oscillator and dividers as a phase model, loop bench (4 us) |
 | final phase error of the settling run | -11.1 ps | -7.1 ps | -10.3 ps | within 50 ps | as above |
 | oscillator cycles in each feedback period of the check run | 32 | 32 | 32 | 32 | schematic with the extracted interpolator, every block on transistors, loop bench |
-| pump corrections of the check run (cycles judged) | right sign (12) | right sign (12) | right sign (11) | right sign | as above |
+| pump corrections of the check run (cycles judged) | right sign (12) | right sign (12) | right sign (12) | right sign | as above |
 | model against the settling run, phase step / frequency step | 18.46 / 16.73 % | 17.65 / 21.59 % | 21.09 / 5.98 % | at most 20 % | model and schematic, loop bench (before the short-pulse efficiency, CI at f2501e2: 20.06 / 21.64, 20.12 / 27.95, 22.79 / 15.24 %); unmet at ss_hot and ff_cold after three attempts, on the pending list |
 | lock time, worst over 87 references and five starting phases | 13.55 us | 13.52 us | 13.42 us | at most 25 us | model, blocks bench |
 | closed-loop peaking at the settled points (stretch) | 0.68 dB | 0.76 dB | 0.62 dB | at most 1 dB | model, blocks bench |
@@ -96,24 +94,24 @@ run's; rows from benches this stop did not change read as in the CI run at 9708f
 | vctrl_window low / high trip | 0.241 / 0.936 V | 0.229 / 0.892 V | 0.253 / 0.981 V | 0.22 to 0.28 / 0.87 to 1.0 V | schematic, vctrl_window bench |
 | DIV16 release to first fb edge, worst over the release phase | 1.64 ns | 1.87 ns | 1.57 ns | at most 2 ns | schematic, DIV16 bench |
 | buffer duty / input capacitance / power at mid code | 50.28 % / 16.9 fF / 1.37 mW | 50.14 % / 15.2 fF / 1.12 mW | 50.50 % / 18.6 fF / 1.66 mW | 50 plus or minus 1.5 %, at most 1.5 mW at tt | schematic, buffer bench |
-| buffer output levels and 20 to 80 % rise into 50 fF | 0.02 / 99.98 % of vdd, 30.3 ps | 0.11 / 99.86 %, 44.7 ps | 0.01 / 99.99 %, 21.3 ps | within 10 % of each rail, at most 60 ps | schematic, buffer bench |
+| buffer output levels and 20 to 80 % rise into 50 fF | 0.02 / 99.98 % of vdd, 30.4 ps | 0.11 / 99.86 %, 44.7 ps | 0.01 / 99.99 %, 21.5 ps | within 10 % of each rail, at most 60 ps | schematic, buffer bench |
 | buffer delay trim: early / late of code 32, largest / smallest step, duty move over 64 codes | 10.08 / 9.43 ps, 0.187 / 0.172 degree, 0.018 % | 12.86 / 11.85 ps, 0.246 / 0.205 degree, 0.033 % | 7.81 / 7.28 ps, 0.145 / 0.129 degree, 0.018 % | at least 6 / 6 ps, at most 0.3 degree and monotonic, at most 0.5 % | schematic, buffer bench, every code read settled |
 | buffer pair under mismatch: duty of buffer A / largest delay difference, five samples | 50.02 to 50.57 % / 2.92 ps | 49.77 to 50.43 % / 3.01 ps | 50.30 to 50.81 % / 1.97 ps | 48.5 to 51.5 % / at most 6 ps | schematic, buffer_mismatch bench |
 | sampler decision move under mismatch, largest of rising and falling, five samples | 1.81 ps | 1.71 ps | 1.27 ps | at most 1.2 ps | schematic, sampler_mismatch bench; unmet, on the pending list |
 | interpolator spacing error at mid codes, with eight buffers | 0.285 degree | 0.594 degree | 0.114 degree | | extracted, interpolator bench |
 | interpolator amplitude at the buffers / load on each input line | 0.180 V / 395 fF | 0.186 V / 405 fF | 0.172 V / 385 fF | | extracted, interpolator bench |
 | interpolator trim step, cells 0 and 1 over all codes | 0.55 to 0.79 degree | 0.53 to 0.78 degree | 0.56 to 0.79 degree | 0.65 to 0.7 degree | extracted, interpolator_trim bench; on the pending list |
-| trimmed spacing error (rising edges), five samples | 0.75 to 2.08 degree | 1.15 to 2.52 degree | 0.69 to 1.44 degree (samples 1, 2, 5) | at most 2.5 degree | extracted interpolator, spacing bench, each sampler its own offsets; unmet, on the pending list |
-| trimmed falling-edge spacing error, five samples | 1.45 to 2.23 degree | 1.65 to 2.78 degree | 1.50 to 2.56 degree | | as above |
-| duty of the eight phases at the calibrated codes, five samples | 49.56 to 50.81 % | 49.54 to 50.79 % | 49.88 to 50.88 % | 47 to 53 % | as above; no figure at ff_cold samples 3 and 4 |
-| untrimmed spacing error, five samples (stretch) | 0.85 to 3.40 degree | 3.61 to 5.32 degree | 3.08 to 4.29 degree | at most 4 degree | as above |
-| duty of the eight phases, untrimmed, five samples | 49.78 to 51.19 % | 50.35 to 51.73 % | 49.88 to 50.99 % | 47 to 53 % | as above |
+| trimmed spacing error (rising edges), five samples | 0.75 to 2.08 degree | 1.15 to 2.52 degree | 0.69 to 1.23 degree | at most 2.5 degree | extracted interpolator, spacing bench, each sampler its own offsets; unmet, on the pending list |
+| trimmed falling-edge spacing error, five samples | 1.45 to 2.23 degree | 1.65 to 2.78 degree | 1.36 to 2.45 degree | | as above |
+| duty of the eight phases at the calibrated codes, five samples | 49.56 to 50.81 % | 49.54 to 50.79 % | 49.88 to 50.86 % | 47 to 53 % | as above |
+| untrimmed spacing error, five samples (stretch) | 0.85 to 3.40 degree | 3.61 to 5.32 degree | 1.33 to 4.43 degree | at most 4 degree | as above |
+| duty of the eight phases, untrimmed, five samples | 49.78 to 51.19 % | 50.35 to 51.73 % | 49.85 to 51.00 % | 47 to 53 % | as above |
 | jitter, 10 kHz to 40 MHz at 1.6 GHz (oscillator / pump / R1 / dividers and buffer) | 0.71 ps (0.59 / 0.37 / 0.085 / 0.11) | 0.87 ps (0.70 / 0.48 / 0.12 / 0.15) | 0.48 ps (0.35 / 0.31 / 0.069 / 0.095) | at most 1.5 ps | estimate in the model from schematic noise and sensitivity, blocks bench |
 | free-running oscillator phase noise at 1 MHz (3.2 GHz) | -99.0 dBc/Hz | -99.3 dBc/Hz | -101.7 dBc/Hz | | estimate, blocks bench |
 | DIV2 quadrature error / swing / power | -0.31 degree / 0.48 V / 9.5 mW | -0.21 degree / 0.40 V / 8.3 mW | -0.30 degree / 0.52 V / 10.6 mW | below 1 degree / about 0.5 V / 10 mW | schematic, DIV2 bench |
 | power of the whole IP (eight buffers / eight samplers) | 29.5 mW (10.9 / 1.19) | 25.4 mW (8.9 / 1.06) | 33.9 mW (13.3 / 1.33) | at most 45 mW at tt | schematic block benches plus 1.0 mW budgeted for the logic, blocks bench |
 | logic bench | 88 of 92 cases pass, 0 unknown outputs after reset | | | no failure | cocotb under Icarus and Verilator, logic bench; the four misses are on the pending list |
-| loop bench CPU time | 25.3 min | 22.2 min | 27.3 min | | the loop bench with the settling and check runs side by side (the check run holds the extracted interpolator) |
+| loop bench CPU time | 32.0 min | 27.7 min | 33.7 min | | the loop bench with the settling and check runs side by side (the check run holds the extracted interpolator) |
 
 Figures from hand runs of single benches (`make bench B=... CORNER=...`, schematic unless marked):
 
@@ -273,7 +271,7 @@ The cocotb bench (`make logic`) runs under Icarus and Verilator and closes its l
 Python model: `noatak.model.LoopModel` on the committed fit `tests/cases/fit_tt.json` (generated
 by `python -m noatak.model` from the tt block benches) for band search, lock and loss, and the
 monitor's count generator `noatak.counts` for calibration. Its cases, the Icarus reset test and
-the result of the CI run (88 of 92 cases pass, 0 unknown outputs after reset, at a9b5bee) are listed below. A case that
+the result of the CI run (88 of 92 cases pass, 0 unknown outputs after reset, at 10f3e7f) are listed below. A case that
 fails stays in and is printed as a miss.
 
 | case group | result (CI) |
@@ -365,7 +363,7 @@ each code is read on the last three cycles of its hold.
 | figure (mid code 32, 50 fF) | tt | ss_hot | ff_cold | ss, 1.14 V, -40 C | ff, 1.14 V, 125 C | limit |
 |---|---|---|---|---|---|---|
 | low / high level, % of vdd | 0.02 / 99.98 | 0.11 / 99.86 | 0.01 / 99.99 | 0.09 / 99.85 | 0.03 / 99.97 | at most 10 / at least 90 |
-| 20 to 80 % rise | 30.3 ps | 44.7 ps | 21.3 ps | 38.9 ps | 29.1 ps | at most 60 ps |
+| 20 to 80 % rise | 30.4 ps | 44.7 ps | 21.5 ps | 38.9 ps | 29.1 ps | at most 60 ps |
 | delay, input crossing to output | 409 ps | 536 ps | 320 ps | 583 ps | 370 ps | |
 | duty | 50.28 % | 50.14 % | 50.50 % | 50.17 % | 50.56 % | 50 plus or minus 1.5 % |
 | trim range early / late of code 32 | 10.08 / 9.43 ps | 12.86 / 11.85 ps | 7.81 / 7.28 ps | 11.43 / 9.83 ps | 10.38 / 9.28 ps | at least 6 / 6 ps |
@@ -374,7 +372,7 @@ each code is read on the last three cycles of its hold.
 | power with the load | 1.37 mW | 1.12 mW | 1.66 mW | 1.06 mW | 1.33 mW | at most 1.5 mW at tt |
 | input capacitance a pin | 16.9 fF | 15.2 fF | 18.6 fF | 16.5 fF | 16.7 fF | |
 
-The three corners are from the CI run (blocks bench, schematic), whose buffer bench now takes steps of 3.125 ps (200 a cycle) where it took 2 ps. The two crossings were run by hand
+The three corners are from the CI run at 10f3e7f (blocks bench, schematic), whose buffer bench takes steps of 3.125 ps (200 a cycle). The two crossings were run by hand
 on the buffer bench with headers of their own, schematic: their levels, rise, delay, duty, power and
 input capacitance on the bench before the longer holds, and their trim figures on the bench as it
 stands (the ff, 1.14 V, 125 C trim figures are from the earlier bench, 3.75 ns holds). At ss, 1.14 V,
@@ -482,7 +480,7 @@ sample (about 300 s of CPU at tt, beside the phase path runs). The cocotb case
 |---|---|---|---|---|---|---|
 | tt | 0.85 to 3.40 degree | 49.78 to 51.19 % | 0.75, 1.62, 2.08, 1.80, 0.86 degree | 1.45 to 2.23 degree | 49.56 to 50.81 % | 3, 2, 2, 3, 2 |
 | ss_hot | 3.61 to 5.32 degree | 50.35 to 51.73 % | 1.15, 2.52, 2.42, 2.16, 1.32 degree | 1.65 to 2.78 degree | 49.54 to 50.79 % | 3, 3, 2, 3, 2 |
-| ff_cold (samples 1, 2, 5) | 3.08 to 4.29 degree | 49.88 to 50.99 % | 0.76, 1.44, 0.69 degree | 1.50 to 2.56 degree | 49.88 to 50.88 % | 3, 2, 2 |
+| ff_cold | 1.33 to 4.43 degree | 49.85 to 51.00 % | 0.87, 1.21, 1.23, 0.99, 0.69 degree | 1.36 to 2.45 degree | 49.88 to 50.86 % | 2, 2, 2, 2, 2 |
 | limit | at most 4 degree (stretch) | 47 to 53 % | at most 2.5 degree | | 47 to 53 % | at most 3 |
 
 Every sample that finished reported calibration done, and the model's spacing error at the final
@@ -493,15 +491,14 @@ degrees) at ss_hot. ss_hot sample 2 misses the row by 0.02 degree, and four more
 between 2.0 and 2.5 degrees, so the issue's aim of 2.0 degrees at the worst sample is not met
 (doc/failures/spacing-trimmed-sampler-skew.md). The rounds themselves now converge: ss_hot sample 1,
 which ended at 6.66 degrees in the CI run at 9708f87 with one sampler's instants for all eight,
-took three rounds to 1.15 degrees. A whole sample takes 740 to 1010 s of CPU.
+took three rounds to 1.15 degrees. A whole sample took 910 to 1250 s of CPU in that CI run (990 to
+1170 s at ff_cold), of which the eight samplers' instants took 357 to 547 s.
 
 In the CI runs at 2ec55f3 and a9b5bee ff_cold samples stopped on the bench's 0.1 degree drift
 check. The cause was the time step, not the buffers' duty loops, which is why a longer hold did
 not help. With 75 steps a cycle at ff the five ff_cold samples all finish, drifting by at most
-0.04 degree. In
-the run at 2ec55f3 tt sample 2 stopped too, when one sampler's reads did not bracket its decision;
-the search now widens its span on both sides there.
-The falling-edge error stays near 1.5 to 2.8 degrees after the trim, since the delay trim moves
+0.04 degree. In the run at 2ec55f3 tt sample 2 stopped too, when one sampler's reads did not
+bracket its decision, and the search now widens its span on both sides there. The falling-edge error stays near 1.5 to 2.8 degrees after the trim, since the delay trim moves
 both edges and the eight duties differ by up to 1.3 %.
 
 ## Jitter estimate

@@ -147,11 +147,7 @@ def schedule(settles, cycles=CYCLES):
 
 
 def settles_for(segments, first):
-    """Cycles each segment waits: first for the first, GUARD_CYCLES for the later ones, whose
-    capacitor codes must be the first's."""
-    for cap, _ in segments[1:]:
-        if list(cap) != list(segments[0][0]):
-            raise SpacingError("capacitor codes change only between runs")
+    """Cycles each segment waits: first for the first, GUARD_CYCLES for the later ones."""
     return [first] + [GUARD_CYCLES] * (len(segments) - 1)
 
 

@@ -406,8 +406,6 @@ def test_deck_filling_takes_out_the_given_defaults():
 
     # capacitor codes change only between runs
     with pytest.raises(SpacingError, match="between runs"):
-        spacing.settles_for([(cap, delay), spacing.linearising_codes(cap, delay)[0]], 60)
-    with pytest.raises(SpacingError, match="between runs"):
         spacing.phase_params(tank, [(cap, delay), spacing.linearising_codes(cap, delay)[0]],
                              [60, spacing.GUARD_CYCLES])
 

@@ -27,7 +27,7 @@ PHASE_HZ = 1.6e9
 TANK_HZ = 2 * PHASE_HZ
 PERIOD = 1 / PHASE_HZ
 
-# Transistor runs: 50 steps a phase cycle. The buffer's coupled inverter takes its bias from the
+# Transistor runs. The buffer's coupled inverter takes its bias from the
 # output's mean, and the edges settle from 2 to 3 degrees with a time constant near 20 cycles at
 # ss_hot and longer at tt, so a run holds its first codes for SETTLE_CYCLES before the cycles
 # it reads. A capacitor code changed within a run steps the interpolator's outputs, and the

@@ -10,7 +10,9 @@ added DR13 to DR29. A third round, held once the logic, model, layout, spacing b
 estimate were in, read the built design as a whole and ran the phase path on mismatch samples that
 no project run used, the substitute loop at two crossings and the buffer's settled trim, and it
 added DR30 to DR38. A second reader then checked the revised plan against the requirements and
-added DR39 to DR43. The table gives each failing case, its severity, the fix that the design now
+added DR39 to DR43. A fourth round, held once the phase path ran at every corner, read
+the samplers' spread and the phase lines' load from a CI run, changed the monitor's plan, and
+had the revision read by one more reviewer; it added DR44 to DR50. The table gives each failing case, its severity, the fix that the design now
 carries (or the reason for none), and the test or run that covers it. Where that run belongs to a
 later stage of the project, the table says so, and the item stands in ``signoff/pending``.
 
@@ -296,15 +298,15 @@ later stage of the project, the table says so, and the item stands in ``signoff/
        buffer, and the spacing bench draws the offsets of each of the eight samplers from its own
        instance.
      - Own row sampler_offset (sampler_mismatch bench, five samples, three corners, at most 1.2 ps
-       from the corner's nominal sampler). monitor_error comes with the issue "OpenROAD flow, the
-       monitor bench, planted faults, crossings and the datasheet".
+       from the corner's nominal sampler). monitor_error comes with the monitor bench, in the stage "The monitor
+       with rotating selectors" (DR44).
    * - DR34
      - bist_count registered the sampler outputs on the ring edge that clocks the samplers, which
        works only while the clock tree's delay stays below the samplers' clock-to-output time.
      - medium
      - bist_count captures on the falling edge of the ring clock.
-     - A cocotb case in ``tb/test_bist_count.py``. The flow's slack rows come with the issue
-       "OpenROAD flow, the monitor bench, planted faults, crossings and the datasheet".
+     - A cocotb case in ``tb/test_bist_count.py``. The flow bench's rows flow_setup_slack and
+       flow_hold_slack, on the counters that take the samplers' outputs on the falling edge.
    * - DR35
      - On a held-out ss_hot sample calibration reported done after 5 coarse and 18 fine passes with
        a predicted error of 3.98 degrees, while the transistors at those codes gave 4.71. The
@@ -324,7 +326,7 @@ later stage of the project, the table says so, and the item stands in ``signoff/
      - Not built yet. The model is to take the pump's charge per reference cycle from a table over
        phase error and vctrl, and the settling run is to start near lock and apply a 200 ps phase
        step and then the 0.25% frequency step to the settled loop.
-     - The issue "The whole loop started near lock, and a loop model on the pump's charge per
+     - The stage "The whole loop started near lock, and a loop model on the pump's charge per
        cycle" (model_phase_step and model_frequency_step).
    * - DR37
      - The tuning points lie 0.15 V apart, and runs of plus or minus 20 mV give a Kvco 4% below to
@@ -335,7 +337,7 @@ later stage of the project, the table says so, and the item stands in ``signoff/
      - medium
      - Not built yet. The local gain is to be measured around the settled vctrl, the oscillator
        bench is to be loaded by DIV2, and one fit is to serve every consumer.
-     - The issue "The whole loop started near lock, and a loop model on the pump's charge per
+     - The stage "The whole loop started near lock, and a loop model on the pump's charge per
        cycle" (model_phase_step and model_frequency_step).
    * - DR38
      - At ss, 1.14 V, -40 C gmin and source stepping fail on the pump bench and every node reads
@@ -344,9 +346,7 @@ later stage of the project, the table says so, and the item stands in ``signoff/
      - medium
      - Not built yet. The cause is to be found in the circuit (a start-up or replica loop with two
        states), and the bench is then seeded from a sweep carried down from 27 C, as the loop is.
-     - The issue "The whole loop started near lock, and a loop model on the pump's charge per
-       cycle", and ``make crossings`` from the issue "OpenROAD flow, the monitor bench, planted
-       faults, crossings and the datasheet".
+     - ``make crossings`` at ss, 1.14 V, -40 C.
    * - DR39
      - Plus or minus 8 ps at the fastest corner needs steps of 0.26 ps on average, and holding the
        step to 0.52 ps at ss_hot then lets it spread only 2 times over the corners, where the
@@ -384,7 +384,7 @@ later stage of the project, the table says so, and the item stands in ``signoff/
      - Not built yet. The step is to go towards the band's larger reach, vctrl after it is to be
        checked inside the pump's range, and the local gain is to be measured over the span that
        the steps cover.
-     - The issue "The whole loop started near lock, and a loop model on the pump's charge per
+     - The stage "The whole loop started near lock, and a loop model on the pump's charge per
        cycle" (model_frequency_step and the near-lock start of ``make loop``).
    * - DR43
      - The transistors ran 9 to 12 MHz off the fit, so a vctrl taken from the model is 0.1 to
@@ -396,6 +396,81 @@ later stage of the project, the table says so, and the item stands in ``signoff/
        while it starts, DIV16 released so that the first feedback edge lands 200 ps late, and the
        run ended once the error has stayed within 5 ps of its final value for 32 cycles with lock
        held. The check run is to start in lock with its first edge 50 ps late.
-     - The issue "The whole loop started near lock, and a loop model on the pump's charge per
+     - The stage "The whole loop started near lock, and a loop model on the pump's charge per
        cycle" (the near-lock start of ``make loop``, model_phase_step and the check run started
        in lock).
+   * - DR44
+     - The samplers' timing offsets set the trimmed spacing, and no sizing brings them down. In CI
+       at 57c03fc sampler instants moved up to 1.81 ps (tt), 1.71 ps (ss_hot) and 1.27 ps
+       (ff_cold) from the nominal one after four sizings and a track-and-hold front end, adjacent
+       samplers differed by up to 4.0 ps (2.3 degrees), and calibration trimmed that skew into the
+       phases: 2.52 degrees at ss_hot sample 2 with calibration done.
+     - high
+     - Not built yet. An 8:1 selector is placed ahead of each sampler, and the phases are rotated
+       through the samplers in eight parts a window, so each sampler's offset enters the counts
+       with both signs and cancels. What remains is each selector input's own delay, averaged over
+       the eight selectors.
+     - The stage "The monitor with rotating selectors": monitor_error with error_unrotated_deg
+       printed beside it, and spacing_trimmed through the rotated monitor.
+   * - DR45
+     - ``benches/buffer.sp`` and ``benches/phase_path.sp`` load each buffer with one 50 fF
+       capacitor, while the product's buffers also drive the monitor's pins (27 fF today, eight
+       selector pins with the rotation) and the wire past them. Rise, delay, trim and duty are read
+       on a lighter load than the product's.
+     - medium
+     - Not built yet. Every deck that holds the buffers is to load each with 50 fF, the monitor's
+       pins and the estimated wire, and the output stage is to be sized for that load at ss,
+       1.14 V, -40 C.
+     - The stage "The monitor with rotating selectors": the buffer rows, spacing and duty rows on
+       the heavier load.
+   * - DR46
+     - Searching every path's instant in the monitor bench costs hours. 64 paths with two edges
+       each, about nine transients of 2 ns a search at 7.6 s of CPU a simulated ns, come to about
+       17,500 s a sample, or 9 hours on 8 cores for fifteen samples.
+     - high
+     - Not built yet. One transient steps the rotation through its eight values with all eight
+       phases running and measures every selector input's delay on both edges. Each sampler's
+       instant is searched once on its selector's output, and a path's instant is the sum. A full
+       search of all 64 paths on one tt sample, outside CI, checks the sum.
+     - The stage "The monitor with rotating selectors": the monitor bench's CPU in CI and
+       ``make monitor-paths``.
+   * - DR47
+     - A 2.5 fF selector pin is about 1 um of gate. A 0.7/0.13 um NMOS has 12.9 mV of threshold
+       sigma, 0.85 ps on a 45 ps edge and 1.13 ps on 60 ps, and 4,000 draws of fifteen samples by
+       eight spacings fail the monitor row 14% of the time at 1.4 ps an input. With eight pins and
+       8 fF of wire the ss rise grows from 45 to about 66 ps.
+     - medium
+     - Not built yet. The input devices get about twice that area (about 5 fF a pin, 45 fF a
+       line), and the buffer is sized for its whole load.
+     - The stage "The monitor with rotating selectors": own rows selector_skew and selector_pin,
+       and buffer_rise.
+   * - DR48
+     - The rotation hides a dead selector or sampler. Selector 3 stuck low reads every spacing near
+       56 degrees (they add to 450), which an LMS on positions about their mean cannot see. It
+       equalises the readings and leaves up to 1.8 degrees of true error at the duty row's limits,
+       with calibration done.
+     - medium
+     - Not built yet. Every valid word has exactly two disagreements around the ring. The counters
+       count the others, and a window with more than 0.5% of them, or whose disagreements do not
+       add to twice its samples, fails calibration with the monitor flagged.
+     - The stage "The monitor with rotating selectors": pytest cases of a dead selector and a dead
+       input, and a logic case of a dead path.
+   * - DR49
+     - The flow and the datasheet come before the monitor changes the logic. The flow's slack and
+       a logic fault planted in bist_count would be read on counters that the monitor rewrites,
+       the selector would miss the crossings, and the datasheet would lack the monitor.
+     - low
+     - The flow runs in every CI run, so its rows follow the logic as it changes. The logic fault
+       is planted in trim_lms. The monitor's stage runs the selector's crossings and
+       ``make datasheet`` again.
+     - The flow bench's rows flow_violations, flow_setup_slack and flow_hold_slack in CI, and the
+       planted fault in trim_lms.
+   * - DR50
+     - The seven unselected phases couple into a selector's shared node in a pattern that depends
+       on duty and spacing. At 1.5% duty error phase m+4 falls 9.4 ps from phase m's rise, and
+       0.4 fF into a 12 fF node moves the crossing about 0.28 ps, alike in all eight selectors,
+       so the rotation neither cancels nor averages it.
+     - low
+     - Not built yet. Each input's enable device sits next to the shared node and its data device
+       outside, and the path delays are measured with all eight unequal phases running.
+     - The stage "The monitor with rotating selectors": the selector bench and monitor_error.

@@ -488,7 +488,7 @@ codes is within a few tenths of a degree of the transistors'. The trimmed error 
 samplers: calibration places the positions that the monitor reads, so a sampler that decides
 early or late moves its phase the other way, and adjacent samplers differ by up to 4 ps (2.3
 degrees) at ss_hot. ss_hot sample 2 misses the row by 0.02 degree, and four more samples lie
-between 2.0 and 2.5 degrees, so the issue's aim of 2.0 degrees at the worst sample is not met
+between 2.0 and 2.5 degrees, so the aim of 2.0 degrees at the worst sample is not met
 (doc/failures/spacing-trimmed-sampler-skew.md). The rounds themselves now converge: ss_hot sample 1,
 which ended at 6.66 degrees in the CI run at 9708f87 with one sampler's instants for all eight,
 took three rounds to 1.15 degrees. A whole sample took 910 to 1250 s of CPU in that CI run (990 to

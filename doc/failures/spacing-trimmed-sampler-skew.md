@@ -32,4 +32,4 @@ adjacent samplers differ by up to 4.0 ps (2.3 degrees). Calibration reported don
 The sampler's timing offset sets this figure, and four attempts on the sampler have not brought its
 sigma down from 0.8 to 1.4 ps (sampler-timing-offset.md, sampler-track-and-hold.md). Cancelling the
 samplers' offsets in the monitor, for example by letting every sampler read every phase in turn,
-would remove it; that changes the monitor's plan and is left to the monitor's issue.
+would remove it; that changes the monitor's plan and is left to the monitor with rotating selectors.

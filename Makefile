@@ -92,3 +92,8 @@ test: pytest signoff
 
 clean:
 	rm -rf build
+
+# each leaf block's shortest deck at the crossings, two at a time
+.PHONY: crossings
+crossings: venv layout
+	$(PY) -m noatak.crossings

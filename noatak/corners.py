@@ -7,6 +7,6 @@ CORNERS = {
     # crossings, run outside CI
     "ss_cold": dict(process="ss", vdd=1.14, temp=-40, res="wcs", cap="wcs", hbt="wcs"),
     "ff_hot_low": dict(process="ff", vdd=1.14, temp=125, res="bcs", cap="bcs", hbt="bcs"),
-    "tt_res_wcs": dict(process="tt", vdd=1.20, temp=27, res="wcs", cap="bcs", hbt="typ"),
-    "tt_res_bcs": dict(process="tt", vdd=1.20, temp=27, res="bcs", cap="wcs", hbt="typ"),
+    "ss_passives_bcs": dict(process="ss", vdd=1.20, temp=27, res="bcs", cap="bcs", hbt="bcs"),
+    "ff_passives_wcs": dict(process="ff", vdd=1.20, temp=27, res="wcs", cap="wcs", hbt="wcs"),
 }

@@ -97,3 +97,10 @@ clean:
 .PHONY: crossings
 crossings: venv layout
 	$(PY) -m noatak.crossings
+
+# the datasheet in doc/ from a whole sign-off run, as make datasheet LABEL="CI at <commit>, <date>"
+RUN ?= build/signoff/noatak
+LABEL ?= the run in $(RUN)
+.PHONY: datasheet
+datasheet: venv
+	$(PY) -m noatak.datasheet --run $(RUN) --label "$(LABEL)"

@@ -79,13 +79,16 @@ def load_rows(config=CONFIG):
 
 
 def deck_rows(block, rows):
-    """The rows that hold a figure of the block's deck at every corner, so at a crossing too."""
+    """The rows that hold a figure of the block's deck at every corner, so at a crossing too.
+
+    A row takes its figure from the blocks bench or from a bench of the deck's own name.
+    """
     text = (ROOT / "benches" / f"{DECKS[block]}.sp").read_text()
     derived = DERIVED.get(block, ())
     chosen = []
     for row in rows:
         source, _, figure = row["figure"].partition(".")
-        if source != "blocks" or "corners" in row:
+        if source not in ("blocks", DECKS[block]) or "corners" in row:
             continue
         if figure in derived or f'"{figure} = ' in text:
             chosen.append(row)

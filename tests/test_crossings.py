@@ -41,6 +41,14 @@ def test_rows_of_a_deck_hold_every_corner_and_its_own_figures():
     assert {"vco_range_low", "vco_range_high", "band_overlap", "device_voltage_pair"} <= vco
 
 
+def test_rows_of_a_deck_include_its_own_bench():
+    rows = [dict(WINDOW, figure="vctrl_window.window_low_trip_v"),
+            dict(RISE, figure="buffer_mismatch.buffer_rise_ps")]
+    names = {row["name"] for row in crossings.deck_rows("vctrl_window", rows)}
+    assert names == {"window_low_threshold"}
+    assert crossings.deck_rows("buffer", rows) == []
+
+
 def test_every_leaf_block_has_a_deck():
     print(f"leaf blocks: {leaf_cells()}")
     assert set(leaf_cells()) <= set(crossings.DECKS)

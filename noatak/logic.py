@@ -128,6 +128,15 @@ def run_cocotb(simulator, module, folder, cases=None):
     return read_results(results, keep_skipped=not cases)
 
 
+def module_failures(outcomes):
+    """Failed cases of each test module over both simulators, keyed by figure name."""
+    counts = {}
+    for module, results in outcomes:
+        name = "failures_" + module.removeprefix("test_")
+        counts[name] = counts.get(name, 0) + sum(not passed for _, passed in results)
+    return counts
+
+
 def reset_count(text):
     """The unknown output count that tb/reset_test.sv prints."""
     found = re.findall(r"^reset_unknown_outputs = (\d+)$", text, re.M)
@@ -176,6 +185,7 @@ def main(argv=None):
         say(f"loop fit {fit}")
 
         misses = []
+        outcomes = []
         cases = 0
         for simulator in simulators:
             for module in modules:
@@ -184,6 +194,7 @@ def main(argv=None):
                 results = run_cocotb(simulator, module, folder, args.case)
                 if not results:
                     raise LogicError(f"{simulator} ran no case of {module}")
+                outcomes.append((module, results))
                 for name, passed in results:
                     cases += 1
                     if not passed:
@@ -201,6 +212,8 @@ def main(argv=None):
     for miss in misses:
         print(f"miss: {miss}", flush=True)
     print(f"failures = {len(misses)}", flush=True)
+    for name, count in module_failures(outcomes).items():
+        print(f"{name} = {count}", flush=True)
     print(f"cases = {cases}", flush=True)
     print(f"reset_unknown_outputs = {unknown}", flush=True)
     return 0

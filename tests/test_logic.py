@@ -2,7 +2,7 @@
 
 import pytest
 
-from noatak.logic import LogicError, read_results, reset_count, suite
+from noatak.logic import LogicError, module_failures, read_results, reset_count, suite
 
 RESULTS = """<?xml version="1.0" encoding="UTF-8"?>
 <testsuites name="results">
@@ -61,3 +61,12 @@ def test_reset_count():
 def test_suite_names():
     assert suite("test_trim_lms") == ("trim_lms", {})
     assert suite("test_noatak_ctrl")[0] == "noatak_ctrl"
+
+
+def test_module_failures_add_both_simulators():
+    outcomes = [("test_trim_lms", [("a", True), ("b", False)]),
+                ("test_noatak_ctrl", [("c", False), ("d", False)]),
+                ("test_trim_lms", [("a", False), ("b", False)]),
+                ("test_noatak_ctrl", [("c", True), ("d", True)])]
+    assert module_failures(outcomes) == {"failures_trim_lms": 3, "failures_noatak_ctrl": 2}
+    assert module_failures([("test_bist_count", [("e", True)])]) == {"failures_bist_count": 0}

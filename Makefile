@@ -104,3 +104,14 @@ LABEL ?= the run in $(RUN)
 .PHONY: datasheet
 datasheet: venv
 	$(PY) -m noatak.datasheet --run $(RUN) --label "$(LABEL)"
+
+# CPU minutes of each bench at each corner of a whole sign-off run, as make cputime RUN=build/signoff/noatak
+.PHONY: cputime
+cputime: venv
+	$(PY) -m noatak.cputime $(RUN)
+
+# the control logic through the stock OpenROAD flow, then its picture in doc/
+.PHONY: flow
+flow: venv
+	$(PY) -m noatak.flow
+	$(PYTHON_EXE) flow/render.py build/flow/results/ihp-sg13g2/noatak_ctrl/base/6_final.gds doc/logic_layout.png

@@ -41,8 +41,9 @@ BIAS_NODES = ("a", "b", "e2", "vg", "vbg", "dl", "tail", "nb")
 SAVED = {"ref": "v(ref)", "fb": "v(fb)", "lock": "v(lock)", "vctrl": "v(xpll.vctrl)",
          "mid": "v(xpll.mid)", "phase_err": "v(phase_err)", "low": "v(low)", "high": "v(high)",
          "outp": "v(xpll.outp)", "outn": "v(xpll.outn)"}
-FIT_BENCHES = ("charge_pump", "pfd_reset", "loop_filter", "div16", "vctrl_window",
-               "static_error")
+# The window's trips enter only the sequencer, never the settling run's model, so the loop runs
+# no window bench.
+FIT_BENCHES = ("pfd_reset", "loop_filter", "div16", "static_error")
 SWAPPABLE = ("pfd", "charge_pump", "vco", "div2", "div16", "bias", "interpolator",
              "vctrl_window")
 
@@ -150,29 +151,23 @@ def choose_band(corner, preset_v, folder, band=8, target=N / REF_PERIOD):
     return band
 
 
-def band_curve(corner, band, folder, jobs=1):
+def band_curve(corner, band, folder, pool):
     """The band's measured frequency against vctrl."""
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        freqs = list(pool.map(lambda v: band_point(corner, band, v, folder), CURVE_VCTRL))
+    freqs = [run.result() for run in [pool.submit(band_point, corner, band, v, folder)
+                                      for v in CURVE_VCTRL]]
     for v, f in zip(CURVE_VCTRL, freqs):
         print(f"  band {band}, vctrl {v:.1f} V: {f / 1e9:.4f} GHz", flush=True)
     return np.array(CURVE_VCTRL), np.array(freqs)
 
 
-def fit_benches(corner, folder, jobs=1):
-    """The block benches the model takes besides the oscillator: pump, PFD, filter, DIV16, window."""
-    figures = {}
+def deck_figures(corner, bench, folder):
+    print(f"  {bench} bench at {corner}", flush=True)
+    return run_deck(bench, corner, folder=folder / bench)[0]
 
-    def one(bench):
-        print(f"  {bench} bench at {corner}", flush=True)
-        return run_deck(bench, corner, folder=folder / bench)[0]
 
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        for result in pool.map(one, FIT_BENCHES):
-            figures.update(result)
-    if "cp_preset_v" not in figures:
-        raise RuntimeError("the pump bench printed no preset voltage")
-    return figures
+def fit_benches(corner, folder, pool):
+    """Start the block benches the model takes besides the pump and the oscillator."""
+    return [pool.submit(deck_figures, corner, bench, folder) for bench in FIT_BENCHES]
 
 
 def feedback_model(curve):
@@ -349,17 +344,32 @@ def check_figures(data, vdd, start=0.0):
     }
 
 
-def start_state(corner, folder, jobs=1):
-    """Bias seeds, the block figures, the band the sequencer keeps at the preset, its curve."""
+def preset_state(corner, folder):
+    """Bias seeds, the pump bench with its preset, and the band the sequencer keeps at the preset."""
     vdd = CORNERS[corner]["vdd"]
     seeds, pump_bias = bias_seeds(corner, folder / "bias_point")
-    figures = fit_benches(corner, folder, jobs)
+    figures = deck_figures(corner, "charge_pump", folder)
+    if "cp_preset_v" not in figures:
+        raise RuntimeError("the pump bench printed no preset voltage")
     figures["bias_i_cp_ua"] = pump_bias
     preset_v = figures["cp_preset_v"]
     print(f"  preset {preset_v:.4f} V at {corner} ({vdd} V)", flush=True)
-    band = choose_band(corner, preset_v, folder / "vco_point")
-    curve = band_curve(corner, band, folder / "vco_point", jobs)
+    return seeds, figures, choose_band(corner, preset_v, folder / "vco_point")
+
+
+def with_curve(figures, band, curve):
     figures.update({f"f_b{band}_v{round(v * 1000)}": f / 1e9 for v, f in zip(*curve)})
+
+
+def start_state(corner, folder, jobs=1):
+    """Bias seeds, the block figures, the band the sequencer keeps at the preset, its curve."""
+    seeds, figures, band = preset_state(corner, folder)
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        benches = fit_benches(corner, folder, pool)
+        curve = band_curve(corner, band, folder / "vco_point", pool)
+        for run in benches:
+            figures.update(run.result())
+    with_curve(figures, band, curve)
     return seeds, figures, band, curve
 
 
@@ -489,21 +499,27 @@ def main(argv=None):
     # oscillator and dividers as a phase model on the band's measured curve, and a short run
     # on transistors alone shows the count and the sign of the correction.
     start = cpu_seconds()
-    print(f"loop at {corner}: bias point, preset, band and its measured curve", flush=True)
-    seeds, bench_figures, band, curve = start_state(corner, folder, args.jobs)
+    print(f"loop at {corner}: bias point, preset and band", flush=True)
+    seeds, bench_figures, band = preset_state(corner, folder)
     preset_v = bench_figures["cp_preset_v"]
     figures = {"preset_band": band, "preset_v": preset_v}
 
-    # The two runs share nothing, so they run side by side.
+    # Start the two long runs first, the check run before the curve that the settling run
+    # needs, and the model's other benches after them.
     stop = args.stop or STOP
     check_stop = release_time() + (CHECK_CYCLES + 1.5) * REF_PERIOD
     print(f"loop: settling run of {stop * 1e6:.1f} us, oscillator and dividers as a phase model, "
           f"and {CHECK_CYCLES} reference cycles with every block on transistors", flush=True)
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        check = pool.submit(simulate, folder / "check", corner, band, preset_v, seeds, check_stop)
+        curve = band_curve(corner, band, folder / "vco_point", pool)
         settle = pool.submit(simulate, folder / "settle", corner, band, preset_v, seeds, stop,
                              swapped="settling", curve=curve)
-        check = pool.submit(simulate, folder / "check", corner, band, preset_v, seeds, check_stop)
+        benches = fit_benches(corner, folder, pool)
         settle_data, check_data = renamed(settle.result()), renamed(check.result())
+        for run in benches:
+            bench_figures.update(run.result())
+    with_curve(bench_figures, band, curve)
     figures.update(settling_figures(settle_data, vdd, stop, released()))
     figures.update(check_figures(check_data, vdd, released()))
     print("loop: the model from the settling run's start", flush=True)

@@ -15,9 +15,11 @@ xmstart ry vss vdd vdd sg13_lv_pmos w=0.3u l=20u ng=1 ad=0.102p as=0.102p pd=1.2
 xmtail tail pbias vdd vdd sg13_lv_pmos w=64u l=0.5u ng=32 ad=21.76p as=21.76p pd=149.8u ps=149.8u
 
 * The coupling capacitor removes the pair's offset, so the pair is sized for
-* input capacitance (about 17 fF a pin) rather than for matching.
-xm1 d1 ip tail tail sg13_lv_pmos w=7u l=0.2u ng=2 ad=2.38p as=2.38p pd=15.36u ps=15.36u
-xm2 d2 in tail tail sg13_lv_pmos w=7u l=0.2u ng=2 ad=2.38p as=2.38p pd=15.36u ps=15.36u
+* input capacitance (about 17 fF a pin) rather than for matching. Minimum
+* length gives the most gain at 1.6 GHz for that capacitance. At 7/0.2 um the
+* buffer at ss, 1.14 V, -40 C stopped toggling with 16 % less input.
+xm1 d1 ip tail tail sg13_lv_pmos w=9u l=0.13u ng=2 ad=3.06p as=3.06p pd=19.36u ps=19.36u
+xm2 d2 in tail tail sg13_lv_pmos w=9u l=0.13u ng=2 ad=3.06p as=3.06p pd=19.36u ps=19.36u
 
 * load the pair
 xr1 d1 vss vss rppd w=1u l=14u b=0

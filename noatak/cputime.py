@@ -133,37 +133,40 @@ def minutes(seconds):
 
 
 def table(runs):
-    lines = [f"{'bench':<24} {'point':<18} {'CPU min':>8}  {'ngspice min':>11} {'logs':>4} "
+    width = max(len(run.name) for run in runs)
+    lines = [f"{'bench':<{width}} {'point':<18} {'CPU min':>8}  {'ngspice min':>11} {'logs':>4} "
              f"{'silent':>6}  {'wall min':>8}  CPU from"]
     for run in runs:
         ngspice = f"{run.ngspice_s / 60:.1f}" if run.ngspice_logs else "none"
-        lines.append(f"{run.name:<24} {run.point:<18} {minutes(run.cpu_s):>8}  {ngspice:>11} "
+        lines.append(f"{run.name:<{width}} {run.point:<18} {minutes(run.cpu_s):>8}  {ngspice:>11} "
                      f"{run.ngspice_logs:>4} {run.silent_logs:>6}  {minutes(run.wall_s):>8}  "
                      f"{run.source}")
     return lines
 
 
-def total_line(label, group):
+def total_line(label, group, width):
     known = [run.cpu_s for run in group if run.cpu_s is not None]
     missing = len(group) - len(known)
     cpu = f"{sum(known) / 60:.1f}" if known else "missing"
     walls = [run.wall_s for run in group if run.wall_s is not None]
     wall = f"{sum(walls) / 60:.1f}" if walls else "missing"
-    return f"{label:<34} {len(group):>4} {cpu:>8} {missing:>7}  {wall:>8}"
+    return f"{label:<{width}} {len(group):>4} {cpu:>8} {missing:>7}  {wall:>8}"
 
 
 def totals(runs):
     """Sums for each bench at each corner, each bench, and the whole run."""
-    header = f"{'bench':<34} {'runs':>4} {'CPU min':>8} {'missing':>7}  {'wall min':>8}"
     corners, benches = {}, {}
     for run in runs:
         corners.setdefault((run.name, run.corner), []).append(run)
         benches.setdefault(run.name, []).append(run)
+    width = max(len(f"{name} at {corner}") for name, corner in corners)
+    header = f"{'bench':<{width}} {'runs':>4} {'CPU min':>8} {'missing':>7}  {'wall min':>8}"
     lines = [header]
-    lines += [total_line(f"{name} at {corner}", group) for (name, corner), group in corners.items()]
-    lines += [""] + [header]
-    lines += [total_line(name, group) for name, group in benches.items()]
-    lines.append(total_line("all", runs))
+    lines += [total_line(f"{name} at {corner}", group, width)
+              for (name, corner), group in corners.items()]
+    lines += ["", header]
+    lines += [total_line(name, group, width) for name, group in benches.items()]
+    lines.append(total_line("all", runs, width))
     return lines
 
 

@@ -5,18 +5,21 @@
 XMENN enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMENP enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* reference current, about 15 uA from the rhigh resistor
+* reference current, about 15 uA
+* The resistor is rppd, not rhigh. The rhigh sheet spreads 1020 to 1700 Ohm and moves by
+* -2300 ppm/K, which made most of a 2.1:1 frequency spread from ss cold to ff cold.
 XMREFSW rtop enb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XRREF rtop nref vss rhigh w=1u l=32u b=0
+XRREF rtop vbn vss rppd w=1u l=174u b=0
 * diode, 1/8 of a starve nmos
-XMREFN nref nref vss vss sg13_lv_nmos w=0.5u l=0.26u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMMIRN pref nref vss vss sg13_lv_nmos w=0.5u l=0.26u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMREFN vbn vbn vss vss sg13_lv_nmos w=0.5u l=0.26u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMMIRN pref vbn vss vss sg13_lv_nmos w=0.5u l=0.26u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * diode, 1/8 of a starve pmos
 XMREFP pref pref vdd vdd sg13_lv_pmos w=1u l=0.26u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* bias lines, released to the diodes when enabled and driven hard on when disabled
-XMPASSN vbn en nref vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMHOLDN vbn en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* bias lines, vbn held off and vbp held fully on while disabled
+* The nmos diode drives vbn itself, with no pass switch. A switch from the diode at 0.6 V has
+* under a threshold of drive at ss cold, and vbn took 1.5 us to settle from a rail.
+XMHOLDN vbn enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * vbp sits near 0.54 V, too low for a pmos switch to pass, so an nmos passes it
 XMPASSP vbp en pref vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMHOLDP vbp enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -2,9 +2,12 @@ charge pump bench, currents held at vctrl, preset with the filter, net charge wi
 .options method=trap
 
 * supplies, pump and pfd on their own sources for power
+* The pfd stays unpowered in the DC analyses and comes up 3 ns before the first clock edges.
+* With both clocks low its flops have no unique state, and at ss, 1.14 V, -40 C gmin stepping
+* stalls between those states, so every operating point of the deck failed.
 vdd vdd 0 {vdd}
 vcp vddc 0 {vdd}
-vpfd vddp 0 {vdd}
+vpfd vddp 0 dc 0 pwl(0 0 1n 0 2n {vdd})
 
 * 50 uA from the bias block into each pump diode
 ib1 vdd ibias1 50u
@@ -32,7 +35,20 @@ vfb fbs 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
 rref refs ref 100
 rfb fbs fb 100
 xpfd ref fb up3 upb3 dn3 dnb3 err3 vddp 0 pfd
-xcp3 up3 upb3 dn3 dnb3 vc3 0 0 vdd ibias3 vdd 0 charge_pump
+xcp3 up3p upb3p dn3p dnb3p vc3 0 0 vdd ibias3 vdd 0 charge_pump
+
+* hold pump 3 with both sources on dump until the pfd is up, then hand it to the pfd at 3 ns
+vhold hold 0 pwl(0 {vdd} 3n {vdd} 3.1n 0)
+vpass pass 0 pwl(0 0 3n 0 3.1n {vdd})
+shup up3p 0 hold 0 handover
+shupb upb3p vdd hold 0 handover
+shdn dn3p 0 hold 0 handover
+shdnb dnb3p vdd hold 0 handover
+spup up3 up3p pass 0 handover
+spupb upb3 upb3p pass 0 handover
+spdn dn3 dn3p pass 0 handover
+spdnb dnb3 dnb3p pass 0 handover
+.model handover sw vt={vdd/2} vh=0 ron=1 roff=1e12
 vvc3 vc3 0 0.6
 xcerr err3 0 cap_cmim w=4u l=4u
 

@@ -109,3 +109,9 @@ datasheet: venv
 .PHONY: cputime
 cputime: venv
 	$(PY) -m noatak.cputime $(RUN)
+
+# the control logic through the stock OpenROAD flow, then its picture in doc/
+.PHONY: flow
+flow: venv
+	$(PY) -m noatak.flow
+	$(PYTHON_EXE) flow/render.py build/flow/results/ihp-sg13g2/noatak_ctrl/base/6_final.gds doc/logic_layout.png

@@ -344,8 +344,10 @@ later stage of the project, the table says so, and the item stands in ``signoff/
        nan, after which the bench ran 60 minutes of CPU without ending (5 minutes at tt). It
        solves with tt transistors at -40 C or with ss at 27 C.
      - medium
-     - Not built yet. The cause is to be found in the circuit (a start-up or replica loop with two
-       states), and the bench is then seeded from a sweep carried down from 27 C, as the loop is.
+     - The pump has one operating point there; the PFD beside it has none, because its flops'
+       dynamic nodes have no DC driver and only leakage holds them at ss and -40 C. The pump
+       bench powers the PFD up after its DC analyses and holds the third pump idle until the PFD
+       takes over at 3 ns. Keepers in the PFD are left open, because they move the reset pulse.
      - ``make crossings`` at ss, 1.14 V, -40 C.
    * - DR39
      - Plus or minus 8 ps at the fastest corner needs steps of 0.26 ps on average, and holding the

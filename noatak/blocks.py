@@ -164,7 +164,9 @@ def run(corner, folder, jobs=2):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="every block bench at one corner")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--jobs", type=int, default=3)
+    # Eight decks at once, because a planted fault reruns this bench nearly alone at the end of
+    # sign-off, where its wall time is the chain from the fit's decks through the noise decks.
+    parser.add_argument("--jobs", type=int, default=8)
     args = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "blocks" / args.corner)
     figures, summary = run(args.corner, folder, args.jobs)

@@ -28,6 +28,28 @@ Verilator, and the whole logic is tested in cocotb against the loop model.
  BIAS (bandgap, V_BG over rppd) ─► CP, VCO tail, DIV2, DIV16
 ```
 
+## Status
+
+Every block of the diagram is built on transistors except the monitor's phase selectors. The
+monitor with rotating selectors (the selector cell, the parent `cells/monitor.sp`, its bench and
+`make bist`) is the next stage, so the row monitor_error has no figure yet. The whole loop on
+transistors has not been run to its end at any corner (`make loop`, about four hours a corner);
+CI serves the lock rows with the two-run substitute.
+
+These rows of the specification miss, each with its figures and attempts in `signoff/pending`:
+
+| row | best figure (CI) | limit |
+|---|---|---|
+| spacing_trimmed | 2.52 degrees, worst of fifteen samples | at most 2.5 degrees |
+| sampler_offset | 1.81 ps, 7 of 15 samples over | at most 1.2 ps |
+| model_phase_step | 17.65 to 21.09 % | at most 20 % |
+| model_frequency_step | 5.98 to 21.59 % | at most 20 % |
+| logic_bench | 4 of 92 cases (the 95 and 105 MHz out-of-range cases) | no failure |
+
+The list also holds the plan's first-cut targets that are missed (PFD reset pulse at the corners,
+pump scale by band, DIV16's first edge, the window's fixed high trip, the interpolator's trim
+step, DIV2's swing), the PFD's DC state at ss, 1.14 V, -40 C, and CI's wall time.
+
 ## Commands
 
 | command | what it does |
@@ -45,6 +67,10 @@ Verilator, and the whole logic is tested in cocotb against the loop model.
 | `make bench B=vco CORNER=tt` | one block bench |
 | `make model STEP=phase CORNER=tt` | the loop model's phase (or frequency) step response at a corner |
 | `make logic` | the cocotb bench under Icarus and Verilator and the Icarus reset test |
+| `make flow` | `noatak_ctrl` through the kit's stock OpenROAD flow at the slow and fast corners, its violations and slacks, and `doc/logic_layout.png` |
+| `make crossings` | each leaf block's shortest deck at the four crossings, and the table of results (about 50 minutes of CPU, two runs at a time) |
+| `make datasheet RUN=<folder> LABEL="CI at <commit>, <date>"` | `doc/datasheet.md` and its plots from the folder of a whole `signoff run signoff/noatak.toml` |
+| `make cputime RUN=<folder>` | each bench's CPU minutes at each corner and sample of a whole sign-off run |
 
 Both README commands set themselves up on a fresh machine: the Makefile makes the pinned Python
 environment (`requirements.txt`) in `.venv` and builds the lock detector's co-simulation library
@@ -291,6 +317,42 @@ fails stays in and is printed as a miss.
 | register reads, writes and reset values; bist_count on short windows against a Python count, with sampler outputs that change 150 ps after the firing edge | pass |
 | Icarus reset test | 0 unknown outputs |
 
+## Logic layout
+
+`make flow` takes `noatak_ctrl` through the kit's stock OpenROAD flow on ihp-sg13g2 with
+`flow/config.mk` and `flow/noatak_ctrl.sdc`, timed at the slow (1.08 V, 125 C) and fast (1.32 V,
+-40 C) Liberty corners with a 5 % derate. The synthesis keeps the hierarchy, so that the monitor
+counters keep their carry trees (`doc/failures/logic-flow-counter-ripple-chains.md`). The
+command bench `flow` reads the route violations and each corner's worst slack from the flow's own
+reports, and fails on a report that is missing or cannot be read.
+
+| clock | period | source |
+|---|---|---|
+| reference | 10 ns | 100 MHz |
+| tap200 | 5 ns | DIV16's 200 MHz tap |
+| ring | 7.5 ns | 123.6 MHz at ff_cold, dither code 00 (ring bench, schematic), less 7.9 % |
+
+The three clocks are asynchronous to each other. The Gray-coded count and the snapshot handshake
+that cross them are held to a maximum delay (tap to reference 4 ns, ring to reference one ring
+period). The samplers' outputs `s[7:0]` arrive 0.718 ns after the ring's rising edge at the
+latest and 0.238 ns at the earliest (sampler bench, ss_hot and ff_cold, schematic), and the
+counters take them on the falling edge.
+
+| figure | value | limit |
+|---|---|---|
+| route violations | 0 | 0 |
+| worst setup slack, slow corner | +0.230 ns | at least 0 |
+| worst hold slack, fast corner | +0.052 ns | at least 0 |
+| standard cells (fill not counted) | 20,856 | |
+| area, utilisation | 290,005 um2, 46.7 % | |
+| flow time on 2 cores | 50.2 min wall, 95.3 min CPU, about 40 min of it in detailed routing | |
+
+These are the figures of `signoff sim signoff/noatak.toml flow` at e1a06fc. The logic's area is
+large for its function. Of the 280,610 um2 that synthesis reports, `trim_lms` takes 156,619 and
+`bist_count` 80,109 (`synth_stat.txt` of the hand run). The flow's GDS was not run through KLayout's DRC or LVS.
+
+![routed noatak_ctrl](doc/logic_layout.png)
+
 ## Interpolator layout
 
 The interpolator is drawn by `layout/interpolator.tcl`, a Magic script that places the kit's own
@@ -536,6 +598,73 @@ The free-running oscillator reads -99.0 dBc/Hz at 1 MHz and -129.1 dBc/Hz at 10 
 tail's noise reach the tank through the tail current's frequency pushing, and the 0.6 pF on the
 tail mirror's gate filters only near 100 MHz. The estimate leaves out DIV2's core latches, the
 interpolator's trim switches, the PFD's own delay noise and the centre-tap resistor.
+
+## Planted faults
+
+Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the
+project; the fault is caught when the row it names fails in that copy and holds in the project.
+
+| fault | slip | row that must fail | figures in the faulted copy (hand runs) |
+|---|---|---|---|
+| `interpolator_lag_on_lead` | every lag switch's source via dropped on the lead track | the interpolator's LVS (`signoff/interpolator.toml`) | caught in CI |
+| `loop_filter_capacitors_swapped` | the loop filter's 60 pF and 1 pF capacitors on each other's nodes | jitter | the filter bench fits C1 0.93 pF and C2 60.1 pF; jitter 16.3, 19.2 and 5.6 ps at tt, ss_hot and ff_cold against 1.5 ps (blocks bench, schematic) |
+| `vctrl_window_divider_swapped` | the window divider's bottom and middle resistors exchanged | window_low_threshold | low trip 0.663, 0.626 and 0.699 V against 0.22 to 0.28 V (vctrl_window bench, schematic) |
+| `trim_lms_fine_step_reversed` | the calibration's fine step moves each delay code the wrong way | logic_trim_cases | 18 failed trim_lms cases under the two simulators (logic bench) |
+
+The loop filter fault was first aimed at the lock time. The model prints an infinite lock time
+for that loop, because it never locks, and the sign-off reads that as no figure rather than as a
+figure past its limit, so the fault names the jitter row. A milder slip of the filter (R1 from
+0.1 to 3 times, C1 a quarter, C2 four times) or of the pump current (a quarter to a half) keeps
+the model's lock time between 13.5 and 14.7 us, because the band search sets it.
+
+## Crossings
+
+`make crossings` runs each leaf block's shortest deck once at four crossings outside the
+specification's three corners, two runs at a time, and judges it by every row that holds at all
+corners (so at a crossing too) and by the deck's own working flags. The crossings are ss at
+1.14 V and -40 C with the passives at wcs (`ss_cold`), ff at 1.14 V and 125 C at bcs
+(`ff_hot_low`), and the passives against the transistors: ss at bcs (`ss_passives_bcs`) and ff at
+wcs (`ff_passives_wcs`), both at 1.2 V and 27 C. The table is written to `build/crossings/table.md`;
+`python -m noatak.crossings --table` prints it again from the recorded runs.
+
+The run below was made from a clean clone, at 50c1bb5 for most blocks. Three blocks failed there
+and were mended, then run again at the commit the table names:
+
+- The ring gave no figure at `ss_cold` and a 14 % dither step at `ss_passives_bcs`, because its
+  nmos bias line settled through a pass switch with less than a threshold of drive, for up to
+  1.5 us. It also drew 1.15 uW disabled at `ff_hot_low` against the deck's 1 uW. The bias line is
+  now the diode node itself, held off while disabled, and the reference resistor is rppd
+  (`doc/failures/ring-crossings.md`).
+- The buffer's repeat with 30 % less input found no output edge at `ss_cold`, where the
+  inverters after the coupled inverter have a gain of about 1.8 at 1.6 GHz. The input pair is now
+  9/0.13 um, which raises the first stage's gain there from 1.88 to 2.58
+  (`doc/failures/buffer-low-amplitude-ss-cold.md`). The repeat then toggles down to 0.064 V of
+  source amplitude and fails at 0.060 V, about 10 % below the repeat's 0.069 V.
+- The pump bench found no operating point at `ss_cold`. The cause is the PFD beside the pumps:
+  its flops' dynamic nodes have no DC driver, and at that corner only leakage near the gmin level
+  holds them. The pump bench now powers the PFD up after its DC analyses and holds the third pump
+  idle until 3 ns (`doc/failures/charge_pump-ss-cold-operating-point.md`). The PFD itself is
+  unchanged and on the pending list.
+
+| block | ss_cold | ff_hot_low | ss_passives_bcs | ff_passives_wcs | cells at |
+|---|---|---|---|---|---|
+| bias | pass, startup 0.05 us | pass, startup 1.15 us | pass, startup 0.17 us | pass, startup 0.09 us | 50c1bb5 |
+| buffer | pass, duty 50.14 %, rise 38.2 ps | pass, 50.44 %, 29.2 ps | pass, 49.88 %, 33.8 ps | pass, 50.01 %, 26.8 ps | 5e8a47f |
+| charge_pump | ran (no row), mismatch 1.99 % | ran, 1.44 % | ran, 1.30 % | ran, 0.83 % | df0db52 |
+| div16 | pass, release to fb 1.84 ns | pass, 1.59 ns | pass, 1.75 ns | pass, 1.55 ns | 50c1bb5 |
+| div2 | pass, quadrature -0.31 degree | pass, -0.09 degree | pass, -0.18 degree | pass, -0.39 degree | 50c1bb5 |
+| interpolator | ran (no row), spacing 0.57 degree | ran, 0.35 degree | ran, 0.21 degree | ran, 0.28 degree | 50c1bb5 |
+| loop_filter | ran (no row), R1 14.7 kOhm, C1 66.1 pF | ran, 12.4 kOhm, 54.1 pF | ran, 12.1 kOhm, 54.1 pF | ran, 14.8 kOhm, 66.1 pF | 50c1bb5 |
+| pfd | pass, reset pulse 319 ps | pass, 216 ps | pass, 280 ps | pass, 193 ps | 50c1bb5 |
+| ring | pass, 68.6 MHz | pass, 103.6 MHz | pass, 91.4 MHz | pass, 92.3 MHz | 69d9eff |
+| sampler | pass, clock to q 695 ps | pass, 415 ps | pass, 586 ps | pass, 384 ps | 50c1bb5 |
+| vco | pass, 2.77 to 3.40 GHz, overlap 21.5 % | pass, 3.01 to 3.63 GHz, 32.6 % | pass, 3.03 to 3.68 GHz, 33.2 % | pass, 2.75 to 3.37 GHz, 28.0 % | 50c1bb5 |
+| vctrl_window | pass, 0.231 / 0.888 V | pass, 0.228 / 0.896 V | pass, 0.243 / 0.935 V | pass, 0.240 / 0.937 V | 50c1bb5 |
+
+All 48 runs ended: 36 pass, and 12 ran with no row that holds at every corner (the pump, the
+interpolator and the loop filter, whose rows are the loop's and the spacing's). The runs took
+between 0.1 s and 195 s of CPU each, 50 minutes in all. The PFD's reset pulse of 319 ps at
+`ss_cold` is outside the plan's 150 to 250 ps, as at ss_hot (pending, `pfd_corners`).
 
 ## Deviations from the specification
 

@@ -36,12 +36,13 @@ monitor with rotating selectors (the selector cell, the parent `cells/monitor.sp
 transistors has not been run to its end at any corner (`make loop`, about four hours a corner);
 CI serves the lock rows with the two-run substitute.
 
-These rows of the specification miss, each with its figures and attempts in `signoff/pending`:
+These rows of the specification miss in CI at 355ca20, each with its figures and attempts in
+`signoff/pending`:
 
 | row | best figure (CI) | limit |
 |---|---|---|
-| spacing_trimmed | 2.52 degrees, worst of fifteen samples | at most 2.5 degrees |
-| sampler_offset | 1.81 ps, 7 of 15 samples over | at most 1.2 ps |
+| spacing_trimmed | 2.57 degrees at ss_hot sample 4, worst of fifteen samples (0.35 to 2.57) | at most 2.5 degrees |
+| sampler_offset | 2.04 ps at tt sample 2, 6 of 15 samples over | at most 1.2 ps |
 | model_phase_step | 17.65 to 21.09 % | at most 20 % |
 | model_frequency_step | 5.98 to 21.59 % | at most 20 % |
 | logic_bench | 4 of 92 cases (the 95 and 105 MHz out-of-range cases) | no failure |
@@ -82,62 +83,88 @@ OPEN means that everything that failed is on the pending list `signoff/pending`,
 
 ## Results
 
-Each figure names its run and says whether it comes from the schematic or the model. "Schematic"
-means the hand-written netlists with junction areas and estimated wire loads. "Extracted" means
-that the interpolator in the run is its layout's capacitance extraction; every bench that holds
-the interpolator simulates it, so those figures say so. "CI" is the run of `.ci/run` (`make
-test`: `make layout`, pytest, `signoff run signoff/interpolator.toml`, then `signoff run
-signoff/noatak.toml`) on a clean clone at commit 10f3e7f with the project's `shared` folder beside
-it and an empty HOME, started at 02:43 with nothing else on the machine, with its figures taken
-from the run folders under `build/signoff/noatak/spec`. It passed its 261 pytest cases, and the
-drawn interpolator ended SIGNOFF PASS (worst spacing error 0.583 degree). The whole IP ended
-SIGNOFF OPEN (exit 0): every failing row is on the pending list. All fifteen spacing samples
-finished. The run took 3647 s (60.8 minutes) of wall time on 8 cores, 47 s over the 60-minute aim.
-The run before it, at 13bd794 with ff phase path runs at 100 steps a cycle, took 3694 s, and the
-run at a9b5bee, where two ff_cold samples stopped early, took 2899 s. The same commit on a clean clone with nothing beside it, started at 03:47, ended
-the same way (the lock checks not applicable, there being no ../shared/lock) with every figure
-equal to the first run's, in 3689 s. The
-figures below are that run's.
+"CI" is the run of `.ci/run` (`make test`: `make layout`, pytest, `signoff run
+signoff/interpolator.toml`, then `signoff run signoff/noatak.toml`) on a clean clone at commit
+355ca20 with the project's `shared` folder beside it and an empty HOME, started at 22:15 with
+nothing else on the machine. It passed its 299 pytest cases, and the drawn interpolator ended
+SIGNOFF PASS. The whole IP ended SIGNOFF OPEN (exit 0): 45 of 51 rows met, every failing row on
+the pending list, and all three planted faults caught. The run took 5102 s (85 minutes) of wall
+time on 8 cores, over the 70-minute aim (see CI time below).
 
-| figure | tt | ss_hot | ff_cold | limit or target | source |
-|---|---|---|---|---|---|
-| oscillator lowest / highest frequency | 2.880 / 3.515 GHz | 2.763 / 3.389 GHz | 3.009 / 3.640 GHz | at most 3.12 / at least 3.28 GHz | schematic, blocks bench |
-| least band overlap | 31.6 % | 24.3 % | 32.2 % | at least 20 % | schematic, blocks bench |
-| largest voltage across the pair, a varactor or a band switch | 1.40 V | 1.29 V | 1.50 V | at most 1.6 V (DR5) | schematic, blocks bench |
-| lock held at the end of the settling run (`lock_held_cycles`) | 186 cycles | 132 cycles | 254 cycles | at least 32 | schematic with the oscillator and dividers as a phase model, loop bench (4 us) |
-| final phase error of the settling run | -11.1 ps | -7.1 ps | -10.3 ps | within 50 ps | as above |
-| oscillator cycles in each feedback period of the check run | 32 | 32 | 32 | 32 | schematic with the extracted interpolator, every block on transistors, loop bench |
-| pump corrections of the check run (cycles judged) | right sign (12) | right sign (12) | right sign (12) | right sign | as above |
-| model against the settling run, phase step / frequency step | 18.46 / 16.73 % | 17.65 / 21.59 % | 21.09 / 5.98 % | at most 20 % | model and schematic, loop bench (before the short-pulse efficiency, CI at f2501e2: 20.06 / 21.64, 20.12 / 27.95, 22.79 / 15.24 %); unmet at ss_hot and ff_cold after three attempts, on the pending list |
-| lock time, worst over 87 references and five starting phases | 13.55 us | 13.52 us | 13.42 us | at most 25 us | model, blocks bench |
-| closed-loop peaking at the settled points (stretch) | 0.68 dB | 0.76 dB | 0.62 dB | at most 1 dB | model, blocks bench |
-| open-loop unity-gain frequency, farthest from 2 MHz (stretch) | 3.20 MHz (1.86 to 3.20) | 1.30 MHz (1.30 to 2.38) | 3.64 MHz (2.57 to 3.64) | 1.6 to 2.4 MHz | model, blocks bench; missed |
-| reference spur at the steepest settled point | -70.8 dBc | -69.4 dBc | -67.6 dBc | at most -40 dBc | schematic spur bench (vctrl ripple 330, 416, 464 uV at 100 MHz) with the model's local gain (175, 163, 180 MHz/V) |
-| pump static phase error at vctrl 0.6 V | 2.3 ps | 6.0 ps | -7.3 ps | about 10 ps (DR24) | schematic, static-error bench |
-| pump UP/DN mismatch, worst over codes and vctrl 0.3 to 0.9 V (0.84 V at ss_hot) | 0.82 % | 2.51 % | 1.70 % | within 3 % | schematic, pump bench |
-| pump preset | 0.560 V | 0.531 V | 0.588 V | equal-reach point at ss_hot, 0.529 V | schematic, pump bench |
-| PFD reset pulse | 232 ps | 328 ps | 170 ps | 150 to 250 ps | schematic, PFD bench; unmet at ss_hot, on the pending list |
-| vctrl_window low / high trip | 0.241 / 0.936 V | 0.229 / 0.892 V | 0.253 / 0.981 V | 0.22 to 0.28 / 0.87 to 1.0 V | schematic, vctrl_window bench |
-| DIV16 release to first fb edge, worst over the release phase | 1.64 ns | 1.87 ns | 1.57 ns | at most 2 ns | schematic, DIV16 bench |
-| buffer duty / input capacitance / power at mid code | 50.28 % / 16.9 fF / 1.37 mW | 50.14 % / 15.2 fF / 1.12 mW | 50.50 % / 18.6 fF / 1.66 mW | 50 plus or minus 1.5 %, at most 1.5 mW at tt | schematic, buffer bench |
-| buffer output levels and 20 to 80 % rise into 50 fF | 0.02 / 99.98 % of vdd, 30.4 ps | 0.11 / 99.86 %, 44.7 ps | 0.01 / 99.99 %, 21.5 ps | within 10 % of each rail, at most 60 ps | schematic, buffer bench |
-| buffer delay trim: early / late of code 32, largest / smallest step, duty move over 64 codes | 10.08 / 9.43 ps, 0.187 / 0.172 degree, 0.018 % | 12.86 / 11.85 ps, 0.246 / 0.205 degree, 0.033 % | 7.81 / 7.28 ps, 0.145 / 0.129 degree, 0.018 % | at least 6 / 6 ps, at most 0.3 degree and monotonic, at most 0.5 % | schematic, buffer bench, every code read settled |
-| buffer pair under mismatch: duty of buffer A / largest delay difference, five samples | 50.02 to 50.57 % / 2.92 ps | 49.77 to 50.43 % / 3.01 ps | 50.30 to 50.81 % / 1.97 ps | 48.5 to 51.5 % / at most 6 ps | schematic, buffer_mismatch bench |
-| sampler decision move under mismatch, largest of rising and falling, five samples | 1.81 ps | 1.71 ps | 1.27 ps | at most 1.2 ps | schematic, sampler_mismatch bench; unmet, on the pending list |
-| interpolator spacing error at mid codes, with eight buffers | 0.285 degree | 0.594 degree | 0.114 degree | | extracted, interpolator bench |
-| interpolator amplitude at the buffers / load on each input line | 0.180 V / 395 fF | 0.186 V / 405 fF | 0.172 V / 385 fF | | extracted, interpolator bench |
-| interpolator trim step, cells 0 and 1 over all codes | 0.55 to 0.79 degree | 0.53 to 0.78 degree | 0.56 to 0.79 degree | 0.65 to 0.7 degree | extracted, interpolator_trim bench; on the pending list |
-| trimmed spacing error (rising edges), five samples | 0.75 to 2.08 degree | 1.15 to 2.52 degree | 0.69 to 1.23 degree | at most 2.5 degree | extracted interpolator, spacing bench, each sampler its own offsets; unmet, on the pending list |
-| trimmed falling-edge spacing error, five samples | 1.45 to 2.23 degree | 1.65 to 2.78 degree | 1.36 to 2.45 degree | | as above |
-| duty of the eight phases at the calibrated codes, five samples | 49.56 to 50.81 % | 49.54 to 50.79 % | 49.88 to 50.86 % | 47 to 53 % | as above |
-| untrimmed spacing error, five samples (stretch) | 0.85 to 3.40 degree | 3.61 to 5.32 degree | 1.33 to 4.43 degree | at most 4 degree | as above |
-| duty of the eight phases, untrimmed, five samples | 49.78 to 51.19 % | 50.35 to 51.73 % | 49.85 to 51.00 % | 47 to 53 % | as above |
-| jitter, 10 kHz to 40 MHz at 1.6 GHz (oscillator / pump / R1 / dividers and buffer) | 0.71 ps (0.59 / 0.37 / 0.085 / 0.11) | 0.87 ps (0.70 / 0.48 / 0.12 / 0.15) | 0.48 ps (0.35 / 0.31 / 0.069 / 0.095) | at most 1.5 ps | estimate in the model from schematic noise and sensitivity, blocks bench |
-| free-running oscillator phase noise at 1 MHz (3.2 GHz) | -99.0 dBc/Hz | -99.3 dBc/Hz | -101.7 dBc/Hz | | estimate, blocks bench |
-| DIV2 quadrature error / swing / power | -0.31 degree / 0.48 V / 9.5 mW | -0.21 degree / 0.40 V / 8.3 mW | -0.30 degree / 0.52 V / 10.6 mW | below 1 degree / about 0.5 V / 10 mW | schematic, DIV2 bench |
-| power of the whole IP (eight buffers / eight samplers) | 29.5 mW (10.9 / 1.19) | 25.4 mW (8.9 / 1.06) | 33.9 mW (13.3 / 1.33) | at most 45 mW at tt | schematic block benches plus 1.0 mW budgeted for the logic, blocks bench |
-| logic bench | 88 of 92 cases pass, 0 unknown outputs after reset | | | no failure | cocotb under Icarus and Verilator, logic bench; the four misses are on the pending list |
-| loop bench CPU time | 32.0 min | 27.7 min | 33.7 min | | the loop bench with the settling and check runs side by side (the check run holds the extracted interpolator) |
+The table is the datasheet's (`doc/datasheet.md`, written by `make datasheet` from that run's
+folder). "Schematic" means the hand-written netlists with junction areas and estimated wire
+loads; "extracted" means that the interpolator in the run is its layout's capacitance
+extraction.
+
+| row | figure | unit | limit | tt | ss_hot | ff_cold | status | source |
+ |
+| `vco_range_low` | lowest frequency of the lowest band | GHz | at most 3.12 | 2.88 | 2.763 | 3.009 | met on the schematic | schematic |
+| `vco_range_high` | highest frequency of the highest band | GHz | at least 3.28 | 3.515 | 3.389 | 3.64 | met on the schematic | schematic |
+| `band_overlap` | least overlap of adjacent bands, as a share of the lower band's span | % | at least 20 | 31.65 | 24.28 | 32.21 | met on the schematic | schematic |
+| `lock_time` | enable to lock, band search included | us | at most 25 | 13.55 | 13.52 | 13.42 | met on the schematic | model |
+| `jitter` | integrated 10 kHz to 40 MHz at 1.6 GHz | ps | at most 1.5 | 0.7121 | 0.8698 | 0.4831 | met on the schematic | model, noise estimate |
+| `reference_spur` | at the oscillator, from the PFD and pump bench with the oscillator's gain | dBc | at most -40 | -70.77 | -69.41 | -67.59 | met on the schematic | schematic |
+| `power` | whole IP with buffers and monitor | mW | at most 45 | 29.78 |  |  | met on the schematic | schematic |
+| `peaking` | closed-loop peaking | dB | at most 1 | 0.6771 | 0.7623 | 0.6229 | met on the schematic (stretch) | model |
+| `bandwidth` | open-loop unity-gain frequency, every band | MHz | 1.6 to 2.4 | 3.197 | 1.296 | 3.641 | missed on the schematic (stretch) | model |
+| `lock_transistors_tt` | reference cycles at the end of the run with lock asserted and phase error within 50 ps | cycles | at least 32 | 186 |  |  | met on the schematic | schematic |
+| `lock_transistors` | reference cycles at the end of the run with lock asserted and phase error within 50 ps | cycles | at least 32 | 186 | 132 | 254 | met on the schematic | schematic |
+| `model_phase_step` | largest model-minus-transistor phase error after a phase step, as a share of its peak | % | at most 20 | 18.46 | 17.65 | 21.09 | missed on the schematic | model against the schematic |
+| `model_frequency_step` | largest model-minus-transistor phase error after a reference frequency step, as a share of its peak | % | at most 20 | 16.73 | 21.59 | 5.977 | missed on the schematic | model against the schematic |
+| `spacing_trimmed` | largest \|adjacent spacing - 45 deg\| after the LMS trim on the monitor, 5 samples | deg | at most 2.5 | 0.3473 to 2.09 | 1.027 to 2.57 | 0.5079 to 1.334 | missed on the schematic | extracted interpolator, model for the trim |
+| `spacing_untrimmed` | largest \|adjacent spacing - 45 deg\| at mid trim codes, 5 samples | deg | at most 4 | 0.9389 to 4.158 | 2.843 to 4.658 | 1.423 to 3.426 | missed on the schematic (stretch) | schematic |
+| `duty_low` | lowest duty cycle of the eight phases, untrimmed, 5 samples | % | at least 47 | 49.29 to 49.99 | 49.54 to 50.22 | 49.54 to 50.03 | met on the schematic | schematic |
+| `duty_high` | highest duty cycle of the eight phases, untrimmed, 5 samples | % | at most 53 | 50.18 to 50.49 | 50.55 to 50.94 | 50.39 to 50.68 | met on the schematic | schematic |
+| `monitor_error` | largest \|monitor reading - direct spacing\| on the same bench, 5 samples | deg | at most 1.5 |  |  |  | not measured | transistor samplers, counts from the model |
+| `logic_bench` | failed cases of the self-checking bench under Icarus and Verilator | cases | at most 0 | 4 |  |  | missed | RTL, cocotb under Icarus and Verilator |
+| `logic_cases` | cases run by the self-checking bench | cases | at least 8 | 92 |  |  | met | RTL, cocotb under Icarus and Verilator |
+| `reset_unknowns` | outputs unknown after reset in Icarus | outputs | at most 0 | 0 |  |  | met | RTL, cocotb under Icarus and Verilator |
+| `flow_violations` | detailed-route violations of the logic in the kit's stock OpenROAD flow | markers | at most 0 | 0 |  |  | met | logic netlist, OpenROAD flow |
+| `flow_setup_slack` | worst setup slack at the slow corner with a 5% derate | ns | at least 0 | 0.23 |  |  | met | logic netlist, OpenROAD flow |
+| `flow_hold_slack` | worst hold slack at the fast corner with a 5% derate | ns | at least 0 | 0.052 |  |  | met | logic netlist, OpenROAD flow |
+| `lock_window_early` | phase_err is high with the feedback 3 ns ahead of the reference | flag | at least 1 | 1 | 1 | 1 | met on the schematic | schematic |
+| `lock_window_late` | phase_err is high with the feedback 3 ns behind the reference | flag | at least 1 | 1 | 1 | 1 | met on the schematic | schematic |
+| `lock_window_aligned` | phase_err is low with the feedback aligned to the reference | flag | at most 0 | 0 | 0 | 0 | met on the schematic | schematic |
+| `device_voltage_pair` | largest voltage across any two terminals of the oscillator's cross-coupled pair | V | at most 1.6 | 1.399 | 1.287 | 1.503 | met on the schematic | schematic |
+| `device_voltage_varactor` | largest voltage across any two terminals of a varactor | V | at most 1.6 | 1.399 | 1.287 | 1.503 | met on the schematic | schematic |
+| `device_voltage_switch` | largest voltage across any two terminals of a band switch | V | at most 1.6 | 1.358 | 1.256 | 1.45 | met on the schematic | schematic |
+| `check_divide_low` | fewest oscillator cycles in a feedback period of the check run on transistors | cycles | at least 32 | 32 | 32 | 32 | met on the schematic | schematic with the extracted interpolator |
+| `check_divide_high` | most oscillator cycles in a feedback period of the check run on transistors | cycles | at most 32 | 32 | 32 | 32 | met on the schematic | schematic with the extracted interpolator |
+| `check_correction` | every pump pulse of the check run with 100 ps or more of error moves vctrl the way that shrinks it | flag | at least 1 | 1 | 1 | 1 | met on the schematic | schematic with the extracted interpolator |
+| `buffer_duty_mismatch` | duty of one buffer at mid delay code under mismatch, settled output, 5 samples | % | 48.5 to 51.5 | 49.95 to 50.47 | 49.77 to 50.39 | 50.21 to 50.69 | met on the schematic | schematic |
+| `buffer_pair_delay` | delay difference of two buffers on swapped inputs, as buffers k and k+4 see the interpolator, under mismatch, 5 samples | ps | at most 6 | 0.446 to 1.85 | 0.392 to 3.004 | 0.504 to 1.436 | met on the schematic | schematic |
+| `buffer_swing_low` | low level of the buffer's settled output into 50 fF at mid delay code | % of vdd | at most 10 | 0.01102 | 0.1247 | 0.01224 | met on the schematic | schematic |
+| `buffer_swing_high` | high level of the buffer's settled output into 50 fF at mid delay code | % of vdd | at least 90 | 99.98 | 99.84 | 99.99 | met on the schematic | schematic |
+| `buffer_rise` | 20 to 80 % rise of the buffer's settled output into 50 fF at mid delay code | ps | at most 60 | 30.34 | 44.57 | 21.43 | met on the schematic | schematic |
+| `buffer_trim_early` | rising edge at delay code 32 less the edge at code 0, settled output | ps | at least 6 | 9.934 | 13.07 | 7.662 | met on the schematic | schematic |
+| `buffer_trim_late` | rising edge at delay code 63 less the edge at code 32, settled output | ps | at least 6 | 9.334 | 12.1 | 7.199 | met on the schematic | schematic |
+| `buffer_trim_step` | largest rising-edge step of one delay code, in degrees of the 1.6 GHz period, settled output | deg | at most 0.3 | 0.1894 | 0.2488 | 0.144 | met on the schematic | schematic |
+| `buffer_trim_monotonic` | every higher delay code moves the rising edge later, settled output | flag | at least 1 | 1 | 1 | 1 | met on the schematic | schematic |
+| `buffer_trim_duty` | highest less lowest duty over all 64 delay codes, so the trim moves the falling edge with the rising one | % | at most 0.5 | 0.01604 | 0.04027 | 0.02436 | met on the schematic | schematic |
+| `buffer_power` | one buffer with its 50 fF load at 1.6 GHz | uW | at most 1500 | 1401 |  |  | met on the schematic | schematic |
+| `sampler_offset` | largest move of the sampler's rising or falling decision instant from the corner's nominal sampler, on a transistor buffer's edges, under mismatch, 5 samples | ps | at most 1.2 | 0.3985 to 2.042 | 0.2182 to 1.703 | 0.1358 to 1.287 | missed on the schematic | schematic |
+| `duty_trimmed_low` | lowest duty of the eight phases at the calibrated codes, last transistor run, 5 samples | % | at least 47 | 49.53 to 49.88 | 49.33 to 49.83 | 49.8 to 50.06 | met on the schematic | extracted interpolator |
+| `duty_trimmed_high` | highest duty of the eight phases at the calibrated codes, last transistor run, 5 samples | % | at most 53 | 50.18 to 50.56 | 50.08 to 50.56 | 50.41 to 50.74 | met on the schematic | extracted interpolator |
+| `window_low_threshold` | vctrl_window low trip on the filter's integrating node, just below the pump's compliance | V | 0.22 to 0.28 | 0.2413 | 0.2293 | 0.2528 | met on the schematic | schematic |
+| `window_high_threshold` | vctrl_window high trip, above the pump's compliance and below a railed pump's level | V | 0.87 to 1 | 0.9357 | 0.892 | 0.9814 | met on the schematic | schematic |
+| `window_load` | capacitance the window adds to the filter's integrating node | fF | at most 10 | 7.328 | 7.005 | 7.666 | met on the schematic | schematic |
+| `window_leak` | current the window draws from the filter's integrating node | nA | at most 1 | 0.006574 | 0.002636 | 0.01476 | met on the schematic | schematic |
+| `logic_trim_cases` | failed cases of the trim_lms test module under Icarus and Verilator | cases | at most 0 | 0 |  |  | met | RTL, cocotb under Icarus and Verilator |
+| `div16_reset_holds` | fb and tap200 stay low while DIV16 is held in reset | flag | at least 1 | 1 | 1 | 1 | met on the schematic | schematic |
+| `div16_release` | release edge to the first fb edge, worst over the release phase; the aligned start's budget is 2 ns | ps | at most 2000 | 1642 | 1866 | 1570 | met on the schematic | schematic |
+
+Other figures of the same run (blocks bench, schematic, and the model's noise estimate):
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| jitter by source: oscillator / pump / R1 / dividers and buffer | 0.594 / 0.370 / 0.085 / 0.102 ps | 0.701 / 0.483 / 0.119 / 0.134 ps | 0.351 / 0.313 / 0.069 / 0.088 ps |
+| free-running oscillator phase noise at 1 MHz (3.2 GHz) | -99.0 dBc/Hz | -99.3 dBc/Hz | -101.7 dBc/Hz |
+| power of the whole IP (eight buffers / eight samplers) | 29.78 mW (11.21 / 1.19) | 25.89 mW (9.38 / 1.06) | 33.97 mW (13.34 / 1.33) |
+| pump UP/DN mismatch, worst / preset | 0.82 % / 0.560 V | 2.51 % / 0.531 V | 1.70 % / 0.588 V |
+| PFD reset pulse | 231.7 ps | 328.3 ps | 169.7 ps |
+| DIV16 release to first fb edge, worst | 1.64 ns | 1.87 ns | 1.57 ns |
+| buffer duty / input capacitance / power at mid code | 50.13 % / 16.8 fF / 1.40 mW | 50.06 % / 14.8 fF / 1.17 mW | 50.37 % / 18.7 fF / 1.67 mW |
+| buffer rise into 50 fF / delay trim early, late | 30.3 ps / 9.93, 9.33 ps | 44.6 ps / 13.07, 12.10 ps | 21.4 ps / 7.66, 7.20 ps |
 
 Figures from hand runs of single benches (`make bench B=... CORNER=...`, schematic unless marked):
 
@@ -297,7 +324,7 @@ The cocotb bench (`make logic`) runs under Icarus and Verilator and closes its l
 Python model: `noatak.model.LoopModel` on the committed fit `tests/cases/fit_tt.json` (generated
 by `python -m noatak.model` from the tt block benches) for band search, lock and loss, and the
 monitor's count generator `noatak.counts` for calibration. Its cases, the Icarus reset test and
-the result of the CI run (88 of 92 cases pass, 0 unknown outputs after reset, at 10f3e7f) are listed below. A case that
+the result of the CI run (88 of 92 cases pass, 0 unknown outputs after reset, at 10f3e7f, and the same at 355ca20) are listed below. A case that
 fails stays in and is printed as a miss.
 
 | case group | result (CI) |
@@ -598,6 +625,33 @@ The free-running oscillator reads -99.0 dBc/Hz at 1 MHz and -129.1 dBc/Hz at 10 
 tail's noise reach the tank through the tail current's frequency pushing, and the 0.6 pF on the
 tail mirror's gate filters only near 100 MHz. The estimate leaves out DIV2's core latches, the
 interpolator's trim switches, the PFD's own delay noise and the centre-tap resistor.
+
+## CI time
+
+CI at 355ca20 took 85 minutes of wall time: 71 minutes for the specification's rows, whose runs
+sign-off starts in row order eight at a time, then 13 minutes for the three planted faults, which
+sign-off runs only after the rows, two runs at a time each. The table gives each bench's CPU
+minutes from its run folders (`make cputime RUN=<folder>`). ngspice and sign-off's marks give wall
+time, which bounds a one-thread deck's CPU from above. The blocks and logic benches print no CPU
+line of their own, so only their wall time is known.
+
+| bench | runs | CPU minutes | wall minutes, summed over runs |
+|---|---|---|---|
+| spacing (tt, ss_hot, ff_cold) | 15 | 80.1, 88.1, 86.0 | 273.8 |
+| flow | 1 | 97.7 | 22.3 |
+| loop (tt, ss_hot, ff_cold) | 3 | 29.4, 25.9, 31.8 | 98.6 |
+| blocks (eight decks at once) | 3 | not printed | 42.4 |
+| buffer_mismatch | 15 | 20.7 | 20.7 |
+| sampler_mismatch | 15 | 19.3 | 30.3 |
+| logic | 1 | not printed | 3.9 |
+| vctrl_window | 3 | 1.7 | 1.7 |
+| fault: loop filter capacitors (blocks) | 3 | not printed | 19.8 |
+| fault: window divider (vctrl_window) | 3 | 2.5 | 2.5 |
+| fault: trim_lms fine step (logic) | 1 | not printed | 4.1 |
+
+The flow starts about 50 minutes into the run, because its rows follow the spacing and logic rows,
+and its 98 minutes of CPU then set the end of the rows. The spacing bench's search of the eight
+samplers' instants (about 400 s of CPU a sample) goes with the rotating monitor of the next stage.
 
 ## Planted faults
 

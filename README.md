@@ -452,22 +452,22 @@ each code is read on the last three cycles of its hold.
 | figure (mid code 32, 50 fF) | tt | ss_hot | ff_cold | ss, 1.14 V, -40 C | ff, 1.14 V, 125 C | limit |
 |---|---|---|---|---|---|---|
 | low / high level, % of vdd | 0.02 / 99.98 | 0.11 / 99.86 | 0.01 / 99.99 | 0.09 / 99.85 | 0.03 / 99.97 | at most 10 / at least 90 |
-| 20 to 80 % rise | 30.4 ps | 44.7 ps | 21.5 ps | 38.9 ps | 29.1 ps | at most 60 ps |
-| delay, input crossing to output | 409 ps | 536 ps | 320 ps | 583 ps | 370 ps | |
-| duty | 50.28 % | 50.14 % | 50.50 % | 50.17 % | 50.56 % | 50 plus or minus 1.5 % |
-| trim range early / late of code 32 | 10.08 / 9.43 ps | 12.86 / 11.85 ps | 7.81 / 7.28 ps | 11.43 / 9.83 ps | 10.38 / 9.28 ps | at least 6 / 6 ps |
-| largest / smallest trim step | 0.187 / 0.172 degree | 0.246 / 0.205 degree | 0.145 / 0.129 degree | 0.227 / 0.171 degree | 0.256 / 0.159 degree | at most 0.3 degree, monotonic |
-| duty move over all 64 codes | 0.018 % | 0.033 % | 0.018 % | 0.029 % | 0.084 % | at most 0.5 % |
-| power with the load | 1.37 mW | 1.12 mW | 1.66 mW | 1.06 mW | 1.33 mW | at most 1.5 mW at tt |
-| input capacitance a pin | 16.9 fF | 15.2 fF | 18.6 fF | 16.5 fF | 16.7 fF | |
+| 20 to 80 % rise | 30.3 ps | 44.6 ps | 21.4 ps | 38.9 ps | 29.1 ps | at most 60 ps |
+| delay, input crossing to output | 379 ps | 496 ps | 296 ps | 583 ps | 370 ps | |
+| duty | 50.13 % | 50.06 % | 50.37 % | 50.17 % | 50.56 % | 50 plus or minus 1.5 % |
+| trim range early / late of code 32 | 9.93 / 9.33 ps | 13.07 / 12.10 ps | 7.66 / 7.20 ps | 11.43 / 9.83 ps | 10.38 / 9.28 ps | at least 6 / 6 ps |
+| largest / smallest trim step | 0.189 / 0.170 degree | 0.249 / 0.218 degree | 0.144 / 0.128 degree | 0.227 / 0.171 degree | 0.256 / 0.159 degree | at most 0.3 degree, monotonic |
+| duty move over all 64 codes | 0.016 % | 0.040 % | 0.024 % | 0.029 % | 0.084 % | at most 0.5 % |
+| power with the load | 1.40 mW | 1.17 mW | 1.67 mW | 1.06 mW | 1.33 mW | at most 1.5 mW at tt |
+| input capacitance a pin | 16.8 fF | 14.8 fF | 18.7 fF | 16.5 fF | 16.7 fF | |
 
-The three corners are from the CI run at 10f3e7f (blocks bench, schematic), whose buffer bench takes steps of 3.125 ps (200 a cycle). The two crossings were run by hand
+The three corners are from the CI run at 355ca20 (blocks bench, schematic), whose buffer bench takes steps of 3.125 ps (200 a cycle). The two crossings were run by hand before the input pair changed to 9/0.13 um
 on the buffer bench with headers of their own, schematic: their levels, rise, delay, duty, power and
 input capacitance on the bench before the longer holds, and their trim figures on the bench as it
 stands (the ff, 1.14 V, 125 C trim figures are from the earlier bench, 3.75 ns holds). At ss, 1.14 V,
--40 C the bench's repeat with 30 % less input finds no output edge, so the bench gives no figures
-there through its runner and they were read from its log; the cause was not found (on the pending
-list).
+-40 C the bench's repeat with 30 % less input then found no output edge, so those figures were
+read from its log. The input pair now switches there (see Crossings for the figures after the
+change).
 
 Under mismatch the deck `benches/buffer_mismatch.sp` drives a swapped pair from one input network,
 as buffers k and k+4 see the interpolator, and prints buffer A's duty and the pair's delay
@@ -475,9 +475,9 @@ difference, |t_rise(B) - t_rise(A) - 312.5 ps|:
 
 | corner (CI, five samples) | duty of buffer A | pair delay difference | limit |
 |---|---|---|---|
-| tt | 50.02 to 50.57 % | 2.92 ps | duty 48.5 to 51.5 %, difference at most 6 ps |
-| ss_hot | 49.77 to 50.43 % | 3.01 ps | |
-| ff_cold | 50.30 to 50.81 % | 1.97 ps | |
+| tt | 49.95 to 50.47 % | 1.85 ps | duty 48.5 to 51.5 %, difference at most 6 ps |
+| ss_hot | 49.77 to 50.39 % | 3.00 ps | |
+| ff_cold | 50.21 to 50.69 % | 1.44 ps | |
 
 Each sampler (`cells/sampler.sp`) takes its data through two inverters, the first of which sets
 the decision threshold (four 1 um NMOS and four 2 um PMOS, each its own device, about 2.9 mV of
@@ -504,12 +504,13 @@ and by 0.75 ps with the clock source written as a PWL instead of a pulse.
 
 | figure | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|
-| nominal decision, rising / falling data (CI) | -72.98 / -54.90 ps | -94.91 / -69.21 ps | -57.93 / -45.57 ps | |
-| largest move under mismatch, five samples (CI) | 0.91, 1.69, 1.81, 0.85, 0.15 ps | 1.59, 1.53, 1.71, 0.97, 0.34 ps | 0.83, 1.27, 1.24, 0.51, 0.27 ps | at most 1.2 ps |
+| nominal decision, rising / falling data (CI) | -73.25 / -54.94 ps | -94.98 / -69.14 ps | -57.93 / -45.61 ps | |
+| largest move under mismatch, five samples (CI) | 0.79, 2.04, 1.78, 1.07, 0.40 ps | 1.70, 1.36, 1.59, 0.81, 0.22 ps | 0.86, 1.19, 1.29, 0.46, 0.14 ps | at most 1.2 ps |
 | clock to q, rising / falling q | 327 / 466 ps | 465 / 718 ps | 238 / 335 ps | |
 
-Clock to q is from hand runs of the sampler bench (schematic). Seven of the fifteen samples move
-by more than 1.2 ps; the earlier sweeps read six at 9708f87, with the samples' figures differing
+The CI figures are from the run at 355ca20, whose buffers have the 9/0.13 um input pair (seven of
+fifteen over 1.2 ps at 10f3e7f, with the earlier pair). Clock to q is from hand runs of the sampler
+bench (schematic). Six of the fifteen samples move by more than 1.2 ps; the earlier sweeps read six at 9708f87, with the samples' figures differing
 by up to 0.6 ps between the two measurements, about what the measurement itself resolves. The move under
 mismatch misses its row after four recorded attempts: its sigma is 0.8 to 1.4 ps against the
 plan's 0.4 ps. The rising and falling instants of a sample mostly move together, which points at
@@ -565,19 +566,20 @@ sample (about 300 s of CPU at tt, beside the phase path runs). The cocotb case
 (`tests/cases/spacing_counts_tt_seed1.json`, generated by `python -m noatak.spacing --corner tt
 --seed 1 --record ...`) through `rtl/trim_lms.sv` and gets the model's codes pass by pass.
 
-| corner (CI, five samples) | untrimmed error | duty untrimmed | trimmed rising-edge error | trimmed falling-edge error | duty trimmed | rounds |
+| corner (CI at 355ca20, five samples, extracted interpolator) | untrimmed error | duty untrimmed | trimmed rising-edge error | trimmed falling-edge error | duty trimmed | rounds |
 |---|---|---|---|---|---|---|
-| tt | 0.85 to 3.40 degree | 49.78 to 51.19 % | 0.75, 1.62, 2.08, 1.80, 0.86 degree | 1.45 to 2.23 degree | 49.56 to 50.81 % | 3, 2, 2, 3, 2 |
-| ss_hot | 3.61 to 5.32 degree | 50.35 to 51.73 % | 1.15, 2.52, 2.42, 2.16, 1.32 degree | 1.65 to 2.78 degree | 49.54 to 50.79 % | 3, 3, 2, 3, 2 |
-| ff_cold | 1.33 to 4.43 degree | 49.85 to 51.00 % | 0.87, 1.21, 1.23, 0.99, 0.69 degree | 1.36 to 2.45 degree | 49.88 to 50.86 % | 2, 2, 2, 2, 2 |
+| tt | 0.94 to 4.16 degree | 49.29 to 50.49 % | 0.35, 1.46, 2.09, 1.55, 0.87 degree | 1.33 to 2.22 degree | 49.53 to 50.56 % | 2, 2, 2, 2, 1 |
+| ss_hot | 2.84 to 4.66 degree | 49.54 to 50.94 % | 1.03, 2.33, 2.25, 2.57, 1.24 degree | 1.28 to 2.48 degree | 49.33 to 50.56 % | 3, 3, 2, 3, 2 |
+| ff_cold | 1.42 to 3.43 degree | 49.54 to 50.68 % | 0.79, 1.31, 1.31, 1.33, 0.51 degree | 1.07 to 2.03 degree | 49.80 to 50.74 % | 2, 1, 2, 2, 1 |
 | limit | at most 4 degree (stretch) | 47 to 53 % | at most 2.5 degree | | 47 to 53 % | at most 3 |
 
 Every sample that finished reported calibration done, and the model's spacing error at the final
 codes is within a few tenths of a degree of the transistors'. The trimmed error is now set by the
 samplers: calibration places the positions that the monitor reads, so a sampler that decides
 early or late moves its phase the other way, and adjacent samplers differ by up to 4 ps (2.3
-degrees) at ss_hot. ss_hot sample 2 misses the row by 0.02 degree, and four more samples lie
-between 2.0 and 2.5 degrees, so the aim of 2.0 degrees at the worst sample is not met
+degrees) at ss_hot. In CI at 355ca20 ss_hot sample 4 misses the row by 0.07 degree, and three more
+samples lie between 2.0 and 2.5 degrees (at 10f3e7f, before the buffer's input pair changed, ss_hot
+sample 2 missed by 0.02 degree), so the aim of 2.0 degrees at the worst sample is not met
 (doc/failures/spacing-trimmed-sampler-skew.md). The rounds themselves now converge: ss_hot sample 1,
 which ended at 6.66 degrees in the CI run at 9708f87 with one sampler's instants for all eight,
 took three rounds to 1.15 degrees. A whole sample took 910 to 1250 s of CPU in that CI run (990 to

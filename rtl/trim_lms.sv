@@ -40,7 +40,9 @@ module trim_lms #(
     IDLE,
     REQUEST,
     PREFIX,
+    SUM,
     CENTER,
+    PAIR,
     DECIDE
   } state_t;
 
@@ -59,16 +61,33 @@ module trim_lms #(
   logic [7:0][3:0]         cap;
   logic [7:0][5:0]         delay;
   logic [7:0]              moves [8];
-
-  logic [7:0][3:0]         cap_next;
-  logic [7:0][5:0]         delay_next;
-  logic [7:0][1:0]         move_next;
-  logic [3:0]              turn_next;
-  logic [3:0]              pair_stuck;
-  logic [7:0]              delay_stuck;
+  logic [7:0][1:0]         step;
+  logic [7:0]              stuck;
   logic                    held;
-  logic                    moved;
   logic                    settled;
+
+  logic [22:0]             high;
+  logic [22:0]             diff;
+  logic signed [WIDTH-1:0] position;
+  logic signed [WIDTH-1:0] centered;
+  logic signed [WIDTH-1:0] error;
+  logic signed [WIDTH-1:0] limit;
+  logic                    early;
+  logic                    late;
+  logic [1:0]              pair;
+  logic [2:0]              chosen;
+  logic [2:0]              other;
+  logic                    chosen_rail;
+  logic                    other_rail;
+  logic                    delay_rail;
+  logic [2:0]              target;
+  logic                    at_rail;
+  logic [1:0]              lane_step;
+  logic                    lane_stuck;
+  logic                    lane_settled;
+  logic                    moved;
+  logic [3:0]              pair_moved;
+  logic [3:0]              pair_stuck;
 
   // release reset on a clock edge
   always_ff @(posedge clk or negedge rst_n)
@@ -82,86 +101,72 @@ module trim_lms #(
   assign window_req  = state == REQUEST;
   assign window_long = fine;
 
-  // step each pair or each buffer against its error
+  // read one lane's counts
+  // The counts are read a lane a cycle after window_ready, so they must hold for the pass. The
+  // monitor keeps its snapshot until its next window ends, far longer than a pass.
+  assign high = high_counts[23*lane +: 23];
+  assign diff = diff_counts[23*lane +: 23];
+
+  // place the lane, refer it to the mean, or add its pair
+  // The H terms of Q(k) add up to H(0) - H(k), and H(0) is common to every lane, so it cancels
+  // in E. Each lane is placed at P(k) - 4 H(k), where P(k) sums 4 D(j) - N over j < k.
+  assign position = running - (WIDTH'(high) <<< 2);
+  assign centered = (value[0] <<< 3) - total;
+  assign error    = state == PAIR ? value[0] + value[4] : centered;
+  assign limit    = state == PAIR ? PAIR_LIMIT : PHASE_LIMIT;
+  assign late     = error > limit;
+  assign early    = error < -limit;
+
+  // pick the pair's cell in turn, and find the codes at a rail
+  assign pair        = lane[1:0];
+  assign chosen      = {turn[pair], pair};
+  assign other       = {~turn[pair], pair};
+  assign chosen_rail = early ? cap[chosen] == 4'd15 : cap[chosen] == 4'd0;
+  assign other_rail  = early ? cap[other] == 4'd15 : cap[other] == 4'd0;
+  assign delay_rail  = early ? delay[lane] == 6'd63 : delay[lane] == 6'd0;
+
+  // step the lane's code against its error
   // A move is held as 2'b01 (up), 2'b11 (down) or 2'b00 (none).
-  always_comb begin
-    logic signed [WIDTH-1:0] error;
-    logic [2:0]              chosen;
-    logic [2:0]              other;
-    logic                    up;
+  assign target     = state == PAIR ? (chosen_rail ? other : chosen) : lane;
+  assign at_rail    = state == PAIR ? chosen_rail && other_rail : delay_rail;
+  assign lane_step  = (early || late) && !at_rail ? (early ? 2'b01 : 2'b11) : 2'b00;
+  assign lane_stuck = (early || late) && at_rail;
 
-    error        = '0;
-    chosen       = '0;
-    other        = '0;
-    up           = 1'b0;
-    cap_next     = cap;
-    delay_next   = delay;
-    turn_next    = turn;
-    pair_stuck   = '0;
-    delay_stuck  = '0;
-    moved        = 1'b0;
-    move_next    = '0;
-
-    if (!fine) begin
-      for (int p = 0; p < 4; p++) begin
-        error  = value[p] + value[p+4];
-        up     = error < -PAIR_LIMIT;
-        chosen = turn[p] ? 3'(p + 4) : 3'(p);
-        other  = turn[p] ? 3'(p) : 3'(p + 4);
-        if (error > PAIR_LIMIT || up) begin
-          if (up ? cap[chosen] != 4'd15 : cap[chosen] != 4'd0) begin
-            cap_next[chosen] = up ? cap[chosen] + 4'd1 : cap[chosen] - 4'd1;
-            turn_next[p]     = ~turn[p];
-            moved            = 1'b1;
-          end else if (up ? cap[other] != 4'd15 : cap[other] != 4'd0) begin
-            cap_next[other] = up ? cap[other] + 4'd1 : cap[other] - 4'd1;
-            turn_next[p]    = ~turn[p];
-            moved           = 1'b1;
-          end else begin
-            pair_stuck[p] = 1'b1;
-          end
-        end
-      end
-    end else begin
-      for (int k = 0; k < 8; k++) begin
-        error = value[k];
-        up    = error < -PHASE_LIMIT;
-        if (error > PHASE_LIMIT || up) begin
-          if (up ? delay[k] != 6'd63 : delay[k] != 6'd0) begin
-            delay_next[k] = up ? delay[k] + 6'd1 : delay[k] - 6'd1;
-            move_next[k]  = up ? 2'b01 : 2'b11;
-            moved         = 1'b1;
-          end else begin
-            delay_stuck[k] = 1'b1;
-          end
-        end
-      end
-    end
-  end
-
-  // check every position against the fine step's hold
-  always_comb begin
-    held = 1'b1;
-    for (int k = 0; k < 8; k++)
-      if (value[k] > PHASE_LIMIT || value[k] < -PHASE_LIMIT) held = 1'b0;
-  end
-
-  // find codes that only step back and forth
-  // Over the last four passes, including this one, every code's nonzero moves must alternate in
-  // sign, so no code has drifted by more than one step.
+  // find a code that only steps back and forth
+  // Over the last four passes, including this one, the code's nonzero moves must alternate in
+  // sign, so it has drifted by no more than one step.
   always_comb begin
     logic [1:0] last;
-    settled = pass_count >= PASS_WIDTH'(3);
-    for (int k = 0; k < 8; k++) begin
-      last = 2'b00;
-      for (int i = 1; i < 4; i++)
-        if (moves[k][2*i +: 2] != 2'b00) begin
-          if (moves[k][2*i +: 2] == last) settled = 1'b0;
-          last = moves[k][2*i +: 2];
-        end
-      if (move_next[k] != 2'b00 && move_next[k] == last) settled = 1'b0;
-    end
+    lane_settled = 1'b1;
+    last         = 2'b00;
+    for (int i = 1; i < 4; i++)
+      if (moves[lane][2*i +: 2] != 2'b00) begin
+        if (moves[lane][2*i +: 2] == last) lane_settled = 1'b0;
+        last = moves[lane][2*i +: 2];
+      end
+    if (lane_step != 2'b00 && lane_step == last) lane_settled = 1'b0;
   end
+
+  // sum up the pass's steps
+  assign moved      = step != '0;
+  assign pair_stuck = fine ? 4'd0 : stuck[3:0];
+
+  for (genvar p = 0; p < 4; p++) begin : pairs
+    assign pair_moved[p] = step[p] != 2'b00 || step[p+4] != 2'b00;
+  end
+
+  // rotate the positions a lane a cycle, taking the new one in at the top
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      for (int k = 0; k < 8; k++) value[k] <= '0;
+    end else if (state == PREFIX || state == CENTER || state == PAIR) begin
+      for (int k = 0; k < 7; k++) value[k] <= value[k+1];
+      case (state)
+        PREFIX:  value[7] <= position;
+        CENTER:  value[7] <= centered;
+        default: value[7] <= value[0];
+      endcase
+    end
 
   // sequence the passes
   always_ff @(posedge clk or negedge reset_n)
@@ -182,10 +187,11 @@ module trim_lms #(
       running          <= '0;
       total            <= '0;
       lane             <= '0;
-      for (int k = 0; k < 8; k++) begin
-        value[k] <= '0;
-        moves[k] <= '0;
-      end
+      step             <= '0;
+      stuck            <= '0;
+      held             <= 1'b0;
+      settled          <= 1'b0;
+      for (int k = 0; k < 8; k++) moves[k] <= '0;
     end else if (abort) begin
       state <= IDLE;
       busy  <= 1'b0;
@@ -207,43 +213,70 @@ module trim_lms #(
             pair_saturated   <= '0;
           end
 
-        // take each lane's spacing less a quarter window
+        // take the window and start from the first lane
         REQUEST:
           if (window_ready) begin
-            for (int k = 0; k < 8; k++)
-              value[k] <= ((WIDTH'(diff_counts[23*k +: 23]) + WIDTH'(high_counts[23*k +: 23])
-                           - WIDTH'(high_counts[23*((k+1)%8) +: 23])) <<< 2)
-                          - (fine ? LONG_WINDOW : SHORT_WINDOW);
             running <= '0;
             total   <= '0;
             lane    <= '0;
+            step    <= '0;
+            stuck   <= '0;
+            held    <= 1'b1;
+            settled <= pass_count >= PASS_WIDTH'(3);
             state   <= PREFIX;
           end
 
-        // sum the positions one lane a cycle, which keeps one adder between flops
+        // sum the positions one lane a cycle
+        // Each lane's position joins the total a cycle after it is placed, which keeps one
+        // adder between the counts and a flop.
         PREFIX: begin
-          value[lane] <= running;
-          running     <= running + value[lane];
-          total       <= total + running;
-          lane        <= lane + 3'd1;
-          if (lane == 3'd7) state <= CENTER;
+          running <= running + (WIDTH'(diff) <<< 2) - (fine ? LONG_WINDOW : SHORT_WINDOW);
+          if (lane != 3'd0) total <= total + value[7];
+          lane <= lane + 3'd1;
+          if (lane == 3'd7) state <= SUM;
         end
 
-        // refer each position to the mean of all eight
+        // add the last lane's position
+        SUM: begin
+          total <= total + value[7];
+          state <= CENTER;
+        end
+
+        // refer each position to the mean, and in the fine step move its buffer
         CENTER: begin
-          for (int k = 0; k < 8; k++) value[k] <= (value[k] <<< 3) - total;
-          state <= DECIDE;
+          if (fine) begin
+            step[target] <= lane_step;
+            stuck[lane]  <= lane_stuck;
+            held         <= held && !(early || late);
+            settled      <= settled && lane_settled;
+          end
+          lane <= lane + 3'd1;
+          if (lane == 3'd7) begin
+            if (fine) state <= DECIDE;
+            else      state <= PAIR;
+          end
+        end
+
+        // step one cell of each pair against the pair's error
+        PAIR: begin
+          step[target] <= lane_step;
+          stuck[lane]  <= lane_stuck;
+          lane         <= lane + 3'd1;
+          if (lane == 3'd3) state <= DECIDE;
         end
 
         // apply the pass and close the step
         DECIDE: begin
-          cap              <= cap_next;
-          delay            <= delay_next;
-          turn             <= turn_next;
-          pair_saturated   <= pair_saturated | pair_stuck;
-          delay_saturated  <= delay_saturated | delay_stuck;
-          for (int k = 0; k < 8; k++)
-            moves[k] <= {move_next[k], moves[k][7:2]};
+          for (int k = 0; k < 8; k++) begin
+            if (step[k] != 2'b00) begin
+              if (fine) delay[k] <= step[k] == 2'b01 ? delay[k] + 6'd1 : delay[k] - 6'd1;
+              else      cap[k]   <= step[k] == 2'b01 ? cap[k] + 4'd1 : cap[k] - 4'd1;
+            end
+            moves[k] <= {fine ? step[k] : 2'b00, moves[k][7:2]};
+          end
+          if (fine) delay_saturated <= delay_saturated | stuck;
+          else      pair_saturated  <= pair_saturated | pair_stuck;
+          if (!fine) turn <= turn ^ pair_moved;
           quiet      <= moved ? 2'd0 : (quiet == 2'd2 ? 2'd2 : quiet + 2'd1);
           pass_count <= pass_count + 1'b1;
           confirm    <= 1'b0;

@@ -13,7 +13,9 @@ from noatak import calibration, counts
 from noatak.calibration import Plant, TrimLms
 from words import bits, pack, unpack
 
-PASS_CYCLES = 20
+# A coarse pass takes 22 cycles from the counts to the next request, since the lanes are
+# worked one a cycle.
+PASS_CYCLES = 24
 IDLE_CYCLES = 200
 MONITOR = counts.Monitor(rise_delay_ps=37.5, fall_delay_ps=44.0)
 

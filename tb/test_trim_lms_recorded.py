@@ -11,7 +11,9 @@ from noatak.spacing import read_record
 from words import bits, pack, unpack
 
 RECORD = Path(__file__).resolve().parent.parent / "tests" / "cases" / "spacing_counts_tt_seed1.json"
-PASS_CYCLES = 20
+# A coarse pass takes 22 cycles from the counts to the next request, since the lanes are
+# worked one a cycle.
+PASS_CYCLES = 24
 IDLE_CYCLES = 50
 
 

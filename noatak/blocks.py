@@ -3,12 +3,14 @@
 import argparse
 import os
 import re
+import resource
 import sys
+import time
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from pathlib import Path
 
 from . import jitter, measure, model, spur
-from .spice import ROOT, run_deck
+from .spice import ROOT, deck_cpu, run_deck
 
 BENCHES = ["vco", "charge_pump", "interpolator", "interpolator_trim", "static_error", "spur", "ring", "pfd", "div2",
            "sampler", "div16", "bias", "buffer", "loop_filter", "vctrl_window", "lock_detect"]
@@ -64,18 +66,17 @@ def power_mw(figures):
     return sum(parts.values()), parts
 
 
-def start_order():
+def start_order(benches=BENCHES):
     """Every bench once, the known long ones first."""
-    return [b for b in START_ORDER if b in BENCHES] + [b for b in BENCHES if b not in START_ORDER]
+    return [b for b in START_ORDER if b in benches] + [b for b in benches if b not in START_ORDER]
 
 
 def printable(name):
     return name.startswith(PREFIXES) and not TUNING.match(name)
 
 
-def loop_and_spur(figures, corner):
-    """Lock time, peaking and bandwidth from the model, and the spur at the steepest settled point."""
-    fit = model.fit_from_figures(figures, corner)
+def loop_summary(fit):
+    """Lock time, peaking and bandwidth from the model, and the sweep's settled points."""
     results = model.reference_sweep(fit)
     summary = {"lock_time_us": model.lock_time_us(fit, results)}
     loop = model.loop_figures(fit, [r for r in results if r[1] == results[0][1]])
@@ -85,6 +86,13 @@ def loop_and_spur(figures, corner):
         summary.update({f"{name}_at_ref_mhz": fref / 1e6, f"{name}_at_band": band,
                         f"{name}_at_vctrl_v": vctrl})
     summary.update(loop)
+    return summary, rows
+
+
+def loop_and_spur(figures, corner):
+    """The model's loop figures, and the spur at the steepest settled point of its sweep."""
+    fit = model.fit_from_figures(figures, corner)
+    summary, rows = loop_summary(fit)
 
     # The steepest settled point of the sweep gives the largest spur.
     gain = max(float(fit.gain(band, vctrl)) for _, band, vctrl, _, _ in rows)
@@ -93,11 +101,12 @@ def loop_and_spur(figures, corner):
     return summary
 
 
-def run_decks(corner, folder, jobs=2):
-    """Every block deck and the noise decks; the figures, the noise decks' fit and their result."""
+def run_decks(corner, folder, jobs=2, benches=BENCHES):
+    """The block decks and the noise decks; the figures, the noise decks' fit and their result."""
     def one(bench):
         print(f"blocks: {bench} at {corner}", flush=True)
-        result, _ = run_deck(bench, corner, folder=folder / bench)
+        result, run_folder = run_deck(bench, corner, folder=folder / bench)
+        print(f"blocks: {bench} at {corner}: {deck_cpu(run_folder, bench):.0f} s of CPU", flush=True)
         return result
 
     def noise(sources):
@@ -106,7 +115,7 @@ def run_decks(corner, folder, jobs=2):
         return fit, jitter.estimate(fit, corner, folder / "jitter")
 
     # Keep at most jobs runs going, and start the noise decks once the fit's benches are done.
-    waiting = start_order()
+    waiting = start_order(benches)
     running = {}
     estimate = None
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -126,7 +135,7 @@ def run_decks(corner, folder, jobs=2):
             else:
                 wait(busy, return_when=FIRST_COMPLETED)
         figures = {}
-        for bench in BENCHES:
+        for bench in benches:
             figures.update(running[bench].result())
         early_fit, noise_result = estimate.result()
     return figures, early_fit, noise_result
@@ -161,15 +170,42 @@ def run(corner, folder, jobs=2):
     return figures, summary
 
 
+def run_model(corner, folder, jobs=2):
+    """The decks the model's fit takes, then its loop figures and the noise estimate."""
+    figures, fit, noise_result = run_decks(corner, folder, jobs, FIT_SOURCES)
+    bands = measure.band_figures(tuning_curves(figures), VMIN, VMAX)
+    summary = {"vco_fmin_ghz": bands["fmin_hz"] / 1e9, "vco_fmax_ghz": bands["fmax_hz"] / 1e9}
+    print(f"blocks: model fit and lock sweep at {corner}", flush=True)
+    summary.update(loop_summary(fit)[0])
+    summary.update(jitter.summary(noise_result))
+    return figures, summary
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="every block bench at one corner")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    # Eight decks at once, because a planted fault reruns this bench nearly alone at the end of
-    # sign-off, where its wall time is the chain from the fit's decks through the noise decks.
+    parser.add_argument("--model", action="store_true",
+                        help="run only the decks the model takes, and print the model's figures")
+    # Eight decks at once, so that the chain from the fit's decks through the noise decks
+    # starts early.
     parser.add_argument("--jobs", type=int, default=8)
     args = parser.parse_args(argv)
-    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "blocks" / args.corner)
-    figures, summary = run(args.corner, folder, args.jobs)
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / ("model" if args.model else "blocks")
+                  / args.corner)
+    clock = time.process_time()
+    if args.model:
+        figures, summary = run_model(args.corner, folder, args.jobs)
+    else:
+        figures, summary = run(args.corner, folder, args.jobs)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"blocks: CPU {children.ru_utime + children.ru_stime:.0f} s in ngspice and "
+          f"{time.process_time() - clock:.0f} s in Python", flush=True)
+    if args.model:
+        print(f"figures of the model on the decks it takes at {args.corner} (schematic; jitter "
+              "a noise estimate in the model)")
+        for name, value in summary.items():
+            print(f"{name} = {value:.6g}")
+        return 0
     print(f"figures of the block benches and the model at {args.corner} "
           "(schematic; lock time, peaking and bandwidth from the model; jitter a noise "
           "estimate in the model)")

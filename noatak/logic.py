@@ -3,6 +3,7 @@
 import argparse
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -216,6 +217,10 @@ def main(argv=None):
         print(f"{name} = {count}", flush=True)
     print(f"cases = {cases}", flush=True)
     print(f"reset_unknown_outputs = {unknown}", flush=True)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    seconds = children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
+    print(f"logic_cpu_minutes = {seconds / 60:.2f}", flush=True)
     return 0
 
 

@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 from .corners import CORNERS
@@ -12,6 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 PARENTS = {"pll_core", "monitor"}
 DRAWN = {"interpolator"}
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+CPU_SECONDS = {}
+_CPU_LOCK = threading.Lock()
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$")
 
 
@@ -133,18 +136,39 @@ def run_deck(deck, corner="tt", folder=None, header=None, netlist=None, params=N
     run.write_text(compose(deck.read_text(), header, netlist, params))
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(pdk_root().parent))
     command = ["ngspice", "-b"] + (["-r", str(raw)] if raw else []) + [run.name]
-    result = subprocess.run(
-        command, cwd=folder, env=env,
-        capture_output=True, text=True,
-    )
-    log = result.stdout + result.stderr
+    stdout, stderr, code, seconds = _run_timed(command, folder, env, deck.stem)
+    log = stdout + stderr + f"\nngspice CPU {seconds:.1f} s\n"
     (folder / f"{deck.stem}.log").write_text(log)
-    if result.returncode != 0:
+    with _CPU_LOCK:
+        CPU_SECONDS[str(folder / deck.stem)] = seconds
+    if code != 0:
         raise RuntimeError(f"ngspice failed on {deck.name} at {corner}; see {folder}")
     error = first_error(log)
     if error:
         raise RuntimeError(f"ngspice error in {deck.name} at {corner}: {error}")
-    return parse_figures(result.stdout), folder
+    return parse_figures(stdout), folder
+
+
+def _run_timed(command, folder, env, stem):
+    """Run a command with its output in files; return its stdout, stderr, exit code and CPU seconds.
+
+    The child is reaped with wait4, which gives its own CPU time even while other threads run decks.
+    """
+    out_path, err_path = folder / f"{stem}.stdout", folder / f"{stem}.stderr"
+    with open(out_path, "w") as out, open(err_path, "w") as err:
+        process = subprocess.Popen(command, cwd=folder, env=env, stdout=out, stderr=err)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    stdout, stderr = out_path.read_text(errors="replace"), err_path.read_text(errors="replace")
+    out_path.unlink()
+    err_path.unlink()
+    return stdout, stderr, process.returncode, usage.ru_utime + usage.ru_stime
+
+
+def deck_cpu(folder, deck):
+    """CPU seconds of the last run of DECK in FOLDER, or None."""
+    with _CPU_LOCK:
+        return CPU_SECONDS.get(str(Path(folder).resolve() / Path(deck).stem))
 
 
 def main(argv=None):

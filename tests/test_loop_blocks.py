@@ -182,6 +182,7 @@ def test_noise_decks_start_after_the_fit_benches_within_the_job_limit(monkeypatc
         return {"loop": fit}
 
     monkeypatch.setattr(blocks, "run_deck", fake_deck)
+    monkeypatch.setattr(blocks, "deck_cpu", lambda folder, deck: 0.0)
     monkeypatch.setattr(blocks.model, "fit_from_figures", lambda figures, corner: dict(figures))
     monkeypatch.setattr(blocks.jitter, "estimate", fake_estimate)
     figures, fit, result = blocks.run_decks("tt", tmp_path, jobs=3)
@@ -191,6 +192,17 @@ def test_noise_decks_start_after_the_fit_benches_within_the_job_limit(monkeypatc
     assert figures["shared"] == len(BENCHES) - 1
     assert fit["shared"] == max(BENCHES.index(b) for b in blocks.FIT_SOURCES)
     assert result["loop"] is fit
+
+
+def test_model_bench_runs_only_the_fit_decks(monkeypatch, tmp_path):
+    print("blocks: the model bench runs the fit's decks and the noise decks, and no other deck")
+    ran = []
+    monkeypatch.setattr(blocks, "run_deck", lambda bench, corner, folder: (ran.append(bench) or {}, folder))
+    monkeypatch.setattr(blocks, "deck_cpu", lambda folder, deck: 0.0)
+    monkeypatch.setattr(blocks.model, "fit_from_figures", lambda figures, corner: dict(figures))
+    monkeypatch.setattr(blocks.jitter, "estimate", lambda fit, corner, folder: {"loop": fit})
+    blocks.run_decks("tt", tmp_path, jobs=2, benches=blocks.FIT_SOURCES)
+    assert sorted(ran) == sorted(blocks.FIT_SOURCES)
 
 
 def test_power_without_a_block_fails():

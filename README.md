@@ -316,9 +316,13 @@ top `noatak_ctrl`. The register map is in `doc/registers.md`.
 | `sequencer` | bias wait, binary band search by counting tap200 (windows of 64, 64, 128 and 256 reference cycles), the nearer of two bands, pump code from the band, preset and DIV16 released on one reference edge, lock time-out and band steps toward the window, restart on loss of lock |
 | `freq_count` | tap200 counter over a window of reference cycles, handed over in Gray code |
 | `lock_detect` | lock after 128 clean cycles with the filter's integrating node inside the window for the last 8; loss after 4 bad cycles |
-| `trim_lms` | coarse step on the capacitor codes (2^18 samples, pairs held within 0.4 degree) and fine step on the 6-bit delay codes (2^22 samples, edges held within 0.2 degree), positions referred to the mean of all eight; done only after one more long window at the final codes reads every position within the hold; saturation flags and a limit of 40 passes |
+| `trim_lms` | coarse step on the capacitor codes (2^18 samples, pairs held within 0.4 degree) and fine step on the 6-bit delay codes (2^22 samples, edges held within 0.2 degree), positions referred to the mean of all eight; done only after one more long window at the final codes reads every position within the hold; saturation flags and a limit of 40 passes; one lane a cycle through one datapath, 22 cycles a coarse pass and 18 a fine one |
 | `bist_count` | ring-clock counters of H(k) and D(k), which take the samplers' outputs on the ring clock's falling edge, half a ring period after the samplers fire; a 31-bit LFSR on the ring's dither, snapshot by request and acknowledge |
 | `regs` | control, status, band, codes and counts on a synchronous register port |
+
+`trim_lms` reads each lane's counts from `bist_count` in the eight cycles after the window's
+acknowledge, so the snapshot must hold for those cycles. `bist_count` keeps it until the next
+window ends, a short window (2^18 samples) at the soonest.
 
 The cocotb bench (`make logic`) runs under Icarus and Verilator and closes its loops around the
 Python model: `noatak.model.LoopModel` on the committed fit `tests/cases/fit_tt.json` (generated
@@ -663,7 +667,7 @@ project; the fault is caught when the row it names fails in that copy and holds 
 | fault | slip | row that must fail | figures in the faulted copy (hand runs) |
 |---|---|---|---|
 | `interpolator_lag_on_lead` | every lag switch's source via dropped on the lead track | the interpolator's LVS (`signoff/interpolator.toml`) | caught in CI |
-| `loop_filter_capacitors_swapped` | the loop filter's 60 pF and 1 pF capacitors on each other's nodes | jitter | the filter bench fits C1 0.93 pF and C2 60.1 pF; jitter 16.3, 19.2 and 5.6 ps at tt, ss_hot and ff_cold against 1.5 ps (blocks bench, schematic) |
+| `loop_filter_capacitors_swapped` | the loop filter's 60 pF and 1 pF capacitors on each other's nodes | model_jitter | the filter bench fits C1 0.93 pF and C2 60.1 pF; jitter 16.29 ps at tt on the model bench against 1.5 ps, and 16.3, 19.2 and 5.6 ps at tt, ss_hot and ff_cold on the blocks bench (schematic) |
 | `vctrl_window_divider_swapped` | the window divider's bottom and middle resistors exchanged | window_low_threshold | low trip 0.663, 0.626 and 0.699 V against 0.22 to 0.28 V (vctrl_window bench, schematic) |
 | `trim_lms_fine_step_reversed` | the calibration's fine step moves each delay code the wrong way | logic_trim_cases | 18 failed trim_lms cases under the two simulators (logic bench) |
 
@@ -672,6 +676,12 @@ for that loop, because it never locks, and the sign-off reads that as no figure 
 figure past its limit, so the fault names the jitter row. A milder slip of the filter (R1 from
 0.1 to 3 times, C1 a quarter, C2 four times) or of the pump current (a quarter to a half) keeps
 the model's lock time between 13.5 and 14.7 us, because the band search sets it.
+
+The fault's row, model_jitter, reads the same noise estimate as the jitter row from the model
+bench, which runs only the decks the model's fit takes and the noise decks (8.4 minutes of CPU at
+tt against 17 for the whole blocks bench). In the hand runs of both at tt that it was built with,
+every figure it prints equals the blocks bench's. Sign-off reruns a fault's row in the faulted copy after the
+rows, so the fault now costs one short run at tt instead of the blocks bench at three corners.
 
 ## Crossings
 

@@ -388,6 +388,11 @@ def picture_source(path, root=ROOT):
     return maker, commit
 
 
+def picture_origin(maker, run, label):
+    """Name the run only where the picture's generator read the run's own folder."""
+    return f"from {label}" if maker and str(Path(run).resolve()) in maker else f"not from {label}"
+
+
 def _pyplot():
     import matplotlib
     matplotlib.use("Agg")
@@ -570,8 +575,9 @@ def build(run, output, label, command, plots=True, partial=False, root=ROOT):
         maker, commit = picture_source(root / picture, root)
         made = f"made by `{maker}`" if maker else "the picture names no generator"
         committed = f"committed at {commit}" if commit else "not committed yet"
+        origin = picture_origin(maker, run, label)
         figures.append((title, _relative(root / picture, folder),
-                        f"{caption} From `{picture}`, {made}, {committed}, not from {label}."))
+                        f"{caption} From `{picture}`, {made}, {committed}, {origin}."))
 
     text = [
         "# noatak-clock datasheet",

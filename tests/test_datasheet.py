@@ -118,3 +118,12 @@ def test_lock_transient_from_a_settling_rawfile(tmp_path):
     assert np.allclose(found, errors, atol=1e-13)
     datasheet.lock_plot(tmp_path, [{"name": "tt", "vdd": vdd}], tmp_path / "lock.png", "case")
     assert (tmp_path / "lock.png").stat().st_size > 1000
+
+
+def test_picture_names_the_run_only_when_made_from_its_folder(tmp_path):
+    print("datasheet: a committed picture names the run only when its generator read that run")
+    run = tmp_path / "run"
+    made_there = f"flow/render.py from {run}/spec/flow/tt/results/6_final.gds"
+    assert datasheet.picture_origin(made_there, run, "CI at abc") == "from CI at abc"
+    assert datasheet.picture_origin("flow/render.py from build/flow/6_final.gds", run, "CI at abc") == "not from CI at abc"
+    assert datasheet.picture_origin(None, run, "CI at abc") == "not from CI at abc"

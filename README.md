@@ -36,7 +36,7 @@ monitor with rotating selectors (the selector cell, the parent `cells/monitor.sp
 transistors has not been run to its end at any corner (`make loop`, about four hours a corner);
 CI serves the lock rows with the two-run substitute.
 
-These rows of the specification miss in CI at 355ca20, each with its figures and attempts in
+These rows of the specification miss in CI at 6568583, each with its figures and attempts in
 `signoff/pending`:
 
 | row | best figure (CI) | limit |
@@ -49,7 +49,7 @@ These rows of the specification miss in CI at 355ca20, each with its figures and
 
 The list also holds the plan's first-cut targets that are missed (PFD reset pulse at the corners,
 pump scale by band, DIV16's first edge, the window's fixed high trip, the interpolator's trim
-step, DIV2's swing), the PFD's DC state at ss, 1.14 V, -40 C, and CI's wall time.
+step, DIV2's swing) and the PFD's DC state at ss, 1.14 V, -40 C.
 
 ## Commands
 
@@ -85,11 +85,12 @@ OPEN means that everything that failed is on the pending list `signoff/pending`,
 
 "CI" is the run of `.ci/run` (`make test`: `make layout`, pytest, `signoff run
 signoff/interpolator.toml`, then `signoff run signoff/noatak.toml`) on a clean clone at commit
-355ca20 with the project's `shared` folder beside it and an empty HOME, started at 22:15 with
-nothing else on the machine. It passed its 299 pytest cases, and the drawn interpolator ended
-SIGNOFF PASS. The whole IP ended SIGNOFF OPEN (exit 0): 45 of 51 rows met, every failing row on
-the pending list, and all three planted faults caught. The run took 5102 s (85 minutes) of wall
-time on 8 cores, over the 70-minute aim (see CI time below).
+6568583, in a folder with nothing else in it and an empty HOME, started at 02:00 on 2026-12-23
+with nothing else on the machine. It passed its 300 pytest cases, and the drawn interpolator ended
+SIGNOFF PASS. The whole IP ended SIGNOFF OPEN (exit 0): 46 of 52 rows met, every failing row on
+the pending list, and all three planted faults caught. The run took 3557 s (59 minutes) of wall
+time on 8 cores (see CI time below). Every analog figure equals that of CI at 355ca20, so the
+sections below that quote that run hold for this one too.
 
 The table is the datasheet's (`doc/datasheet.md`, written by `make datasheet` from that run's
 folder). "Schematic" means the hand-written netlists with junction areas and estimated wire
@@ -97,7 +98,7 @@ loads; "extracted" means that the interpolator in the run is its layout's capaci
 extraction.
 
 | row | figure | unit | limit | tt | ss_hot | ff_cold | status | source |
- |
+|---|---|---|---|---|---|---|---|---|
 | `vco_range_low` | lowest frequency of the lowest band | GHz | at most 3.12 | 2.88 | 2.763 | 3.009 | met on the schematic | schematic |
 | `vco_range_high` | highest frequency of the highest band | GHz | at least 3.28 | 3.515 | 3.389 | 3.64 | met on the schematic | schematic |
 | `band_overlap` | least overlap of adjacent bands, as a share of the lower band's span | % | at least 20 | 31.65 | 24.28 | 32.21 | met on the schematic | schematic |
@@ -120,8 +121,8 @@ extraction.
 | `logic_cases` | cases run by the self-checking bench | cases | at least 8 | 92 |  |  | met | RTL, cocotb under Icarus and Verilator |
 | `reset_unknowns` | outputs unknown after reset in Icarus | outputs | at most 0 | 0 |  |  | met | RTL, cocotb under Icarus and Verilator |
 | `flow_violations` | detailed-route violations of the logic in the kit's stock OpenROAD flow | markers | at most 0 | 0 |  |  | met | logic netlist, OpenROAD flow |
-| `flow_setup_slack` | worst setup slack at the slow corner with a 5% derate | ns | at least 0 | 0.23 |  |  | met | logic netlist, OpenROAD flow |
-| `flow_hold_slack` | worst hold slack at the fast corner with a 5% derate | ns | at least 0 | 0.052 |  |  | met | logic netlist, OpenROAD flow |
+| `flow_setup_slack` | worst setup slack at the slow corner with a 5% derate | ns | at least 0 | 0.2715 |  |  | met | logic netlist, OpenROAD flow |
+| `flow_hold_slack` | worst hold slack at the fast corner with a 5% derate | ns | at least 0 | 0.0552 |  |  | met | logic netlist, OpenROAD flow |
 | `lock_window_early` | phase_err is high with the feedback 3 ns ahead of the reference | flag | at least 1 | 1 | 1 | 1 | met on the schematic | schematic |
 | `lock_window_late` | phase_err is high with the feedback 3 ns behind the reference | flag | at least 1 | 1 | 1 | 1 | met on the schematic | schematic |
 | `lock_window_aligned` | phase_err is low with the feedback aligned to the reference | flag | at most 0 | 0 | 0 | 0 | met on the schematic | schematic |
@@ -131,6 +132,7 @@ extraction.
 | `check_divide_low` | fewest oscillator cycles in a feedback period of the check run on transistors | cycles | at least 32 | 32 | 32 | 32 | met on the schematic | schematic with the extracted interpolator |
 | `check_divide_high` | most oscillator cycles in a feedback period of the check run on transistors | cycles | at most 32 | 32 | 32 | 32 | met on the schematic | schematic with the extracted interpolator |
 | `check_correction` | every pump pulse of the check run with 100 ps or more of error moves vctrl the way that shrinks it | flag | at least 1 | 1 | 1 | 1 | met on the schematic | schematic with the extracted interpolator |
+| `model_jitter` | integrated 10 kHz to 40 MHz at 1.6 GHz, from the decks the model takes | ps | at most 1.5 | 0.7121 |  |  | met on the schematic | model, noise estimate |
 | `buffer_duty_mismatch` | duty of one buffer at mid delay code under mismatch, settled output, 5 samples | % | 48.5 to 51.5 | 49.95 to 50.47 | 49.77 to 50.39 | 50.21 to 50.69 | met on the schematic | schematic |
 | `buffer_pair_delay` | delay difference of two buffers on swapped inputs, as buffers k and k+4 see the interpolator, under mismatch, 5 samples | ps | at most 6 | 0.446 to 1.85 | 0.392 to 3.004 | 0.504 to 1.436 | met on the schematic | schematic |
 | `buffer_swing_low` | low level of the buffer's settled output into 50 fF at mid delay code | % of vdd | at most 10 | 0.01102 | 0.1247 | 0.01224 | met on the schematic | schematic |
@@ -328,7 +330,7 @@ The cocotb bench (`make logic`) runs under Icarus and Verilator and closes its l
 Python model: `noatak.model.LoopModel` on the committed fit `tests/cases/fit_tt.json` (generated
 by `python -m noatak.model` from the tt block benches) for band search, lock and loss, and the
 monitor's count generator `noatak.counts` for calibration. Its cases, the Icarus reset test and
-the result of the CI run (88 of 92 cases pass, 0 unknown outputs after reset, at 10f3e7f, and the same at 355ca20) are listed below. A case that
+the result of the CI run (88 of 92 cases pass, 0 unknown outputs after reset, at 10f3e7f, and the same at 355ca20 and at 6568583) are listed below. A case that
 fails stays in and is printed as a miss.
 
 | case group | result (CI) |
@@ -372,15 +374,17 @@ counters take them on the falling edge.
 | figure | value | limit |
 |---|---|---|
 | route violations | 0 | 0 |
-| worst setup slack, slow corner | +0.230 ns | at least 0 |
-| worst hold slack, fast corner | +0.052 ns | at least 0 |
-| standard cells (fill not counted) | 20,856 | |
-| area, utilisation | 290,005 um2, 46.7 % | |
-| flow time on 2 cores | 50.2 min wall, 95.3 min CPU, about 40 min of it in detailed routing | |
+| worst setup slack, slow corner | +0.272 ns | at least 0 |
+| worst hold slack, fast corner | +0.055 ns | at least 0 |
+| standard cells (fill not counted) | 12,126 | |
+| area, utilisation | 208,703 um2, 48 % | |
+| flow time on 8 cores beside the other benches | 13.8 min wall, 42.5 min CPU, 24 min of it in detailed routing | |
 
-These are the figures of `signoff sim signoff/noatak.toml flow` at e1a06fc. The logic's area is
-large for its function. Of the 280,610 um2 that synthesis reports, `trim_lms` takes 156,619 and
-`bist_count` 80,109 (`synth_stat.txt` of the hand run). The flow's GDS was not run through KLayout's DRC or LVS.
+These are the figures of the flow bench in CI at 6568583. Of the 196,173 um2 that synthesis
+reports, `bist_count` takes 80,109 and `trim_lms` 72,181. `trim_lms` works one lane a cycle
+through one datapath, which took it from 156,619 um2 and 13,981 cells (CI at 355ca20) to 72,181 um2 and
+4,671 cells, and the flow's CPU from 98 to 42 minutes. The worst setup path lies in `bist_count`'s
+ring domain. The flow's GDS was not run through KLayout's DRC or LVS.
 
 ![routed noatak_ctrl](doc/logic_layout.png)
 
@@ -634,30 +638,33 @@ interpolator's trim switches, the PFD's own delay noise and the centre-tap resis
 
 ## CI time
 
-CI at 355ca20 took 85 minutes of wall time: 71 minutes for the specification's rows, whose runs
-sign-off starts in row order eight at a time, then 13 minutes for the three planted faults, which
+CI at 6568583 took 59 minutes of wall time: 53 minutes for the specification's rows, whose runs
+sign-off starts in row order eight at a time, then 5 minutes for the three planted faults, which
 sign-off runs only after the rows, two runs at a time each. The table gives each bench's CPU
-minutes from its run folders (`make cputime RUN=<folder>`). ngspice and sign-off's marks give wall
-time, which bounds a one-thread deck's CPU from above. The blocks and logic benches print no CPU
-line of their own, so only their wall time is known.
+minutes from its run folders (`make cputime RUN=<folder>`), 440 minutes in all. The command
+benches print their own CPU. The buffer_mismatch and vctrl_window decks run ngspice on one thread,
+so sign-off's start and end marks bound their CPU from above.
 
-| bench | runs | CPU minutes | wall minutes, summed over runs |
+| bench | runs | CPU minutes (tt, ss_hot, ff_cold) | wall minutes, summed over runs |
 |---|---|---|---|
-| spacing (tt, ss_hot, ff_cold) | 15 | 80.1, 88.1, 86.0 | 273.8 |
-| flow | 1 | 97.7 | 22.3 |
-| loop (tt, ss_hot, ff_cold) | 3 | 29.4, 25.9, 31.8 | 98.6 |
-| blocks (eight decks at once) | 3 | not printed | 42.4 |
-| buffer_mismatch | 15 | 20.7 | 20.7 |
-| sampler_mismatch | 15 | 19.3 | 30.3 |
-| logic | 1 | not printed | 3.9 |
-| vctrl_window | 3 | 1.7 | 1.7 |
-| fault: loop filter capacitors (blocks) | 3 | not printed | 19.8 |
-| fault: window divider (vctrl_window) | 3 | 2.5 | 2.5 |
-| fault: trim_lms fine step (logic) | 1 | not printed | 4.1 |
+| spacing | 15 | 63.4, 69.0, 72.0 | 225.6 |
+| loop | 3 | 23.3, 20.7, 25.2 | 79.6 |
+| blocks (eight decks at once) | 3 | 19.4, 19.2, 20.0 | 36.7 |
+| flow | 1 | 42.5 | 13.8 |
+| buffer_mismatch | 15 | 8.2, 6.8, 8.2 | 23.2 |
+| sampler_mismatch | 15 | 5.4, 6.5, 5.8 | 27.9 |
+| model (tt) | 1 | 8.2 | 6.4 |
+| logic | 1 | 2.4 | 4.6 |
+| vctrl_window | 3 | 0.5, 0.4, 0.5 | 1.3 |
+| fault: loop filter capacitors (model, tt) | 1 | 9.0 | 5.0 |
+| fault: window divider (vctrl_window) | 3 | 1.2 | 1.2 |
+| fault: trim_lms fine step (logic) | 1 | 1.8 | 1.9 |
 
-The flow starts about 50 minutes into the run, because its rows follow the spacing and logic rows,
-and its 98 minutes of CPU then set the end of the rows. The spacing bench's search of the eight
-samplers' instants (about 400 s of CPU a sample) goes with the rotating monitor of the next stage.
+At 355ca20 the same run took 85 minutes. Two changes brought it down, with every analog figure
+unchanged and every row met before still met: `trim_lms` on one datapath, which cut the flow, the last bench to end, from 98 to 42
+minutes of CPU; and the loop filter fault aimed at the model bench at tt (row model_jitter),
+which cut the faults from 13 minutes to 5. The spacing bench's search of the eight samplers'
+instants (about 450 s of CPU a sample) goes with the rotating monitor of the next stage.
 
 ## Planted faults
 

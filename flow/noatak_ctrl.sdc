@@ -53,9 +53,10 @@ set_output_delay {*}$ref_outside -max 8.0 $analog_outputs
 set_output_delay {*}$ref_outside -min 0.0 $analog_outputs
 
 # The dither bits switch the ring's delay cells, and must reach the port within a quarter of
-# the ring period.
-set_output_delay {*}$ring_outside -max [expr {0.75 * $ring_period}] [get_ports {dither[*]}]
-set_output_delay {*}$ring_outside -min 0.0 [get_ports {dither[*]}]
+# the ring period. rot comes from the same ring flops and is held to the same bound, although
+# the four uncounted ring cycles after each rotation step would allow more.
+set_output_delay {*}$ring_outside -max [expr {0.75 * $ring_period}] [get_ports {dither[*] rot[*]}]
+set_output_delay {*}$ring_outside -min 0.0 [get_ports {dither[*] rot[*]}]
 
 # The samplers fire on the ring's rising edge, and their q reaches the port 718 ps later at
 # ss_hot (sampler_clk_to_q_ps, falling q) or 238 ps later at ff_cold (rising q), both from the

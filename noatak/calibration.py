@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from .counts import PHASES, Monitor, check_counts, sample_counts
+from .counts import PHASES, Monitor, MonitorError, check_counts, sample_counts
 
 PASS_LIMIT = 40
 SHORT_WINDOW = 1 << 18
@@ -44,7 +44,8 @@ class TrimLms:
     (window_long tells which length) while busy is set. The codes carry over from one start to
     the next, as in the RTL, so a calibration resumes from the codes it was given or left.
     passes counts the short windows ("coarse"), the long ones ("fine") and, among the long ones,
-    the confirming windows ("confirm").
+    the confirming windows ("confirm"). A window that the monitor's checks fail ends the run
+    failed with monitor_flagged set, and moves no code.
     """
 
     def __init__(self, cap_codes=None, delay_codes=None, pass_limit=PASS_LIMIT):
@@ -61,6 +62,7 @@ class TrimLms:
         self.busy = False
         self.done = False
         self.failed = False
+        self.monitor_flagged = False
         self.fine = False
         self.confirming = False
         self.pass_count = 0
@@ -85,6 +87,7 @@ class TrimLms:
         self.busy = True
         self.done = False
         self.failed = False
+        self.monitor_flagged = False
         self.fine = False
         self.confirming = False
         self.pass_count = 0
@@ -98,8 +101,26 @@ class TrimLms:
         self.busy = False
         self.done = False
 
-    def update(self, high, diff):
-        """Apply one window's counts; return the codes moved as (kind, index, step)."""
+    def flag_monitor(self):
+        """End the run failed on a window that the monitor flags."""
+        if not self.busy:
+            raise RuntimeError("a pass needs a running calibration")
+        self.busy = False
+        self.failed = True
+        self.monitor_flagged = True
+
+    def update(self, high, diff, invalid=None):
+        """Apply one window's counts; return the codes moved as (kind, index, step).
+
+        Given the window's invalid words, the monitor's checks run first, on them and on the sum
+        of the disagreements, as in the RTL, and a flagged window ends the run without a move.
+        """
+        if invalid is not None:
+            try:
+                check_counts(high, diff, self.window, invalid=invalid)
+            except MonitorError:
+                self.flag_monitor()
+                return []
         return self.apply(position_units(high, diff, self.window))
 
     def apply(self, error):
@@ -245,6 +266,7 @@ class Run:
     coarse_passes: int
     fine_passes: int
     confirm_passes: int
+    monitor_flagged: bool
     cap_codes: list
     delay_codes: list
     pair_saturated: list
@@ -259,7 +281,9 @@ def calibrate(plant, seed, monitor=Monitor(), pass_limit=PASS_LIMIT, trim=None, 
     """Run the whole calibration on the plant with fresh counts for every window.
 
     drift(trim, plant), where given, returns the plant that the next window reads, so a case can
-    change the plant between passes. The trimmed figures come from the last plant read.
+    change the plant between passes. The trimmed figures come from the last plant read. A window
+    that the monitor flags ends the trim failed with monitor_flagged set, and its MonitorError is
+    passed on to the caller.
     """
     trim = trim or TrimLms(pass_limit=pass_limit)
     rng = np.random.default_rng(seed)
@@ -270,15 +294,19 @@ def calibrate(plant, seed, monitor=Monitor(), pass_limit=PASS_LIMIT, trim=None, 
             plant = drift(trim, plant)
         rise, fall = plant.edges(trim.cap, trim.delay)
         confirming = trim.confirming
-        counts = sample_counts(rise, fall, trim.window, int(rng.integers(1 << 62)), monitor)
-        moved = trim.update(counts.high, counts.diff)
+        try:
+            counts = sample_counts(rise, fall, trim.window, int(rng.integers(1 << 62)), monitor)
+        except MonitorError:
+            trim.flag_monitor()
+            raise
+        moved = trim.update(counts.high, counts.diff, counts.invalid)
         if log:
             step = "confirm" if confirming else "fine" if trim.passes["fine"] else "coarse"
             log(f"{step} pass: {len(moved)} moves, cap {trim.cap}, delay {trim.delay}")
     return Run(done=trim.done, failed=trim.failed, coarse_passes=trim.passes["coarse"],
                fine_passes=trim.passes["fine"], confirm_passes=trim.passes["confirm"],
-               cap_codes=list(trim.cap), delay_codes=list(trim.delay),
-               pair_saturated=list(trim.pair_saturated),
+               monitor_flagged=trim.monitor_flagged, cap_codes=list(trim.cap),
+               delay_codes=list(trim.delay), pair_saturated=list(trim.pair_saturated),
                delay_saturated=list(trim.delay_saturated), untrimmed_deg=float(untrimmed),
                trimmed_deg=float(np.max(np.abs(plant.spacing_error_deg(trim.cap, trim.delay)))),
                position_deg=float(np.max(np.abs(plant.positions_deg(trim.cap, trim.delay)))))

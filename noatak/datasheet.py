@@ -93,6 +93,7 @@ LOGIC_PORTS = {
     "dtrim": "buffer delay codes",
     "ring_en": "monitor ring enable",
     "dither": "monitor ring dither",
+    "rot": "monitor selector rotation, one-hot while a window counts and zero while idle",
     "lock": "the loop is locked",
 }
 # logic port -> core port, where the names differ

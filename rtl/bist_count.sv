@@ -9,6 +9,7 @@ module bist_count #(
   input  logic [7:0]   s,
   input  logic         dither_en,
   output logic [1:0]   dither,
+  output logic [7:0]   rot,
 
   input  logic         clk,
   input  logic         rst_n,
@@ -17,15 +18,21 @@ module bist_count #(
   output logic         window_ready,
   output logic         busy,
   output logic [183:0] high_counts,
-  output logic [183:0] diff_counts
+  output logic [183:0] diff_counts,
+  output logic [22:0]  invalid_count
 );
 
-  localparam int WIDTH = 23;
-  localparam logic [WIDTH-1:0] SHORT_LAST = WIDTH'((64'd1 << LOG_SHORT) - 1);
-  localparam logic [WIDTH-1:0] LONG_LAST  = WIDTH'((64'd1 << LOG_LONG) - 1);
+  localparam int WIDTH      = 23;
+  localparam int PART_WIDTH = LOG_LONG - 3;
+  localparam logic [PART_WIDTH-1:0] SHORT_LAST = PART_WIDTH'((64'd1 << (LOG_SHORT - 3)) - 1);
+  localparam logic [PART_WIDTH-1:0] LONG_LAST  = PART_WIDTH'((64'd1 << (LOG_LONG - 3)) - 1);
 
-  typedef enum logic [1:0] {
+  // ring cycles left uncounted after each rotation step, less one
+  localparam logic [1:0] SETTLE_LAST = 2'd3;
+
+  typedef enum logic [2:0] {
     RING_IDLE,
+    RING_SETTLE,
     RING_COUNT,
     RING_READY,
     RING_RELEASE
@@ -39,14 +46,23 @@ module bist_count #(
 
   // ring clock domain
   ring_state_t            ring_state;
+  logic [2:0]             rotation;
+  logic [1:0]             settle;
+  logic [7:0]             unrotated;
+  logic [7:0]             changes;
+  logic [3:0]             change_count;
   logic [7:0]             sample;
-  logic [WIDTH-1:0]       remaining;
+  logic                   sample_invalid;
+  logic [PART_WIDTH-1:0]  remaining;
   logic [7:0][WIDTH-1:0]  high_count;
   logic [7:0][WIDTH-1:0]  diff_count;
+  logic [WIDTH-1:0]       invalid_total;
   logic [7:0][WIDTH-1:0]  high_next;
   logic [7:0][WIDTH-1:0]  diff_next;
+  logic [WIDTH-1:0]       invalid_next;
   logic [7:0][WIDTH-1:0]  high_snapshot;
   logic [7:0][WIDTH-1:0]  diff_snapshot;
+  logic [WIDTH-1:0]       invalid_snapshot;
   logic [1:0]             run_sync;
   logic [1:0]             ack_sync;
   logic [1:0]             dither_sync;
@@ -90,48 +106,100 @@ module bist_count #(
     end
 
   // add this sample to the counts
-  always_comb
+  always_comb begin
     for (int k = 0; k < 8; k++) begin
       high_next[k] = high_count[k] + WIDTH'(sample[k]);
       diff_next[k] = diff_count[k] + WIDTH'(sample[k] ^ sample[(k + 1) % 8]);
     end
+    invalid_next = invalid_total + WIDTH'(sample_invalid);
+  end
+
+  // rotate the word back by r, so bit k is phase k again
+  // Sampler j reads phase (j + r) mod 8, so phase m sits on bit (m - r) mod 8.
+  always_comb
+    for (int m = 0; m < 8; m++)
+      unrotated[m] = s[3'(m) - rotation];
+
+  // count the disagreements around the ring, which the rotation does not change
+  assign changes = s ^ {s[0], s[7:1]};
+
+  always_comb begin
+    change_count = '0;
+    for (int k = 0; k < 8; k++) change_count += 4'(changes[k]);
+  end
 
   // take the sampler outputs half a ring period after the edge that fires them
   // The rising edge fires the samplers, so a flop on that edge races their clock-to-output
-  // time against the clock tree. The flow constrains this half-cycle path instead.
+  // time against the clock tree. The flow constrains this half-cycle path instead. The word is
+  // rotated back and checked here, where the path from s has most of half a period to spare.
   always_ff @(negedge ring_clk or negedge ring_rst_n)
-    if (!ring_rst_n) sample <= '0;
-    else             sample <= s;
+    if (!ring_rst_n) begin
+      sample         <= '0;
+      sample_invalid <= 1'b0;
+    end else begin
+      sample         <= unrotated;
+      sample_invalid <= change_count != 4'd2;
+    end
 
-  // count one window and hold the snapshot until the reference takes it
+  // count one window in eight parts, one a rotation, and hold the snapshot until the reference
+  // takes it
+  // The state after a rising edge tells whether the word fired on that edge is counted, and
+  // rotation names its part for the capture. A step of rot switches the selectors while the
+  // samplers fire, so the word of the step's own edge and the next three are not counted.
   always_ff @(posedge ring_clk or negedge ring_rst_n)
     if (!ring_rst_n) begin
-      ring_state    <= RING_IDLE;
-      remaining     <= '0;
-      high_count    <= '0;
-      diff_count    <= '0;
-      high_snapshot <= '0;
-      diff_snapshot <= '0;
-      ready         <= 1'b0;
+      ring_state       <= RING_IDLE;
+      rotation         <= '0;
+      rot              <= '0;
+      settle           <= '0;
+      remaining        <= '0;
+      high_count       <= '0;
+      diff_count       <= '0;
+      invalid_total    <= '0;
+      high_snapshot    <= '0;
+      diff_snapshot    <= '0;
+      invalid_snapshot <= '0;
+      ready            <= 1'b0;
     end else begin
       case (ring_state)
         RING_IDLE:
           if (run_sync[1]) begin
-            high_count <= '0;
-            diff_count <= '0;
+            high_count    <= '0;
+            diff_count    <= '0;
+            invalid_total <= '0;
+            rotation      <= '0;
+            rot           <= 8'b0000_0001;
+            settle        <= SETTLE_LAST;
+            ring_state    <= RING_SETTLE;
+          end
+
+        RING_SETTLE:
+          if (settle == '0) begin
             remaining  <= long_window ? LONG_LAST : SHORT_LAST;
             ring_state <= RING_COUNT;
+          end else begin
+            settle <= settle - 1'b1;
           end
 
         RING_COUNT: begin
-          high_count <= high_next;
-          diff_count <= diff_next;
-          remaining  <= remaining - 1'b1;
+          high_count    <= high_next;
+          diff_count    <= diff_next;
+          invalid_total <= invalid_next;
+          remaining     <= remaining - 1'b1;
           if (remaining == '0) begin
-            high_snapshot <= high_next;
-            diff_snapshot <= diff_next;
-            ready         <= 1'b1;
-            ring_state    <= RING_READY;
+            if (rotation == 3'd7) begin
+              high_snapshot    <= high_next;
+              diff_snapshot    <= diff_next;
+              invalid_snapshot <= invalid_next;
+              rot              <= '0;
+              ready            <= 1'b1;
+              ring_state       <= RING_READY;
+            end else begin
+              rotation   <= rotation + 1'b1;
+              rot        <= {rot[6:0], rot[7]};
+              settle     <= SETTLE_LAST;
+              ring_state <= RING_SETTLE;
+            end
           end
         end
 
@@ -191,7 +259,8 @@ module bist_count #(
     end
 
   assign busy        = ref_state != REF_IDLE;
-  assign high_counts = high_snapshot;
-  assign diff_counts = diff_snapshot;
+  assign high_counts   = high_snapshot;
+  assign diff_counts   = diff_snapshot;
+  assign invalid_count = invalid_snapshot;
 
 endmodule

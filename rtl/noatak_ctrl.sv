@@ -30,6 +30,7 @@ module noatak_ctrl #(
   output logic [47:0]  dtrim,
   output logic         ring_en,
   output logic [1:0]   dither,
+  output logic [7:0]   rot,
   output logic         lock
 );
 
@@ -87,6 +88,7 @@ module noatak_ctrl #(
   logic                 cal_busy;
   logic                 cal_done;
   logic                 cal_failed;
+  logic                 monitor_flagged;
   logic [7:0]           delay_saturated;
   logic [3:0]           pair_saturated;
 
@@ -97,6 +99,7 @@ module noatak_ctrl #(
   logic                 bist_busy;
   logic [183:0]         high_counts;
   logic [183:0]         diff_counts;
+  logic [22:0]          invalid_count;
 
   // assert resets at once, release them on a clock edge
   always_ff @(posedge ref_clk or negedge rst_n)
@@ -221,11 +224,13 @@ module noatak_ctrl #(
     .window_ready     (window_ready && grant == GRANT_TRIM),
     .high_counts      (high_counts),
     .diff_counts      (diff_counts),
+    .invalid_count    (invalid_count),
     .cap_codes        (cap_codes),
     .delay_codes      (delay_codes),
     .busy             (cal_busy),
     .done             (cal_done),
     .failed           (cal_failed),
+    .monitor_flagged  (monitor_flagged),
     .delay_saturated  (delay_saturated),
     .pair_saturated   (pair_saturated)
   );
@@ -262,19 +267,21 @@ module noatak_ctrl #(
     .LOG_SHORT (LOG_SHORT),
     .LOG_LONG  (LOG_LONG)
   ) monitor (
-    .ring_clk     (ring_clk),
-    .ring_rst_n   (ring_reset_n),
-    .s            (s),
-    .dither_en    (dither_en),
-    .dither       (dither),
-    .clk          (ref_clk),
-    .rst_n        (ref_reset_n),
-    .window_req   (grant != GRANT_NONE),
-    .window_long  (grant == GRANT_TRIM ? trim_window_long : bist_long),
-    .window_ready (window_ready),
-    .busy         (bist_busy),
-    .high_counts  (high_counts),
-    .diff_counts  (diff_counts)
+    .ring_clk      (ring_clk),
+    .ring_rst_n    (ring_reset_n),
+    .s             (s),
+    .dither_en     (dither_en),
+    .dither        (dither),
+    .rot           (rot),
+    .clk           (ref_clk),
+    .rst_n         (ref_reset_n),
+    .window_req    (grant != GRANT_NONE),
+    .window_long   (grant == GRANT_TRIM ? trim_window_long : bist_long),
+    .window_ready  (window_ready),
+    .busy          (bist_busy),
+    .high_counts   (high_counts),
+    .diff_counts   (diff_counts),
+    .invalid_count (invalid_count)
   );
 
   // drive the trim codes from calibration or the override
@@ -305,6 +312,7 @@ module noatak_ctrl #(
     .cal_busy         (cal_busy),
     .cal_done         (cal_done),
     .cal_failed       (cal_failed),
+    .monitor_flagged  (monitor_flagged),
     .counts_valid     (counts_valid),
     .bist_busy        (bist_busy),
     .search_status    (search_status),
@@ -317,7 +325,8 @@ module noatak_ctrl #(
     .trim             (trim),
     .dtrim            (dtrim),
     .high_counts      (high_counts),
-    .diff_counts      (diff_counts)
+    .diff_counts      (diff_counts),
+    .invalid_count    (invalid_count)
   );
 
 endmodule

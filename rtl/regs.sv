@@ -20,6 +20,7 @@ module regs (
   input  logic         cal_busy,
   input  logic         cal_done,
   input  logic         cal_failed,
+  input  logic         monitor_flagged,
   input  logic         counts_valid,
   input  logic         bist_busy,
   input  logic [3:0]   search_status,
@@ -32,7 +33,8 @@ module regs (
   input  logic [31:0]  trim,
   input  logic [47:0]  dtrim,
   input  logic [183:0] high_counts,
-  input  logic [183:0] diff_counts
+  input  logic [183:0] diff_counts,
+  input  logic [22:0]  invalid_count
 );
 
   localparam logic [5:0] CONTROL         = 6'h00;
@@ -45,6 +47,7 @@ module regs (
   localparam logic [5:0] TRIM            = 6'h07;
   localparam logic [5:0] DTRIM           = 6'h08;
   localparam logic [5:0] DTRIM_HIGH      = 6'h09;
+  localparam logic [5:0] INVALID_COUNT   = 6'h0a;
 
   // put every code at its mid value (capacitor 8, delay 32)
   localparam logic [31:0] CAP_RESET   = 32'h8888_8888;
@@ -87,8 +90,9 @@ module regs (
     read_value = '0;
     case (reg_addr)
       CONTROL:         read_value = {27'b0, dither_en, code_override, bist_long, 2'b0};
-      STATUS:          read_value = {17'b0, retries, search_status, 2'b0, bist_busy,
-                                     counts_valid, cal_failed, cal_done, cal_busy, lock};
+      STATUS:          read_value = {17'b0, retries, search_status, 1'b0, monitor_flagged,
+                                     bist_busy, counts_valid, cal_failed, cal_done, cal_busy,
+                                     lock};
       SATURATION:      read_value = {20'b0, pair_saturated, delay_saturated};
       BAND:            read_value = {4'b0, last_count, 10'b0, icp, band};
       CAP_OVERRIDE:    read_value = cap_override;
@@ -97,6 +101,7 @@ module regs (
       TRIM:            read_value = trim;
       DTRIM:           read_value = {8'b0, dtrim[23:0]};
       DTRIM_HIGH:      read_value = {8'b0, dtrim[47:24]};
+      INVALID_COUNT:   read_value = {9'b0, invalid_count};
       default:
         if (reg_addr[5:4] == 2'b01)
           read_value = reg_addr[3] ? {9'b0, diff_counts[23 * reg_addr[2:0] +: 23]}

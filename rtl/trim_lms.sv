@@ -14,11 +14,13 @@ module trim_lms #(
   input  logic         window_ready,
   input  logic [183:0] high_counts,
   input  logic [183:0] diff_counts,
+  input  logic [22:0]  invalid_count,
   output logic [31:0]  cap_codes,
   output logic [47:0]  delay_codes,
   output logic         busy,
   output logic         done,
   output logic         failed,
+  output logic         monitor_flagged,
   output logic [7:0]   delay_saturated,
   output logic [3:0]   pair_saturated
 );
@@ -33,6 +35,12 @@ module trim_lms #(
   localparam logic signed [WIDTH-1:0] LONG_WINDOW  = WIDTH'(64'd1 << 22);
   localparam logic signed [WIDTH-1:0] PAIR_LIMIT   = WIDTH'((64'd32 << 18) / 64'd225);
   localparam logic signed [WIDTH-1:0] PHASE_LIMIT  = WIDTH'((64'd8 << 22) / 64'd225);
+
+  // A window is flagged where its invalid words, or the miss of its disagreements from twice its
+  // samples, exceed 0.5% of the samples. After the last lane the running sum holds four times
+  // that miss. The eight parts of the rotation are equal by construction in bist_count, so they
+  // need no check here.
+  localparam logic [WIDTH-1:0] FLAG_SHARE = WIDTH'(200);
 
   localparam logic [PASS_WIDTH-1:0] LAST_PASS = PASS_WIDTH'(PASS_LIMIT - 1);
 
@@ -88,6 +96,9 @@ module trim_lms #(
   logic                    moved;
   logic [3:0]              pair_moved;
   logic [3:0]              pair_stuck;
+  logic [WIDTH-1:0]        samples;
+  logic [WIDTH-1:0]        miss;
+  logic                    monitor_bad;
 
   // release reset on a clock edge
   always_ff @(posedge clk or negedge rst_n)
@@ -116,6 +127,12 @@ module trim_lms #(
   assign limit    = state == PAIR ? PAIR_LIMIT : PHASE_LIMIT;
   assign late     = error > limit;
   assign early    = error < -limit;
+
+  // check the window's words and disagreements
+  assign samples     = fine ? LONG_WINDOW : SHORT_WINDOW;
+  assign miss        = running < 0 ? -running : running;
+  assign monitor_bad = FLAG_SHARE * WIDTH'(invalid_count) > samples
+                       || (FLAG_SHARE >> 2) * miss > samples;
 
   // pick the pair's cell in turn, and find the codes at a rail
   assign pair        = lane[1:0];
@@ -180,6 +197,7 @@ module trim_lms #(
       busy             <= 1'b0;
       done             <= 1'b0;
       failed           <= 1'b0;
+      monitor_flagged  <= 1'b0;
       delay_saturated  <= '0;
       pair_saturated   <= '0;
       cap              <= {8{4'd8}};
@@ -209,6 +227,7 @@ module trim_lms #(
             busy             <= 1'b1;
             done             <= 1'b0;
             failed           <= 1'b0;
+            monitor_flagged  <= 1'b0;
             delay_saturated  <= '0;
             pair_saturated   <= '0;
           end
@@ -236,10 +255,16 @@ module trim_lms #(
           if (lane == 3'd7) state <= SUM;
         end
 
-        // add the last lane's position
+        // add the last lane's position, or end failed on a window the monitor flags
         SUM: begin
           total <= total + value[7];
           state <= CENTER;
+          if (monitor_bad) begin
+            state           <= IDLE;
+            busy            <= 1'b0;
+            failed          <= 1'b1;
+            monitor_flagged <= 1'b1;
+          end
         end
 
         // refer each position to the mean, and in the fine step move its buffer

@@ -25,6 +25,7 @@ DELAY_HIGH = 0x06
 TRIM = 0x07
 DTRIM = 0x08
 DTRIM_HIGH = 0x09
+INVALID_COUNT = 0x0A
 HIGH_COUNT = 0x10
 DIFF_COUNT = 0x18
 
@@ -141,7 +142,8 @@ class Bench:
                 dut.ring_clk.value = 1
                 await Timer(SAMPLER_DELAY_PS, unit="ps")
                 if self.sampler is not None:
-                    dut.s.value = self.sampler()
+                    rot = dut.rot.value
+                    dut.s.value = self.sampler(int(rot) if rot.is_resolvable else 0)
                 await Timer(half - SAMPLER_DELAY_PS, unit="ps")
                 dut.ring_clk.value = 0
                 await Timer(half, unit="ps")
@@ -259,19 +261,36 @@ def railed(fit, offset, window_inside=False):
     return lambda band: RailedLoop(fit, band, offset, window_inside)
 
 
+def selected(phases):
+    """Sampler function of eight selectors over fixed phases: sampler j reads phase (j + r)
+    mod 8 while rot is bit r, and reads low while rot is zero."""
+
+    def sampler(rot):
+        if rot not in [1 << r for r in range(8)]:
+            return 0
+        r = rot.bit_length() - 1
+        return sum(((phases >> ((j + r) % 8)) & 1) << j for j in range(8))
+
+    return sampler
+
+
 class CountSource:
     """Monitor counts for calibration windows, deposited into bist_count's snapshot.
 
     An RTL run cannot count 2^18 or 2^22 ring cycles, so the design is built with short
     windows and, as each window ends, its snapshot registers are overwritten with counts that
-    noatak.counts draws for the full window from the phases the present trim codes give.
+    noatak.counts draws for the full window from the phases the present trim codes give, the
+    invalid words included. The counts are drawn unchecked, so the logic sees what a faulty
+    monitor would hand it.
     """
 
-    def __init__(self, dut, plant_seed=3, seed=11):
+    def __init__(self, dut, plant_seed=3, seed=11, monitor=counts.Monitor()):
         self.dut = dut
         self.plant = calibration.random_plant(np.random.default_rng(plant_seed))
         self.seed = seed
+        self.monitor = monitor
         self.windows = []
+        self.invalid = []
 
     def codes(self):
         trim = int(self.dut.trim.value)
@@ -289,10 +308,13 @@ class CountSource:
             long_window = int(monitor.long_window.value)
             n = calibration.LONG_WINDOW if long_window else calibration.SHORT_WINDOW
             rise, fall = self.plant.edges(*self.codes())
-            drawn = counts.sample_counts(rise, fall, n, self.seed + len(self.windows))
+            drawn = counts.sample_counts(rise, fall, n, self.seed + len(self.windows),
+                                         self.monitor, check=False)
             monitor.high_snapshot.value = pack(drawn.high)
             monitor.diff_snapshot.value = pack(drawn.diff)
+            monitor.invalid_snapshot.value = drawn.invalid
             self.windows.append(long_window)
+            self.invalid.append(drawn.invalid)
 
 
 def pack(values, width=23):

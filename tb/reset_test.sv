@@ -4,7 +4,7 @@
 
 module reset_test;
 
-  localparam int OUTPUT_BITS = 125;
+  localparam int OUTPUT_BITS = 133;
 
   logic         ref_clk = 1'b0;
   logic         ring_clk = 1'b0;
@@ -29,6 +29,7 @@ module reset_test;
   logic [47:0]  dtrim;
   logic         ring_en;
   logic [1:0]   dither;
+  logic [7:0]   rot;
   logic         lock;
 
   logic [OUTPUT_BITS-1:0] outputs;
@@ -40,7 +41,7 @@ module reset_test;
   noatak_ctrl dut (.*);
 
   assign outputs = {reg_rdata, band, icp, preset, div16_rst, bias_en, trim, dtrim, ring_en,
-                    dither, lock};
+                    dither, rot, lock};
 
   // clocks: reference 100 MHz, ring 89.7 MHz, tap 200 MHz
   always #5     ref_clk = ~ref_clk;

@@ -4,9 +4,9 @@ import cocotb
 from cocotb.triggers import RisingEdge, Timer
 
 from harness import (BAND, CAP_OVERRIDE, CONTROL, DELAY_HIGH, DELAY_OVERRIDE, DIFF_COUNT,
-                     DTRIM, DTRIM_HIGH, FAILED, HIGH_COUNT, IDLE, OUT_HIGH, OUT_LOW, RETRY,
-                     SATURATION, SEARCH, STATUS, TRIM, Bench, CountSource, railed)
-from noatak import model
+                     DTRIM, DTRIM_HIGH, FAILED, HIGH_COUNT, IDLE, INVALID_COUNT, OUT_HIGH, OUT_LOW,
+                     RETRY, SATURATION, SEARCH, STATUS, TRIM, Bench, CountSource, railed, selected)
+from noatak import counts, model
 from plant import RailedLoop, bench_fit, gap_reference, search_margin
 from words import pack, unpack
 
@@ -345,6 +345,57 @@ async def calibration_completes(dut):
 
 
 @cocotb.test()
+async def calibration_flags_dead_path(dut):
+    """Input 3 of selector 7 dead behind the rotation: calibration ends failed with the monitor
+    flagged, and INVALID_COUNT shows the window's invalid words."""
+    bench = await locked(dut, 100e6)
+    monitor = counts.Monitor(rotation=counts.ROTATION, dead_paths=((7, 3),))
+    source = CountSource(dut, monitor=monitor)
+    cocotb.start_soon(source.run())
+    await bench.write(CONTROL, CAL_START)
+    finished = await bench.wait_for(
+        lambda: int(dut.calibration.done.value) or int(dut.calibration.failed.value), 6000)
+    status = await bench.read(STATUS)
+    invalid = await bench.read(INVALID_COUNT)
+    dut._log.info("dead path: %d windows, status %#x, %d invalid words of the last window",
+                  len(source.windows), status, invalid)
+    assert finished is not None, "calibration never finished"
+    assert status & 0x4E == 0x48, f"status {status:#x}: failed and monitor flagged must be set"
+    assert invalid == source.invalid[-1] and invalid * 200 > 1 << 18
+    assert len(source.windows) == 1
+    assert (int(dut.trim.value), int(dut.dtrim.value)) == (CAP_RESET, DELAY_RESET), "codes moved"
+    assert_clean(bench)
+
+
+@cocotb.test()
+async def rot_idle_and_window(dut):
+    """rot is zero from reset and while idle, and one-hot only while a window counts."""
+    bench = await started(dut, 100e6)
+    seen = []
+
+    async def watch():
+        while True:
+            await RisingEdge(dut.ring_clk)
+            await Timer(1, unit="ns")
+            seen.append(int(dut.rot.value) if dut.rot.value.is_resolvable else -1)
+
+    assert int(dut.rot.value) == 0, "rot after reset"
+    cocotb.start_soon(watch())
+    await bench.cycles(300)
+    assert seen and set(seen) == {0}, f"rot {sorted(set(seen))} while idle"
+    await bench.write(CONTROL, 0x12)
+    taken = await bench.wait_for(lambda: int(dut.counts_valid.value) == 1
+                                 and int(dut.bist_busy.value) == 0, 3000)
+    assert taken is not None, "window never finished"
+    await bench.cycles(50)
+    steps = [value for value in seen if value]
+    assert steps == sorted(steps) and set(steps) == {1 << r for r in range(8)}, (
+        f"rot took {sorted(set(seen))}")
+    assert len(steps) == 64 + 8 * 4, f"rot one-hot for {len(steps)} ring cycles"
+    assert seen[-1] == 0, "rot after the window"
+
+
+@cocotb.test()
 async def calibration_interrupted_by_loss(dut):
     bench = await locked(dut, 100e6)
     band = int(dut.band.value)
@@ -375,11 +426,12 @@ async def register_reset_values(dut):
     await bench.cycles(4)
     expected = {CONTROL: 0x10, STATUS: 0, SATURATION: 0, BAND: 0x30, CAP_OVERRIDE: CAP_RESET,
                 DELAY_OVERRIDE: DELAY_HALF_RESET, DELAY_HIGH: DELAY_HALF_RESET,
-                TRIM: CAP_RESET, DTRIM: DELAY_HALF_RESET, DTRIM_HIGH: DELAY_HALF_RESET}
+                TRIM: CAP_RESET, DTRIM: DELAY_HALF_RESET, DTRIM_HIGH: DELAY_HALF_RESET,
+                INVALID_COUNT: 0}
     for k in range(8):
         expected[HIGH_COUNT + k] = 0
         expected[DIFF_COUNT + k] = 0
-    for address in (0x0A, 0x0F, 0x20, 0x3F):
+    for address in (0x0B, 0x0F, 0x20, 0x3F):
         expected[address] = 0
     wrong = []
     for address, value in sorted(expected.items()):
@@ -428,9 +480,10 @@ async def register_writes_and_override(dut):
 
 @cocotb.test()
 async def register_counts_window(dut):
+    """Phases 0 to 3 high behind the rotated selectors: the counts are the phases' own."""
     bench = await started(dut, 100e6)
     await bench.cycles(150)
-    bench.sampler = lambda: 0x0F
+    bench.sampler = selected(0x0F)
     for control, n in ((0x12, 64), (0x16, 128)):
         await bench.write(CONTROL, control)
         started_window = await bench.wait_for(lambda: int(dut.counts_valid.value) == 0, 10)
@@ -443,6 +496,7 @@ async def register_counts_window(dut):
         dut._log.info("window of %d: H %s, D %s", n, high, diff)
         assert high == [n] * 4 + [0] * 4
         assert diff == [0, 0, 0, n, 0, 0, 0, n]
+        assert await bench.read(INVALID_COUNT) == 0, "valid words counted invalid"
         assert (await bench.read(STATUS)) & 0x10, "counts_valid not set"
 
 

@@ -47,6 +47,7 @@ class Bench:
         dut.window_ready.value = 0
         dut.high_counts.value = 0
         dut.diff_counts.value = 0
+        dut.invalid_count.value = 0
         await ClockCycles(dut.clk, 3)
         dut.rst_n.value = 1
         await ClockCycles(dut.clk, 4)
@@ -65,6 +66,7 @@ class Bench:
             "busy": (int(dut.busy.value), int(model.busy)),
             "done": (int(dut.done.value), int(model.done)),
             "failed": (int(dut.failed.value), int(model.failed)),
+            "monitor_flagged": (int(dut.monitor_flagged.value), int(model.monitor_flagged)),
             "confirm": (int(dut.confirm.value), int(model.confirming)),
             "pair_saturated": (bits(dut.pair_saturated.value, 4), model.pair_saturated),
             "delay_saturated": (bits(dut.delay_saturated.value, 8), model.delay_saturated),
@@ -96,28 +98,35 @@ class Bench:
         cap, delay = self.codes()
         rise, fall = self.plant.edges(cap, delay)
         return counts.sample_counts(rise, fall, self.model.window, int(self.rng.integers(1 << 62)),
-                                    self.monitor)
+                                    self.monitor, check=False)
 
     async def serve(self, drawn):
         """Hand one window's counts to the RTL and the same counts to the model."""
         dut = self.dut
         assert int(dut.window_long.value) == int(self.model.window_long), "window length differs"
+        invalid = drawn.invalid or 0
         dut.high_counts.value = pack(drawn.high, 23)
         dut.diff_counts.value = pack(drawn.diff, 23)
+        dut.invalid_count.value = invalid
         dut.window_ready.value = 1
         await FallingEdge(dut.clk)
         dut.window_ready.value = 0
-        self.last_moves = self.model.update(drawn.high, drawn.diff)
+        self.last_moves = self.model.update(drawn.high, drawn.diff, invalid)
         self.windows += 1
 
-    def crafted(self, first, second):
-        """Counts with every H at N/2 and lanes 0 and 1 at 4 s - N = first and second."""
-        n = self.model.window
-        lanes = [first, second] + [0] * 6
-        return counts.Counts(high=np.full(8, n // 2), diff=np.array([(n + u) // 4 for u in lanes]), n=n)
+    def crafted(self, first, second, miss=0, invalid=0):
+        """Counts with every H at N/2 and lanes 0 and 1 at 4 s - N = first and second.
 
-    async def serve_lanes(self, first, second):
-        drawn = self.crafted(first, second)
+        Lane 7 takes the opposite of their sum, so the disagreements add to exactly 2N (less
+        miss) and the positions do not change, since no position depends on lane 7.
+        """
+        n = self.model.window
+        lanes = [first, second] + [0] * 5 + [-first - second - 4 * miss]
+        return counts.Counts(high=np.full(8, n // 2), diff=np.array([(n + u) // 4 for u in lanes]),
+                             n=n, invalid=invalid)
+
+    async def serve_lanes(self, first, second, miss=0, invalid=0):
+        drawn = self.crafted(first, second, miss, invalid)
         assert await self.wait_request()
         self.compare(f"before window {self.windows + 1}")
         await self.serve(drawn)
@@ -275,7 +284,7 @@ async def hunting_fails_at_pass_limit(dut):
         cap, delay = bench.codes()
         rise, fall = shifted.edges(cap, delay)
         return counts.sample_counts(rise, fall, bench.model.window, int(bench.rng.integers(1 << 62)),
-                                    bench.monitor)
+                                    bench.monitor, check=False)
 
     await bench.run(draw=draw)
     dut._log.info("failed after %d passes", bench.windows)
@@ -304,10 +313,11 @@ async def abort_keeps_codes(dut):
         # Abort in the request state, or one cycle after counts that move every pair arrive
         if served == 2:
             drawn = bench.crafted(0, 40000)
-            would_move = copy.deepcopy(bench.model).update(drawn.high, drawn.diff)
+            would_move = copy.deepcopy(bench.model).update(drawn.high, drawn.diff, drawn.invalid)
             assert would_move, "the aborted window would have moved no code"
             dut.high_counts.value = pack(drawn.high, 23)
             dut.diff_counts.value = pack(drawn.diff, 23)
+            dut.invalid_count.value = drawn.invalid
             dut.window_ready.value = 1
             await FallingEdge(dut.clk)
             dut.window_ready.value = 0
@@ -496,3 +506,59 @@ async def resumed_after_plant_moves(dut):
     assert bench.model.passes["coarse"] == 2
     assert bench.codes()[0] == first[0]
     await bench.quiet()
+
+
+@cocotb.test()
+async def dead_path_flags_monitor(dut):
+    """Input 5 of selector 2 dead, then sampler 6 dead, behind the rotation.
+
+    Either breaks the block of ones on a share of the words, and calibration must end failed with
+    the monitor flagged on the first window, its codes unmoved, as the model ends.
+    """
+    cases = (("input 5 of selector 2", ((2, 5),)),
+             ("sampler 6", tuple((6, m) for m in range(8))))
+    for index, (name, dead) in enumerate(cases):
+        monitor = dataclasses.replace(MONITOR, rotation=counts.ROTATION, dead_paths=dead)
+        bench = Bench(dut, untrimmed_plant(3), 81 + index, monitor)
+        await bench.reset(clock=index == 0)
+        drawn = []
+        original = bench.draw
+
+        def draw():
+            drawn.append(original())
+            return drawn[-1]
+
+        await bench.run(draw=draw)
+        window = drawn[0]
+        dut._log.info("dead %s: %d of %d words invalid, disagreements %+d from 2N; %s after %d "
+                      "windows", name, window.invalid, window.n, int(window.diff.sum()) - 2 * window.n,
+                      "monitor flagged" if int(dut.monitor_flagged.value) else "not flagged",
+                      bench.windows)
+        assert int(dut.failed.value) == 1 and int(dut.monitor_flagged.value) == 1
+        assert int(dut.done.value) == 0 and bench.windows == 1
+        assert bench.model.monitor_flagged and bench.codes() == ([8] * 8, [32] * 8)
+        await bench.quiet()
+
+
+@cocotb.test()
+async def monitor_limits(dut):
+    """Invalid words and a disagreement miss of N/200 pass, one more fails."""
+    bench = Bench(dut, None, 64)
+    await bench.reset()
+    n = calibration.SHORT_WINDOW
+    for miss, invalid, flagged in ((0, n // 200, False), (n // 200, 0, False),
+                                   (-(n // 200), 0, False), (0, n // 200 + 1, True),
+                                   (n // 200 + 1, 0, True), (-(n // 200) - 1, 0, True)):
+        await bench.start()
+        await bench.serve_lanes(0, 0, miss, invalid)
+        await bench.wait_request()
+        bench.compare(f"miss {miss}, {invalid} invalid")
+        dut._log.info("miss %+d, %d invalid words: %s", miss, invalid,
+                      "flagged" if int(dut.monitor_flagged.value) else "not flagged")
+        assert int(dut.monitor_flagged.value) == int(flagged) == int(dut.failed.value)
+        if not flagged:
+            dut.abort.value = 1
+            bench.model.abort()
+            await FallingEdge(dut.clk)
+            dut.abort.value = 0
+        await bench.quiet()

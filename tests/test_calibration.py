@@ -339,3 +339,38 @@ def test_resumed_calibration_from_given_codes():
     assert run.done and run.coarse_passes == 2
     assert run.cap_codes == first.cap_codes
     assert run.position_deg <= TRUE_HOLD_DEG
+
+
+def test_flagged_window_ends_failed_without_a_move():
+    print("calibration: windows the monitor flags, at the 0.5% limits")
+    n = calibration.SHORT_WINDOW
+    high, diff = [n // 2] * 8, [n // 4] * 8
+    for invalid, miss, flagged in ((n // 200, 0, False), (n // 200 + 1, 0, True),
+                                   (0, n // 200, False), (0, -(n // 200) - 1, True)):
+        trim = TrimLms()
+        trim.start()
+        moved = trim.update(high, diff[:7] + [diff[7] + miss], invalid)
+        assert trim.monitor_flagged == flagged and trim.failed == flagged
+        assert trim.busy != flagged and not moved and trim.cap == [calibration.CAP_RESET] * 8
+    with pytest.raises(CountError):
+        TrimLms().update(high, diff, n + 1)
+
+
+def test_dead_selector_flags_the_calibration():
+    print("calibration: a dead selector behind the rotation")
+    plant = calibration.random_plant(np.random.default_rng(4))
+    monitor = dataclasses.replace(MONITOR, rotation=counts.ROTATION,
+                                  dead_paths=tuple((6, m) for m in range(8)))
+    trim = TrimLms()
+    with pytest.raises(counts.MonitorError, match="monitor flagged"):
+        calibration.calibrate(plant, 4, monitor, trim=trim)
+    assert trim.failed and trim.monitor_flagged and not trim.busy and not trim.done
+    assert trim.cap == [calibration.CAP_RESET] * 8
+
+    # Unchecked counts of the same monitor are flagged by the trim itself
+    trim = TrimLms()
+    trim.start()
+    rise, fall = plant.edges(trim.cap, trim.delay)
+    drawn = counts.sample_counts(rise, fall, trim.window, 4, monitor, check=False)
+    assert not trim.update(drawn.high, drawn.diff, drawn.invalid)
+    assert trim.failed and trim.monitor_flagged and trim.passes["coarse"] == 0

@@ -18,9 +18,10 @@ the bits of a register that the table does not list.
 | 0x01 | STATUS | 0 | read | 0 | `lock`: the loop is locked. |
 | | | 1 | read | 0 | `cal_busy`: calibration is running. |
 | | | 2 | read | 0 | `cal_done`: calibration finished, a confirming window at its final codes read every phase inside the hold, and its codes are in use. |
-| | | 3 | read | 0 | `cal_failed`: calibration ran out of passes or a capacitor pair saturated. |
+| | | 3 | read | 0 | `cal_failed`: calibration ran out of passes, a capacitor pair saturated, or the monitor flagged a window. |
 | | | 4 | read | 0 | `counts_valid`: the count registers hold a finished window. |
 | | | 5 | read | 0 | `bist_busy`: a monitor window is being counted or handed over. |
+| | | 6 | read | 0 | `monitor_flagged`: calibration ended failed on a window that the monitor's own checks failed (see below). |
 | | | 11:8 | read | 0 | `search_status`: the start-up sequence state (see below). |
 | | | 14:12 | read | 0 | `retries`: band steps since the last full band search. |
 | 0x02 | SATURATION | 7:0 | read | 0 | `delay_saturated`: buffer k's delay code held at a rail. |
@@ -34,6 +35,7 @@ the bits of a register that the table does not list.
 | 0x07 | TRIM | 31:0 | read | 0x88888888 | Capacitor codes on `trim[31:0]`. |
 | 0x08 | DTRIM | 23:0 | read | 0x820820 | Delay codes on `dtrim[23:0]` (buffers 0 to 3). |
 | 0x09 | DTRIM_HIGH | 23:0 | read | 0x820820 | Delay codes on `dtrim[47:24]` (buffers 4 to 7). |
+| 0x0A | INVALID_COUNT | 22:0 | read | 0 | Words of the last window with other than two disagreements around the ring. |
 | 0x10 + k | HIGH_COUNT k | 22:0 | read | 0 | H(k): samples of the last window with phase k high. |
 | 0x18 + k | DIFF_COUNT k | 22:0 | read | 0 | D(k): samples of the last window with phases k and k+1 (mod 8) different. |
 
@@ -69,12 +71,27 @@ The count registers show the snapshot of the last window, whether calibration or
 requested it. Read them only while `counts_valid` is set, because the next window overwrites the
 snapshot as it ends. The short window is 2^18 ring samples and the long window is 2^22.
 
+A window steps the rotation `rot[7:0]` through bits 0 to 7 in eight equal parts. The four ring
+cycles after each step are not counted, so a window of N samples takes N + 32 ring cycles. Each
+sampled word is rotated back before it is counted, so H(k) and D(k) always belong to phase k.
+While no window is counted `rot` is zero, and every selector holds its output low.
+
+Eight phases in order always sample as one block of ones and one block of zeros, which makes
+exactly two disagreements around the ring. INVALID_COUNT counts the words that break this, as a
+dead selector input or sampler does.
+
 Calibration runs only while the loop is locked. It places the four capacitor pairs over short
 windows and then each buffer's delay code over long windows. When the delay codes rest (two
 passes with no move, or codes that only step back and forth by one), one more long window is read
 at the final codes. `cal_done` is set only if that window finds all eight phases within 0.2 degree
 of their places. Otherwise the delay codes go on from that window's counts. A calibration that
 reaches 40 passes in either step sets `cal_failed`.
+
+Calibration also checks every window before it uses the counts. A window fails where its
+invalid words exceed 0.5 % of its samples, or where its D(k) add up to more than 0.5 % of the
+samples away from twice the samples. Calibration then ends at once with `cal_failed` and
+`monitor_flagged` set and its codes unmoved. The eight parts of the rotation need no check,
+because the counters make them equal.
 
 A delay code at a rail holds there and sets its flag in SATURATION. Its phase then keeps the
 confirming window from reading inside the hold, so that calibration ends with `cal_failed` and

@@ -49,4 +49,6 @@ mismatch sample a run. Runs marked 10 periods started the steps before the buffe
 | tt | 2 | 10 periods | 3.31 | 81.0 | 6.13 | 184.4 / 211.3 | 0.88 |
 | ss_hot | 1 | 10 periods | 8.41 | 127.8 | 5.91 | 235.9 / 286.9 | 7.45 |
 | ss_hot | 1 | 30 periods | 9.49 | 128.1 | 5.91 | 233.4 / 287.8 | 0.83 |
+| ss_hot | 2 | 30 periods | 6.31 | 133.7 | 5.91 | 236.5 / 288.8 | 1.54 |
 | ff_cold | 1 | 10 periods | 2.53 | 58.3 | 6.37 | 129.6 / 146.1 | 0.08 |
+| ff_cold | 2 | 30 periods | 2.30 | 59.7 | 6.37 | 132.2 / 147.0 | 0.04 |

@@ -30,12 +30,13 @@ DECKS = {
     "pfd": "pfd",
     "ring": "ring",
     "sampler": "sampler",
+    "selector": "selector_mismatch",
     "vco": "vco",
     "vctrl_window": "vctrl_window",
 }
 
 # Longest first by the CPU of a tt run, so that the two slots end close together.
-ORDER = ["buffer", "vco", "ring", "vctrl_window", "bias", "charge_pump", "pfd", "div16", "sampler",
+ORDER = ["selector", "buffer", "vco", "ring", "vctrl_window", "bias", "charge_pump", "pfd", "div16", "sampler",
          "interpolator", "div2", "loop_filter"]
 
 # the figures the blocks bench forms from a deck's own figures

@@ -30,9 +30,12 @@ Verilator, and the whole logic is tested in cocotb against the loop model.
 
 ## Status
 
-Every block of the diagram is built on transistors except the monitor's phase selectors. The
-monitor with rotating selectors (the selector cell, the parent `cells/monitor.sp`, its bench and
-`make bist`) is the next stage, so the row monitor_error has no figure yet. The whole loop on
+Every block of the diagram is built on transistors except the monitor's phase selectors, which
+are being built: the logic already steps the rotation and checks every word, and the count model
+takes the rotation, while the selector's first cut (`cells/selector.sp`, its bench
+`benches/selector_mismatch.sp`) misses its own skew, pin and rise targets in hand runs and is not
+yet in the sign-off configuration. The parent `cells/monitor.sp`, the monitor bench and `make bist`
+follow, so the row monitor_error has no figure yet. The whole loop on
 transistors has not been run to its end at any corner (`make loop`, about four hours a corner);
 CI serves the lock rows with the two-run substitute.
 
@@ -318,8 +321,8 @@ top `noatak_ctrl`. The register map is in `doc/registers.md`.
 | `sequencer` | bias wait, binary band search by counting tap200 (windows of 64, 64, 128 and 256 reference cycles), the nearer of two bands, pump code from the band, preset and DIV16 released on one reference edge, lock time-out and band steps toward the window, restart on loss of lock |
 | `freq_count` | tap200 counter over a window of reference cycles, handed over in Gray code |
 | `lock_detect` | lock after 128 clean cycles with the filter's integrating node inside the window for the last 8; loss after 4 bad cycles |
-| `trim_lms` | coarse step on the capacitor codes (2^18 samples, pairs held within 0.4 degree) and fine step on the 6-bit delay codes (2^22 samples, edges held within 0.2 degree), positions referred to the mean of all eight; done only after one more long window at the final codes reads every position within the hold; saturation flags and a limit of 40 passes; one lane a cycle through one datapath, 22 cycles a coarse pass and 18 a fine one |
-| `bist_count` | ring-clock counters of H(k) and D(k), which take the samplers' outputs on the ring clock's falling edge, half a ring period after the samplers fire; a 31-bit LFSR on the ring's dither, snapshot by request and acknowledge |
+| `trim_lms` | coarse step on the capacitor codes (2^18 samples, pairs held within 0.4 degree) and fine step on the 6-bit delay codes (2^22 samples, edges held within 0.2 degree), positions referred to the mean of all eight; done only after one more long window at the final codes reads every position within the hold; saturation flags and a limit of 40 passes; failed with the monitor flagged where a window holds over 0.5 % words with other than two disagreements or its disagreements miss twice its samples by as much; one lane a cycle through one datapath, 22 cycles a coarse pass and 18 a fine one |
+| `bist_count` | ring-clock counters of H(k) and D(k) over a window in eight parts, one a rotation of the selectors (`rot[7:0]`, zero while idle), four ring cycles uncounted after each step, each word rotated back; a count of words with other than two disagreements; the samplers' outputs taken on the ring clock's falling edge, half a ring period after the samplers fire; a 31-bit LFSR on the ring's dither, snapshot by request and acknowledge |
 | `regs` | control, status, band, codes and counts on a synchronous register port |
 
 `trim_lms` reads each lane's counts from `bist_count` in the eight cycles after the window's
@@ -331,7 +334,8 @@ Python model: `noatak.model.LoopModel` on the committed fit `tests/cases/fit_tt.
 by `python -m noatak.model` from the tt block benches) for band search, lock and loss, and the
 monitor's count generator `noatak.counts` for calibration. Its cases, the Icarus reset test and
 the result of the CI run (88 of 92 cases pass, 0 unknown outputs after reset, at 10f3e7f, and the same at 355ca20 and at 6568583) are listed below. A case that
-fails stays in and is printed as a miss.
+fails stays in and is printed as a miss. With the rotation (59d0278) a hand run of the logic
+bench gave 106 cases with the same four misses; CI has not run it yet.
 
 | case group | result (CI) |
 |---|---|
@@ -384,7 +388,10 @@ These are the figures of the flow bench in CI at 6568583. Of the 196,173 um2 tha
 reports, `bist_count` takes 80,109 and `trim_lms` 72,181. `trim_lms` works one lane a cycle
 through one datapath, which took it from 156,619 um2 and 13,981 cells (CI at 355ca20) to 72,181 um2 and
 4,671 cells, and the flow's CPU from 98 to 42 minutes. The worst setup path lies in `bist_count`'s
-ring domain. The flow's GDS was not run through KLayout's DRC or LVS.
+ring domain. With the rotation in `bist_count` (59d0278), a hand run of the flow (`build/lead/flow_rot`,
+three cores beside other work) gave 0 violations, +0.159 ns of setup slack, +0.058 ns of hold
+slack, 14,222 cells and 232,441 um2. `rot[7:0]` is held to the dither's ring-referenced output
+delay, because the reference-referenced bound of the analog outputs left it -0.95 ns. The flow's GDS was not run through KLayout's DRC or LVS.
 
 ![routed noatak_ctrl](doc/logic_layout.png)
 

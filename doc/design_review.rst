@@ -476,3 +476,9 @@ later stage of the project, the table says so, and the item stands in ``signoff/
      - Not built yet. Each input's enable device sits next to the shared node and its data device
        outside, and the path delays are measured with all eight unequal phases running.
      - The stage "The monitor with rotating selectors": the selector bench and monitor_error.
+   * - DR51
+     - Writing 0x01 to CONTROL starts calibration and clears dither_en, and with a 90.09 MHz ring
+       calibration then fails (count model).
+     - low
+     - The register map says to keep bit 4 set (0x11, 0x12, 0x16).
+     - Documents only, no run.

@@ -14,7 +14,7 @@ the bits of a register that the table does not list.
 | | | 1 | write 1 | 0 | `bist_start`: counts one monitor window for you. It reads as 0. |
 | | | 2 | read/write | 0 | `bist_long`: the window that `bist_start` counts is long (1) or short (0). |
 | | | 3 | read/write | 0 | `code_override`: the trim outputs take CAP_OVERRIDE, DELAY_OVERRIDE and DELAY_HIGH instead of the calibration codes. |
-| | | 4 | read/write | 1 | `dither_en`: the LFSR dithers the ring. With it clear, `dither[1:0]` is held at 0. |
+| | | 4 | read/write | 1 | `dither_en`: the LFSR dithers the ring. With it clear, `dither[1:0]` is held at 0. Keep it set whenever you write CONTROL (0x11 starts calibration, 0x12 or 0x16 counts a monitor window), because without the dither a ring near a simple ratio to the phase period samples only a few instants and calibration can fail. |
 | 0x01 | STATUS | 0 | read | 0 | `lock`: the loop is locked. |
 | | | 1 | read | 0 | `cal_busy`: calibration is running. |
 | | | 2 | read | 0 | `cal_done`: calibration finished, a confirming window at its final codes read every phase inside the hold, and its codes are in use. |

@@ -31,7 +31,7 @@ def case_rows():
 def test_known_table_gives_rows_and_sources():
     print("datasheet: case table against the configuration")
     rows = {row["name"]: row for row in case_rows()}
-    assert list(rows)[:2] == ["vco_range_low", "lock_time"]
+    assert list(rows)[:3] == ["logic_bench", "vco_range_low", "lock_time"]
     assert rows["vco_range_low"]["source"] == "schematic"
     assert rows["vco_range_low"]["corners"] == {"tt": "2.88", "ss_hot": "2.763", "ff_cold": "3.009"}
     assert rows["jitter"]["source"] == "model, noise estimate"
@@ -79,7 +79,7 @@ def test_missing_file_and_rows_fail(tmp_path, capsys):
     assert "values.csv is missing" in capsys.readouterr().err
     shutil.copy(CASES / "datasheet_values.csv", run / "spec" / "values.csv")
     assert datasheet.main(["--run", str(run), "--output", str(output), "--no-plots"]) == 1
-    assert "no table line for the rows vco_range_high" in capsys.readouterr().err
+    assert "no table line for the rows logic_cases" in capsys.readouterr().err
     assert not output.exists()
 
 

@@ -39,7 +39,7 @@ follow, so the row monitor_error has no figure yet. The whole loop on
 transistors has not been run to its end at any corner (`make loop`, about four hours a corner);
 CI serves the lock rows with the two-run substitute.
 
-These rows of the specification miss in CI at 6568583, each with its figures and attempts in
+These rows of the specification miss in CI at 6af72d9, each with its figures and attempts in
 `signoff/pending`:
 
 | row | best figure (CI) | limit |
@@ -48,7 +48,7 @@ These rows of the specification miss in CI at 6568583, each with its figures and
 | sampler_offset | 2.04 ps at tt sample 2, 6 of 15 samples over | at most 1.2 ps |
 | model_phase_step | 17.65 to 21.09 % | at most 20 % |
 | model_frequency_step | 5.98 to 21.59 % | at most 20 % |
-| logic_bench | 4 of 92 cases (the 95 and 105 MHz out-of-range cases) | no failure |
+| logic_bench | 4 of 106 cases (the 95 and 105 MHz out-of-range cases) | no failure |
 
 The list also holds the plan's first-cut targets that are missed (PFD reset pulse at the corners,
 pump scale by band, DIV16's first edge, the window's fixed high trip, the interpolator's trim
@@ -88,12 +88,13 @@ OPEN means that everything that failed is on the pending list `signoff/pending`,
 
 "CI" is the run of `.ci/run` (`make test`: `make layout`, pytest, `signoff run
 signoff/interpolator.toml`, then `signoff run signoff/noatak.toml`) on a clean clone at commit
-6568583, in a folder with nothing else in it and an empty HOME, started at 02:00 on 2026-12-23
-with nothing else on the machine. It passed its 300 pytest cases, and the drawn interpolator ended
-SIGNOFF PASS. The whole IP ended SIGNOFF OPEN (exit 0): 46 of 52 rows met, every failing row on
-the pending list, and all three planted faults caught. The run took 3557 s (59 minutes) of wall
-time on 8 cores (see CI time below). Every analog figure equals that of CI at 355ca20, so the
-sections below that quote that run hold for this one too.
+6af72d9, cloned beside the project so that its shared folder is beside it as in CI, with an empty
+HOME, started at 22:54 on 2026-12-23 with nothing else on the machine. It passed its 324 pytest
+cases, and the drawn interpolator ended SIGNOFF PASS. The whole IP ended SIGNOFF OPEN (exit 0): 46
+of 52 rows met, every failing row on the pending list, and all three planted faults caught. The
+run took 7832 s (131 minutes) of wall time on 8 cores (see CI time below). Apart from the logic
+and flow rows, every row's figure equals that of CI at 6568583 to the table's four digits, and
+those equal CI at 355ca20's, so the sections below that quote either run hold for this one too.
 
 The table is the datasheet's (`doc/datasheet.md`, written by `make datasheet` from that run's
 folder). "Schematic" means the hand-written netlists with junction areas and estimated wire
@@ -102,6 +103,12 @@ extraction.
 
 | row | figure | unit | limit | tt | ss_hot | ff_cold | status | source |
 |---|---|---|---|---|---|---|---|---|
+| `logic_bench` | failed cases of the self-checking bench under Icarus and Verilator | cases | at most 0 | 4 |  |  | missed | RTL, cocotb under Icarus and Verilator |
+| `logic_cases` | cases run by the self-checking bench | cases | at least 8 | 106 |  |  | met | RTL, cocotb under Icarus and Verilator |
+| `reset_unknowns` | outputs unknown after reset in Icarus | outputs | at most 0 | 0 |  |  | met | RTL, cocotb under Icarus and Verilator |
+| `flow_violations` | detailed-route violations of the logic in the kit's stock OpenROAD flow | markers | at most 0 | 0 |  |  | met | logic netlist, OpenROAD flow |
+| `flow_setup_slack` | worst setup slack at the slow corner with a 5% derate | ns | at least 0 | 0.1586 |  |  | met | logic netlist, OpenROAD flow |
+| `flow_hold_slack` | worst hold slack at the fast corner with a 5% derate | ns | at least 0 | 0.0582 |  |  | met | logic netlist, OpenROAD flow |
 | `vco_range_low` | lowest frequency of the lowest band | GHz | at most 3.12 | 2.88 | 2.763 | 3.009 | met on the schematic | schematic |
 | `vco_range_high` | highest frequency of the highest band | GHz | at least 3.28 | 3.515 | 3.389 | 3.64 | met on the schematic | schematic |
 | `band_overlap` | least overlap of adjacent bands, as a share of the lower band's span | % | at least 20 | 31.65 | 24.28 | 32.21 | met on the schematic | schematic |
@@ -120,12 +127,6 @@ extraction.
 | `duty_low` | lowest duty cycle of the eight phases, untrimmed, 5 samples | % | at least 47 | 49.29 to 49.99 | 49.54 to 50.22 | 49.54 to 50.03 | met on the schematic | schematic |
 | `duty_high` | highest duty cycle of the eight phases, untrimmed, 5 samples | % | at most 53 | 50.18 to 50.49 | 50.55 to 50.94 | 50.39 to 50.68 | met on the schematic | schematic |
 | `monitor_error` | largest \|monitor reading - direct spacing\| on the same bench, 5 samples | deg | at most 1.5 |  |  |  | not measured | transistor samplers, counts from the model |
-| `logic_bench` | failed cases of the self-checking bench under Icarus and Verilator | cases | at most 0 | 4 |  |  | missed | RTL, cocotb under Icarus and Verilator |
-| `logic_cases` | cases run by the self-checking bench | cases | at least 8 | 92 |  |  | met | RTL, cocotb under Icarus and Verilator |
-| `reset_unknowns` | outputs unknown after reset in Icarus | outputs | at most 0 | 0 |  |  | met | RTL, cocotb under Icarus and Verilator |
-| `flow_violations` | detailed-route violations of the logic in the kit's stock OpenROAD flow | markers | at most 0 | 0 |  |  | met | logic netlist, OpenROAD flow |
-| `flow_setup_slack` | worst setup slack at the slow corner with a 5% derate | ns | at least 0 | 0.2715 |  |  | met | logic netlist, OpenROAD flow |
-| `flow_hold_slack` | worst hold slack at the fast corner with a 5% derate | ns | at least 0 | 0.0552 |  |  | met | logic netlist, OpenROAD flow |
 | `lock_window_early` | phase_err is high with the feedback 3 ns ahead of the reference | flag | at least 1 | 1 | 1 | 1 | met on the schematic | schematic |
 | `lock_window_late` | phase_err is high with the feedback 3 ns behind the reference | flag | at least 1 | 1 | 1 | 1 | met on the schematic | schematic |
 | `lock_window_aligned` | phase_err is low with the feedback aligned to the reference | flag | at most 0 | 0 | 0 | 0 | met on the schematic | schematic |
@@ -333,9 +334,9 @@ The cocotb bench (`make logic`) runs under Icarus and Verilator and closes its l
 Python model: `noatak.model.LoopModel` on the committed fit `tests/cases/fit_tt.json` (generated
 by `python -m noatak.model` from the tt block benches) for band search, lock and loss, and the
 monitor's count generator `noatak.counts` for calibration. Its cases, the Icarus reset test and
-the result of the CI run (88 of 92 cases pass, 0 unknown outputs after reset, at 10f3e7f, and the same at 355ca20 and at 6568583) are listed below. A case that
-fails stays in and is printed as a miss. With the rotation (59d0278) a hand run of the logic
-bench gave 106 cases with the same four misses; CI has not run it yet.
+the result of the CI run (102 of 106 cases pass and 0 unknown outputs after reset at 6af72d9,
+88 of 92 before the rotation at 10f3e7f, 355ca20 and 6568583) are listed below. A case that
+fails stays in and is printed as a miss.
 
 | case group | result (CI) |
 |---|---|
@@ -352,6 +353,7 @@ bench gave 106 cases with the same four misses; CI has not run it yet.
 | references of 95 and 105 MHz end with out_of_range | miss under both simulators: the bank reaches those references at tt and the loop model locks there, and the logic holds no absolute frequency |
 | a stopped reference clears lock within 2 us (watchdog on the ring clock), enable dropped mid-search and mid-calibration | pass |
 | register reads, writes and reset values; bist_count on short windows against a Python count, with sampler outputs that change 150 ps after the firing edge | pass |
+| the rotation stepping through a window and zero while idle, rotated words counted for their own phase, a dead sampler counted as invalid, a dead path that ends calibration failed with the monitor flagged, and the window checks at their 0.5 % bounds | pass |
 | Icarus reset test | 0 unknown outputs |
 
 ## Logic layout
@@ -378,20 +380,20 @@ counters take them on the falling edge.
 | figure | value | limit |
 |---|---|---|
 | route violations | 0 | 0 |
-| worst setup slack, slow corner | +0.272 ns | at least 0 |
-| worst hold slack, fast corner | +0.055 ns | at least 0 |
-| standard cells (fill not counted) | 12,126 | |
-| area, utilisation | 208,703 um2, 48 % | |
-| flow time on 8 cores beside the other benches | 13.8 min wall, 42.5 min CPU, 24 min of it in detailed routing | |
+| worst setup slack, slow corner | +0.159 ns | at least 0 |
+| worst hold slack, fast corner | +0.058 ns | at least 0 |
+| standard cells (fill not counted) | 14,222 | |
+| area, utilisation | 232,441 um2, 47 % | |
+| flow time on 8 cores beside the other benches | 67.0 min wall, 131.8 min CPU, 101 min of it in detailed routing (38.6 min wall) | |
 
-These are the figures of the flow bench in CI at 6568583. Of the 196,173 um2 that synthesis
-reports, `bist_count` takes 80,109 and `trim_lms` 72,181. `trim_lms` works one lane a cycle
-through one datapath, which took it from 156,619 um2 and 13,981 cells (CI at 355ca20) to 72,181 um2 and
-4,671 cells, and the flow's CPU from 98 to 42 minutes. The worst setup path lies in `bist_count`'s
-ring domain. With the rotation in `bist_count` (59d0278), a hand run of the flow (`build/lead/flow_rot`,
-three cores beside other work) gave 0 violations, +0.159 ns of setup slack, +0.058 ns of hold
-slack, 14,222 cells and 232,441 um2. `rot[7:0]` is held to the dither's ring-referenced output
-delay, because the reference-referenced bound of the analog outputs left it -0.95 ns. The flow's GDS was not run through KLayout's DRC or LVS.
+These are the figures of the flow bench in CI at 6af72d9. Of the 221,010 um2 that synthesis
+reports, `bist_count` takes 88,148 and `trim_lms` 88,356 (6,337 cells). In CI at 6568583, before
+the rotation and the monitor's checks, they took 80,109 and 72,181 um2, the block had 12,126
+cells and 208,703 um2, and the flow took 42.5 minutes of CPU, 24 of them in detailed routing.
+`trim_lms` works one lane a cycle through one datapath, which took it from 156,619 um2 and 13,981
+cells (CI at 355ca20) to 72,181 um2 and 4,671 cells (CI at 6568583). `rot[7:0]` is held to the
+dither's ring-referenced output delay, because the reference-referenced bound of the analog
+outputs left it -0.95 ns. The flow's GDS was not run through KLayout's DRC or LVS.
 
 ![routed noatak_ctrl](doc/logic_layout.png)
 
@@ -645,33 +647,36 @@ interpolator's trim switches, the PFD's own delay noise and the centre-tap resis
 
 ## CI time
 
-CI at 6568583 took 59 minutes of wall time: 53 minutes for the specification's rows, whose runs
-sign-off starts in row order eight at a time, then 5 minutes for the three planted faults, which
-sign-off runs only after the rows, two runs at a time each. The table gives each bench's CPU
-minutes from its run folders (`make cputime RUN=<folder>`), 440 minutes in all. The command
-benches print their own CPU. The buffer_mismatch and vctrl_window decks run ngspice on one thread,
-so sign-off's start and end marks bound their CPU from above.
+CI at 6af72d9 took 131 minutes of wall time: 118 minutes for the specification's rows, whose runs
+sign-off starts in row order eight at a time, then 10 minutes for the three planted faults, which
+sign-off runs only after the rows, two runs at a time each. The locked limits list the logic and
+flow rows first, so the flow starts at once. The table gives each bench's CPU minutes from its run
+folders (`make cputime RUN=<folder>`), 964 minutes in all. The command benches print their own
+CPU. The buffer_mismatch and vctrl_window decks run ngspice on one thread, so sign-off's start and
+end marks bound their CPU from above.
 
 | bench | runs | CPU minutes (tt, ss_hot, ff_cold) | wall minutes, summed over runs |
 |---|---|---|---|
-| spacing | 15 | 63.4, 69.0, 72.0 | 225.6 |
-| loop | 3 | 23.3, 20.7, 25.2 | 79.6 |
-| blocks (eight decks at once) | 3 | 19.4, 19.2, 20.0 | 36.7 |
-| flow | 1 | 42.5 | 13.8 |
-| buffer_mismatch | 15 | 8.2, 6.8, 8.2 | 23.2 |
-| sampler_mismatch | 15 | 5.4, 6.5, 5.8 | 27.9 |
-| model (tt) | 1 | 8.2 | 6.4 |
-| logic | 1 | 2.4 | 4.6 |
-| vctrl_window | 3 | 0.5, 0.4, 0.5 | 1.3 |
-| fault: loop filter capacitors (model, tt) | 1 | 9.0 | 5.0 |
-| fault: window divider (vctrl_window) | 3 | 1.2 | 1.2 |
-| fault: trim_lms fine step (logic) | 1 | 1.8 | 1.9 |
+| spacing | 15 | 125.2, 147.7, 157.0 | 468.8 |
+| loop | 3 | 51.4, 45.0, 55.4 | 204.4 |
+| blocks (eight decks at once) | 3 | 38.0, 37.6, 39.2 | 73.5 |
+| flow | 1 | 131.8 | 67.0 |
+| buffer_mismatch | 15 | 21.1, 11.8, 11.3 | 44.2 |
+| sampler_mismatch | 15 | 13.1, 16.3, 12.9 | 42.5 |
+| model (tt) | 1 | 17.9 | 11.7 |
+| logic | 1 | 6.2 | 21.1 |
+| vctrl_window | 3 | 0.6, 0.6, 0.7 | 1.9 |
+| fault: loop filter capacitors (model, tt) | 1 | 17.5 | 9.9 |
+| fault: window divider (vctrl_window) | 3 | 2.1 | 2.1 |
+| fault: trim_lms fine step (logic) | 1 | 4.0 | 4.1 |
 
-At 355ca20 the same run took 85 minutes. Two changes brought it down, with every analog figure
-unchanged and every row met before still met: `trim_lms` on one datapath, which cut the flow, the last bench to end, from 98 to 42
-minutes of CPU; and the loop filter fault aimed at the model bench at tt (row model_jitter),
-which cut the faults from 13 minutes to 5. The spacing bench's search of the eight samplers'
-instants (about 450 s of CPU a sample) goes with the rotating monitor of the next stage.
+CI at 6568583 took 59 minutes and 440 minutes of CPU, with nothing beside the clone. Benches whose
+decks have not changed since then took about twice their CPU in this run (blocks 38.0 against
+19.4 minutes at tt, loop 51.4 against 23.3, spacing 125.2 against 63.4), which points at the
+machine rather than the design. The cause was not looked into. The flow took three times its CPU
+(131.8 against 42.5 minutes, detailed routing 101 against 24), after the rotation and the
+monitor's checks grew the logic from 12,126 to 14,222 cells. The spacing bench's search of the
+eight samplers' instants (about 450 s of CPU a sample at 6568583) goes with the rotating monitor.
 
 ## Planted faults
 

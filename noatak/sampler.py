@@ -613,6 +613,53 @@ def eight_offsets(header, netlist, folder, vdd):
     return rise, fall
 
 
+def lane_header(text, lane):
+    """A mismatch sample's model header with its seed turned into one of its own for a lane, so
+    that each of the eight samplers, with its buffer, takes its own draw in a deck of its own."""
+    lines = []
+    found = False
+    for line in text.splitlines():
+        match = re.match(r"\s*\.options?\s+seed\s*=\s*(\d+)\s*$", line, re.I)
+        if match:
+            line = f".option seed={int(match.group(1)) * PHASES + lane}"
+            found = True
+        lines.append(line)
+    if not found:
+        raise SamplerError("the model header holds no seed to draw the samplers from")
+    return "\n".join(lines) + "\n"
+
+
+def lane_offsets(header, netlist, folder, vdd):
+    """Rising and falling decision offsets (ps) of eight samplers, each with its buffer at mid
+    code alone in the one-sampler deck, under a seed of its own drawn from the sample's.
+
+    The corner's nominal sampler is measured first, and its decisions and data edges guide each
+    lane's runs. Apart, each lane runs only the tests that its own bracket needs, at the time step
+    that it alone needs, where the eight-sampler deck runs every lane through the tests of the
+    widest bracket at the step that all eight need (README, Phase spacing).
+    """
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    text = Path(header).read_text()
+    nominal = folder / "nominal.spice"
+    nominal.write_text(nominal_header(text))
+    _, _, cpu, guide = measure_decisions(ONE_DECK, folder / "nominal", nominal, netlist,
+                                         "nominal sampler", vdd,
+                                         resolution=GUIDE_RESOLUTION)
+    rise, fall = np.zeros(PHASES), np.zeros(PHASES)
+    seconds = 0.0
+    for lane in range(PHASES):
+        own = folder / f"lane{lane}.spice"
+        own.write_text(lane_header(text, lane))
+        lane_rise, lane_fall, lane_cpu, _ = measure_decisions(
+            ONE_DECK, folder / f"lane{lane}", own, netlist, f"sampler {lane}", vdd, guide)
+        rise[lane], fall[lane] = lane_rise[0], lane_fall[0]
+        seconds += lane_cpu
+    say(f"eight samplers: {cpu + seconds:.0f} s of CPU in ngspice, {cpu:.0f} s of it on the "
+        "nominal sampler")
+    return rise, fall
+
+
 # ---------------------------------------------------------------- bench
 
 def setup_from(args):
@@ -660,14 +707,17 @@ def main(argv=None):
     parser.add_argument("--folder", help="run folder of a hand run")
     parser.add_argument("--eight", action="store_true",
                         help="measure the eight-sampler deck on the sample instead")
+    parser.add_argument("--lanes", action="store_true",
+                        help="measure eight samplers as the spacing bench does, a deck each")
     args = parser.parse_args(argv)
 
     clock = time.process_time()
     try:
         corner, seed, folder, header, nominal, netlist, vdd = setup_from(args)
         say(f"{corner}, sample seed {seed}, run folder {folder}")
-        if args.eight:
-            rise, fall = eight_offsets(header, netlist, folder / "eight", vdd)
+        if args.eight or args.lanes:
+            rise, fall = (eight_offsets(header, netlist, folder / "eight", vdd) if args.eight
+                          else lane_offsets(header, netlist, folder / "lanes", vdd))
             for k in range(PHASES):
                 print(f"sampler{k}_rise_ps = {rise[k]:.6g}")
                 print(f"sampler{k}_fall_ps = {fall[k]:.6g}")

@@ -877,9 +877,9 @@ def report_plant(plant):
 
 def sampler_delays(setup):
     """Decision offsets of the sample's eight samplers, in ps, each sampler its own draw on its
-    own buffer."""
-    rise, fall = sampler.eight_offsets(setup.header, setup.netlist, setup.folder / "samplers",
-                                       setup.vdd)
+    own buffer, each in a deck of its own."""
+    rise, fall = sampler.lane_offsets(setup.header, setup.netlist, setup.folder / "samplers",
+                                      setup.vdd)
     rise, fall = np.asarray(rise, dtype=float), np.asarray(fall, dtype=float)
     if rise.shape != (PHASES,) or fall.shape != (PHASES,) or not (
             np.all(np.isfinite(rise)) and np.all(np.isfinite(fall))):

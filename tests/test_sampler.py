@@ -295,6 +295,32 @@ def test_nominal_header_from_a_sample():
         sampler.nominal_header(nominal)
 
 
+def test_lane_headers_draw_apart():
+    print("sampler: each of the eight lanes takes a seed of its own from the sample's")
+    sample = "\n".join([
+        ".lib /kit/models/cornerMOSlv.lib mos_tt_mismatch",
+        ".option seed=3 ",
+        ".param vdd=1.2",
+    ])
+    seeds = set()
+    for lane in range(sampler.PHASES):
+        text = sampler.lane_header(sample, lane)
+        assert ".lib /kit/models/cornerMOSlv.lib mos_tt_mismatch" in text
+        assert ".param vdd=1.2" in text
+        lines = [line for line in text.splitlines() if "seed" in line]
+        assert lines == [f".option seed={3 * sampler.PHASES + lane}"]
+        seeds.add(lines[0])
+    assert len(seeds) == sampler.PHASES
+
+    # other samples' lanes never take these seeds
+    other = sampler.lane_header(sample.replace("seed=3", "seed=4"), 0)
+    assert ".option seed=32" in other and ".option seed=32" not in seeds
+
+    # a header without a seed has nothing to draw from
+    with pytest.raises(SamplerError):
+        sampler.lane_header(sampler.nominal_header(sample), 0)
+
+
 def test_decks_take_the_stop_and_the_tests_file():
     print("sampler: both decks take stop under the title line and their clocks from tests.spice")
     for deck, count in ((sampler.ONE_DECK, 1), (sampler.EIGHT_DECK, sampler.PHASES)):

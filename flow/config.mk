@@ -27,7 +27,11 @@ export SYNTH_HIERARCHICAL = 1
 
 # floorplan and placement
 export CORE_UTILIZATION = 45
-export PLACE_DENSITY = 0.60
+# At 0.60 the cells crowded the middle of the die, and detailed routing started from 5900
+# violations, mostly Metal2 shorts and spacing, and took 101 minutes of CPU in CI at 6af72d9.
+# At 0.50 a hand run on 2026-12-24 started from 5258, cleared them in four passes and took 70
+# minutes, with setup slack +0.249 ns against +0.159 and hold slack +0.056 ns against +0.058.
+export PLACE_DENSITY = 0.50
 export MAKE_TRACKS = $(NOATAK_ROOT)/flow/make_tracks.tcl
 
 # clock tree within the Liberty fanout limit of 8

@@ -159,9 +159,9 @@ def main(argv=None):
 
     work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow").resolve()
     work.mkdir(parents=True, exist_ok=True)
-    # Eight threads, because under sign-off the flow starts late and its detailed routing,
-    # about 95 minutes of CPU, would otherwise end last.
-    cores = int(os.environ.get("FLOW_CORES", "8"))
+    # Four threads: the locked limits list the flow's rows first, so sign-off starts it at once,
+    # beside seven other runs, and more threads would only wait for cores.
+    cores = int(os.environ.get("FLOW_CORES", "4"))
     try:
         if not os.environ.get("FLOW_HOME"):
             raise FlowError("FLOW_HOME is not set")

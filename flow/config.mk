@@ -30,7 +30,7 @@ export CORE_UTILIZATION = 45
 # At 0.60 the cells crowded the middle of the die, and detailed routing started from 5900
 # violations, mostly Metal2 shorts and spacing, and took 101 minutes of CPU in CI at 6af72d9.
 # At 0.50 a hand run on 2026-12-24 started from 5258, cleared them in four passes and took 70
-# minutes, with setup slack +0.249 ns against +0.159 and hold slack +0.056 ns against +0.058.
+# minutes, with setup slack +0.2494 ns against +0.1586 and hold slack +0.0555 ns against +0.0582.
 export PLACE_DENSITY = 0.50
 export MAKE_TRACKS = $(NOATAK_ROOT)/flow/make_tracks.tcl
 

@@ -39,12 +39,12 @@ follow, so the row monitor_error has no figure yet. The whole loop on
 transistors has not been run to its end at any corner (`make loop`, about four hours a corner);
 CI serves the lock rows with the two-run substitute.
 
-These rows of the specification miss in CI at 6af72d9, each with its figures and attempts in
+These rows of the specification miss in CI at d4622ce, each with its figures and attempts in
 `signoff/pending`:
 
 | row | best figure (CI) | limit |
 |---|---|---|
-| spacing_trimmed | 2.57 degrees at ss_hot sample 4, worst of fifteen samples (0.35 to 2.57) | at most 2.5 degrees |
+| spacing_trimmed | 2.515 degrees at ss_hot sample 2, worst of fifteen samples (0.62 to 2.515) | at most 2.5 degrees |
 | sampler_offset | 2.04 ps at tt sample 2, 6 of 15 samples over | at most 1.2 ps |
 | model_phase_step | 17.65 to 21.09 % | at most 20 % |
 | model_frequency_step | 5.98 to 21.59 % | at most 20 % |
@@ -88,13 +88,16 @@ OPEN means that everything that failed is on the pending list `signoff/pending`,
 
 "CI" is the run of `.ci/run` (`make test`: `make layout`, pytest, `signoff run
 signoff/interpolator.toml`, then `signoff run signoff/noatak.toml`) on a clean clone at commit
-6af72d9, cloned beside the project so that its shared folder is beside it as in CI, with an empty
-HOME, started at 22:54 on 2026-12-23 with nothing else on the machine. It passed its 324 pytest
+d4622ce, cloned beside the project so that its shared folder is beside it as in CI, with an empty
+HOME, started at 04:10 on 2026-12-24 with nothing else on the machine. It passed its 325 pytest
 cases, and the drawn interpolator ended SIGNOFF PASS. The whole IP ended SIGNOFF OPEN (exit 0): 46
 of 52 rows met, every failing row on the pending list, and all three planted faults caught. The
-run took 7832 s (131 minutes) of wall time on 8 cores (see CI time below). Apart from the logic
-and flow rows, every row's figure equals that of CI at 6568583 to the table's four digits, and
-those equal CI at 355ca20's, so the sections below that quote either run hold for this one too.
+run took 7253 s (121 minutes) of wall time on 8 cores, over the project CI's 7200 s (see CI time
+below). Its figures equal those of CI at 6af72d9 to the table's four digits but for the flow's
+slacks, after the placement density went from 0.60 to 0.50, and the spacing bench's trimmed rows
+(spacing_trimmed, duty_trimmed_low, duty_trimmed_high), whose eight samplers now draw their
+offsets in decks of their own. The sections below that quote CI at 6af72d9, 6568583 or 355ca20
+for other rows hold for this run too.
 
 The table is the datasheet's (`doc/datasheet.md`, written by `make datasheet` from that run's
 folder). "Schematic" means the hand-written netlists with junction areas and estimated wire
@@ -107,8 +110,8 @@ extraction.
 | `logic_cases` | cases run by the self-checking bench | cases | at least 8 | 106 |  |  | met | RTL, cocotb under Icarus and Verilator |
 | `reset_unknowns` | outputs unknown after reset in Icarus | outputs | at most 0 | 0 |  |  | met | RTL, cocotb under Icarus and Verilator |
 | `flow_violations` | detailed-route violations of the logic in the kit's stock OpenROAD flow | markers | at most 0 | 0 |  |  | met | logic netlist, OpenROAD flow |
-| `flow_setup_slack` | worst setup slack at the slow corner with a 5% derate | ns | at least 0 | 0.1586 |  |  | met | logic netlist, OpenROAD flow |
-| `flow_hold_slack` | worst hold slack at the fast corner with a 5% derate | ns | at least 0 | 0.0582 |  |  | met | logic netlist, OpenROAD flow |
+| `flow_setup_slack` | worst setup slack at the slow corner with a 5% derate | ns | at least 0 | 0.2494 |  |  | met | logic netlist, OpenROAD flow |
+| `flow_hold_slack` | worst hold slack at the fast corner with a 5% derate | ns | at least 0 | 0.0555 |  |  | met | logic netlist, OpenROAD flow |
 | `vco_range_low` | lowest frequency of the lowest band | GHz | at most 3.12 | 2.88 | 2.763 | 3.009 | met on the schematic | schematic |
 | `vco_range_high` | highest frequency of the highest band | GHz | at least 3.28 | 3.515 | 3.389 | 3.64 | met on the schematic | schematic |
 | `band_overlap` | least overlap of adjacent bands, as a share of the lower band's span | % | at least 20 | 31.65 | 24.28 | 32.21 | met on the schematic | schematic |
@@ -122,7 +125,7 @@ extraction.
 | `lock_transistors` | reference cycles at the end of the run with lock asserted and phase error within 50 ps | cycles | at least 32 | 186 | 132 | 254 | met on the schematic | schematic |
 | `model_phase_step` | largest model-minus-transistor phase error after a phase step, as a share of its peak | % | at most 20 | 18.46 | 17.65 | 21.09 | missed on the schematic | model against the schematic |
 | `model_frequency_step` | largest model-minus-transistor phase error after a reference frequency step, as a share of its peak | % | at most 20 | 16.73 | 21.59 | 5.977 | missed on the schematic | model against the schematic |
-| `spacing_trimmed` | largest \|adjacent spacing - 45 deg\| after the LMS trim on the monitor, 5 samples | deg | at most 2.5 | 0.3473 to 2.09 | 1.027 to 2.57 | 0.5079 to 1.334 | missed on the schematic | extracted interpolator, model for the trim |
+| `spacing_trimmed` | largest \|adjacent spacing - 45 deg\| after the LMS trim on the monitor, 5 samples | deg | at most 2.5 | 0.7975 to 1.475 | 1.055 to 2.515 | 0.6236 to 1.421 | missed on the schematic | extracted interpolator, model for the trim |
 | `spacing_untrimmed` | largest \|adjacent spacing - 45 deg\| at mid trim codes, 5 samples | deg | at most 4 | 0.9389 to 4.158 | 2.843 to 4.658 | 1.423 to 3.426 | missed on the schematic (stretch) | schematic |
 | `duty_low` | lowest duty cycle of the eight phases, untrimmed, 5 samples | % | at least 47 | 49.29 to 49.99 | 49.54 to 50.22 | 49.54 to 50.03 | met on the schematic | schematic |
 | `duty_high` | highest duty cycle of the eight phases, untrimmed, 5 samples | % | at most 53 | 50.18 to 50.49 | 50.55 to 50.94 | 50.39 to 50.68 | met on the schematic | schematic |
@@ -149,8 +152,8 @@ extraction.
 | `buffer_trim_duty` | highest less lowest duty over all 64 delay codes, so the trim moves the falling edge with the rising one | % | at most 0.5 | 0.01604 | 0.04027 | 0.02436 | met on the schematic | schematic |
 | `buffer_power` | one buffer with its 50 fF load at 1.6 GHz | uW | at most 1500 | 1401 |  |  | met on the schematic | schematic |
 | `sampler_offset` | largest move of the sampler's rising or falling decision instant from the corner's nominal sampler, on a transistor buffer's edges, under mismatch, 5 samples | ps | at most 1.2 | 0.3985 to 2.042 | 0.2182 to 1.703 | 0.1358 to 1.287 | missed on the schematic | schematic |
-| `duty_trimmed_low` | lowest duty of the eight phases at the calibrated codes, last transistor run, 5 samples | % | at least 47 | 49.53 to 49.88 | 49.33 to 49.83 | 49.8 to 50.06 | met on the schematic | extracted interpolator |
-| `duty_trimmed_high` | highest duty of the eight phases at the calibrated codes, last transistor run, 5 samples | % | at most 53 | 50.18 to 50.56 | 50.08 to 50.56 | 50.41 to 50.74 | met on the schematic | extracted interpolator |
+| `duty_trimmed_low` | lowest duty of the eight phases at the calibrated codes, last transistor run, 5 samples | % | at least 47 | 49.53 to 49.86 | 49.33 to 49.82 | 49.79 to 50.07 | met on the schematic | extracted interpolator |
+| `duty_trimmed_high` | highest duty of the eight phases at the calibrated codes, last transistor run, 5 samples | % | at most 53 | 50.2 to 50.51 | 50.08 to 50.56 | 50.41 to 50.75 | met on the schematic | extracted interpolator |
 | `window_low_threshold` | vctrl_window low trip on the filter's integrating node, just below the pump's compliance | V | 0.22 to 0.28 | 0.2413 | 0.2293 | 0.2528 | met on the schematic | schematic |
 | `window_high_threshold` | vctrl_window high trip, above the pump's compliance and below a railed pump's level | V | 0.87 to 1 | 0.9357 | 0.892 | 0.9814 | met on the schematic | schematic |
 | `window_load` | capacitance the window adds to the filter's integrating node | fF | at most 10 | 7.328 | 7.005 | 7.666 | met on the schematic | schematic |
@@ -334,8 +337,8 @@ The cocotb bench (`make logic`) runs under Icarus and Verilator and closes its l
 Python model: `noatak.model.LoopModel` on the committed fit `tests/cases/fit_tt.json` (generated
 by `python -m noatak.model` from the tt block benches) for band search, lock and loss, and the
 monitor's count generator `noatak.counts` for calibration. Its cases, the Icarus reset test and
-the result of the CI run (102 of 106 cases pass and 0 unknown outputs after reset at 6af72d9,
-88 of 92 before the rotation at 10f3e7f, 355ca20 and 6568583) are listed below. A case that
+the result of the CI run (102 of 106 cases pass and 0 unknown outputs after reset at d4622ce and
+6af72d9, 88 of 92 before the rotation at 10f3e7f, 355ca20 and 6568583) are listed below. A case that
 fails stays in and is printed as a miss.
 
 | case group | result (CI) |
@@ -380,13 +383,16 @@ counters take them on the falling edge.
 | figure | value | limit |
 |---|---|---|
 | route violations | 0 | 0 |
-| worst setup slack, slow corner | +0.159 ns | at least 0 |
-| worst hold slack, fast corner | +0.058 ns | at least 0 |
-| standard cells (fill not counted) | 14,222 | |
-| area, utilisation | 232,441 um2, 47 % | |
-| flow time on 8 cores beside the other benches | 67.0 min wall, 131.8 min CPU, 101 min of it in detailed routing (38.6 min wall) | |
+| worst setup slack, slow corner | +0.249 ns | at least 0 |
+| worst hold slack, fast corner | +0.056 ns | at least 0 |
+| standard cells (fill not counted) | 14,421 | |
+| area, utilisation | 237,120 um2, 48 % | |
+| flow time on 4 threads beside the other benches | 74.1 min wall, 103.3 min CPU, 87 min of it in detailed routing (49.1 min wall) | |
 
-These are the figures of the flow bench in CI at 6af72d9. Of the 221,010 um2 that synthesis
+These are the figures of the flow bench in CI at d4622ce, at placement density 0.50. At 0.60 (CI
+at 6af72d9) the cells crowded the middle of the die, detailed routing started from 5900
+violations against 5258 now and took 101 minutes of CPU, and the block had 14,222 cells and
+232,441 um2 with slacks of +0.159 and +0.058 ns. Of the 221,010 um2 that synthesis
 reports, `bist_count` takes 88,148 and `trim_lms` 88,356 (6,337 cells). In CI at 6568583, before
 the rotation and the monitor's checks, they took 80,109 and 72,181 um2, the block had 12,126
 cells and 208,703 um2, and the flow took 42.5 minutes of CPU, 24 of them in detailed routing.
@@ -589,31 +595,36 @@ ps from it on rising data (-72.11 ps), a shift common to all eight that the spac
 (`tests/cases/spacing_counts_tt_seed1.json`, generated by `python -m noatak.spacing --corner tt
 --seed 1 --record ...`) through `rtl/trim_lms.sv` and gets the model's codes pass by pass.
 
-| corner (CI at 355ca20, five samples, extracted interpolator) | untrimmed error | duty untrimmed | trimmed rising-edge error | trimmed falling-edge error | duty trimmed | rounds |
+| corner (CI at d4622ce, five samples, extracted interpolator) | untrimmed error | duty untrimmed | trimmed rising-edge error | trimmed falling-edge error | duty trimmed | rounds |
 |---|---|---|---|---|---|---|
-| tt | 0.94 to 4.16 degree | 49.29 to 50.49 % | 0.35, 1.46, 2.09, 1.55, 0.87 degree | 1.33 to 2.22 degree | 49.53 to 50.56 % | 2, 2, 2, 2, 1 |
-| ss_hot | 2.84 to 4.66 degree | 49.54 to 50.94 % | 1.03, 2.33, 2.25, 2.57, 1.24 degree | 1.28 to 2.48 degree | 49.33 to 50.56 % | 3, 3, 2, 3, 2 |
-| ff_cold | 1.42 to 3.43 degree | 49.54 to 50.68 % | 0.79, 1.31, 1.31, 1.33, 0.51 degree | 1.07 to 2.03 degree | 49.80 to 50.74 % | 2, 1, 2, 2, 1 |
+| tt | 0.94 to 4.16 degree | 49.29 to 50.49 % | 0.82, 1.22, 1.48, 1.44, 0.80 degree | 1.51 to 2.02 degree | 49.53 to 50.51 % | 2, 3, 2, 3, 2 |
+| ss_hot | 2.84 to 4.66 degree | 49.54 to 50.94 % | 1.44, 2.51, 2.31, 1.67, 1.05 degree | 1.81 to 3.10 degree | 49.33 to 50.56 % | 3, 3, 2, 3, 2 |
+| ff_cold | 1.42 to 3.43 degree | 49.54 to 50.68 % | 0.62, 0.82, 1.42, 1.28, 0.69 degree | 1.07 to 2.51 degree | 49.79 to 50.75 % | 2, 2, 2, 3, 2 |
 | limit | at most 4 degree (stretch) | 47 to 53 % | at most 2.5 degree | | 47 to 53 % | at most 3 |
 
 Every sample that finished reported calibration done, and the model's spacing error at the final
 codes is within a few tenths of a degree of the transistors'. The trimmed error is now set by the
 samplers: calibration places the positions that the monitor reads, so a sampler that decides
 early or late moves its phase the other way, and adjacent samplers differ by up to 4 ps (2.3
-degrees) at ss_hot. In CI at 355ca20 ss_hot sample 4 misses the row by 0.07 degree, and three more
-samples lie between 2.0 and 2.5 degrees (at 10f3e7f, before the buffer's input pair changed, ss_hot
-sample 2 missed by 0.02 degree), so the aim of 2.0 degrees at the worst sample is not met
-(doc/failures/spacing-trimmed-sampler-skew.md). The rounds themselves now converge: ss_hot sample 1,
+degrees) at ss_hot. In CI at d4622ce ss_hot sample 2 misses the row by 0.015 degree and sample 3
+lies at 2.31 degrees; with the eight samplers in one deck, CI at 355ca20 read 0.35 to 2.09, 1.03 to
+2.57 and 0.51 to 1.33 degrees at tt, ss_hot and ff_cold, with ss_hot sample 4 0.07 degree over (at
+10f3e7f, before the buffer's input pair changed, ss_hot sample 2 missed by 0.02 degree). The aim of
+2.0 degrees at the worst sample is not met (doc/failures/spacing-trimmed-sampler-skew.md).
+The rounds themselves now converge: ss_hot sample 1,
 which ended at 6.66 degrees in the CI run at 9708f87 with one sampler's instants for all eight,
 took three rounds to 1.15 degrees. A whole sample took 910 to 1250 s of CPU in that CI run (990 to
-1170 s at ff_cold), of which the eight samplers' instants took 357 to 547 s.
+1170 s at ff_cold), of which the eight samplers' instants took 357 to 547 s. In CI at d4622ce, on a
+slower machine, a sample took 1204 to 2062 s, of which the eight samplers, each in a deck of its
+own, took 441 to 550 s with the nominal sampler (688 to 886 s in one deck in CI at 6af72d9).
 
 In the CI runs at 2ec55f3 and a9b5bee ff_cold samples stopped on the bench's 0.1 degree drift
 check. The cause was the time step, not the buffers' duty loops, which is why a longer hold did
 not help. With 75 steps a cycle at ff the five ff_cold samples all finish, drifting by at most
 0.04 degree. In the run at 2ec55f3 tt sample 2 stopped too, when one sampler's reads did not
-bracket its decision, and the search now widens its span on both sides there. The falling-edge error stays near 1.5 to 2.8 degrees after the trim, since the delay trim moves
-both edges and the eight duties differ by up to 1.3 %.
+bracket its decision, and the search now widens its span on both sides there. The falling-edge
+error stays between 1.07 and 3.10 degrees after the trim (CI at d4622ce), since the delay trim
+moves both edges and the eight duties differ by up to 1.3 %.
 
 ## Jitter estimate
 
@@ -653,36 +664,41 @@ interpolator's trim switches, the PFD's own delay noise and the centre-tap resis
 
 ## CI time
 
-CI at 6af72d9 took 131 minutes of wall time: 118 minutes for the specification's rows, whose runs
-sign-off starts in row order eight at a time, then 10 minutes for the three planted faults, which
-sign-off runs only after the rows, two runs at a time each. The locked limits list the logic and
-flow rows first, so the flow starts at once. The table gives each bench's CPU minutes from its run
-folders (`make cputime RUN=<folder>`), 964 minutes in all. The command benches print their own
-CPU. The buffer_mismatch and vctrl_window decks run ngspice on one thread, so sign-off's start and
-end marks bound their CPU from above.
+CI at d4622ce took 7253 s (121 minutes) of wall time, over the project CI's limit of 7200 s: 108
+minutes for the specification's rows, whose runs sign-off starts in row order eight at a time, then
+11 minutes for the three planted faults, which sign-off runs only after the rows. The locked limits
+list the logic and flow rows first, so the flow starts at once. The table gives each bench's CPU
+minutes from its run folders (`make cputime RUN=<folder>`), 886 minutes in all. The command
+benches print their own CPU. The buffer_mismatch and vctrl_window decks run ngspice on one
+thread, so sign-off's start and end marks bound their CPU from above.
 
 | bench | runs | CPU minutes (tt, ss_hot, ff_cold) | wall minutes, summed over runs |
 |---|---|---|---|
-| spacing | 15 | 125.2, 147.7, 157.0 | 468.8 |
-| loop | 3 | 51.4, 45.0, 55.4 | 204.4 |
-| blocks (eight decks at once) | 3 | 38.0, 37.6, 39.2 | 73.5 |
-| flow | 1 | 131.8 | 67.0 |
-| buffer_mismatch | 15 | 21.1, 11.8, 11.3 | 44.2 |
-| sampler_mismatch | 15 | 13.1, 16.3, 12.9 | 42.5 |
-| model (tt) | 1 | 17.9 | 11.7 |
-| logic | 1 | 6.2 | 21.1 |
-| vctrl_window | 3 | 0.6, 0.6, 0.7 | 1.9 |
-| fault: loop filter capacitors (model, tt) | 1 | 17.5 | 9.9 |
-| fault: window divider (vctrl_window) | 3 | 2.1 | 2.1 |
-| fault: trim_lms fine step (logic) | 1 | 4.0 | 4.1 |
+| spacing | 15 | 110.8, 119.7, 143.6 | 401.1 |
+| loop | 3 | 50.9, 45.1, 55.5 | 189.2 |
+| blocks (eight decks at once) | 3 | 39.0, 38.6, 40.5 | 73.3 |
+| flow (four threads) | 1 | 103.3 | 74.1 |
+| buffer_mismatch | 15 | 18.3, 12.0, 12.5 | 42.8 |
+| sampler_mismatch | 15 | 13.9, 15.2, 12.3 | 41.6 |
+| model (tt) | 1 | 19.4 | 12.5 |
+| logic | 1 | 6.1 | 20.1 |
+| vctrl_window | 3 | 0.7, 0.6, 0.7 | 2.0 |
+| fault: loop filter capacitors (model, tt) | 1 | 19.8 | 10.7 |
+| fault: window divider (vctrl_window) | 3 | 2.5 | 2.5 |
+| fault: trim_lms fine step (logic) | 1 | 4.5 | 4.7 |
 
-CI at 6568583 took 59 minutes and 440 minutes of CPU, with nothing beside the clone. Benches whose
-decks have not changed since then took about twice their CPU in this run (blocks 38.0 against
-19.4 minutes at tt, loop 51.4 against 23.3, spacing 125.2 against 63.4), which points at the
-machine rather than the design. The cause was not looked into. The flow took three times its CPU
-(131.8 against 42.5 minutes, detailed routing 101 against 24), after the rotation and the
-monitor's checks grew the logic from 12,126 to 14,222 cells. The spacing bench's search of the
-eight samplers' instants (about 450 s of CPU a sample at 6568583) goes with the rotating monitor.
+The rows are bound by the machine's throughput: their runs summed 857 minutes of wall time, which 8
+cores give in 107. CI at 6af72d9, the commit before, did not finish within the project CI's 7200 s
+and took 7832 s here, with 964 minutes of CPU (doc/failures/ci-time-limit.md). Since then each of
+the spacing bench's eight samplers runs in a deck of its own, and the bench took 374 minutes of CPU
+against 430 (by hand at tt seed 1 the eight took 396 s against the shared deck's 630 s); and the
+flow's waiting OpenMP threads sleep, it runs on four threads at placement density 0.50, and it took
+103.3 minutes against 131.8 (global placement 78 s of CPU against 758 s, detailed routing 87
+minutes against 101). The machine ran as slowly as for CI at 6af72d9:
+blocks took 39.0 minutes of CPU at tt against 38.0 then and 19.4 in CI at 6568583, which took 59
+minutes and 440 minutes of CPU in all. On 2026-12-24 the sampler_mismatch bench at tt seed 1 took
+100 s of CPU alone and 136 s on average with eight or sixteen copies at once, so a full machine
+costs each run about 1.4 times its CPU alone, and more runs than cores cost nothing more.
 
 ## Planted faults
 

@@ -197,9 +197,11 @@ def main(argv=None):
         figures, summary = run_model(args.corner, folder, args.jobs)
     else:
         figures, summary = run(args.corner, folder, args.jobs)
+    # the lock sweep's worker processes are children too, and their time is Python's
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"blocks: CPU {children.ru_utime + children.ru_stime:.0f} s in ngspice and "
-          f"{time.process_time() - clock:.0f} s in Python", flush=True)
+    workers = model.WORKER_CPU_S
+    print(f"blocks: CPU {children.ru_utime + children.ru_stime - workers:.0f} s in ngspice and "
+          f"{time.process_time() - clock + workers:.0f} s in Python", flush=True)
     if args.model:
         print(f"figures of the model on the decks it takes at {args.corner} (schematic; jitter "
               "a noise estimate in the model)")

@@ -8,6 +8,7 @@ import os
 import re
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -23,6 +24,9 @@ KICK_CHARGE_C = 5e-15
 LINEARITY_LIMIT = 0.10
 WINDOW_CYCLES = 2.0
 NOISE_PHASES = 16
+# noise decks of the oscillator's phases at once; in the planted loop filter fault, the last run of
+# CI at d4622ce, they ran one after another on an otherwise idle machine
+NOISE_JOBS = 8
 GRID_POINTS = 600
 PLOT_LOW_HZ = 1e3
 PLOT_HIGH_HZ = 50e6
@@ -509,12 +513,13 @@ def run_sensitivity(loop, corner, folder, fit):
     return sensitivity(reference, kicked, check, schedule)
 
 
-def run_oscillator_noise(isf, loop, corner, folder):
+def run_oscillator_noise(isf, loop, corner, folder, jobs=NOISE_JOBS):
     phases = np.arange(NOISE_PHASES) / NOISE_PHASES
     points = bias_points(isf, phases)
-    runs = []
-    for index, phase in enumerate(phases):
+
+    def one(index):
         # hold the bias point and weight each node by its sensitivity there
+        phase = phases[index]
         weights = {node: float(isf.at(node, phase)) * 1e-12
                    for node in ("tank", "tank_n", "tail")}
         params = dict(vp=f"{points['outp'][index]:.6f}", vn=f"{points['outn'][index]:.6f}",
@@ -524,7 +529,11 @@ def run_oscillator_noise(isf, loop, corner, folder):
                       **_bits(loop.band))
         _, run_folder = run_deck("vco_noise", corner, folder=Path(folder) / f"phase{index:02d}",
                                  params=params)
-        runs.append(read_noise(run_folder / "vco_noise.raw"))
+        return read_noise(run_folder / "vco_noise.raw")
+
+    # The phases' decks are independent, each its own folder and ngspice on one thread
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        runs = list(pool.map(one, range(len(phases))))
     return phases, runs
 
 

@@ -3,10 +3,12 @@
 import argparse
 import json
 import math
+import multiprocessing
 import os
 import re
 import sys
 import time
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -53,6 +55,11 @@ WAIT_LIMIT = 4000
 PHASE_WINDOW_S = 1e-9
 
 START_PHASES_S = (0.0, 0.5e-9, 1.0e-9, 1.5e-9, 2.0e-9)
+
+# Processes of the reference sweep. A loop that never locks runs every attempt to its limit, and
+# the sweep of the planted loop filter fault took 251 s of CPU on one core in CI at d4622ce, the
+# last run of that CI, while the other cores stood idle.
+SWEEP_WORKERS = 8
 BANDWIDTH_CENTRE_MHZ = 2.0
 
 # table step for the interpolated curves
@@ -873,18 +880,45 @@ def start_phases(fit):
     return sorted(phases)
 
 
-def reference_sweep(fit, phases=None, progress=True):
-    """Sequencer results for every swept reference and starting phase."""
+# CPU seconds that the sweep's worker processes have spent, imports included, so that a bench can
+# tell them from ngspice's among its child processes
+WORKER_CPU_S = 0.0
+
+
+def _reference_lock(task):
+    fit, fref, phases = task
+    rows = [(fref, phase, sequencer_lock_time(fit, fref, phase)) for phase in phases]
+    spent = os.times()
+    return rows, os.getpid(), spent.user + spent.system
+
+
+def reference_sweep(fit, phases=None, progress=True, workers=SWEEP_WORKERS):
+    """Sequencer results for every swept reference and starting phase. The references are
+    independent, so up to workers processes take one each; the results keep the sweep's order."""
     phases = start_phases(fit) if phases is None else phases
     results = []
     refs = sweep_references(fit)
-    for index, fref in enumerate(refs):
-        for phase in phases:
-            results.append((fref, phase, sequencer_lock_time(fit, fref, phase)))
-        if progress and (index % 10 == 0 or index == len(refs) - 1):
-            worst = max(r.lock_us for _, _, r in results)
-            print(f"  lock sweep: {index + 1} of {len(refs)} references, worst so far "
-                  f"{worst:.2f} us", flush=True)
+    tasks = [(fit, fref, phases) for fref in refs]
+    pool = None
+    if workers > 1:
+        pool = ProcessPoolExecutor(max_workers=workers,
+                                   mp_context=multiprocessing.get_context("spawn"))
+    spent = {}
+    try:
+        found = pool.map(_reference_lock, tasks) if pool else map(_reference_lock, tasks)
+        for index, (each, pid, cpu) in enumerate(found):
+            results.extend(each)
+            if pid != os.getpid():
+                spent[pid] = max(spent.get(pid, 0.0), cpu)
+            if progress and (index % 10 == 0 or index == len(refs) - 1):
+                worst = max(r.lock_us for _, _, r in results)
+                print(f"  lock sweep: {index + 1} of {len(refs)} references, worst so far "
+                      f"{worst:.2f} us", flush=True)
+    finally:
+        if pool:
+            pool.shutdown(cancel_futures=True)
+    global WORKER_CPU_S
+    WORKER_CPU_S += sum(spent.values())
     return results
 
 

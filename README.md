@@ -700,6 +700,14 @@ minutes and 440 minutes of CPU in all. On 2026-12-24 the sampler_mismatch bench 
 100 s of CPU alone and 136 s on average with eight or sixteen copies at once, so a full machine
 costs each run about 1.4 times its CPU alone, and more runs than cores cost nothing more.
 
+The planted loop filter fault ran last in CI at d4622ce, for 10.7 minutes on an otherwise idle
+machine: 251 s of it in the model's lock sweep on one core, and the sixteen noise decks of the
+oscillator's phases one after another. Since 47c57f0 the sweep runs its references on eight
+processes and the noise decks run eight at a time. By hand on 2026-12-24 the sweep with the
+fault's capacitors took 39 s on eight processes against 212 s on one, with the same 522 results,
+and the model bench at tt, clean and with the fault, and the blocks bench at tt printed the same
+figures as in CI at d4622ce. The whole of CI was not run on 47c57f0, so its time is not known.
+
 ## Planted faults
 
 Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the

@@ -232,4 +232,4 @@ These items are unmet, not built or not run yet, each with its reason.
 | `interpolator_trim_step` | unmet first-cut target: on the extracted interpolator cells 0 and 1 step 0.55 to 0.78 degree per LSB at tt (interpolator_trim bench by hand; 0.58 to 0.86 on the schematic) against 0.65 to 0.7; the spacing rows judge the effect and are met |
 | `div2_swing` | unmet first-cut target: 0.48 V peak-to-peak per side at tt and 0.40 V at ss_hot against about 0.5 V; 10.6 mW at ff_cold against a 10 mW budget (DIV2 bench in CI) |
 | `spacing_untrimmed_stretch` | unmet stretch row: the untrimmed spacing error is 0.94 to 4.66 degrees over the fifteen samples, three of them over 4 (CI at 355ca20, spacing bench); buffers k and k+4 still differ in delay, which the delay trim corrects |
-| `ci_wall_time` | unmet aim: CI took 7253 s (121 minutes) at d4622ce with the shared folder beside the clone, over the project CI's 7200 s and against 70 minutes on 8 cores: 108 minutes for the rows and 11 for the planted faults, 886 minutes of CPU (964 at 6af72d9). The rows are bound by the machine's throughput, and the machine ran as slowly as for CI at 6af72d9 (blocks 39.0 minutes of CPU at tt, 38.0 then, and 19.4 at 6568583). The flow took 103 minutes of CPU, 87 of them in detailed routing, and the spacing bench 374 (README, CI time; doc/failures/ci-time-limit.md) |
+| `ci_wall_time` | unmet aim: CI took 7253 s (121 minutes) at d4622ce with the shared folder beside the clone, over the project CI's 7200 s and against 70 minutes on 8 cores: 108 minutes for the rows and 11 for the planted faults, 886 minutes of CPU (964 at 6af72d9). The rows are bound by the machine's throughput, and the machine ran as slowly as for CI at 6af72d9 (blocks 39.0 minutes of CPU at tt, 38.0 then, and 19.4 at 6568583). The flow took 103 minutes of CPU, 87 of them in detailed routing, and the spacing bench 374. Since 47c57f0 the planted fault's lock sweep and noise decks, about 7 of the faults' 11 minutes on one core, run in parallel; the whole of CI was not run on it (README, CI time; doc/failures/ci-time-limit.md) |

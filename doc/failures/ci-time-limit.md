@@ -42,3 +42,8 @@ faults, 886 minutes of CPU. The spacing bench took 374 minutes of CPU against 43
 103 against 132 (detailed routing 87 against 101, global placement 78 s against 758 s). The
 machine ran as slowly as for 6af72d9 (blocks 39.0 minutes at tt against 38.0), so the run still
 missed the 7200 s by 53 s, and the limit stays open on the pending list (ci_wall_time).
+
+Since 47c57f0 the model's lock sweep runs on eight processes and the oscillator's noise decks
+eight at a time, which in CI at d4622ce ran on one core for 251 s and about 3 minutes of the
+planted loop filter fault's 10.7, the last run, on an otherwise idle machine. By hand the fault's
+sweep took 39 s against 212 s with the same results. The whole of CI was not run on that commit.

@@ -706,7 +706,11 @@ oscillator's phases one after another. Since 47c57f0 the sweep runs its referenc
 processes and the noise decks run eight at a time. By hand on 2026-12-24 the sweep with the
 fault's capacitors took 39 s on eight processes against 212 s on one, with the same 522 results,
 and the model bench at tt, clean and with the fault, and the blocks bench at tt printed the same
-figures as in CI at d4622ce. The whole of CI was not run on 47c57f0, so its time is not known.
+figures as in CI at d4622ce. `signoff run signoff/noatak.toml --only faults` on a clean clone of
+a40fec3, stopped once the three faulted runs had ended, ran the faulted model bench in 7.7
+minutes beside its own clean reference runs, with the same figures (jitter 16.29 ps, no lock), and
+the trim_lms fault's 18 failed cases in 5.0. The whole of CI was not run on 47c57f0 or after, so
+its time is not known.
 
 ## Planted faults
 

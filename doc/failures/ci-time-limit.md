@@ -50,8 +50,8 @@ sweep took 39 s against 212 s with the same results. The whole of CI was not run
 
 Two hand runs of the flow on 2026-12-24 at density 0.50's commit, four threads each, two flows at
 once, looked for a lighter detailed routing; neither is adopted, since no CI ran with it. Global
-routing with Metal2 and Metal3 held back (adjustment 0.5 and 0.4, Metal4 and Metal5 0.1, against
-0.3 on every layer) put 7.0 and 1.7 % of their capacity on Metal4 and Metal5 against 3.5 and 1.0 %, and
+routing with Metal2 and Metal3 held back (adjustment 0.5 and 0.4, Metal4 and Metal5 0.1, against 0.3
+on every layer) put 7.0 and 1.7 % of their capacity on Metal4 and Metal5 against 3.5 and 1.0 %, and
 detailed routing started from 4079 violations against 5258 and took 64 minutes of CPU against 70,
 with setup slack +0.2992 ns and hold slack +0.0560 ns. Density 0.45 started from 5559 and was
 stopped after its second pass (2085 left).
